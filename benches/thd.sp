@@ -1,0 +1,70 @@
+* thd.sp   distortion at 1 kHz and 3.5 Vpp output
+* ---------------------------------------------------------------------------
+* After power-up and pd release the DAC carries a 1 kHz sine of 0.58333 V
+* about 0.75 V, for 3.5 Vpp at the output. The run ends 1.5 periods after
+* the sine starts, and the last whole period is analysed.
+* ---------------------------------------------------------------------------
+.include ../spice/hacor.spice
+.param vddl=1.8
+
+* supplies
+vddh   vddh 0 pwl(0 0 2u {vdd})
+vddl   vddl 0 pwl(0 0 0.5u 0 2.5u {vddl})
+
+* tester pins through 1 kOhm with 5 ns edges
+vpd    pd_s  0 pwl(0 0 0.5u 0 2.5u {vddl} 8u {vddl} 8.005u 0)
+vtck   tck_s 0 0
+vtdi   tdi_s 0 0
+vtle   tle_s 0 0
+rpd    pd_s  pd  1k
+rtck   tck_s tck 1k
+rtdi   tdi_s tdi 1k
+rtle   tle_s tle 1k
+
+* DAC through 10 kOhm with 20 ns edges
+vdac   dac 0 sin(0.75 0.58333 1k 20u)
+rdac   dac in 10k
+
+vatest atest 0 1.0
+cload  out 0 10p
+rload  out 0 200k
+
+xdut   in out atest pd tck tdi tle vddh vddl 0 hacor
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out) v(vddh) v(xdut.en) v(xdut.sel_iref) v(xdut.sel_iq) @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id]
+tran 100n 1.52m 0 250n
+let iref = abs(@m.xdut.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id])
+meas tran vh find v(vddh) at=19u
+meas tran en_min min v(xdut.en) from=15u to=1.52m
+meas tran sel_max max v(xdut.sel_iref) from=15u to=1.52m
+meas tran iq_max max v(xdut.sel_iq) from=15u to=1.52m
+meas tran iref_min min iref from=15u to=1.52m
+meas tran iref_max max iref from=15u to=1.52m
+if en_min < 0.9*vh
+  set state_bad
+end
+if sel_max > 0.1*vh
+  set state_bad
+end
+if iq_max > 0.1*vh
+  set state_bad
+end
+if iref_min < 4e-6
+  set state_bad
+end
+if iref_max > 25e-6
+  set state_bad
+end
+let out = v(out)
+wrdata thd.dat out
+if $?state_bad
+  echo "state_ok = 0"
+  shell rm -f thd.dat
+else
+  echo "state_ok = 1"
+end
+.endc
+.end

@@ -1,0 +1,144 @@
+==============================
+Hacor design review record
+==============================
+
+1. Scope
+=========
+
+The plan of Hacor was reviewed before design work against the
+specification, by hand analysis of the SKY130 model files, with concrete
+failing cases for ordinary operation, for limits and mode changes, and for
+the budgets. Ten faults (R1 to R10) were found and the plan was fixed. A
+second reading of the plan added the output-current readout case (S1). The
+table in section 2 keeps each case, its severity, what the first circuit
+does about it and what covers it now.
+
+Figures quoted here come from ``signoff sim signoff/hacor.toml BENCH``
+runs on the schematic (xschem netlists with estimated wire loads) at the
+corners tt, ss_cold and ff_hot, unless a line says otherwise.
+
+2. Cases
+========
+
+The cases are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 35 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Headroom is worst at ff_hot, where every overdrive is about 1.4
+       times typical: a driver or fold sink sized at ss_cold falls into
+       triode at out = 0.5 V and the gain row fails.
+     - high
+     - Driver, sinks and output source sized for Vdsat below 0.35 V at
+       ff_hot (0.26 V, 0.28 V and 0.30 V in the ff_hot gain run). vbn comes
+       from a cascoded replica of the fold sink, so the sinks copy the
+       reference at the fold node's own Vds. The first cut still lost gain
+       at ff_hot because the vbnc diode lifted the fold node to 0.85 V and
+       the output-side cascode into triode (86 dB); a wider vbnc diode put
+       the fold node at 0.32 V to 0.55 V over the corners (section 3 of
+       the design failure notes).
+     - gain bench at 0.5 V, mid-scale and 4.0 V at every corner (worst
+       98.2 dB at ff_hot). The crossing run at ff, 85 C, 4.5 V is not run
+       yet and is listed in signoff/pending.
+   * - R2
+     - A planted Miller fault (Cc on the cascode drain) moves no figure
+       that any row can see.
+     - high
+     - The circuit fault will return Cc to the mirror-side cascode source,
+       which makes the inner loop regenerative, and is judged by the model
+       row.
+     - Not built yet: the fault needs the behavioural model. Listed in
+       signoff/pending.
+   * - R3
+     - A bench that starts from an operating point can leave the test
+       register in any code and the reference at zero current, and pass a
+       powered-down circuit.
+     - high
+     - Every transient ramps VDDH and VDDL so that por_n resets the
+       register. The noise bench steers the register, level shifters and
+       reference with .nodeset. Every bench checks en, sel_iref, sel_iq and
+       the reference current (xbias.xmp2) and prints its figure as nan, or
+       removes the data file its measurement reads, when the check fails.
+     - State check in every bench. A copy of the noise run at tt with the
+       register set to 1001 by .nodeset gave a reference current of 2e-22 A
+       and state_ok = 0, so that run is voided.
+   * - R4
+     - A readout compared with a fixed 1 uA is off by -28 % to +54 % for a
+       perfect copy, because the reference moves with corner and sample.
+     - medium
+     - The readout bench takes the drain current of xbias.xmp2 in the same
+       run and sample and compares atest with a tenth of it.
+     - readout bench, 30 mismatch samples at each corner (reference_copy).
+   * - R5
+     - Codes that are bit reversals or one-place shifts of each other let
+       an extra tck edge or a reversed bit order enter the wrong mode.
+     - medium
+     - Codes 0000, 0101, 0110 and 1001 as planned. Every other code decodes
+       to normal.
+     - The logic bench with the extra-edge and reversed-order cases is not
+       built yet and is listed in signoff/pending.
+   * - R6
+     - The level shifter may not flip at ss, 0 C, VDDH 5.5 V and VDDL
+       1.62 V, a pair that no corner covers.
+     - medium
+     - hacor_ls limits its latch current with long series PMOS, so the
+       VDDL-level inputs win at that pair.
+     - A hand run of hacor_ls at that pair, recorded in the notes of
+       hacor_ls. As a sign-off row it is listed in signoff/pending with the
+       other crossing runs.
+   * - R7
+     - vddl_off only starts with VDDL absent, so the forced-low device is
+       tested by chance, and VDDL lost while running is never simulated.
+     - medium
+     - The vddl_off bench has both phases. Phase 2 runs at mid-scale with
+       en checked high, then ramps VDDL to 0 V and reads the output 10 us
+       later.
+     - vddl_off bench at every corner (vddl_absent). The forced-low fault
+       is not built yet and is listed in signoff/pending.
+   * - R8
+     - Non-dominant poles "above 3 times crossover" still allow 35 degrees
+       of margin, and the complex output pair sets the gain margin.
+     - medium
+     - Cc of 6.1 pF returns to the output-side cascode source. gmc is 260,
+       216 and 314 uS against gm1 of 112, 98 and 132 uS (tt, ss_cold,
+       ff_hot). The loop bench prints the gain margin and the closed-loop
+       poles from a .pz run.
+     - loop bench at every corner: phase margin 90.4 to 91.6 degrees, gain
+       margin 6.7 dB (ss_cold) to 15.5 dB (ff_hot).
+   * - R9
+     - Amplifier white noise is nearer 29 nV/rtHz than 20, and the NMOS
+       fold sinks dominate flicker noise.
+     - low
+     - gm1 is 132 uS at ff_hot (85 C). The sinks use L = 8 um. The noise
+       bench writes each device's share over the band to contributors.txt
+       in its run folder.
+     - noise bench at every corner: 65.1 to 76.3 uVrms against the 120
+       uVrms limit. The 70 uVrms stretch is missed at tt and ff_hot.
+   * - R10
+     - Entering power-down at out = 4.0 V, the driver discharges 10 pF in
+       nanoseconds and Cc pulls the fold node below VSS.
+     - low
+     - A 10 um NMOS (MK2) holds the fold node in power-down, a PMOS (MK3)
+       turns the mirror load off at once, and only a weak PMOS (MK1) lifts
+       the driver gate. The fold node's lowest level went from -0.66 V in
+       the first cut to -0.16 V at tt. The output still falls from 4.0 V in
+       about 0.1 us, not at a few V/us, because the driver already carries
+       150 uA when the source turns off.
+     - top bench entry into pd from 4.0 V, fold_min_v printed at every
+       corner.
+   * - S1
+     - The output-current readout was never run on transistors, and its
+       direction was not defined.
+     - medium
+     - iq100 is one 1.2 um finger of the 100-finger output source MSRC,
+       cascoded, sourced out of atest. The test level is out = 4.0 V
+       (DAC 1.33333 V), where the copy's Vsd is near MSRC's.
+     - readout_iq bench at every corner (output_current_copy, within
+       10 %): -2.5 %, -0.24 % and -1.4 % at tt, ss_cold and ff_hot.

@@ -1,0 +1,51 @@
+// ---------------------------------------------------------------------------
+// hacor_test   Serial test register and mode decode
+// ---------------------------------------------------------------------------
+
+module hacor_test (
+    input  logic tck,
+    input  logic tdi,
+    input  logic tle,
+    input  logic pd,
+    input  logic por_n,
+    output logic en,
+    output logic enb,
+    output logic sel_iref,
+    output logic sel_irefb,
+    output logic sel_iq,
+    output logic sel_iqb
+);
+
+    // Test codes
+    localparam logic [3:0] CODE_IREF = 4'b0101;
+    localparam logic [3:0] CODE_IQ   = 4'b0110;
+    localparam logic [3:0] CODE_OFF  = 4'b1001;
+
+    logic [3:0] shift;
+    logic [3:0] code;
+
+    // Shift and load
+    always_ff @(posedge tck or negedge por_n) begin
+        if (!por_n) begin
+            shift <= 4'b0000;
+            code  <= 4'b0000;
+        end else if (tle) begin
+            code  <= shift;
+        end else begin
+            shift <= {shift[2:0], tdi};
+        end
+    end
+
+    // Decode
+    // The readout selects follow en, because a readout of a powered-down
+    // driver carries no current.
+    assign en       = !pd && (code != CODE_OFF);
+    assign sel_iref = en && (code == CODE_IREF);
+    assign sel_iq   = en && (code == CODE_IQ);
+
+    // Complements for the differential level shifters
+    assign enb       = !en;
+    assign sel_irefb = !sel_iref;
+    assign sel_iqb   = !sel_iq;
+
+endmodule

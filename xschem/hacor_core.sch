@@ -1,0 +1,214 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {hacor_core   folded cascode, indirect compensation, class-A output} 0 -660 0 0 0.5 0.5 {}
+T {tail and input pair} 0 -540 0 0 0.35 0.35 {}
+T {fold sinks and cascodes} 0 160 0 0 0.35 0.35 {}
+T {cascode mirror load} 1400 -540 0 0 0.35 0.35 {}
+T {compensation and output stage} 2200 -540 0 0 0.35 0.35 {}
+T {power-down clamps} 2200 360 0 0 0.35 0.35 {}
+C {ipin.sym} -400 -500 0 0 {name=p1 lab=inp}
+C {ipin.sym} -400 -470 0 0 {name=p2 lab=inm}
+C {opin.sym} -400 -440 0 0 {name=p3 lab=out}
+C {ipin.sym} -400 -410 0 0 {name=p4 lab=vbp}
+C {ipin.sym} -400 -380 0 0 {name=p5 lab=vbpc}
+C {ipin.sym} -400 -350 0 0 {name=p6 lab=vbn}
+C {ipin.sym} -400 -320 0 0 {name=p7 lab=vbnc}
+C {ipin.sym} -400 -290 0 0 {name=p8 lab=en}
+C {ipin.sym} -400 -260 0 0 {name=p9 lab=enb}
+C {opin.sym} -400 -230 0 0 {name=p10 lab=iq100}
+C {iopin.sym} -400 -200 0 0 {name=p11 lab=vddh}
+C {iopin.sym} -400 -170 0 0 {name=p12 lab=vss}
+
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -450 0 0 {name=MT1 L=1 W=24 nf=4 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 380 -450 0 0 {name=l1 lab=vbp}
+C {lab_pin.sym} 420 -480 0 1 {name=l2 lab=vddh}
+C {lab_pin.sym} 420 -420 0 1 {name=l3 lab=t1}
+C {lab_pin.sym} 420 -450 0 1 {name=l4 lab=vddh}
+T {20 uA tail: four vbp units} 460 -480 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -350 0 0 {name=MT2 L=1 W=24 nf=4 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 380 -350 0 0 {name=l5 lab=vbpc}
+C {lab_pin.sym} 420 -380 0 1 {name=l6 lab=t1}
+C {lab_pin.sym} 420 -320 0 1 {name=l7 lab=tail}
+C {lab_pin.sym} 420 -350 0 1 {name=l8 lab=vddh}
+T {tail cascode} 460 -380 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -200 0 0 {name=MDA L=2 W=10 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -20 -200 0 0 {name=l9 lab=vddh}
+C {lab_pin.sym} 20 -230 0 1 {name=l10 lab=vddh}
+C {lab_pin.sym} 20 -170 0 1 {name=l11 lab=vddh}
+C {lab_pin.sym} 20 -200 0 1 {name=l12 lab=vddh}
+T {end dummy} 60 -230 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 250 -200 0 0 {name=M1A L=2 W=20 nf=2 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 230 -200 0 0 {name=l13 lab=inp}
+C {lab_pin.sym} 270 -230 0 1 {name=l14 lab=tail}
+C {lab_pin.sym} 270 -170 0 1 {name=l15 lab=f1}
+C {lab_pin.sym} 270 -200 0 1 {name=l16 lab=vddh}
+T {A B B A: each side two halves of W = 20;
+gm1 about 110 uS at 10 uA, near weak inversion} 100 -300 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 -200 0 0 {name=M2A L=2 W=20 nf=2 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 480 -200 0 0 {name=l17 lab=inm}
+C {lab_pin.sym} 520 -230 0 1 {name=l18 lab=tail}
+C {lab_pin.sym} 520 -170 0 1 {name=l19 lab=f2}
+C {lab_pin.sym} 520 -200 0 1 {name=l20 lab=vddh}
+
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 750 -200 0 0 {name=M2B L=2 W=20 nf=2 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 730 -200 0 0 {name=l21 lab=inm}
+C {lab_pin.sym} 770 -230 0 1 {name=l22 lab=tail}
+C {lab_pin.sym} 770 -170 0 1 {name=l23 lab=f2}
+C {lab_pin.sym} 770 -200 0 1 {name=l24 lab=vddh}
+
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -200 0 0 {name=M1B L=2 W=20 nf=2 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 980 -200 0 0 {name=l25 lab=inp}
+C {lab_pin.sym} 1020 -230 0 1 {name=l26 lab=tail}
+C {lab_pin.sym} 1020 -170 0 1 {name=l27 lab=f1}
+C {lab_pin.sym} 1020 -200 0 1 {name=l28 lab=vddh}
+
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1250 -200 0 0 {name=MDB L=2 W=10 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1230 -200 0 0 {name=l29 lab=vddh}
+C {lab_pin.sym} 1270 -230 0 1 {name=l30 lab=vddh}
+C {lab_pin.sym} 1270 -170 0 1 {name=l31 lab=vddh}
+C {lab_pin.sym} 1270 -200 0 1 {name=l32 lab=vddh}
+T {end dummy} 1310 -230 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 250 300 0 0 {name=MC1 L=1 W=30 nf=2 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 230 300 0 0 {name=l33 lab=vbnc}
+C {lab_pin.sym} 270 270 0 1 {name=l34 lab=o1}
+C {lab_pin.sym} 270 330 0 1 {name=l35 lab=f1}
+C {lab_pin.sym} 270 300 0 1 {name=l36 lab=vss}
+T {output-side cascode, the current buffer for Cc;
+gmc about 260 uS, above gm1 at every corner} 310 270 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 300 0 0 {name=MC2 L=1 W=30 nf=2 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 880 300 0 0 {name=l37 lab=vbnc}
+C {lab_pin.sym} 920 270 0 1 {name=l38 lab=d2}
+C {lab_pin.sym} 920 330 0 1 {name=l39 lab=f2}
+C {lab_pin.sym} 920 300 0 1 {name=l40 lab=vss}
+T {mirror-side cascode} 960 270 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 250 450 0 0 {name=MN1 L=8 W=80 nf=4 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 230 450 0 0 {name=l41 lab=vbn}
+C {lab_pin.sym} 270 420 0 1 {name=l42 lab=f1}
+C {lab_pin.sym} 270 480 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 270 450 0 1 {name=l44 lab=vss}
+T {fold sink, 25 uA: L = 8 against flicker noise,
+Vdsat 0.19 V at tt and below 0.3 V at ff_hot} 310 420 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 450 0 0 {name=MN2 L=8 W=80 nf=4 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 880 450 0 0 {name=l45 lab=vbn}
+C {lab_pin.sym} 920 420 0 1 {name=l46 lab=f2}
+C {lab_pin.sym} 920 480 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 920 450 0 1 {name=l48 lab=vss}
+
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 -450 0 0 {name=MP1 L=1 W=18 nf=2 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1380 -450 0 0 {name=l49 lab=d2}
+C {lab_pin.sym} 1420 -480 0 1 {name=l50 lab=vddh}
+C {lab_pin.sym} 1420 -420 0 1 {name=l51 lab=p1}
+C {lab_pin.sym} 1420 -450 0 1 {name=l52 lab=vddh}
+T {15 uA at the vbp units' density, so vbpc
+leaves it the same 0.75 V of Vsd} 1460 -480 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 -350 0 0 {name=MPC1 L=1 W=18 nf=2 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1380 -350 0 0 {name=l53 lab=vbpc}
+C {lab_pin.sym} 1420 -380 0 1 {name=l54 lab=p1}
+C {lab_pin.sym} 1420 -320 0 1 {name=l55 lab=o1}
+C {lab_pin.sym} 1420 -350 0 1 {name=l56 lab=vddh}
+
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -450 0 0 {name=MP2 L=1 W=18 nf=2 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1780 -450 0 0 {name=l57 lab=d2}
+C {lab_pin.sym} 1820 -480 0 1 {name=l58 lab=vddh}
+C {lab_pin.sym} 1820 -420 0 1 {name=l59 lab=p2}
+C {lab_pin.sym} 1820 -450 0 1 {name=l60 lab=vddh}
+
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -350 0 0 {name=MPC2 L=1 W=18 nf=2 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1780 -350 0 0 {name=l61 lab=vbpc}
+C {lab_pin.sym} 1820 -380 0 1 {name=l62 lab=p2}
+C {lab_pin.sym} 1820 -320 0 1 {name=l63 lab=d2}
+C {lab_pin.sym} 1820 -350 0 1 {name=l64 lab=vddh}
+T {low-voltage cascode diode of the mirror} 1860 -380 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 -250 0 0 {name=CC model=cap_mim_m3_1 W=55 L=55 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2200 -280 0 0 {name=l65 lab=f1}
+C {lab_pin.sym} 2200 -220 0 0 {name=l66 lab=out}
+T {Cc about 6.1 pF into the output-side cascode source:
+GBW about 2.9 MHz with no right-half-plane zero.
+Bottom plate on out, which already carries 10 pF} 2240 -300 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 0 0 0 {name=MDR L=1 W=50 nf=5 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2180 0 0 0 {name=l67 lab=o1}
+C {lab_pin.sym} 2220 -30 0 1 {name=l68 lab=out}
+C {lab_pin.sym} 2220 30 0 1 {name=l69 lab=vss}
+C {lab_pin.sym} 2220 0 0 1 {name=l70 lab=vss}
+T {driver: Vdsat 0.18 V at 150 uA, so it stays
+saturated at out = 0.5 V at ff_hot} 2260 -30 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2700 -450 0 0 {name=MSRC L=1 W=120 nf=100 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2680 -450 0 0 {name=l71 lab=vbp}
+C {lab_pin.sym} 2720 -480 0 1 {name=l72 lab=vddh}
+C {lab_pin.sym} 2720 -420 0 1 {name=l73 lab=out}
+C {lab_pin.sym} 2720 -450 0 1 {name=l74 lab=vddh}
+T {output source, 100 fingers of the copy's 1.2 um;
+Vdsat 0.18 V leaves room at out = 4.0 V and 4.5 V} 2760 -480 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2700 -250 0 0 {name=MQ L=1 W=1.2 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2680 -250 0 0 {name=l75 lab=vbp}
+C {lab_pin.sym} 2720 -280 0 1 {name=l76 lab=vddh}
+C {lab_pin.sym} 2720 -220 0 1 {name=l77 lab=q1}
+C {lab_pin.sym} 2720 -250 0 1 {name=l78 lab=vddh}
+T {one finger of MSRC: I_Q / 100, sourced
+into atest; its Vsd matches MSRC near out = 4.0 V} 2760 -280 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2700 -150 0 0 {name=MQC L=1 W=1.2 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2680 -150 0 0 {name=l79 lab=vbpc}
+C {lab_pin.sym} 2720 -180 0 1 {name=l80 lab=q1}
+C {lab_pin.sym} 2720 -120 0 1 {name=l81 lab=iq100}
+C {lab_pin.sym} 2720 -150 0 1 {name=l82 lab=vddh}
+
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 500 0 0 {name=MK1 L=20 W=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2180 500 0 0 {name=l83 lab=en}
+C {lab_pin.sym} 2220 470 0 1 {name=l84 lab=vddh}
+C {lab_pin.sym} 2220 530 0 1 {name=l85 lab=o1}
+C {lab_pin.sym} 2220 500 0 1 {name=l86 lab=vddh}
+T {weak pull-up turns the driver on slowly
+in power-down, so out falls at a few V/us} 2260 470 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2700 500 0 0 {name=MK2 L=0.5 W=10 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2680 500 0 0 {name=l87 lab=enb}
+C {lab_pin.sym} 2720 470 0 1 {name=l88 lab=f1}
+C {lab_pin.sym} 2720 530 0 1 {name=l89 lab=vss}
+C {lab_pin.sym} 2720 500 0 1 {name=l90 lab=vss}
+T {holds the fold node when Cc pulls it down} 2760 470 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3200 500 0 0 {name=MK3 L=0.5 W=1 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3180 500 0 0 {name=l103 lab=en}
+C {lab_pin.sym} 3220 470 0 1 {name=l104 lab=vddh}
+C {lab_pin.sym} 3220 530 0 1 {name=l105 lab=d2}
+C {lab_pin.sym} 3220 500 0 1 {name=l106 lab=vddh}
+T {turns the mirror load off at once, so only
+MK1 lifts the driver gate} 3260 470 0 0 0.2 0.2 {}
+
+T {estimated wire loads} 1400 160 0 0 0.35 0.35 {}
+C {capa.sym} 1400 300 0 0 {name=Cw1 value=20f}
+C {lab_pin.sym} 1400 270 0 0 {name=l91 lab=f1}
+C {lab_pin.sym} 1400 330 0 0 {name=l92 lab=vss}
+C {capa.sym} 1550 300 0 0 {name=Cw2 value=20f}
+C {lab_pin.sym} 1550 270 0 0 {name=l93 lab=f2}
+C {lab_pin.sym} 1550 330 0 0 {name=l94 lab=vss}
+C {capa.sym} 1700 300 0 0 {name=Cw3 value=20f}
+C {lab_pin.sym} 1700 270 0 0 {name=l95 lab=o1}
+C {lab_pin.sym} 1700 330 0 0 {name=l96 lab=vss}
+C {capa.sym} 1850 300 0 0 {name=Cw4 value=10f}
+C {lab_pin.sym} 1850 270 0 0 {name=l97 lab=d2}
+C {lab_pin.sym} 1850 330 0 0 {name=l98 lab=vss}
+C {capa.sym} 2000 300 0 0 {name=Cw5 value=10f}
+C {lab_pin.sym} 2000 270 0 0 {name=l99 lab=tail}
+C {lab_pin.sym} 2000 330 0 0 {name=l100 lab=vss}
+C {capa.sym} 1400 450 0 0 {name=Cw6 value=50f}
+C {lab_pin.sym} 1400 420 0 0 {name=l101 lab=out}
+C {lab_pin.sym} 1400 480 0 0 {name=l102 lab=vss}
