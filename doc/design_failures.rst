@@ -1,0 +1,71 @@
+=============================
+Hacor design failure notes
+=============================
+
+Each note below records one failure met while the first circuit was
+designed, with its cause and fix. Figures come from runs of
+``signoff sim signoff/hacor.toml BENCH`` on the schematic, or from the hand
+runs of the first netlists, as each note says.
+
+1. Reference kept its start-up current
+=======================================
+
+The first start-up circuit pulled its sense node up with one PMOS of
+W/L = 0.5/20 and a gate at VSS. In hand runs of hacor_bias at tt it
+sourced about 6 uA, more than the release NMOS could sink, so the kick
+device stayed on, the reference ran at 12 uA and ignored its resistor.
+The pull-up is now four such PMOS in series (1.2 uA) and the release NMOS
+MS2 is 4 um wide. The sense node then sits at 14 mV and the reference
+follows its resistor.
+
+2. Open-loop gain at ff_hot
+============================
+
+The first gain run gave 86 dB at ff_hot against 108 dB at tt. The vbnc
+diode (W/L = 1/10) carried a large overdrive that grew by about 1.4 times
+at ff_hot, which put the fold nodes at 0.85 V. With the driver's gate at
+1.0 V the output-side cascode kept 0.16 V of Vds against a Vdsat of
+0.15 V and left saturation. The diode was widened to 2 um. The fold nodes
+now sit at 0.39 V (tt), 0.32 V (ss_cold) and 0.55 V (ff_hot), above the
+sinks' Vdsat at each corner, and the worst gain is 98.2 dB at ff_hot with
+the output at 0.5 V.
+
+3. Output-current copy off by 29 %
+===================================
+
+The first iq100 copy was a 1.8 um PMOS against an output source of
+18 fingers of 10 um. In a hand run at out = 4.0 V it gave 2.15 uA for a
+source current of 167 uA, 29 % above one hundredth, because the narrow
+device has a lower threshold. The output source is now 100 fingers of
+1.2 um and the copy is one such finger, cascoded. The readout_iq bench
+gives -2.6 % at tt.
+
+4. Fold node below VSS on power-down entry
+===========================================
+
+The top bench enters power-down with the output at 4.0 V. In the first
+cut the fold node fell to -0.66 V at tt. The bias went off faster than
+the mirror load, so the load lifted the driver's gate, the driver emptied
+the 10 pF load in about 0.1 us, and Cc pulled the fold node down with
+some 240 uA against a 2 um clamp. The clamp MK2 is now 10/0.5, a PMOS MK3
+turns the mirror load off with en, and the weak pull-up MK1 is 0.5/20.
+The fold node's lowest level is -0.16 V at tt. The output still falls in
+about 0.1 us, because the driver already carries 150 uA when the output
+source turns off.
+
+5. Test register stored wrong bits
+===================================
+
+The first readout run at tt never entered the reference readout: after
+code 0101 was shifted in and loaded, the code register still read 0000
+and the state check voided the run. In a logic-only run the result
+changed with the maximum time step (2 ns failed, 20 ns passed), and code
+0110 loaded where 0101 did not. The kit's standard cells carry no
+junction or wire capacitance, and at ngspice's default tolerances a
+flip-flop's master latch can flip within one step and store a wrong bit
+with no warning. The readout benches now set reltol = 1e-4,
+abstol = 1e-14 and chgtol = 1e-16 with a 2 ns maximum step, which loaded
+both codes at tt, ss and ff in logic-only runs and in the whole circuit.
+Each readout run takes about 40 s instead of 9 s. The other transient
+benches shift no code, so they keep the default tolerances, and every
+bench keeps its state check.
