@@ -1,0 +1,108 @@
+# Hacor
+
+Hacor is a low-noise bias driver IP in SKY130 (sky130A). It buffers a
+1.8 V-domain DAC voltage of 0.17 V to 1.33 V, fed through 10 kOhm, onto a
+transducer bias node with a gain of 3: 0.5 V to 4.0 V into 10 pF in
+parallel with 200 kOhm, from a VDDH rail of 4.5 V to 5.5 V. The amplifier
+is a folded cascode with a PMOS input pair and a class-A output stage,
+compensated indirectly: Cc returns from the output to the source of the
+output-side NMOS cascode, which acts as a current buffer, so no
+right-half-plane zero forms. A serial test register in the VDDL domain
+(1.62 V to 1.98 V) selects normal operation, a readout of the reference
+current or of the output-stage current on atest, or power-down.
+
+## 1 Block diagram
+
+```
+  tck tdi tle pd (VDDL)                                   VDDH domain
+        |        +-----------+  en, sel_iref, sel_iq  +-----------+
+        +------->| hacor_test|----------------------->|  hacor_ls |---+ en/enb, sel
+                 |  (logic)  |<--- por_n ---+         |   (x 3)   |   |
+                 +-----------+              |         +-----------+   |
+                                      +-----------+       ^ lost      |
+                             vddl --->| hacor_det |-------+           |
+                                      +-----------+                   v
+                 +-----------+  vbp vbpc vbn vbnc   +-----------+
+                 | hacor_bias|--------------------->| hacor_core|----+----> out
+                 +-----------+                      |  Cc, out  |    |
+  in (DAC via 10 kOhm) ---------------------- inp ->|  stage    |    |
+                       |  iref10          +- inm -->+-----------+    |
+                       v                  |   +--------+   | iq100   |
+                 +-----------+            +---|hacor_fb|<--|---------+
+       atest <---| hacor_tsw |<-- sel         +--------+   |
+                 +-----------+<-----------------------------+
+```
+
+The leaf cells are xschem schematics in `xschem/`. The test register is
+SystemVerilog (`rtl/hacor_test.sv`), synthesised to sky130_fd_sc_hd cells
+and simulated as the kit's transistors. The top level `spice/hacor.spice`
+is hand-written SPICE with the estimated wire loads between blocks.
+
+## 2 Results
+
+The figures below come from `signoff run signoff/hacor.toml`, the run that
+CI makes, on 2026-12-24 from the sources of this commit. Every figure is
+from the schematic (xschem netlists with estimated wire loads and the
+synthesised register as transistors); nothing is drawn or extracted yet.
+The corners are tt (5.0 V, 27 C, VDDL 1.8 V), ss_cold (4.5 V, 0 C,
+VDDL 1.62 V, resistors and capacitors high) and ff_hot (5.5 V, 85 C,
+VDDL 1.98 V, resistors and capacitors low).
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Phase margin (deg) | at least 55 | 91.1 | 91.6 | 90.4 | met |
+| Gain margin (dB) | reported | 11.1 | 6.7 | 15.5 | reported |
+| Output noise, 100 Hz to 100 kHz (uVrms) | at most 120 | 70.0 | 65.1 | 76.3 | met |
+| Output noise, stretch (uVrms) | at most 70 | 70.0 | 65.1 | 76.3 | missed at tt and ff_hot |
+| Settling of the 0.5 V to 4.0 V step to 4 mV (us) | at most 10 | 1.71 | 2.79 | 1.12 | met |
+| THD at 1 kHz, 3.5 Vpp (dB) | at most -60 | -112.6 | -94.3 | -108.3 | met |
+| Loaded DC open-loop gain, worst of three levels (dB) | at least 90 | 105.9 | 105.5 | 98.2 | met |
+| Reference copy, mean - 3 sigma to mean + 3 sigma of 30 samples (%) | within 3 | -0.94 to 1.70 | -1.14 to 2.02 | -0.75 to 1.20 | met |
+| Output-current copy, code 0110 at out = 4.0 V (%) | within 10 | -2.60 | -0.26 | -1.55 | met |
+| Total power at mid-scale (mW) | at most 2.0 (tt) | 1.43 | 1.01 | 2.27 | met at tt |
+| Closed-loop bandwidth, stretch (kHz) | at least 500 | 958 | 775 | 1290 | met |
+| Whole circuit, three DAC codes (mV) | at most 50 | 2.75 | 1.13 | 12.49 | met |
+| Start-up under either supply order (mV) | at most 50 | 2.60 | 1.08 | 12.42 | met |
+| Output while VDDL is absent (mV) | at most 50 | 0.00 | 0.00 | 0.00 | met |
+
+The sign-off run measures power at tt alone, as its row asks; the power at
+ss_cold and ff_hot comes from `signoff sim signoff/hacor.toml power --corner
+ss_cold,ff_hot` on the same sources, also on the schematic. The gain margin
+is printed by the loop bench of the sign-off run and is bound by no row. The rows of the behavioural model, the logic
+bench, the reset test and the logic flow have no bench yet and stand in
+`signoff/pending`.
+
+## 3 Tools
+
+The project needs these tools on the path: `signoff` (the sign-off
+command), ngspice, xschem, Yosys with read_slang, tclsh, GNU make and
+Python 3 with NumPy and pytest. The SKY130 kit is read from `$PDK_ROOT`
+(default `/opt/pdk`). `.ci/run` installs pytest and make where they are
+missing.
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. While
+`signoff/pending` lists an item, `signoff run` ends `SIGNOFF OPEN` at best.
+
+## 4 Use
+
+| command | what it does |
+|---|---|
+| `make` | netlists the schematics, synthesises the register and runs the whole circuit at tt (the top bench) |
+| `make test` | runs the pytest tests of the Python measurements |
+| `make check` | `make test`, then `signoff run signoff/hacor.toml` |
+| `signoff sim signoff/hacor.toml BENCH --corner tt` | runs one bench at one corner while designing |
+
+## 5 Contents
+
+The project is laid out as in the following table.
+
+| folder | contents |
+|---|---|
+| `xschem/` | leaf cells hacor_bias, hacor_core, hacor_fb, hacor_tsw, hacor_ls, hacor_det |
+| `rtl/`, `logic/` | test register, its Yosys script and the SPICE netlist writer |
+| `spice/` | top level hacor |
+| `benches/` | ngspice decks, one for each bench of `signoff/hacor.toml` |
+| `measure/` | phase margin, THD, integrated noise and settling from the decks' data |
+| `tests/` | pytest tests of `measure/`, their cases, and the planted faults |
+| `signoff/` | configuration, the copy of the locked limits, and the pending list |
+| `doc/` | design review record and design failure notes |
