@@ -28,7 +28,7 @@ at ff_hot, which put the fold nodes at 0.85 V. With the driver's gate at
 0.15 V and left saturation. The diode was widened to 2 um. The fold nodes
 now sit at 0.39 V (tt), 0.32 V (ss_cold) and 0.55 V (ff_hot), above the
 sinks' Vdsat at each corner, and the worst gain is 98.2 dB at ff_hot with
-the output at 0.5 V.
+the output at 0.5 V (100.6 dB after the change of note 6).
 
 3. Output-current copy off by 29 %
 ===================================
@@ -69,3 +69,16 @@ both codes at tt, ss and ff in logic-only runs and in the whole circuit.
 Each readout run takes about 40 s instead of 9 s. The other transient
 benches shift no code, so they keep the default tolerances, and every
 bench keeps its state check.
+
+6. Noise stretch missed
+========================
+
+With the mirror load MP1 and MP2 at W/L = 18/1 the noise bench gave 70.0,
+65.1 and 76.3 uVrms at tt, ss_cold and ff_hot, so the 70 uVrms stretch
+was missed at tt and ff_hot. The contributor list of the tt run put the
+two mirror devices first, at 33 uV each and almost all of it flicker
+noise, ahead of the fold sinks (24 uV each) and the divider. The mirror
+devices are now 72/4: the same W/L and overdrive, a quarter of the
+flicker noise density per device. The noise bench then gave 54.5, 52.8
+and 57.0 uVrms, the gain margin rose to 15.6 dB or more, and the phase
+margin stayed near 89 degrees.

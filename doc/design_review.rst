@@ -42,10 +42,10 @@ The cases are listed in the following table.
        reference at the fold node's own Vds. The first cut still lost gain
        at ff_hot because the vbnc diode lifted the fold node to 0.85 V and
        the output-side cascode into triode (86 dB); a wider vbnc diode put
-       the fold node at 0.32 V to 0.55 V over the corners (section 3 of
-       the design failure notes).
+       the fold node at 0.32 V to 0.55 V over the corners (note 2 of the
+       design failure notes).
      - gain bench at 0.5 V, mid-scale and 4.0 V at every corner (worst
-       98.2 dB at ff_hot). The crossing run at ff, 85 C, 4.5 V is not run
+       100.6 dB at ff_hot). The crossing run at ff, 85 C, 4.5 V is not run
        yet and is listed in signoff/pending.
    * - R2
      - A planted Miller fault (Cc on the cascode drain) moves no figure
@@ -110,17 +110,18 @@ The cases are listed in the following table.
        216 and 314 uS against gm1 of 112, 98 and 132 uS (tt, ss_cold,
        ff_hot). The loop bench prints the gain margin and the closed-loop
        poles from a .pz run.
-     - loop bench at every corner: phase margin 90.4 to 91.6 degrees, gain
-       margin 6.7 dB (ss_cold) to 15.5 dB (ff_hot).
+     - loop bench at every corner: phase margin 88.9 to 90.5 degrees, gain
+       margin 15.6 dB (ss_cold) to 21.0 dB (ff_hot).
    * - R9
      - Amplifier white noise is nearer 29 nV/rtHz than 20, and the NMOS
        fold sinks dominate flicker noise.
      - low
-     - gm1 is 132 uS at ff_hot (85 C). The sinks use L = 8 um. The noise
-       bench writes each device's share over the band to contributors.txt
-       in its run folder.
-     - noise bench at every corner: 65.1 to 76.3 uVrms against the 120
-       uVrms limit. The 70 uVrms stretch is missed at tt and ff_hot.
+     - gm1 is 132 uS at ff_hot (85 C). The sinks use L = 8 um and the
+       mirror load L = 4 um against flicker noise. The noise bench writes
+       each device's share over the band to contributors.txt in its run
+       folder.
+     - noise bench at every corner: 52.8 to 57.0 uVrms against the 120
+       uVrms limit and the 70 uVrms stretch.
    * - R10
      - Entering power-down at out = 4.0 V, the driver discharges 10 pF in
        nanoseconds and Cc pulls the fold node below VSS.

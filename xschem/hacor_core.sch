@@ -106,13 +106,13 @@ C {lab_pin.sym} 920 420 0 1 {name=l46 lab=f2}
 C {lab_pin.sym} 920 480 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 920 450 0 1 {name=l48 lab=vss}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 -450 0 0 {name=MP1 L=1 W=18 nf=2 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 -450 0 0 {name=MP1 L=4 W=72 nf=4 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1380 -450 0 0 {name=l49 lab=d2}
 C {lab_pin.sym} 1420 -480 0 1 {name=l50 lab=vddh}
 C {lab_pin.sym} 1420 -420 0 1 {name=l51 lab=p1}
 C {lab_pin.sym} 1420 -450 0 1 {name=l52 lab=vddh}
-T {15 uA at the vbp units' density, so vbpc
-leaves it the same 0.75 V of Vsd} 1460 -480 0 0 0.2 0.2 {}
+T {15 uA at the vbp units' W/L, so vbpc leaves it
+about 0.75 V of Vsd; L = 4 against flicker noise} 1460 -480 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 -350 0 0 {name=MPC1 L=1 W=18 nf=2 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1380 -350 0 0 {name=l53 lab=vbpc}
@@ -120,7 +120,7 @@ C {lab_pin.sym} 1420 -380 0 1 {name=l54 lab=p1}
 C {lab_pin.sym} 1420 -320 0 1 {name=l55 lab=o1}
 C {lab_pin.sym} 1420 -350 0 1 {name=l56 lab=vddh}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -450 0 0 {name=MP2 L=1 W=18 nf=2 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -450 0 0 {name=MP2 L=4 W=72 nf=4 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1780 -450 0 0 {name=l57 lab=d2}
 C {lab_pin.sym} 1820 -480 0 1 {name=l58 lab=vddh}
 C {lab_pin.sym} 1820 -420 0 1 {name=l59 lab=p2}
