@@ -40,37 +40,38 @@ is hand-written SPICE with the estimated wire loads between blocks.
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/hacor.toml`, the run that
-CI makes, on 2026-12-24 from the sources of this commit. Every figure is
-from the schematic (xschem netlists with estimated wire loads and the
-synthesised register as transistors); nothing is drawn or extracted yet.
-The corners are tt (5.0 V, 27 C, VDDL 1.8 V), ss_cold (4.5 V, 0 C,
-VDDL 1.62 V, resistors and capacitors high) and ff_hot (5.5 V, 85 C,
-VDDL 1.98 V, resistors and capacitors low).
+The figures below come from `.ci/run` (`make check`, whose last step is
+`signoff run signoff/hacor.toml`) in a fresh clone on 2026-12-24, from the
+sources of this commit. That run ended `SIGNOFF OPEN` with every measured
+binding row met. Every figure is from the schematic (xschem netlists with
+estimated wire loads, and the synthesised register as transistors).
+Nothing is drawn or extracted yet. The corners are tt (5.0 V, 27 C, VDDL
+1.8 V), ss_cold (4.5 V, 0 C, VDDL 1.62 V, resistors and capacitors high)
+and ff_hot (5.5 V, 85 C, VDDL 1.98 V, resistors and capacitors low).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Phase margin (deg) | at least 55 | 91.1 | 91.6 | 90.4 | met |
-| Gain margin (dB) | reported | 11.1 | 6.7 | 15.5 | reported |
-| Output noise, 100 Hz to 100 kHz (uVrms) | at most 120 | 70.0 | 65.1 | 76.3 | met |
-| Output noise, stretch (uVrms) | at most 70 | 70.0 | 65.1 | 76.3 | missed at tt and ff_hot |
-| Settling of the 0.5 V to 4.0 V step to 4 mV (us) | at most 10 | 1.71 | 2.79 | 1.12 | met |
-| THD at 1 kHz, 3.5 Vpp (dB) | at most -60 | -112.6 | -94.3 | -108.3 | met |
-| Loaded DC open-loop gain, worst of three levels (dB) | at least 90 | 105.9 | 105.5 | 98.2 | met |
+| Phase margin (deg) | at least 55 | 89.8 | 90.5 | 88.9 | met |
+| Gain margin (dB) | reported | 17.9 | 15.6 | 21.0 | reported |
+| Output noise, 100 Hz to 100 kHz (uVrms) | at most 120 | 54.5 | 52.8 | 57.0 | met |
+| Output noise, stretch (uVrms) | at most 70 | 54.5 | 52.8 | 57.0 | met |
+| Settling of the 0.5 V to 4.0 V step to 4 mV (us) | at most 10 | 1.70 | 2.27 | 1.10 | met |
+| THD at 1 kHz, 3.5 Vpp (dB) | at most -60 | -112.8 | -94.3 | -109.2 | met |
+| Loaded DC open-loop gain, worst of three levels (dB) | at least 90 | 108.5 | 107.8 | 100.6 | met |
 | Reference copy, mean - 3 sigma to mean + 3 sigma of 30 samples (%) | within 3 | -0.94 to 1.70 | -1.14 to 2.02 | -0.75 to 1.20 | met |
-| Output-current copy, code 0110 at out = 4.0 V (%) | within 10 | -2.60 | -0.26 | -1.55 | met |
-| Total power at mid-scale (mW) | at most 2.0 (tt) | 1.43 | 1.01 | 2.27 | met at tt |
-| Closed-loop bandwidth, stretch (kHz) | at least 500 | 958 | 775 | 1290 | met |
-| Whole circuit, three DAC codes (mV) | at most 50 | 2.75 | 1.13 | 12.49 | met |
-| Start-up under either supply order (mV) | at most 50 | 2.60 | 1.08 | 12.42 | met |
+| Output-current copy, code 0110 at out = 4.0 V (%) | within 10 | -2.59 | -0.25 | -1.51 | met |
+| Total power at mid-scale (mW) | at most 2.0 (tt) | 1.43 | 1.01 | 2.26 | met at tt |
+| Closed-loop bandwidth, stretch (kHz) | at least 500 | 977 | 789 | 1320 | met |
+| Whole circuit, three DAC codes (mV) | at most 50 | 1.81 | 0.66 | 6.21 | met |
+| Start-up under either supply order (mV) | at most 50 | 1.76 | 0.65 | 6.17 | met |
 | Output while VDDL is absent (mV) | at most 50 | 0.00 | 0.00 | 0.00 | met |
 
-The sign-off run measures power at tt alone, as its row asks; the power at
-ss_cold and ff_hot comes from `signoff sim signoff/hacor.toml power --corner
-ss_cold,ff_hot` on the same sources, also on the schematic. The gain margin
-is printed by the loop bench of the sign-off run and is bound by no row. The rows of the behavioural model, the logic
-bench, the reset test and the logic flow have no bench yet and stand in
-`signoff/pending`.
+The sign-off run measures power at tt alone, as its row asks. The power at
+ss_cold and ff_hot comes from `signoff sim signoff/hacor.toml power
+--corner ss_cold,ff_hot` on the same sources, also on the schematic. The
+gain margin is printed by the loop bench of the sign-off run and is bound
+by no row. The rows of the behavioural model, the logic bench, the reset
+test and the logic flow have no bench yet and stand in `signoff/pending`.
 
 ## 3 Tools
 
