@@ -11,9 +11,10 @@ runs of the first netlists, as each note says.
 =======================================
 
 The first start-up circuit pulled its sense node up with one PMOS of
-W/L = 0.5/20 and a gate at VSS. In hand runs of hacor_bias at tt it
-sourced about 6 uA, more than the release NMOS could sink, so the kick
-device stayed on, the reference ran at 12 uA and ignored its resistor.
+W/L = 0.5/20 and a gate at VSS, against a 2 um release NMOS. In hand runs
+of hacor_bias at tt the sense node stayed near 1 V, so the kick device
+kept pulling on pref, and the reference ran at 11.8 uA whether its
+resistor was 40 or 60 squares long.
 The pull-up is now four such PMOS in series (1.2 uA) and the release NMOS
 MS2 is 4 um wide. The sense node then sits at 14 mV and the reference
 follows its resistor.

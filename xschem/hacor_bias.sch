@@ -199,7 +199,8 @@ C {lab_pin.sym} 2380 350 0 0 {name=l100 lab=vbnc}
 C {lab_pin.sym} 2420 320 0 1 {name=l101 lab=vbnc}
 C {lab_pin.sym} 2420 380 0 1 {name=l102 lab=vss}
 C {lab_pin.sym} 2420 350 0 1 {name=l103 lab=vss}
-T {narrow diode: vbnc puts the fold nodes near 0.6 V} 2460 320 0 0 0.2 0.2 {}
+T {narrow diode: vbnc puts the fold nodes near 0.4 V
+at tt and 0.55 V at ff_hot} 2460 320 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 700 0 0 {name=MK1 L=0.5 W=1 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -20 700 0 0 {name=l104 lab=en}
