@@ -14,7 +14,7 @@ The first start-up circuit pulled its sense node up with one PMOS of
 W/L = 0.5/20 and a gate at VSS, against a 2 um release NMOS. In hand runs
 of hacor_bias at tt the sense node stayed near 1 V, so the kick device
 kept pulling on pref, and the reference ran at 11.8 uA whether its
-resistor was 40 or 60 squares long.
+resistor was 40 um or 60 um long.
 The pull-up is now four such PMOS in series (1.2 uA) and the release NMOS
 MS2 is 4 um wide. The sense node then sits at 14 mV and the reference
 follows its resistor.
