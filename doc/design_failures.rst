@@ -83,3 +83,17 @@ devices are now 72/4: the same W/L and overdrive, a quarter of the
 flicker noise density per device. The noise bench then gave 54.5, 52.8
 and 57.0 uVrms, the gain margin rose to 15.6 dB or more, and the phase
 margin stayed near 89 degrees.
+
+7. Shift register took a neighbour's new bit
+=============================================
+
+With the tolerances of note 5 in place, the first whole sign-off run still
+voided 6 of the 90 readout runs (30 mismatch samples at each corner). In
+tt sample 3 the third tck edge put shift_1's new bit into shift_2, and the
+register went on to load 1001, the power-down code. All eight flip-flops
+took the tester's 5 ns edge through 1 kOhm directly, so a flip-flop that
+switched early on the slow edge changed its output while a later one was
+still sampling. The SPICE netlist writer now drives every flip-flop's
+clock from one sky130_fd_sc_hd__clkbuf_2 on tck, as the flow's clock tree
+will. The next run of the 90 readout samples gave a valid figure in every
+sample, with the copy within -1.14 % to 2.02 % (mean and 3 sigma).

@@ -35,7 +35,9 @@ current or of the output-stage current on atest, or power-down.
 
 The leaf cells are xschem schematics in `xschem/`. The test register is
 SystemVerilog (`rtl/hacor_test.sv`), synthesised to sky130_fd_sc_hd cells
-and simulated as the kit's transistors. The top level `spice/hacor.spice`
+and simulated as the kit's transistors. The SPICE netlist writer drives
+the register's clock through one clkbuf_2, which stands in for the flow's
+clock tree. The top level `spice/hacor.spice`
 is hand-written SPICE with the estimated wire loads between blocks.
 
 ## 2 Results
