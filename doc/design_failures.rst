@@ -35,9 +35,10 @@ the output at 0.5 V (100.6 dB after the change of note 6).
 ===================================
 
 The first iq100 copy was a 1.8 um PMOS against an output source of
-18 fingers of 10 um. In a hand run at out = 4.0 V it gave 2.15 uA for a
-source current of 167 uA, 29 % above one hundredth, because the narrow
-device has a lower threshold. The output source is now 100 fingers of
+18 fingers of 10 um. In a hand run at mid-scale (out = 2.25 V) it gave
+2.15 uA for a source current of 167 uA, 29 % above one hundredth. A sweep
+of the finger width showed that the narrow device carries more current per
+micron than the 10 um fingers. The output source is now 100 fingers of
 1.2 um and the copy is one such finger, cascoded. The readout_iq bench
 gives -2.6 % at tt.
 
