@@ -98,3 +98,43 @@ still sampling. The SPICE netlist writer now drives every flip-flop's
 clock from one sky130_fd_sc_hd__clkbuf_2 on tck, as the flow's clock tree
 will. The next run of the 90 readout samples gave a valid figure in every
 sample, with the copy within -1.14 % to 2.02 % (mean and 3 sigma).
+
+8. Supply step moved the output by 5 mV
+========================================
+
+A supply run (benches/supply.sp, VDDH stepped from 4.5 V to 5.5 V at
+mid-scale) gave an output shift of 5.03 mV at tt, and an AC run of the
+same state gave 47.8 dB of rejection at 1 kHz. The mirror-side cascode MC2
+had its drain d2 one PMOS gate voltage below VDDH, so it carried 2.8 V to
+3.9 V, and the kit's impact-ionisation model drew a substrate current
+from it that grew by some 150 nA to 200 nA over the step, while MC1 on
+the output side stayed near 0.4 V of Vds. A diode-connected PMOS (MLS)
+now sits between d2 and MC2's drain and takes about 2 V off it. The shift
+is 0.26, 0.35 and 0.32 mV per volt at tt, ss_cold and ff_hot, the
+rejection at 1 kHz 68 dB or more, and the worst error of the top bench at
+ff_hot fell from 6.2 mV to 1.3 mV. Runs of ``signoff sim signoff/hacor.toml
+supply --corner tt,ss_cold,ff_hot`` on the schematic.
+
+9. Level-shift diode drew its own substrate current
+====================================================
+
+The first MLS was 3/2, and a hand operating point of the core at ss_cold
+and VDDH = 4.5 V put the output 78 mV high at the bottom of the range
+(input offset 26 mV). The device's own substrate current was 2.25 uA of
+its 14 uA. The kit's pfet_g5v0d10v5 bins between L = 1 um and L = 4 um
+have small or negative beta0 for impact ionisation, so a short PMOS with
+2 V across it leaks a large share of its current into the well. MLS is
+now 8/4, in the bin with beta0 near 37 V, where its substrate current is
+below 1 pA. At W = 8 it leaves MC2 0.62 V of Vds at ff, 85 C and 4.5 V
+against a Vdsat of 0.13 V.
+
+10. Distribution cascodes left MD1 in triode
+=============================================
+
+The cascodes MDC1 and MDC2 that now hold MD1 and MD2 still against VDDH
+first took their gate from a 1/4 diode (MNX), which put vcn at 1.10 V and
+MD1's drain at 0.18 V against a Vdsat of 0.17 V at tt. MNX is now 1/16,
+so vcn is 1.44 V and MD1 keeps 0.43 V (0.35 V at ss_cold, 0.59 V at
+ff_hot, against 0.14 V and 0.24 V). Over the 4.5 V to 5.5 V step at tt the
+reference moves 3.0 %, MD1 3.8 %, the tail 5.4 % and the fold sinks 5.0 %,
+from hand operating points of the bias, core and divider.

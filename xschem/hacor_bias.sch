@@ -118,7 +118,7 @@ T {no kick while powered down} 1560 220 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -100 0 0 {name=MD1 L=4 W=10 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1780 -100 0 0 {name=l56 lab=nref}
-C {lab_pin.sym} 1820 -130 0 1 {name=l57 lab=vbp}
+C {lab_pin.sym} 1820 -130 0 1 {name=l57 lab=md1}
 C {lab_pin.sym} 1820 -70 0 1 {name=l58 lab=vss}
 C {lab_pin.sym} 1820 -100 0 1 {name=l59 lab=vss}
 T {5 uA into the vbp master} 1860 -130 0 0 0.2 0.2 {}
@@ -140,10 +140,40 @@ T {cascode as in the core, so the master sees the core's Vsd} 1860 -280 0 0 0.2 
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 -100 0 0 {name=MD2 L=4 W=5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2380 -100 0 0 {name=l68 lab=nref}
-C {lab_pin.sym} 2420 -130 0 1 {name=l69 lab=vbpc}
+C {lab_pin.sym} 2420 -130 0 1 {name=l69 lab=md2}
 C {lab_pin.sym} 2420 -70 0 1 {name=l70 lab=vss}
 C {lab_pin.sym} 2420 -100 0 1 {name=l71 lab=vss}
 T {2.5 uA} 2460 -130 0 0 0.2 0.2 {}
+
+T {distribution cascodes} 3000 -440 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 -300 0 0 {name=MPX L=20 W=2 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2980 -300 0 0 {name=l140 lab=pref}
+C {lab_pin.sym} 3020 -330 0 1 {name=l141 lab=vddh}
+C {lab_pin.sym} 3020 -270 0 1 {name=l142 lab=vcn}
+C {lab_pin.sym} 3020 -300 0 1 {name=l143 lab=vddh}
+T {one finger of MP2: 1 uA} 3060 -330 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 -100 0 0 {name=MNX L=16 W=1 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2980 -100 0 0 {name=l144 lab=vcn}
+C {lab_pin.sym} 3020 -130 0 1 {name=l145 lab=vcn}
+C {lab_pin.sym} 3020 -70 0 1 {name=l146 lab=vss}
+C {lab_pin.sym} 3020 -100 0 1 {name=l147 lab=vss}
+T {weak diode: vcn about 0.5 V above a cascode's
+Vgs, so MD1 and MD2 keep some 0.4 V of Vds} 3060 -130 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3400 -200 0 0 {name=MDC1 L=1 W=10 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3380 -200 0 0 {name=l148 lab=vcn}
+C {lab_pin.sym} 3420 -230 0 1 {name=l149 lab=vbp}
+C {lab_pin.sym} 3420 -170 0 1 {name=l150 lab=md1}
+C {lab_pin.sym} 3420 -200 0 1 {name=l151 lab=vss}
+T {holds MD1's drain still as VDDH moves} 3460 -230 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3800 -200 0 0 {name=MDC2 L=1 W=5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3780 -200 0 0 {name=l152 lab=vcn}
+C {lab_pin.sym} 3820 -230 0 1 {name=l153 lab=vbpc}
+C {lab_pin.sym} 3820 -170 0 1 {name=l154 lab=md2}
+C {lab_pin.sym} 3820 -200 0 1 {name=l155 lab=vss}
+T {same for MD2, at its current density} 3860 -230 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 -300 0 0 {name=MBD L=8 W=1 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2380 -300 0 0 {name=l72 lab=vbpc}

@@ -87,7 +87,7 @@ gmc about 260 uS, above gm1 at every corner} 310 270 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 300 0 0 {name=MC2 L=1 W=30 nf=2 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 880 300 0 0 {name=l37 lab=vbnc}
-C {lab_pin.sym} 920 270 0 1 {name=l38 lab=d2}
+C {lab_pin.sym} 920 270 0 1 {name=l38 lab=d3}
 C {lab_pin.sym} 920 330 0 1 {name=l39 lab=f2}
 C {lab_pin.sym} 920 300 0 1 {name=l40 lab=vss}
 T {mirror-side cascode} 960 270 0 0 0.2 0.2 {}
@@ -132,6 +132,16 @@ C {lab_pin.sym} 1820 -380 0 1 {name=l62 lab=p2}
 C {lab_pin.sym} 1820 -320 0 1 {name=l63 lab=d2}
 C {lab_pin.sym} 1820 -350 0 1 {name=l64 lab=vddh}
 T {low-voltage cascode diode of the mirror} 1860 -380 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -250 0 0 {name=MLS L=4 W=8 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1780 -250 0 0 {name=l107 lab=d3}
+C {lab_pin.sym} 1820 -280 0 1 {name=l108 lab=d2}
+C {lab_pin.sym} 1820 -220 0 1 {name=l109 lab=d3}
+C {lab_pin.sym} 1820 -250 0 1 {name=l110 lab=vddh}
+T {level-shift diode: takes about 2 V off MC2, whose
+impact-ionisation current otherwise follows VDDH
+into the mirror; L = 4 keeps it out of the short
+PMOS bins, whose own substrate current is large} 1860 -280 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 -250 0 0 {name=CC model=cap_mim_m3_1 W=55 L=55 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2200 -280 0 0 {name=l65 lab=f1}
