@@ -143,3 +143,18 @@ The cases are listed in the following table.
        (DAC 1.33333 V), where the copy's Vsd is near MSRC's.
      - readout_iq bench at every corner (output_current_copy, within
        10 %): -2.5 %, -0.24 % and -1.4 % at tt, ss_cold and ff_hot.
+   * - V4
+     - Stepping VDDH from 4.5 V to 5.5 V at mid-scale moved the output by
+       about 5 mV (47.8 dB of rejection at 1 kHz at tt, 38 dB at ff_hot),
+       because the mirror-side cascode MC2 carried 2.8 V to 3.9 V and its
+       impact-ionisation current followed VDDH into the mirror. The first
+       NMOS mirror of the bias distribution (MD1, MD2) saw the whole step.
+     - medium
+     - A diode-connected PMOS (MLS, 8/4) between the mirror node and MC2
+       takes about 2 V off MC2. MD1 and MD2 are cascoded by MDC1 and MDC2,
+       whose gate vcn comes from a 1 uA copy of the reference into a weak
+       diode (note 8 to 10 of the design failure notes).
+     - supply bench on the whole circuit at every corner, held by the
+       project row supply_shift (at most 1 mV per volt): 0.26, 0.35 and
+       0.32 mV per volt and 73, 71 and 68 dB at 1 kHz (tt, ss_cold,
+       ff_hot, schematic).
