@@ -192,23 +192,3 @@ C {lab_pin.sym} 3220 530 0 1 {name=l105 lab=d2}
 C {lab_pin.sym} 3220 500 0 1 {name=l106 lab=vddh}
 T {turns the mirror load off at once, so only
 MK1 lifts the driver gate} 3260 470 0 0 0.2 0.2 {}
-
-T {estimated wire loads} 1400 160 0 0 0.35 0.35 {}
-C {capa.sym} 1400 300 0 0 {name=Cw1 value=20f}
-C {lab_pin.sym} 1400 270 0 0 {name=l91 lab=f1}
-C {lab_pin.sym} 1400 330 0 0 {name=l92 lab=vss}
-C {capa.sym} 1550 300 0 0 {name=Cw2 value=20f}
-C {lab_pin.sym} 1550 270 0 0 {name=l93 lab=f2}
-C {lab_pin.sym} 1550 330 0 0 {name=l94 lab=vss}
-C {capa.sym} 1700 300 0 0 {name=Cw3 value=20f}
-C {lab_pin.sym} 1700 270 0 0 {name=l95 lab=o1}
-C {lab_pin.sym} 1700 330 0 0 {name=l96 lab=vss}
-C {capa.sym} 1850 300 0 0 {name=Cw4 value=10f}
-C {lab_pin.sym} 1850 270 0 0 {name=l97 lab=d2}
-C {lab_pin.sym} 1850 330 0 0 {name=l98 lab=vss}
-C {capa.sym} 2000 300 0 0 {name=Cw5 value=10f}
-C {lab_pin.sym} 2000 270 0 0 {name=l99 lab=tail}
-C {lab_pin.sym} 2000 330 0 0 {name=l100 lab=vss}
-C {capa.sym} 1400 450 0 0 {name=Cw6 value=50f}
-C {lab_pin.sym} 1400 420 0 0 {name=l101 lab=out}
-C {lab_pin.sym} 1400 480 0 0 {name=l102 lab=vss}
