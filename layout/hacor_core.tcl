@@ -1,0 +1,529 @@
+# ---------------------------------------------------------------------------
+# hacor_core.tcl   Magic layout script of the Hacor core
+# ---------------------------------------------------------------------------
+
+# ---------------------------------------------------------------------------
+# Devices
+# ---------------------------------------------------------------------------
+# w is the width of one finger (the schematic's W / nf); x and y place the
+# centre of the diffusion, in um.
+
+set devices {
+    MN1   n   20.0   8.0    4    20.0    16.0
+    MN2   n   20.0   8.0    4    58.0    16.0
+    MC1   n    15.0  1.0    2     8.0    39.2
+    MC2   n    15.0  1.0    2    14.0    39.2
+    MK2   n    10.0  0.5    1    26.0    36.7
+    MDR   n    10.0  1.0    5    70.0    36.7
+    MDA   p    10.0  2.0    1     5.0    58.7
+    M1A   p    10.0  2.0    2     9.73   58.7
+    M2A   p    10.0  2.0    2    15.6    58.7
+    M2B   p    10.0  2.0    2    21.47   58.7
+    M1B   p    10.0  2.0    2    27.34   58.7
+    MDB   p    10.0  2.0    1    32.07   58.7
+    MPC1  p     9.0  1.0    2    39.5    58.2
+    MPC2  p     9.0  1.0    2    44.0    58.2
+    MK3   p     1.0  0.5    1    48.5    53.7
+    MK1   p     0.5 20.0    1    62.0    53.95
+    MT1   p     6.0  1.0    4     8.0    69.5
+    MT2   p     6.0  1.0    4    16.0    69.5
+    MP1   p    18.0  4.0    4    46.0    75.5
+    MP2   p    18.0  4.0    4    65.0    75.5
+    MSRC  p     1.2  1.0  100    68.0    88.3
+    MQ    p     1.2  1.0    1   136.0    88.3
+    MQC   p     1.2  1.0    1   139.5    88.3
+}
+
+# Cc: one MIM of 55 x 55 um, centred at x, y
+set cap {CC 55.0 55.0 110.0 30.0}
+
+# ---------------------------------------------------------------------------
+# Drawing helpers
+# ---------------------------------------------------------------------------
+
+proc grid {v} {
+    return [expr {round($v * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+proc square {x y half} {
+    box values [grid [expr {$x - $half}]]um [grid [expr {$y - $half}]]um \
+        [grid [expr {$x + $half}]]um [grid [expr {$y + $half}]]um
+}
+
+proc via1 {x y} { square $x $y 0.13; sky130::via1_draw }
+proc via2 {x y} { square $x $y 0.14; sky130::via2_draw }
+proc via3 {x y} { square $x $y 0.16; sky130::via3_draw }
+
+# from first metal up to metal3, or from metal2 with from = 2
+proc up3 {x y {from 1}} {
+    if {$from == 1} { via1 $x $y }
+    via2 $x $y
+}
+
+proc vwire {layer x y1 y2 {width 0.4}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+proc hwire {layer y x1 x2 {width 0.5}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+# metal3 stub from a terminal at (x, y) to a metal4 bus at height bus
+proc stub {x y bus} {
+    vwire m3 $x $y $bus
+    via3 $x $bus
+}
+
+# tap strip: mvnsd in the well (kind n) or mvpsd in the substrate (kind p),
+# strapped in first metal along its whole length
+proc tap {kind x1 y1 x2 y2} {
+    if {$kind == "n"} {
+        set diffusion mvnsd
+        set contact mvnsc
+    } else {
+        set diffusion mvpsd
+        set contact mvpsc
+    }
+    rect $diffusion $x1 $y1 $x2 $y2
+
+    # Contacts stop 0.6 um short of each end, so strips can cross or meet
+    # without their contact rows coming closer than the contact spacing.
+    if {$x2 - $x1 > $y2 - $y1} {
+        set y [expr {($y1 + $y2) / 2.0}]
+        set cx1 [expr {$x1 + 0.6}]
+        set cx2 [expr {$x2 - 0.6}]
+        set cy1 [expr {$y - 0.085}]
+        set cy2 [expr {$y + 0.085}]
+        rect li [expr {$cx1 - 0.08}] $cy1 [expr {$cx2 + 0.08}] $cy2
+        rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
+    } else {
+        set x [expr {($x1 + $x2) / 2.0}]
+        set cx1 [expr {$x - 0.085}]
+        set cx2 [expr {$x + 0.085}]
+        set cy1 [expr {$y1 + 0.6}]
+        set cy2 [expr {$y2 - 0.6}]
+        rect li $cx1 [expr {$cy1 - 0.08}] $cx2 [expr {$cy2 + 0.08}]
+        rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
+    }
+    rect $contact $cx1 $cy1 $cx2 $cy2
+    box values [grid $cx1]um [grid $cy1]um [grid $cx2]um [grid $cy2]um
+    sky130::mcon_draw
+}
+
+# horizontal and vertical strips of 0.41 um centred on a line
+proc htap {kind y x1 x2} { tap $kind $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}] }
+proc vtap {kind x y1 y2} { tap $kind [expr {$x - 0.205}] $y1 [expr {$x + 0.205}] $y2 }
+
+# ---------------------------------------------------------------------------
+# Device placement and geometry
+# ---------------------------------------------------------------------------
+# The generators centre the gate at the cell origin in x. In y the
+# diffusion centre sits 0.18 um (pfet) or 0.155 um (nfet) below it when
+# only the top gate contact is drawn.
+
+proc place {name kind w l nf x y} {
+    global dev
+    if {$kind == "p"} {
+        set device sky130::sky130_fd_pr__pfet_g5v0d10v5
+        set below 0.18
+        set contact 0.32
+    } else {
+        set device sky130::sky130_fd_pr__nfet_g5v0d10v5
+        set below 0.155
+        set contact 0.275
+    }
+    box values 0 0 0 0
+    magic::gencell $device $name w $w l $l nf $nf guard 0 botc 0
+    set def [instance list celldef $name]
+    select cell $name
+    delete
+    getcell $def child 0 0 parent [grid $x]um [grid [expr {$y + $below}]]um
+    identify $name
+    select clear
+    set dev($name) [dict create w $w l $l nf $nf x $x y $y contact $contact]
+}
+
+proc param {name key} {
+    global dev
+    return [dict get $dev($name) $key]
+}
+
+# centre of source/drain column k (k = 0 .. nf, drains on even k)
+proc col {name k} {
+    set pitch [expr {[param $name l] + 0.29}]
+    return [expr {[param $name x] + ($k - [param $name nf] / 2.0) * $pitch}]
+}
+
+proc bottom {name} { expr {[param $name y] - [param $name w] / 2.0} }
+proc top {name}    { expr {[param $name y] + [param $name w] / 2.0} }
+proc gatey {name}  { expr {[top $name] + [param $name contact]} }
+
+# columns of one parity: even (drains) or odd (sources)
+proc cols {name parity} {
+    set list {}
+    set start [expr {$parity == "even" ? 0 : 1}]
+    for {set k $start} {$k <= [param $name nf]} {incr k 2} {
+        lappend list [col $name $k]
+    }
+    return $list
+}
+
+# first metal across the top gate contacts, from poly edge to poly edge
+proc gatebar {name {x1 ""} {x2 ""}} {
+    set half [expr {[param $name l] / 2.0}]
+    if {$x1 == ""} { set x1 [expr {[col $name 0] + 0.145}] }
+    if {$x2 == ""} { set x2 [expr {[col $name [param $name nf]] - 0.145}] }
+    set y [gatey $name]
+    rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
+}
+
+# tab above the gate bar with a stack to metal3; returns the stack height
+proc gatetab {name x} {
+    set y [gatey $name]
+    rect m1 [expr {$x - 0.18}] [expr {$y - 0.115}] [expr {$x + 0.18}] [expr {$y + 0.75}]
+    set stack [expr {$y + 0.5}]
+    up3 $x $stack
+    return $stack
+}
+
+# extend columns of one parity down to height y in first metal
+proc coldown {name parity y} {
+    foreach x [cols $name $parity] {
+        rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [bottom $name]
+    }
+}
+
+# columns of one parity joined by a metal2 bar at height y
+proc colbar {name parity y} {
+    set list [cols $name $parity]
+    foreach x $list { via1 $x $y }
+    rect m2 [expr {[lindex $list 0] - 0.13}] [expr {$y - 0.18}] \
+        [expr {[lindex $list end] + 0.13}] [expr {$y + 0.18}]
+}
+
+# ---------------------------------------------------------------------------
+# Cell
+# ---------------------------------------------------------------------------
+
+drc off
+snap internal
+cellname create hacor_core
+load hacor_core
+
+foreach {name kind w l nf x y} $devices {
+    place $name $kind $w $l $nf $x $y
+}
+
+# The kit's generator limits a MIM to 30 um on a side by default. Neither
+# sign-off deck has such a limit, so the limit is raised to draw Cc whole.
+lassign $cap name w l x y
+box values 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l wmax $w lmax $l
+set def [instance list celldef $name]
+select cell $name
+delete
+getcell $def child 0 0 parent [grid $x]um [grid $y]um
+identify $name
+select clear
+set capleft   [expr {$x - $w / 2.0 - 0.93}]
+set captop    [expr {$y + $l / 2.0 + 0.2}]
+
+# ---------------------------------------------------------------------------
+# Wells and taps
+# ---------------------------------------------------------------------------
+
+# one well for every pfet, all bodies on vddh
+rect nwell 0.6 50.8 76.7 93.0
+rect nwell 0.6 85.6 143.0 93.0
+
+# well taps: a grid of strips that also rings the input pair
+htap n 52.0  2.0  75.3
+htap n 65.8  2.0  75.3
+htap n 87.0  2.0 137.3
+htap n 91.6  2.0 141.5
+vtap n  2.0 52.0  91.6
+vtap n 35.0 52.0  65.8
+vtap n 75.3 52.0  87.0
+vtap n 141.5 87.0 91.6
+
+# substrate taps: a ring round the fold sinks and one round the cascodes
+htap p  5.3  1.5  76.5
+htap p 28.6  1.5  76.5
+htap p 31.0  1.5  76.5
+htap p 48.5  1.5  76.5
+vtap p  1.5  5.3  48.5
+vtap p 76.5  5.3  48.5
+
+# ---------------------------------------------------------------------------
+# Metal4 buses
+# ---------------------------------------------------------------------------
+
+set bus(d2)   46.6
+set bus(o1)   47.6
+set bus(f1)   49.2
+set bus(f2)   50.4
+set bus(p2)   65.0
+set bus(inp)  67.3
+set bus(vbpc) 76.0
+
+# f1 runs on into the top plate of Cc
+hwire m4 $bus(f1)   [col MC1 1] [expr {$capleft + 2.0}]
+hwire m4 $bus(f2)   [col MC2 1] 42.0
+hwire m4 $bus(o1)   [col MC1 2] [param MDR x]
+hwire m4 $bus(d2)   [col MC2 2] [col MK3 0]
+hwire m4 $bus(inp)  [param M1A x] [param M1B x]
+hwire m4 $bus(vbpc) [param MT2 x] [param MQC x]
+
+# ---------------------------------------------------------------------------
+# Fold sinks: MN1 and MN2 side by side in one ring, gates joined
+# ---------------------------------------------------------------------------
+
+# MN1
+coldown MN1 odd 5.3
+colbar MN1 even [param MN1 y]
+up3 30.0 [param MN1 y] 2
+stub 30.0 [param MN1 y] $bus(f1)
+
+# MN2
+coldown MN2 odd 5.3
+colbar MN2 even [param MN2 y]
+up3 42.0 [param MN2 y] 2
+stub 42.0 [param MN2 y] $bus(f2)
+
+# vbn
+gatebar MN1 "" [expr {[col MN2 4] - 0.145}]
+
+# ---------------------------------------------------------------------------
+# Cascodes: MC1 and MC2 side by side, gates joined
+# ---------------------------------------------------------------------------
+
+# MC1: drains o1, source f1
+colbar MC1 even [expr {[param MC1 y] + 3.0}]
+up3 [col MC1 2] [expr {[param MC1 y] + 3.0}] 2
+stub [col MC1 2] [expr {[param MC1 y] + 3.0}] $bus(o1)
+colbar MC1 odd [expr {[param MC1 y] - 3.0}]
+up3 [col MC1 1] [expr {[param MC1 y] - 3.0}] 2
+stub [col MC1 1] [expr {[param MC1 y] - 3.0}] $bus(f1)
+
+# MC2: drains d2, source f2
+colbar MC2 even [expr {[param MC2 y] + 3.0}]
+up3 [col MC2 2] [expr {[param MC2 y] + 3.0}] 2
+stub [col MC2 2] [expr {[param MC2 y] + 3.0}] $bus(d2)
+colbar MC2 odd [expr {[param MC2 y] - 3.0}]
+up3 [col MC2 1] [expr {[param MC2 y] - 3.0}] 2
+stub [col MC2 1] [expr {[param MC2 y] - 3.0}] $bus(f2)
+
+# vbnc
+gatebar MC1 "" [expr {[col MC2 2] - 0.145}]
+
+# ---------------------------------------------------------------------------
+# Power-down clamp MK2 on f1
+# ---------------------------------------------------------------------------
+
+coldown MK2 odd 31.0
+colbar MK2 even [param MK2 y]
+up3 [col MK2 0] [param MK2 y] 2
+stub [col MK2 0] [param MK2 y] $bus(f1)
+gatebar MK2
+
+# ---------------------------------------------------------------------------
+# Driver MDR: drains to the bottom plate of Cc, gate on o1
+# ---------------------------------------------------------------------------
+
+coldown MDR odd 31.0
+colbar MDR even [param MDR y]
+up3 [col MDR 4] [param MDR y] 2
+hwire m3 [param MDR y] [col MDR 4] [expr {$capleft + 1.0}] 1.0
+gatebar MDR
+set stack [gatetab MDR [param MDR x]]
+stub [param MDR x] $stack $bus(o1)
+
+# ---------------------------------------------------------------------------
+# Input pair: MDA M1A M2A M2B M1B MDB, common centroid in one ring
+# ---------------------------------------------------------------------------
+
+# tail: the four sources on one bar below the row
+foreach name {M1A M2A M2B M1B} { coldown $name odd [expr {[bottom M1A] - 0.45}] }
+set tail [expr {[bottom M1A] - 0.45}]
+rect m1 [expr {[col M1A 1] - 0.115}] [expr {$tail - 0.2}] \
+    [expr {[col M1B 1] + 0.115}] [expr {$tail + 0.2}]
+up3 [param MT2 x] $tail
+
+# f1: outer halves, one bar low in the diffusion
+set f1 [expr {[param M1A y] - 2.7}]
+foreach name {M1A M1B} { foreach x [cols $name even] { via1 $x $f1 } }
+hwire m2 $f1 [col M1A 0] [col M1B 2] 0.36
+up3 28.5 $f1 2
+stub 28.5 $f1 $bus(f1)
+
+# f2: inner halves, one bar high in the diffusion
+set f2 [expr {[param M2A y] + 2.3}]
+foreach name {M2A M2B} { foreach x [cols $name even] { via1 $x $f2 } }
+hwire m2 $f2 [col M2A 0] [col M2B 2] 0.36
+up3 22.0 $f2 2
+stub 22.0 $f2 $bus(f2)
+
+# inp and inm
+gatebar M1A
+gatebar M1B
+gatebar M2A "" [expr {[col M2B 2] - 0.145}]
+foreach name {M1A M1B} {
+    set stack [gatetab $name [param $name x]]
+    stub [param $name x] $stack $bus(inp)
+}
+rect m1 [expr {[col M2A 2] + 0.5}] [gatey M2A] [expr {[col M2A 2] + 0.86}] \
+    [expr {[gatey M2A] + 0.75}]
+
+# dummies: every terminal on vddh
+gatebar MDA [expr {[col MDA 0] - 0.9}]
+rect m1 [expr {[col MDA 0] - 0.9}] 52.0 [expr {[col MDA 0] + 0.115}] [gatey MDA]
+coldown MDA odd 52.0
+gatebar MDB "" [expr {[col MDB 1] + 0.9}]
+rect m1 [expr {[col MDB 1] - 0.115}] 52.0 [expr {[col MDB 1] + 0.9}] [gatey MDB]
+coldown MDB even 52.0
+
+# ---------------------------------------------------------------------------
+# Tail source MT1 and its cascode MT2, side by side
+# ---------------------------------------------------------------------------
+
+# MT1: sources to the well tap, drains on t1
+coldown MT1 odd 65.8
+set t1 [expr {[param MT1 y] + 1.5}]
+foreach x [cols MT1 even] { via1 $x $t1 }
+gatebar MT1
+set stack [gatetab MT1 [param MT1 x]]
+vwire m3 [param MT1 x] $stack [expr {[gatey MSRC] + 0.5}]
+
+# MT2: sources on t1, drains on tail
+foreach x [cols MT2 odd] { via1 $x $t1 }
+hwire m2 $t1 [col MT1 0] [col MT2 3] 0.36
+colbar MT2 even [expr {[param MT2 y] - 1.5}]
+via2 [param MT2 x] [expr {[param MT2 y] - 1.5}]
+vwire m3 [param MT2 x] $tail [expr {[param MT2 y] - 1.5}]
+gatebar MT2
+set stack [gatetab MT2 [param MT2 x]]
+stub [param MT2 x] $stack $bus(vbpc)
+
+# ---------------------------------------------------------------------------
+# Mirror cascodes MPC1 and MPC2, side by side, gates joined
+# ---------------------------------------------------------------------------
+
+set low  [expr {[param MPC1 y] - 2.5}]
+set high [expr {[param MPC1 y] + 2.5}]
+
+# MPC1: drains o1, source p1 up to the drains of MP1
+colbar MPC1 even $low
+up3 [col MPC1 0] $low 2
+stub [col MPC1 0] $low $bus(o1)
+via1 [col MPC1 1] $high
+up3 [col MPC1 1] $high 2
+vwire m3 [col MPC1 1] $high [expr {[param MP1 y] - 3.5}]
+via2 [col MPC1 1] [expr {[param MP1 y] - 3.5}]
+
+# MPC2: drains d2 up to the mirror gates, source p2 to the drains of MP2
+colbar MPC2 even $low
+up3 [col MPC2 2] $low 2
+stub [col MPC2 2] $low $bus(d2)
+via1 [col MPC2 1] $high
+up3 [col MPC2 1] $high 2
+stub [col MPC2 1] $high $bus(p2)
+hwire m4 $bus(p2) [col MPC2 1] 57.5
+stub 57.5 [expr {[param MP2 y] - 3.5}] $bus(p2)
+via2 57.5 [expr {[param MP2 y] - 3.5}]
+
+# vbpc
+gatebar MPC1 "" [expr {[col MPC2 2] - 0.145}]
+set stack [gatetab MPC1 41.5]
+stub 41.5 $stack $bus(vbpc)
+
+# ---------------------------------------------------------------------------
+# Mirror MP1 and MP2, side by side, gates joined on d2
+# ---------------------------------------------------------------------------
+
+foreach name {MP1 MP2} {
+    coldown $name odd 65.8
+    colbar $name even [expr {[param $name y] - 3.5}]
+}
+gatebar MP1 "" [expr {[col MP2 4] - 0.145}]
+set stack [gatetab MP1 [col MPC2 2]]
+vwire m3 [col MPC2 2] $low $stack
+
+# ---------------------------------------------------------------------------
+# Power-down clamps MK3 and MK1, gates joined on en
+# ---------------------------------------------------------------------------
+
+# MK3: d2
+coldown MK3 odd 52.0
+via1 [col MK3 0] [param MK3 y]
+up3 [col MK3 0] [param MK3 y] 2
+stub [col MK3 0] [param MK3 y] $bus(d2)
+
+# MK1: o1
+coldown MK1 odd 52.0
+via1 [col MK1 0] [param MK1 y]
+up3 [col MK1 0] [param MK1 y] 2
+stub [col MK1 0] [param MK1 y] $bus(o1)
+
+# en
+gatebar MK3 "" [expr {[col MK1 1] - 0.145}]
+
+# ---------------------------------------------------------------------------
+# Output source MSRC with its copy MQ at the end of the row
+# ---------------------------------------------------------------------------
+
+# MQ is one more finger of MSRC's row, so both see the same gate and well
+coldown MSRC odd 87.0
+colbar MSRC even [param MSRC y]
+up3 118.0 [param MSRC y] 2
+vwire m3 118.0 [expr {$captop - 1.0}] [param MSRC y] 1.0
+gatebar MSRC "" [expr {[col MQ 1] - 0.145}]
+set stack [gatetab MSRC [param MT1 x]]
+
+# MQ and MQC: q1 on one bar, iq100 down from the drain of MQC
+coldown MQ odd 87.0
+via1 [col MQ 0] [param MQ y]
+via1 [col MQC 1] [param MQC y]
+hwire m2 [param MQ y] [col MQ 0] [col MQC 1] 0.36
+coldown MQC even 86.2
+gatebar MQC
+set stack [gatetab MQC [param MQC x]]
+stub [param MQC x] $stack $bus(vbpc)
+
+# ---------------------------------------------------------------------------
+# Ports
+# ---------------------------------------------------------------------------
+
+proc pin {name layer x y} {
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    label $name c $layer
+}
+
+pin inp   metal3 [param M1A x] [expr {$bus(inp) - 1.0}]
+pin inm   metal1 [expr {[col M2A 2] + 0.68}] [expr {[gatey M2A] + 0.5}]
+pin out   metal3 118.0 70.0
+pin vbp   metal3 [param MT1 x] 80.0
+pin vbpc  metal3 41.5 70.0
+pin vbn   metal1 39.0 [gatey MN1]
+pin vbnc  metal1 11.0 [gatey MC1]
+pin en    metal1 60.0 [gatey MK1]
+pin enb   metal1 [param MK2 x] [gatey MK2]
+pin iq100 metal1 [col MQC 0] 86.5
+pin vddh  metal1 3.3 53.0
+pin vss   metal1 [col MN1 1] 5.8
+
+# ---------------------------------------------------------------------------
+# Output
+# ---------------------------------------------------------------------------
+
+file mkdir build/layout
+gds write build/layout/hacor_core.gds
+quit -noprompt
