@@ -4,12 +4,14 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG   := signoff/hacor.toml
+CORE     := signoff/hacor_core.toml
 
 CELLS    := hacor_bias hacor_core hacor_fb hacor_tsw hacor_ls hacor_det
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists top check test signoff clean
+.PHONY: all netlists layout top check test signoff clean
 
 # Build everything, then run the whole circuit at the typical corner
 all: netlists logic top
@@ -26,14 +28,26 @@ build/xschem/%.spice: xschem/%.sch
 
 include logic/logic.mk
 
+# Magic can stop on a script error and still exit 0, so the GDS is removed
+# first and checked afterwards.
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/hacor_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hacor_core.tcl < /dev/null
+	test -s build/layout/hacor_core.gds
+
 top: netlists logic
 	signoff sim $(CONFIG) top --corner tt
 
 test:
 	python3 -m pytest -q tests
 
-signoff: netlists logic
-	signoff run $(CONFIG)
+# both configurations run even where the first fails
+signoff: netlists logic layout
+	status=0; \
+	signoff run $(CORE) || status=$$?; \
+	signoff run $(CONFIG) || status=$$?; \
+	exit $$status
 
 check: test signoff
 

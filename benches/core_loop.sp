@@ -1,0 +1,75 @@
+* core_loop.sp   loop gain of the gain-of-3 loop around the drawn core
+* ---------------------------------------------------------------------------
+* The loop bench's circuit with the core extracted from its layout, between
+* the schematics of the bias and the divider. The loop is broken at the
+* core's output: x is the driver side, y the divider and load side. Run 1
+* injects a voltage, run 2 a current, and Tian's combination gives t.
+* ---------------------------------------------------------------------------
+.param vddl=1.8
+
+* supplies and controls
+vdd    vddh 0 {vdd}
+ven    en_s  0 {vdd}
+venb   enb_s 0 0
+ren    en_s  en  1k
+renb   enb_s enb 1k
+
+* DAC at mid-scale through its 10 kOhm source
+vdac   dac 0 dc 0.75 ac 0
+rdac   dac in 10k
+
+* analog path, with the top level's estimated loads outside the core
+xbias  vddh 0 en enb vbp vbpc vbn vbnc iref10 hacor_bias
+xcore  in fb x vbp vbpc vbn vbnc en enb iq100 vddh 0 hacor_core
+xfb    y fb 0 hacor_fb
+cwfb   fb 0 20f
+cwout  y 0 100f
+vref   iref10 0 0.1
+viq    iq100  0 0.1
+
+* load
+cload  y 0 10p
+rload  y 0 200k
+
+* loop break
+vinj   y x dc 0 ac 1
+iinj   0 x dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let iref_op = abs(@m.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id])
+print iref_op v(en) v(y)
+if iref_op < 4e-6
+  set state_bad
+end
+if iref_op > 25e-6
+  set state_bad
+end
+if v(en) < 0.9*v(vddh)
+  set state_bad
+end
+
+ac dec 40 10 1g
+alter vinj acmag=0
+alter iinj acmag=1
+ac dec 40 10 1g
+alter iinj acmag=0
+alter vdac acmag=1
+ac dec 40 10 1g
+
+let tv = -ac1.v(x)/ac1.v(y)
+let ti = -(1+ac2.i(vinj))/ac2.i(vinj)
+let t = (tv*ti-1)/(tv+ti+2)
+let acl = v(y)/v(dac)
+wrdata loop.dat t acl
+
+if $?state_bad
+  echo "state_ok = 0"
+  echo "pm_deg = nan"
+else
+  echo "state_ok = 1"
+end
+.endc
+.end
