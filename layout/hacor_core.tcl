@@ -234,8 +234,10 @@ delete
 getcell $def child 0 0 parent [grid $x]um [grid $y]um
 identify $name
 select clear
-set capleft   [expr {$x - $w / 2.0 - 0.93}]
-set captop    [expr {$y + $l / 2.0 + 0.2}]
+set capleft [expr {$x - $w / 2.0 - 0.93}]
+
+# out runs down between the wells and Cc
+set outx 79.0
 
 # ---------------------------------------------------------------------------
 # Wells and taps
@@ -275,8 +277,7 @@ set bus(p2)   65.0
 set bus(inp)  67.3
 set bus(vbpc) 76.0
 
-# f1 runs on into the top plate of Cc
-hwire m4 $bus(f1)   [col MC1 1] [expr {$capleft + 2.0}]
+hwire m4 $bus(f1)   [col MC1 1] [expr {$capleft - 1.0}]
 hwire m4 $bus(f2)   [col MC2 1] 42.0
 hwire m4 $bus(o1)   [col MC1 2] [param MDR x]
 hwire m4 $bus(d2)   [col MC2 2] [col MK3 0]
@@ -336,16 +337,25 @@ stub [col MK2 0] [param MK2 y] $bus(f1)
 gatebar MK2
 
 # ---------------------------------------------------------------------------
-# Driver MDR: drains to the bottom plate of Cc, gate on o1
+# Driver MDR: drains on out, gate on o1
 # ---------------------------------------------------------------------------
 
 coldown MDR odd 31.0
 colbar MDR even [param MDR y]
 up3 [col MDR 4] [param MDR y] 2
-hwire m3 [param MDR y] [col MDR 4] [expr {$capleft + 1.0}] 1.0
+hwire m3 [param MDR y] [col MDR 4] $outx 1.0
 gatebar MDR
 set stack [gatetab MDR [param MDR x]]
 stub [param MDR x] $stack $bus(o1)
+
+# ---------------------------------------------------------------------------
+# Cc: top plate (metal4) on f1, bottom plate (metal3) on out
+# ---------------------------------------------------------------------------
+
+# The bottom plate's own capacitance to the substrate then loads out,
+# which already carries 10 pF, and not the fold node.
+hwire m4 $bus(f1) [expr {$capleft - 1.0}] [expr {$capleft + 2.0}]
+hwire m3 [param MDR y] $outx [expr {$capleft + 1.0}] 1.0
 
 # ---------------------------------------------------------------------------
 # Input pair: MDA M1A M2A M2B M1B MDB, common centroid in one ring
@@ -483,8 +493,8 @@ gatebar MK3 "" [expr {[col MK1 1] - 0.145}]
 # MQ is one more finger of MSRC's row, so both see the same gate and well
 coldown MSRC odd 87.0
 colbar MSRC even [param MSRC y]
-up3 118.0 [param MSRC y] 2
-vwire m3 118.0 [expr {$captop - 1.0}] [param MSRC y] 1.0
+up3 $outx [param MSRC y] 2
+vwire m3 $outx [param MDR y] [param MSRC y] 1.0
 gatebar MSRC "" [expr {[col MQ 1] - 0.145}]
 set stack [gatetab MSRC [param MT1 x]]
 
@@ -509,7 +519,7 @@ proc pin {name layer x y} {
 
 pin inp   metal3 [param M1A x] [expr {$bus(inp) - 1.0}]
 pin inm   metal1 [expr {[col M2A 2] + 0.68}] [expr {[gatey M2A] + 0.5}]
-pin out   metal3 118.0 70.0
+pin out   metal3 $outx 70.0
 pin vbp   metal3 [param MT1 x] 80.0
 pin vbpc  metal3 41.5 70.0
 pin vbn   metal1 39.0 [gatey MN1]
