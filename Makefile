@@ -10,13 +10,14 @@ CORE     := signoff/hacor_core.toml
 
 CELLS    := hacor_bias hacor_core hacor_fb hacor_tsw hacor_ls hacor_det
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+SUBCKTS  := build/xschem/subckt/hacor_bias.spice build/xschem/subckt/hacor_fb.spice
 
 .PHONY: all netlists layout top check test signoff clean
 
 # Build everything, then run the whole circuit at the typical corner
 all: netlists logic top
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(SUBCKTS)
 
 # xschem can exit 1 without a netlist where HOME has no .xschem folder,
 # so the folder is made first and the netlist's .subckt line is checked.
@@ -25,6 +26,13 @@ build/xschem/%.spice: xschem/%.sch
 	rm -f $@
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) $<
 	grep -q '^\*\*\.subckt $* ' $@
+
+# The core's configuration does not list the bias and the divider, so its
+# loop bench includes them as plain subcircuits, uncommented from xschem's.
+build/xschem/subckt/%.spice: build/xschem/%.spice
+	mkdir -p $(@D)
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $< > $@
+	grep -q '^\.subckt $* ' $@
 
 include logic/logic.mk
 

@@ -1,10 +1,12 @@
 * core_loop.sp   loop gain of the gain-of-3 loop around the drawn core
 * ---------------------------------------------------------------------------
 * The loop bench's circuit with the core extracted from its layout, between
-* the schematics of the bias and the divider. The loop is broken at the
+* the bias and the divider from their schematics (made by make netlists). The loop is broken at the
 * core's output: x is the driver side, y the divider and load side. Run 1
 * injects a voltage, run 2 a current, and Tian's combination gives t.
 * ---------------------------------------------------------------------------
+.include ../build/xschem/subckt/hacor_bias.spice
+.include ../build/xschem/subckt/hacor_fb.spice
 .param vddl=1.8
 
 * supplies and controls
