@@ -3,7 +3,9 @@
 * Code 0110 is shifted in on tck after power-up, with the output at 4.0 V
 * (DAC 1.33333 V), where the copy's Vsd is close to the output source's.
 * The current out of atest is compared with one hundredth of the drain
-* current of the output source (xcore.xmsrc) in the same run.
+* current of the output source (xcore.xmsrc) in the same run. Sign-off runs
+* this deck through benches/readout_iq.py, which sums the probe over the
+* output source's devices where the core is extracted.
 * ---------------------------------------------------------------------------
 .include ../spice/hacor.spice
 .param vddl=1.8
