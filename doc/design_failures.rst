@@ -98,3 +98,29 @@ still sampling. The SPICE netlist writer now drives every flip-flop's
 clock from one sky130_fd_sc_hd__clkbuf_2 on tck, as the flow's clock tree
 will. The next run of the 90 readout samples gave a valid figure in every
 sample, with the copy within -1.14 % to 2.02 % (mean and 3 sigma).
+
+8. Tap contacts too close where strips met
+===========================================
+
+The first drawing of the core failed DRC at every place where two tap
+strips crossed or met: 32 licon.2 and 32 ct.2 spacing errors in KLayout's
+deck, 53 mcon.2 and 29 licon.2 errors in Magic's full rules, and slivers
+of local interconnect and first metal under their minimum widths. Each
+strip carried its contact row to within 0.12 um of its ends, so the rows
+of two strips overlapped or stopped a few tens of nm apart. The contact
+rows now stop 0.6 um short of each strip's end, and every strip is
+strapped in first metal along its whole length, so strips still join in
+metal. Both decks then reported no error, and LVS still matched.
+
+9. Output-current copy not measured on the extracted core
+===========================================================
+
+Once signoff/hacor.toml simulated the extracted core, the readout_iq bench
+at tt stopped with "no such vector as reference". The deck read the drain
+current of xcore.xmsrc, and the extraction makes 100 devices of the
+output source, numbered anew at each extraction. The bench is now a
+command that runs the same deck with that probe summed over every device
+of the core with the output source's terminals (gate vbp, channel between
+vddh and out, body vddh), which is the one device xmsrc on the schematic.
+It gave -2.60 % at tt on the extracted core, against -2.59 % on the
+schematic.

@@ -44,12 +44,13 @@ is hand-written SPICE with the estimated wire loads between blocks.
 
 The figures below come from `.ci/run` (`make check`, whose last step is
 `signoff run signoff/hacor.toml`) in a fresh clone on 2026-12-24, from the
-sources of this commit. That run ended `SIGNOFF OPEN` with every measured
-binding row met. Every figure is from the schematic (xschem netlists with
-estimated wire loads, and the synthesised register as transistors).
-Nothing is drawn or extracted yet. The corners are tt (5.0 V, 27 C, VDDL
-1.8 V), ss_cold (4.5 V, 0 C, VDDL 1.62 V, resistors and capacitors high)
-and ff_hot (5.5 V, 85 C, VDDL 1.98 V, resistors and capacitors low).
+sources of commit 5660f48, before the core was drawn. That run ended
+`SIGNOFF OPEN` with every measured binding row met. Every figure is from
+the schematic (xschem netlists with estimated wire loads, and the
+synthesised register as transistors). Section 2.1 gives the figures of the
+drawn core. The corners are tt (5.0 V, 27 C, VDDL 1.8 V), ss_cold (4.5 V,
+0 C, VDDL 1.62 V, resistors and capacitors high) and ff_hot (5.5 V, 85 C,
+VDDL 1.98 V, resistors and capacitors low).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -75,13 +76,54 @@ gain margin is printed by the loop bench of the sign-off run and is bound
 by no row. The rows of the behavioural model, the logic bench, the reset
 test and the logic flow have no bench yet and stand in `signoff/pending`.
 
+### 2.1 Drawn core
+
+The core is drawn in Magic with the kit's device generators
+(`layout/hacor_core.tcl`, run by `make layout`) and is shown in
+`doc/hacor_core_layout.png`, which `doc/plot_layout.py` writes from that
+GDS. Its schematic no longer carries estimated wire loads. A run of
+`signoff run signoff/hacor_core.toml` on the sources of this commit ended
+`SIGNOFF PASS`: no DRC error in KLayout's deck or in Magic's full rules,
+an LVS match of 24 devices and 12 ports, and the planted fault
+cc_bottom_plate caught by LVS. The cell is 142.4 um by 90.7 um
+(hacor_core.area_um2 = 12916) with 1110.6 fF of extracted wiring
+capacitance (hacor_core.wiring_fF). The core's own row, judged on the
+extracted core between the schematics of the bias and the divider, is
+given in the following table.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Phase margin with the core extracted (deg) | at least 55 | 89.5 | 90.2 | 88.5 | met |
+
+`signoff/hacor.toml` now simulates the extracted core in every bench. The
+whole sign-off run has not been repeated since. Single runs of
+`signoff sim signoff/hacor.toml BENCH --corner tt` on the sources of this
+commit, with the extracted core and every other block from its schematic,
+gave the figures in the following table next to the schematic's.
+
+| Figure at tt | Schematic | Extracted core |
+|---|---|---|
+| Phase margin (deg) | 89.8 | 89.5 |
+| Gain margin (dB) | 17.9 | 19.4 |
+| Closed-loop bandwidth (kHz) | 977 | 945 |
+| Output noise, 100 Hz to 100 kHz (uVrms) | 54.5 | 54.4 |
+| Settling of the step (us) | 1.70 | 1.76 |
+| Loaded DC open-loop gain, worst of three levels (dB) | 108.5 | 108.6 |
+| Whole circuit (mV) | 1.81 | 1.76 |
+| Output-current copy, code 0110 (%) | -2.59 | -2.60 |
+
+The readout bench's probe of the output source is summed over the 100
+devices that the extraction makes of it (`benches/readout_iq.py`).
+
 ## 3 Tools
 
 The project needs these tools on the path: `signoff` (the sign-off
 command), ngspice, xschem, Yosys with read_slang, tclsh, GNU make and
-Python 3 with NumPy and pytest. The SKY130 kit is read from `$PDK_ROOT`
-(default `/opt/pdk`). `.ci/run` installs pytest and make where they are
-missing.
+Python 3 with NumPy and pytest. The drawn core needs Magic, Netgen and
+KLayout, and the layout plot needs the klayout Python module (`$PYTHON_EXE`).
+The SKY130 kit is read from `$PDK_ROOT` (default `/opt/pdk`). `.ci/run`
+installs pytest, make, KLayout and Netgen where they are missing. Debian
+has no package of Magic, so `.ci/run` stops where Magic is missing.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. While
 `signoff/pending` lists an item, `signoff run` ends `SIGNOFF OPEN` at best.
@@ -92,7 +134,8 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. While
 |---|---|
 | `make` | netlists the schematics, synthesises the register and runs the whole circuit at tt (the top bench) |
 | `make test` | runs the pytest tests of the Python measurements |
-| `make check` | `make test`, then `signoff run signoff/hacor.toml` |
+| `make layout` | draws the core in Magic into `build/layout/hacor_core.gds` |
+| `make check` | `make test`, then `signoff run` of `signoff/hacor_core.toml` and of `signoff/hacor.toml` |
 | `signoff sim signoff/hacor.toml BENCH --corner tt` | runs one bench at one corner while designing |
 
 ## 5 Contents
@@ -103,9 +146,10 @@ The project is laid out as in the following table.
 |---|---|
 | `xschem/` | leaf cells hacor_bias, hacor_core, hacor_fb, hacor_tsw, hacor_ls, hacor_det |
 | `rtl/`, `logic/` | test register, its Yosys script and the SPICE netlist writer |
+| `layout/` | Magic script of the drawn core |
 | `spice/` | top level hacor |
-| `benches/` | ngspice decks, one for each bench of `signoff/hacor.toml` |
+| `benches/` | ngspice decks, one for each bench of `signoff/hacor.toml` and `signoff/hacor_core.toml`, and the readout bench's runner |
 | `measure/` | phase margin, THD, integrated noise and settling from the decks' data |
 | `tests/` | pytest tests of `measure/`, their cases, and the planted faults |
-| `signoff/` | configuration, the copy of the locked limits, and the pending list |
-| `doc/` | design review record and design failure notes |
+| `signoff/` | configurations of Hacor and of the drawn core, the copies of the locked limits, and the pending list |
+| `doc/` | design review record, design failure notes, and the layout plot with its script |
