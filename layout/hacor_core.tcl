@@ -5,33 +5,44 @@
 # ---------------------------------------------------------------------------
 # Devices
 # ---------------------------------------------------------------------------
-# w is the width of one finger (the schematic's W / nf); x and y place the
-# centre of the diffusion, in um.
+# Sizes are the schematic's, with w the width of one finger (W / nf). x and
+# y place the centre of the diffusion, in um. The wiring follows the table,
+# so a new length of MC1 and MC2 needs only their row here, and their x
+# moved apart above L = 2 um.
+#
+# Matching:
+#   MN1 MN2            side by side in one substrate ring, gates joined
+#   MC1 MC2            side by side, gates joined
+#   MDA M1A .. MDB     one row A B B A, a dummy at each end, in a well ring
+#   MPC1 MPC2, MP1 MP2 side by side, gates joined
+#   MT1 MT2            side by side, t1 on one bar
+#   MQ                 one more finger at the end of MSRC's row
 
+#     name  kind     w      l   nf        x       y
 set devices {
-    MN1   n   20.0   8.0    4    20.0    16.0
-    MN2   n   20.0   8.0    4    58.0    16.0
-    MC1   n    15.0  1.0    2     8.0    39.2
-    MC2   n    15.0  1.0    2    14.0    39.2
-    MK2   n    10.0  0.5    1    26.0    36.7
-    MDR   n    10.0  1.0    5    70.0    36.7
-    MDA   p    10.0  2.0    1     5.0    58.7
-    M1A   p    10.0  2.0    2     9.73   58.7
-    M2A   p    10.0  2.0    2    15.6    58.7
-    M2B   p    10.0  2.0    2    21.47   58.7
-    M1B   p    10.0  2.0    2    27.34   58.7
-    MDB   p    10.0  2.0    1    32.07   58.7
-    MPC1  p     9.0  1.0    2    39.5    58.2
-    MPC2  p     9.0  1.0    2    44.0    58.2
-    MK3   p     1.0  0.5    1    48.5    53.7
-    MK1   p     0.5 20.0    1    62.0    53.95
-    MT1   p     6.0  1.0    4     8.0    69.5
-    MT2   p     6.0  1.0    4    16.0    69.5
-    MP1   p    18.0  4.0    4    46.0    75.5
-    MP2   p    18.0  4.0    4    65.0    75.5
-    MSRC  p     1.2  1.0  100    68.0    88.3
-    MQ    p     1.2  1.0    1   136.0    88.3
-    MQC   p     1.2  1.0    1   139.5    88.3
+    MN1      n   20.0    8.0    4    20.00   16.00
+    MN2      n   20.0    8.0    4    58.00   16.00
+    MC1      n   15.0    1.0    2     8.00   39.20
+    MC2      n   15.0    1.0    2    14.00   39.20
+    MK2      n   10.0    0.5    1    26.00   36.70
+    MDR      n   10.0    1.0    5    70.00   36.70
+    MDA      p   10.0    2.0    1     5.00   58.70
+    M1A      p   10.0    2.0    2     9.73   58.70
+    M2A      p   10.0    2.0    2    15.60   58.70
+    M2B      p   10.0    2.0    2    21.47   58.70
+    M1B      p   10.0    2.0    2    27.34   58.70
+    MDB      p   10.0    2.0    1    32.07   58.70
+    MPC1     p    9.0    1.0    2    39.50   58.20
+    MPC2     p    9.0    1.0    2    44.00   58.20
+    MK3      p    1.0    0.5    1    48.50   53.70
+    MK1      p    0.5   20.0    1    62.00   53.95
+    MT1      p    6.0    1.0    4     8.00   69.50
+    MT2      p    6.0    1.0    4    16.00   69.50
+    MP1      p   18.0    4.0    4    46.00   75.50
+    MP2      p   18.0    4.0    4    65.00   75.50
+    MSRC     p    1.2    1.0  100    68.00   88.30
+    MQ       p    1.2    1.0    1   136.00   88.30
+    MQC      p    1.2    1.0    1   139.50   88.30
 }
 
 # Cc: one MIM of 55 x 55 um, centred at x, y
