@@ -99,7 +99,8 @@ given in the following table.
 whole sign-off run has not been repeated since. Single runs of
 `signoff sim signoff/hacor.toml BENCH --corner tt` on the sources of this
 commit, with the extracted core and every other block from its schematic,
-gave the figures in the following table next to the schematic's.
+gave the figures in the following table next to the schematic's. Every
+bench of the configuration was run once.
 
 | Figure at tt | Schematic | Extracted core |
 |---|---|---|
@@ -108,9 +109,14 @@ gave the figures in the following table next to the schematic's.
 | Closed-loop bandwidth (kHz) | 977 | 945 |
 | Output noise, 100 Hz to 100 kHz (uVrms) | 54.5 | 54.4 |
 | Settling of the step (us) | 1.70 | 1.76 |
+| THD at 1 kHz, 3.5 Vpp (dB) | -112.8 | -112.5 |
 | Loaded DC open-loop gain, worst of three levels (dB) | 108.5 | 108.6 |
-| Whole circuit (mV) | 1.81 | 1.76 |
+| Reference copy, 30 samples (%) | -0.94 to 1.70 | -0.94 to 1.70 |
 | Output-current copy, code 0110 (%) | -2.59 | -2.60 |
+| Total power at mid-scale (mW) | 1.43 | 1.43 |
+| Whole circuit (mV) | 1.81 | 1.76 |
+| Start-up under either supply order (mV) | 1.76 | 1.76 |
+| Output while VDDL is absent (mV) | 0.00 | 0.00 |
 
 The readout bench's probe of the output source is summed over the 100
 devices that the extraction makes of it (`benches/readout_iq.py`).
