@@ -15,7 +15,7 @@ SUBCKTS  := build/xschem/subckt/hacor_bias.spice build/xschem/subckt/hacor_fb.sp
 .PHONY: all netlists layout top check test signoff clean
 
 # Build everything, then run the whole circuit at the typical corner
-all: netlists logic top
+all: netlists logic layout top
 
 netlists: $(NETLISTS) $(SUBCKTS)
 
@@ -44,7 +44,7 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hacor_core.tcl < /dev/null
 	test -s build/layout/hacor_core.gds
 
-top: netlists logic
+top: netlists logic layout
 	signoff sim $(CONFIG) top --corner tt
 
 test:

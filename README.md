@@ -138,7 +138,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. While
 
 | command | what it does |
 |---|---|
-| `make` | netlists the schematics, synthesises the register and runs the whole circuit at tt (the top bench) |
+| `make` | netlists the schematics, synthesises the register, draws the core and runs the whole circuit at tt (the top bench) |
 | `make test` | runs the pytest tests of the Python measurements |
 | `make layout` | draws the core in Magic into `build/layout/hacor_core.gds` |
 | `make check` | `make test`, then `signoff run` of `signoff/hacor_core.toml` and of `signoff/hacor.toml` |
