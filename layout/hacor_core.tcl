@@ -271,7 +271,6 @@ vtap n 141.5 87.0 91.6
 # substrate taps: a ring round the fold sinks and one round the cascodes
 htap p  5.3  1.5  76.5
 htap p 28.6  1.5  76.5
-htap p 31.0  1.5  76.5
 htap p 48.5  1.5  76.5
 vtap p  1.5  5.3  48.5
 vtap p 76.5  5.3  48.5
@@ -341,7 +340,7 @@ gatebar MC1 "" [expr {[col MC2 2] - 0.145}]
 # Power-down clamp MK2 on f1
 # ---------------------------------------------------------------------------
 
-coldown MK2 odd 31.0
+coldown MK2 odd 28.6
 colbar MK2 even [param MK2 y]
 up3 [col MK2 0] [param MK2 y] 2
 stub [col MK2 0] [param MK2 y] $bus(f1)
@@ -351,7 +350,7 @@ gatebar MK2
 # Driver MDR: drains on out, gate on o1
 # ---------------------------------------------------------------------------
 
-coldown MDR odd 31.0
+coldown MDR odd 28.6
 colbar MDR even [param MDR y]
 up3 [col MDR 4] [param MDR y] 2
 hwire m3 [param MDR y] [col MDR 4] $outx 1.0
