@@ -86,7 +86,7 @@ GDS. Its schematic no longer carries estimated wire loads. A run of
 `SIGNOFF PASS`: no DRC error in KLayout's deck or in Magic's full rules,
 an LVS match of 24 devices and 12 ports, and the planted fault
 cc_bottom_plate caught by LVS. The cell is 142.4 um by 90.7 um
-(hacor_core.area_um2 = 12916) with 1110.6 fF of extracted wiring
+(hacor_core.area_um2 = 12916) with 1110 fF of extracted wiring
 capacitance (hacor_core.wiring_fF). The core's own row, judged on the
 extracted core between the schematics of the bias and the divider, is
 given in the following table.
