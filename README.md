@@ -114,7 +114,7 @@ bench of the configuration was run once.
 | Reference copy, 30 samples (%) | -0.94 to 1.70 | -0.94 to 1.70 |
 | Output-current copy, code 0110 (%) | -2.59 | -2.60 |
 | Total power at mid-scale (mW) | 1.43 | 1.43 |
-| Whole circuit (mV) | 1.81 | 1.76 |
+| Whole circuit (mV) | 1.81 | 1.77 |
 | Start-up under either supply order (mV) | 1.76 | 1.76 |
 | Output while VDDL is absent (mV) | 0.00 | 0.00 |
 
