@@ -268,7 +268,8 @@ vtap n 35.0 52.0  65.8
 vtap n 75.3 52.0  87.0
 vtap n 141.5 87.0 91.6
 
-# substrate taps: a ring round the fold sinks and one round the cascodes
+# substrate taps: a ring round the fold sinks and one round the cascodes,
+# which share the strip between them
 htap p  5.3  1.5  76.5
 htap p 28.6  1.5  76.5
 htap p 48.5  1.5  76.5
