@@ -118,7 +118,7 @@ supply --corner tt,ss_cold,ff_hot`` on the schematic.
 9. Level-shift diode drew its own substrate current
 ====================================================
 
-The first MLS was 3/2, and a hand operating point of the core at ss_cold
+The first MLS was 3/2, and an operating point of the core, run outside the benches, at ss_cold
 and VDDH = 4.5 V put the output 78 mV high at the bottom of the range
 (input offset 26 mV). The device's own substrate current was 2.25 uA of
 its 14 uA. The kit's pfet_g5v0d10v5 bins between L = 1 um and L = 4 um
@@ -137,4 +137,31 @@ MD1's drain at 0.18 V against a Vdsat of 0.17 V at tt. MNX is now 1/16,
 so vcn is 1.44 V and MD1 keeps 0.43 V (0.35 V at ss_cold, 0.59 V at
 ff_hot, against 0.14 V and 0.24 V). Over the 4.5 V to 5.5 V step at tt the
 reference moves 3.0 %, MD1 3.8 %, the tail 5.4 % and the fold sinks 5.0 %,
-from hand operating points of the bias, core and divider.
+from operating points of the bias, core and divider run outside
+the benches.
+
+11. Tap contacts too close where strips met
+============================================
+
+The first drawing of the core failed DRC at every place where two tap
+strips crossed or met: 32 licon.2 and 32 ct.2 spacing errors in KLayout's
+deck, 53 mcon.2 and 29 licon.2 errors in Magic's full rules, and slivers
+of local interconnect and first metal under their minimum widths. Each
+strip carried its contact row to within 0.12 um of its ends, so the rows
+of two strips overlapped or stopped a few tens of nm apart. The contact
+rows now stop 0.6 um short of each strip's end, and every strip is
+strapped in first metal along its whole length, so strips still join in
+metal. Both decks then reported no error, and LVS still matched.
+
+12. Output-current copy not measured on the extracted core
+============================================================
+
+Once signoff/hacor.toml simulated the extracted core, the readout_iq bench
+at tt stopped with "no such vector as reference". The deck read the drain
+current of xcore.xmsrc, and the extraction makes 100 devices of the
+output source, numbered anew at each extraction. The bench is now a
+command that runs the same deck with that probe summed over every device
+of the core with the output source's terminals (gate vbp, channel between
+vddh and out, body vddh), which is the one device xmsrc on the schematic.
+It gave -2.60 % at tt on the extracted core, against -2.59 % on the
+schematic.
