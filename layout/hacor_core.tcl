@@ -16,6 +16,7 @@
 #   MDA M1A .. MDB     one row A B B A, a dummy at each end, in a well ring
 #   MPC1 MPC2, MP1 MP2 side by side, gates joined
 #   MT1 MT2            side by side, t1 on one bar
+#   MLS                level-shift diode beside the tail, off the matched rows
 #   MQ                 one more finger at the end of MSRC's row
 
 #     name  kind     w      l   nf        x       y
@@ -40,6 +41,7 @@ set devices {
     MT2      p    6.0    1.0    4    16.00   69.50
     MP1      p   18.0    4.0    4    46.00   75.50
     MP2      p   18.0    4.0    4    65.00   75.50
+    MLS      p    8.0    4.0    1    33.00   76.00
     MSRC     p    1.2    1.0  100    68.00   88.30
     MQ       p    1.2    1.0    1   136.00   88.30
     MQC      p    1.2    1.0    1   139.50   88.30
@@ -280,6 +282,7 @@ vtap p 76.5  5.3  48.5
 # Metal4 buses
 # ---------------------------------------------------------------------------
 
+set bus(d3)   45.6
 set bus(d2)   46.6
 set bus(o1)   47.6
 set bus(f1)   49.2
@@ -291,7 +294,8 @@ set bus(vbpc) 76.0
 hwire m4 $bus(f1)   [col MC1 1] [expr {$capleft - 1.0}]
 hwire m4 $bus(f2)   [col MC2 1] 42.0
 hwire m4 $bus(o1)   [col MC1 2] [param MDR x]
-hwire m4 $bus(d2)   [col MC2 2] [col MK3 0]
+hwire m4 $bus(d3)   [col MC2 2] [col MLS 0]
+hwire m4 $bus(d2)   [col MLS 1] [col MK3 0]
 hwire m4 $bus(inp)  [param M1A x] [param M1B x]
 hwire m4 $bus(vbpc) [param MT2 x] [param MQC x]
 
@@ -326,10 +330,10 @@ colbar MC1 odd [expr {[param MC1 y] - 3.0}]
 up3 [col MC1 1] [expr {[param MC1 y] - 3.0}] 2
 stub [col MC1 1] [expr {[param MC1 y] - 3.0}] $bus(f1)
 
-# MC2: drains d2, source f2
+# MC2: drains d3, source f2
 colbar MC2 even [expr {[param MC2 y] + 3.0}]
 up3 [col MC2 2] [expr {[param MC2 y] + 3.0}] 2
-stub [col MC2 2] [expr {[param MC2 y] + 3.0}] $bus(d2)
+stub [col MC2 2] [expr {[param MC2 y] + 3.0}] $bus(d3)
 colbar MC2 odd [expr {[param MC2 y] - 3.0}]
 up3 [col MC2 1] [expr {[param MC2 y] - 3.0}] 2
 stub [col MC2 1] [expr {[param MC2 y] - 3.0}] $bus(f2)
@@ -477,6 +481,17 @@ foreach name {MP1 MP2} {
 gatebar MP1 "" [expr {[col MP2 4] - 0.145}]
 set stack [gatetab MP1 [col MPC2 2]]
 vwire m3 [col MPC2 2] $low $stack
+
+# ---------------------------------------------------------------------------
+# Level-shift diode MLS: source d2, gate and drain d3
+# ---------------------------------------------------------------------------
+
+gatebar MLS [expr {[col MLS 0] - 0.115}]
+rect m1 [expr {[col MLS 0] - 0.115}] [top MLS] [expr {[col MLS 0] + 0.115}] [gatey MLS]
+up3 [col MLS 0] [param MLS y]
+stub [col MLS 0] [param MLS y] $bus(d3)
+up3 [col MLS 1] [param MLS y]
+stub [col MLS 1] [param MLS y] $bus(d2)
 
 # ---------------------------------------------------------------------------
 # Power-down clamps MK3 and MK1, gates joined on en
