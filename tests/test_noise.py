@@ -130,3 +130,101 @@ def test_garbled_file_fails(cli, tmp_path):
                     " 1.00000000e+01  1.28748008e-08\n"
                     " 1.12201845e+01  -nan\n")
     cli("noise", path).assert_failed("non-finite")
+
+
+# ---------------------------------------------------------------------------
+# Contributor list
+# ---------------------------------------------------------------------------
+
+# shares of contributors_agree.txt: two pair devices, divider body and
+# head, the DAC resistor, and one switch with a nan share
+AGREE_UVRMS = math.sqrt(2 * 20.0 ** 2 + 30.0 ** 2 + 2.0 ** 2 + 12.0 ** 2)
+
+
+@pytest.fixture
+def white_table(table):
+    frequency = np.logspace(0, 6, 31)
+    return table("noise.dat", "frequency", frequency, onoise_spectrum=np.full(31, 100e-9))
+
+
+def with_total(cases, tmp_path, factor):
+    """contributors_agree.txt with ngspice's total scaled by factor."""
+    lines = (cases / "contributors_agree.txt").read_text().splitlines()
+    for index, line in enumerate(lines):
+        name, _, value = line.partition(" = ")
+        if name == "onoise_total":
+            lines[index] = f"{name} = {float(value) * factor:.10e}"
+    path = tmp_path / f"contributors{factor:g}.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_shares_agree(white_table, cases, cli):
+    result = cli("noise", white_table, "--contributors", cases / "contributors_agree.txt")
+    assert result.code == 0, result.stderr
+    assert list(result.figures) == ["out_uvrms", "share_uvrms", "nan_shares"]
+    assert result.figures["out_uvrms"] == pytest.approx(100e-9 * math.sqrt(99900) * 1e6, rel=1e-5)
+    assert result.figures["share_uvrms"] == pytest.approx(AGREE_UVRMS, rel=1e-5)
+    assert result.figures["nan_shares"] == 1
+    assert result.notes == ["note: nan shares: xdut.xbias.xms4"]
+
+
+def test_total_below_shares_fails(white_table, cases, cli):
+    # a switch on the signal path pulls ngspice's total 3 % below the shares
+    result = cli("noise", white_table, "--contributors", cases / "contributors_low.txt")
+    result.assert_failed("finite shares add up to 42.99 uVrms")
+    assert "+3.09 %" in result.stderr
+    assert "xdut.xbias.xms4" in result.stderr
+
+
+@pytest.mark.parametrize("factor, passes", [(0.991, True), (1.009, True), (0.989, False), (1.011, False)])
+def test_share_tolerance(white_table, cases, tmp_path, cli, factor, passes):
+    path = with_total(cases, tmp_path, factor)
+    result = cli("noise", white_table, "--contributors", path)
+    if passes:
+        assert result.code == 0, result.stderr
+    else:
+        result.assert_failed("at most 1 %")
+
+
+def test_contributors_in_signoff_dir(white_table, cases, cli):
+    # the post line's relative names are taken in $SIGNOFF_DIR
+    result = cli("noise", white_table, "--contributors", "contributors_agree.txt",
+                 signoff_dir=cases)
+    assert result.code == 0, result.stderr
+    assert result.figures["nan_shares"] == 1
+
+
+def test_without_contributors_says_so(white_table, cli):
+    result = cli("noise", white_table)
+    assert result.code == 0, result.stderr
+    assert result.notes == ["note: no contributor list given, device shares not checked"]
+
+
+def test_missing_contributors_fails(white_table, tmp_path, cli):
+    result = cli("noise", white_table, "--contributors", tmp_path / "contributors.txt")
+    result.assert_failed("no such file")
+
+
+def test_cut_contributors_fails(white_table, cases, cli):
+    # contributors_cut.txt ends in the middle of a name
+    result = cli("noise", white_table, "--contributors", cases / "contributors_cut.txt")
+    result.assert_failed("contributors_cut.txt:71: not a line of the form name = value")
+
+
+@pytest.mark.parametrize("text, fragment", [
+    ("", "empty file"),
+    ("onoise_total = 4e-05\nonoise_rdac = 4e-05 V\n", "cannot read"),
+    ("onoise_total = 4e-05\nonoise_total_rdac 4e-05\n", "not a line of the form"),
+    ("onoise_total_rdac = 4e-05\n", "no onoise_total"),
+    ("onoise_total = 4e-05\n", "no device shares"),
+    ("onoise_total = -nan\nonoise_total_rdac = 4e-05\n", "onoise_total is nan"),
+    ("onoise_total = 4e-05\nonoise_total_rdac = inf\n", "onoise_total_rdac is inf"),
+    ("onoise_total = 4e-05\nonoise_total_rdac = -4e-05\n", "onoise_total_rdac is -4e-05"),
+    ("onoise_total = 4e-05\nonoise_total_rdac = 4e-05\nonoise_total_rdac = 4e-05\n", "appears twice"),
+    ("onoise_total = 4e-05\nonoise_total_rdac = -nan\n", "finite shares add up to 0 uVrms"),
+])
+def test_garbled_contributors_fail(white_table, tmp_path, cli, text, fragment):
+    path = tmp_path / "contributors.txt"
+    path.write_text(text)
+    cli("noise", white_table, "--contributors", path).assert_failed(fragment)

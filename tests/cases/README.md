@@ -14,3 +14,15 @@ The tables are listed in the following table.
 | rc_noise.dat | cases.sp | noise v(nz) Vnoise dec 20 10 1meg | onoise_spectrum |
 
 The same deck run again gives the same bytes.
+
+## 2 Contributor lists written by hand
+
+The contributor lists take the layout that `print all` of ngspice's noise2 plot writes, as the noise bench does into contributors.txt: one `name = value` line for each vector, the input-referred shares first, each device's share followed by its separate sources. They are written by hand, not by a simulator, with device names from the Hacor top level and round shares, so the tests can work out the root-sum-square themselves. As in a run of the noise bench, the fully-on switch xbias.xms4 has a nan share.
+
+The lists are described in the following table.
+
+| file | contents |
+|---|---|
+| contributors_agree.txt | five finite device shares, one nan share, and onoise_total equal to the root-sum-square of the finite shares (42.988 uVrms) |
+| contributors_low.txt | the same shares with onoise_total 3 % low, as a switch with negative noise on the signal path would leave it |
+| contributors_cut.txt | the first 70 lines of contributors_agree.txt and part of the 71st, as a run cut off while writing would leave it |
