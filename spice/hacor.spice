@@ -21,7 +21,7 @@ xcore    in fb out vbp vbpc vbn vbnc en enb iq100 vddh vss hacor_core
 xfb      out fb vss hacor_fb
 
 * test switches
-xtsw     iref10 iq100 atest sel_iref sel_irefb sel_iq sel_iqb vddh vss hacor_tsw
+xtsw     iref10 iq100 atest sel_iref sel_irefb sel_iq sel_iqb vss hacor_tsw
 
 * estimated wire loads
 cw_vbp    vbp    vss 30f

@@ -11,8 +11,6 @@ T {ports} 0 -550 0 0 0.3 0.3 {}
 T {reference readout} 360 -420 0 0 0.3 0.3 {}
 T {output-current readout} 960 -420 0 0 0.3 0.3 {}
 T {dump} 1560 -420 0 0 0.3 0.3 {}
-T {vddh has no device here. It stays a port to match
-the block's pin list.} 1560 40 0 0 0.25 0.25 {}
 C {iopin.sym} 60 -500 0 1 {name=p1 lab=iref10}
 C {iopin.sym} 60 -470 0 1 {name=p2 lab=iq100}
 C {iopin.sym} 60 -440 0 1 {name=p3 lab=atest}
@@ -20,8 +18,7 @@ C {ipin.sym} 60 -400 0 0 {name=p4 lab=sel_iref}
 C {ipin.sym} 60 -370 0 0 {name=p5 lab=sel_irefb}
 C {ipin.sym} 60 -340 0 0 {name=p6 lab=sel_iq}
 C {ipin.sym} 60 -310 0 0 {name=p7 lab=sel_iqb}
-C {iopin.sym} 60 -270 0 1 {name=p8 lab=vddh}
-C {iopin.sym} 60 -240 0 1 {name=p9 lab=vss}
+C {iopin.sym} 60 -270 0 1 {name=p9 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 -300 0 0 {name=MRA L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 380 -300 0 0 {name=l1 lab=sel_iref}
 C {lab_pin.sym} 420 -330 0 1 {name=l2 lab=iref10}
