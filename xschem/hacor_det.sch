@@ -13,7 +13,9 @@ T {lost and good} 1260 -1620 0 0 0.3 0.3 {}
 T {reset delay} 1260 -1220 0 0 0.3 0.3 {}
 T {squaring} 2260 -1620 0 0 0.3 0.3 {}
 T {VDDL domain} 2760 -1620 0 0 0.3 0.3 {}
-T {The only static VDDH current is the MPU stack, and only while VDDL is up.
+T {The register leaves reset in a wrong code if por_n rises near VDDL = 1.0 V,
+so MNVL holds it low until the VDDL level stage trips.
+The only static VDDH current is the MPU stack, and only while VDDL is up.
 MP5 and MP6 sit in their own well on vddl. A well on vddh would forward-bias
 their sources whenever VDDL is up and VDDH is not.} 2260 -520 0 0 0.25 0.25 {}
 C {ipin.sym} 60 -1650 0 0 {name=p1 lab=vddl}
@@ -89,6 +91,13 @@ C {lab_pin.sym} 800 -730 0 1 {name=l41 lab=sense}
 C {lab_pin.sym} 800 -670 0 1 {name=l42 lab=vss}
 T {wire loads, estimated: sense runs back along
 the stack, gd crosses into the vddl well} 760 -600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -500 0 0 {name=CS model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 560 -530 0 1 {name=l125 lab=sense}
+C {lab_pin.sym} 560 -470 0 1 {name=l126 lab=vddh}
+T {5 x 5 um, about 50 fF, bottom plate on vddh:
+lifts sense with a fast VDDH ramp, which the MPU
+stack alone follows only after about 1.5 us, so
+lost is high from the start while VDDL is absent} 620 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 -1500 0 0 {name=MP1 L=1 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1280 -1500 0 0 {name=l43 lab=sense}
 C {lab_pin.sym} 1320 -1530 0 1 {name=l44 lab=vddh}
@@ -222,3 +231,55 @@ C {lab_pin.sym} 2820 -800 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 2820 -770 0 1 {name=l124 lab=vss}
 T {0.42/1: por_n held low from VDDH
 until dly is up} 2970 -820 0 0 0.2 0.2 {}
+T {VDDL level} 3260 -1620 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 -1500 0 0 {name=MPV L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3280 -1500 0 0 {name=l130 lab=vss}
+C {lab_pin.sym} 3320 -1530 0 1 {name=l131 lab=vddl}
+C {lab_pin.sym} 3320 -1500 0 1 {name=l132 lab=vddl}
+C {lab_pin.sym} 3320 -1470 0 1 {name=l133 lab=vok}
+T {0.42/20 against the MNV stack: vok rises
+once VDDL is 1.1 to 1.45 V (corners)} 3470 -1520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3300 -1380 0 0 {name=MNV1 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3280 -1380 0 0 {name=l134 lab=vddl}
+C {lab_pin.sym} 3320 -1410 0 1 {name=l135 lab=vok}
+C {lab_pin.sym} 3320 -1380 0 1 {name=l136 lab=vss}
+C {lab_pin.sym} 3320 -1350 0 1 {name=l137 lab=v1}
+T {0.42/20, 4 in series: about 0.2 uA
+from VDDL, sets the trip with MPV} 3470 -1400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3300 -1260 0 0 {name=MNV2 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3280 -1260 0 0 {name=l138 lab=vddl}
+C {lab_pin.sym} 3320 -1290 0 1 {name=l139 lab=v1}
+C {lab_pin.sym} 3320 -1260 0 1 {name=l140 lab=vss}
+C {lab_pin.sym} 3320 -1230 0 1 {name=l141 lab=v2}
+T {0.42/20, as MNV1} 3470 -1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3300 -1140 0 0 {name=MNV3 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3280 -1140 0 0 {name=l142 lab=vddl}
+C {lab_pin.sym} 3320 -1170 0 1 {name=l143 lab=v2}
+C {lab_pin.sym} 3320 -1140 0 1 {name=l144 lab=vss}
+C {lab_pin.sym} 3320 -1110 0 1 {name=l145 lab=v3}
+T {0.42/20, as MNV1} 3470 -1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3300 -1020 0 0 {name=MNV4 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3280 -1020 0 0 {name=l146 lab=vddl}
+C {lab_pin.sym} 3320 -1050 0 1 {name=l147 lab=v3}
+C {lab_pin.sym} 3320 -1020 0 1 {name=l148 lab=vss}
+C {lab_pin.sym} 3320 -990 0 1 {name=l149 lab=vss}
+T {0.42/20, as MNV1} 3470 -1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 -850 0 0 {name=MPI L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3280 -850 0 0 {name=l150 lab=vok}
+C {lab_pin.sym} 3320 -880 0 1 {name=l151 lab=vddl}
+C {lab_pin.sym} 3320 -850 0 1 {name=l152 lab=vddl}
+C {lab_pin.sym} 3320 -820 0 1 {name=l153 lab=vlow}
+T {0.42/1: small, vok moves slowly} 3470 -870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3300 -730 0 0 {name=MNI L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3280 -730 0 0 {name=l154 lab=vok}
+C {lab_pin.sym} 3320 -760 0 1 {name=l155 lab=vlow}
+C {lab_pin.sym} 3320 -730 0 1 {name=l156 lab=vss}
+C {lab_pin.sym} 3320 -700 0 1 {name=l157 lab=vss}
+T {0.42/1: as MPI} 3470 -750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 -650 0 0 {name=MNVL L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2780 -650 0 0 {name=l158 lab=vlow}
+C {lab_pin.sym} 2820 -680 0 1 {name=l159 lab=por_n}
+C {lab_pin.sym} 2820 -650 0 1 {name=l160 lab=vss}
+C {lab_pin.sym} 2820 -620 0 1 {name=l161 lab=vss}
+T {2/0.5: holds por_n low against MP6
+while VDDL is too low for the register} 2970 -670 0 0 0.2 0.2 {}
