@@ -16,10 +16,10 @@ from measure import wrdata
 # wrdata prints 9 digits and a dec sweep can end a few ulps short.
 EDGE_TOLERANCE = 1e-6
 
-# The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, which
-# ngspice integrates to a nan share and leaves out of its total. The finite
-# shares must therefore add up to the total, or such a device is on the
-# signal path and the total reads low.
+# The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise. ngspice
+# prints that device's share as nan but keeps the negative power in its
+# total, so the finite shares must add up to the total, or such a switch is
+# on the signal path and the total reads low.
 SHARE_TOLERANCE = 0.01
 TOTAL_NAME = "onoise_total"
 
