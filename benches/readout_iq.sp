@@ -35,13 +35,15 @@ xdut   in out atest pd tck tdi tle vddh vddl 0 hacor
 
 * The kit's flip-flops have no junction or wire capacitance, and at the
 * default tolerances a master latch can flip inside one step and store a
-* wrong bit with no warning. These tolerances held every bit at tt, ss
-* and ff in the logic-only runs; the state check still guards each run.
+* wrong bit with no warning. These tolerances with a 10 ns maximum step
+* loaded the code at tt, ss_cold and ff_hot and in 30 mismatch samples;
+* the default tolerances did not, and a 2 ns step took twice as long.
+* The state check still guards each run.
 .options reltol=1e-4 abstol=1e-14 chgtol=1e-16
 
 .control
 save v(out) v(vddh) i(vatest) v(xdut.en) v(xdut.sel_iref) v(xdut.sel_iq) @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xcore.xmsrc.msky130_fd_pr__pfet_g5v0d10v5[id]
-tran 1n 12u 0 2n
+tran 1n 12u 0 10n
 let iref = abs(@m.xdut.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id])
 let reference = abs(@m.xdut.xcore.xmsrc.msky130_fd_pr__pfet_g5v0d10v5[id])
 meas tran vh find v(vddh) at=11.5u

@@ -68,9 +68,24 @@ flip-flop's master latch can flip within one step and store a wrong bit
 with no warning. The readout benches now set reltol = 1e-4,
 abstol = 1e-14 and chgtol = 1e-16 with a 2 ns maximum step, which loaded
 both codes at tt, ss and ff in logic-only runs and in the whole circuit.
-Each readout run takes about 40 s instead of 9 s. The other transient
+Each readout run took about 40 s instead of 9 s. The other transient
 benches shift no code, so they keep the default tolerances, and every
 bench keeps its state check.
+
+With the clock buffer of note 7 in place, the readout bench was run again
+at tt, ss_cold and ff_hot with cheaper settings. The default tolerances
+still voided the run at tt and ff_hot with a 2 ns step, and at ff_hot with
+a 20 ns step. reltol = 1e-4 alone, abstol and chgtol alone, and reltol with
+abstol each voided the run at all three corners. The full set with a
+10 ns maximum step loaded the code at every corner. At tt it gave the
+same figure as the 2 ns step (0.447 %) in 24 s instead of 51 s of
+analysis time, and at ss_cold and ff_hot the 5 ns and 10 ns steps agreed
+(0.517 % and 0.275 %). Both readout benches now use it. The readout
+bench then loaded the code in all 30 mismatch samples at tt, with the copy
+within -1.05 % to 2.35 % (mean and 3 sigma). Those samples differ from
+the ones of note 7 because the detector of note 9 added devices ahead of
+the reference in the mismatch draws; sample 16, the lowest, gave the same
+-0.852 % with a 2 ns step.
 
 6. Noise stretch missed
 ========================
@@ -98,3 +113,49 @@ still sampling. The SPICE netlist writer now drives every flip-flop's
 clock from one sky130_fd_sc_hd__clkbuf_2 on tck, as the flow's clock tree
 will. The next run of the 90 readout samples gave a valid figure in every
 sample, with the copy within -1.14 % to 2.02 % (mean and 3 sigma).
+
+8. Level shifters selected both readouts on a fast VDDH ramp
+=============================================================
+
+The slow_ramp bench brings VDDH up in 2 us with VDDL at 0 V before VDDL
+ramps. In its first run at tt, lost stayed low for the first 1.45 us,
+because only the MPU stack pulled sense up and it could not follow the
+ramp. The three level shifters came up with en, sel_iref and sel_iq high,
+and the output rose to 3.57 V before lost forced them low. The startup and
+vddl_off benches read the output long after this and did not see it.
+A 5 x 5 um MIM capacitor CS from vddh to sense now lifts sense with the
+ramp, and MNS removes its charge at once while VDDL is present. The next
+run kept both readout selects below 0.17 V and the output at 0 V until
+VDDL came up. startup and vddl_off gave the same figures as before at tt,
+ss_cold and ff_hot.
+
+9. Register left reset in the output-current code
+==================================================
+
+In the same run, with VDDH up and VDDL ramping over 1 ms, por_n rose at
+VDDL = 1.0 V, just after lost fell. As it rose, code_1 and code_2 of the
+register set, so the register held 0110 and sel_iq stayed at VDDH (tt).
+The standard cells do not leave reset reliably at that supply. A hand run
+of the same deck with an ideal switch holding por_n low until VDDL reached
+1.4 V ended in code 0000. hacor_det now has a VDDL level stage: MPV
+(0.42/20, gate at VSS) against four 0.42/20 NMOS in series with their
+gates on VDDL, squared by MPI and MNI, drives MNVL, which holds por_n low
+until VDDL is 1.1 V to 1.45 V (a DC sweep of the stage at tt, ss_cold,
+ff_hot, ss at 85 C and ff at 0 C). It draws about 0.2 uA from VDDL. The
+slow_ramp bench then released por_n at VDDL = 1.34 V, 1.45 V and 1.10 V
+(tt, ss_cold, ff_hot), with neither readout selected and the output at
+most 8.3 mV, 6.7 mV and 10.5 mV above its final level. With both changes
+the startup bench gave 1.76 mV, 0.66 mV and 6.17 mV and the vddl_off bench
+less than 0.001 mV at the same corners, and both readout benches gave
+their earlier figures.
+
+In the other copy of that bench, VDDL comes up first and VDDH ramps over
+1 ms. There por_n still rises when VDDH reaches 1.40 V to 1.44 V, well
+below the 4.5 V minimum. The register is then in code 0000 and en follows
+pd, so the driver runs in normal mode as VDDH rises, neither readout is
+selected, and the output overshoots its final level by no more than the
+figures above. A stage that holds por_n low until VDDH is near 4.5 V was
+tried from diode stacks of g5v0d10v5 devices and not kept: its threshold
+spread over 4.0 V to 5.3 V across the corners, which would hold the
+register in reset at ss_cold.
+
