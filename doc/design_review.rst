@@ -10,8 +10,9 @@ specification, by hand analysis of the SKY130 model files, with concrete
 failing cases for ordinary operation, for limits and mode changes, and for
 the budgets. Ten faults (R1 to R10) were found and the plan was fixed. A
 second reading of the plan added the output-current readout case (S1). The
-table in section 2 keeps each case, its severity, what the first circuit
-does about it and what covers it now.
+review of the first cut added cases V1 to V4, of which V1 is kept here so
+far. The table in section 2 keeps each case, its severity, what the
+circuit does about it and what covers it now.
 
 Figures quoted here come from ``signoff sim signoff/hacor.toml BENCH``
 runs on the schematic (xschem netlists with estimated wire loads) at the
@@ -143,3 +144,24 @@ The cases are listed in the following table.
        (DAC 1.33333 V), where the copy's Vsd is near MSRC's.
      - readout_iq bench at every corner (output_current_copy, within
        10 %): -2.5 %, -0.24 % and -1.4 % at tt, ss_cold and ff_hot.
+   * - V1
+     - The noise run's contributor list has nan shares for fully-on NMOS
+       switches (xbias.xms4, three devices of hacor_det, an output device
+       of each level shifter and, at tt, the dump devices MRD and MQD of
+       hacor_tsw), because the kit gives them negative thermal noise. A
+       switch that reached the signal path would pull ngspice's total low,
+       and no run would notice.
+     - medium
+     - The noise measurement reads contributors.txt as well, compares the
+       root-sum-square of the finite device shares with onoise_total and
+       fails beyond 1 %, and prints the sum (share_uvrms) and the count of
+       nan shares (nan_shares). In a copy of the noise bench with a
+       0.42/0.5 NMOS switch, gate at VDDH, in series with the DAC resistor,
+       the total read 52.38 uVrms against 54.45 uVrms of finite shares
+       (3.95 %) and the run failed. A 1/1 switch there moved the total by
+       0.24 % only, which the check lets pass.
+     - noise bench at every corner: 54.454, 52.761 and 57.004 uVrms of
+       finite shares against equal totals, with 9, 7 and 7 nan shares
+       (tt, ss_cold, ff_hot). pytest cases in tests/test_noise.py for
+       agreement, a total 3 % low, the 1 % edge, and missing, cut or
+       garbled lists.
