@@ -123,25 +123,41 @@ same state gave 47.8 dB of rejection at 1 kHz. The mirror-side cascode MC2
 had its drain d2 one PMOS gate voltage below VDDH, so it carried 2.8 V to
 3.9 V, and the kit's impact-ionisation model drew a substrate current
 from it that grew by some 150 nA to 200 nA over the step, while MC1 on
-the output side stayed near 0.4 V of Vds. A diode-connected PMOS (MLS)
-now sits between d2 and MC2's drain and takes about 2 V off it. The shift
-is 0.26, 0.35 and 0.32 mV per volt at tt, ss_cold and ff_hot, the
-rejection at 1 kHz 68 dB or more, and the worst error of the top bench at
-ff_hot fell from 6.2 mV to 1.3 mV. Runs of ``signoff sim signoff/hacor.toml
-supply --corner tt,ss_cold,ff_hot`` on the schematic.
+the output side stayed near 0.4 V of Vds. The first fix was a
+diode-connected PMOS (MLS) between d2 and MC2's drain, which took about
+2 V off MC2 and brought the shift to 0.26 mV per volt at tt (note 9 has
+its own failure). It also took 2 V of headroom from the mirror, so on a
+1 ms VDDH ramp the mirror side starved below about 4.2 V and the output
+rose to 2.91 V against its final 2.25 V (slow_ramp at tt).
+
+MLS was replaced by a clamp: an NMOS MX between d2 and MC2's drain d3,
+whose gate vls sits on three diodes fed by MQB from vbp. Above about 4 V
+of VDDH, MX holds d3 near 2.1 V and takes the rest of the supply itself,
+with its own substrate current in the pA range at L = 4 um. Below that,
+MX passes d2 straight on, so the loop still regulates at VDDH = 3.0 V
+(output error within 1 mV at every corner). With MQB as one finger of
+MSRC (1.5 uA), vls took some 0.4 us to rise after en, the mirror starved
+meanwhile, and slow_ramp at ss_cold gave a 591 mV overshoot as the
+register left reset. MQB is now four fingers (6 uA) and MX is 4/4, so vls
+rises within tens of ns. The shift is then 0.12, 0.18 and 0.18 mV per
+volt at tt, ss_cold and ff_hot, the rejection at 1 kHz 71 dB or more,
+the slow_ramp overshoot 8.0 mV at worst, and the worst error of the top
+bench at ff_hot fell from 6.2 mV to 1.3 mV. Runs of ``signoff sim
+signoff/hacor.toml supply slow_ramp top --corner tt,ss_cold,ff_hot
+--schematic``.
 
 9. Level-shift diode drew its own substrate current
 ====================================================
 
-The first MLS was 3/2, and an operating point of the core, run outside the benches, at ss_cold
-and VDDH = 4.5 V put the output 78 mV high at the bottom of the range
-(input offset 26 mV). The device's own substrate current was 2.25 uA of
-its 14 uA. The kit's pfet_g5v0d10v5 bins between L = 1 um and L = 4 um
-have small or negative beta0 for impact ionisation, so a short PMOS with
-2 V across it leaks a large share of its current into the well. MLS is
-now 8/4, in the bin with beta0 near 37 V, where its substrate current is
-below 1 pA. At W = 8 it leaves MC2 0.62 V of Vds at ff, 85 C and 4.5 V
-against a Vdsat of 0.13 V.
+The first MLS was 3/2, and an operating point of the core, run outside
+the benches, at ss_cold and VDDH = 4.5 V put the output 78 mV high at the
+bottom of the range (input offset 26 mV). The device's own substrate
+current was 2.25 uA of its 14 uA. The kit's pfet_g5v0d10v5 bins between
+L = 1 um and L = 4 um have small or negative beta0 for impact
+ionisation, so a short PMOS with 2 V across it leaks a large share of
+its current into the well. MLS went to 8/4, in the bin with beta0 near
+37 V, before the clamp of note 8 replaced it. Every device of the clamp
+that carries more than 1 V is L = 4 um for the same reason.
 
 10. Distribution cascodes left MD1 in triode
 =============================================

@@ -172,11 +172,12 @@ The cases are listed in the following table.
        impact-ionisation current followed VDDH into the mirror. The first
        NMOS mirror of the bias distribution (MD1, MD2) saw the whole step.
      - medium
-     - A diode-connected PMOS (MLS, 8/4) between the mirror node and MC2
-       takes about 2 V off MC2. MD1 and MD2 are cascoded by MDC1 and MDC2,
-       whose gate vcn comes from a 1 uA copy of the reference into a weak
-       diode (note 8 to 10 of the design failure notes).
+     - An NMOS clamp MX between the mirror node and MC2, its gate on
+       three diodes fed from vbp, holds MC2's drain near 2.1 V above
+       about 4 V of VDDH and passes the mirror node straight on below it.
+       MD1 and MD2 are cascoded by MDC1 and MDC2, whose gate vcn comes
+       from a 1 uA copy of the reference into a weak diode (notes 8 to 10
+       of the design failure notes).
      - supply bench on the whole circuit at every corner, held by the
-       project row supply_shift (at most 1 mV per volt): 0.26, 0.35 and
-       0.32 mV per volt and 73, 71 and 68 dB at 1 kHz (tt, ss_cold,
-       ff_hot, schematic).
+       project row supply_shift (at most 1 mV per volt), and the slow_ramp
+       bench, which the first fix (a level-shift diode) failed.

@@ -16,7 +16,8 @@
 #   MDA M1A .. MDB     one row A B B A, a dummy at each end, in a well ring
 #   MPC1 MPC2, MP1 MP2 side by side, gates joined
 #   MT1 MT2            side by side, t1 on one bar
-#   MLS                level-shift diode beside the tail, off the matched rows
+#   MX, MB1 .. MB3     clamp and its diode stack in the cascode ring, off the
+#                      matched rows; MQB beside the tail, off MSRC's row
 #   MQ                 one more finger at the end of MSRC's row
 
 #     name  kind     w      l   nf        x       y
@@ -27,6 +28,10 @@ set devices {
     MC2      n   15.0    1.0    2    14.00   39.20
     MK2      n   10.0    0.5    1    26.00   36.70
     MDR      n   10.0    1.0    5    70.00   36.70
+    MX       n    4.0    4.0    1    36.00   38.00
+    MB3      n    8.0    4.0    1    47.00   38.00
+    MB2      n    8.0    4.0    1    53.00   38.00
+    MB1      n    8.0    4.0    1    59.00   38.00
     MDA      p   10.0    2.0    1     5.00   58.70
     M1A      p   10.0    2.0    2     9.73   58.70
     M2A      p   10.0    2.0    2    15.60   58.70
@@ -41,7 +46,7 @@ set devices {
     MT2      p    6.0    1.0    4    16.00   69.50
     MP1      p   18.0    4.0    4    46.00   75.50
     MP2      p   18.0    4.0    4    65.00   75.50
-    MLS      p    8.0    4.0    1    33.00   76.00
+    MQB      p    1.2    1.0    4    31.50   68.00
     MSRC     p    1.2    1.0  100    68.00   88.30
     MQ       p    1.2    1.0    1   136.00   88.30
     MQC      p    1.2    1.0    1   139.50   88.30
@@ -282,6 +287,7 @@ vtap p 76.5  5.3  48.5
 # Metal4 buses
 # ---------------------------------------------------------------------------
 
+set bus(vls)  44.6
 set bus(d3)   45.6
 set bus(d2)   46.6
 set bus(o1)   47.6
@@ -294,8 +300,9 @@ set bus(vbpc) 76.0
 hwire m4 $bus(f1)   [col MC1 1] [expr {$capleft - 1.0}]
 hwire m4 $bus(f2)   [col MC2 1] 42.0
 hwire m4 $bus(o1)   [col MC1 2] [param MDR x]
-hwire m4 $bus(d3)   [col MC2 2] [col MLS 0]
-hwire m4 $bus(d2)   [col MLS 1] [col MK3 0]
+hwire m4 $bus(vls)  35.0 [col MB3 0]
+hwire m4 $bus(d3)   [col MC2 2] [col MX 1]
+hwire m4 $bus(d2)   [col MX 0] [col MK3 0]
 hwire m4 $bus(inp)  [param M1A x] [param M1B x]
 hwire m4 $bus(vbpc) [param MT2 x] [param MQC x]
 
@@ -483,15 +490,39 @@ set stack [gatetab MP1 [col MPC2 2]]
 vwire m3 [col MPC2 2] $low $stack
 
 # ---------------------------------------------------------------------------
-# Level-shift diode MLS: source d2, gate and drain d3
+# Clamp MX on MC2's drain, with its gate bias MQB and MB1 .. MB3
 # ---------------------------------------------------------------------------
 
-gatebar MLS [expr {[col MLS 0] - 0.115}]
-rect m1 [expr {[col MLS 0] - 0.115}] [top MLS] [expr {[col MLS 0] + 0.115}] [gatey MLS]
-up3 [col MLS 0] [param MLS y]
-stub [col MLS 0] [param MLS y] $bus(d3)
-up3 [col MLS 1] [param MLS y]
-stub [col MLS 1] [param MLS y] $bus(d2)
+# MX: drain d2, source d3, gate vls
+up3 [col MX 0] [param MX y]
+stub [col MX 0] [param MX y] $bus(d2)
+up3 [col MX 1] [param MX y]
+stub [col MX 1] [param MX y] $bus(d3)
+gatebar MX
+set stack [gatetab MX 35.0]
+stub 35.0 $stack $bus(vls)
+
+# MB3, MB2, MB1: diodes in series from vls down to the ring
+foreach name {MB3 MB2 MB1} {
+    gatebar $name [expr {[col $name 0] - 0.115}]
+    rect m1 [expr {[col $name 0] - 0.115}] [top $name] [expr {[col $name 0] + 0.115}] [gatey $name]
+}
+foreach {upper lower} {MB3 MB2 MB2 MB1} {
+    rect m1 [col $upper 1] [expr {[param $upper y] - 0.2}] [col $lower 0] [expr {[param $upper y] + 0.2}]
+}
+coldown MB1 odd 28.6
+up3 [col MB3 0] [param MB3 y]
+stub [col MB3 0] [param MB3 y] $bus(vls)
+
+# MQB: sources to the well tap, drains on vls, gate on MSRC's gate bar
+coldown MQB odd 65.8
+colbar MQB even [param MQB y]
+hwire m2 [param MQB y] [col MQB 4] 35.0 0.36
+via2 35.0 [param MQB y]
+vwire m3 35.0 $bus(vls) [param MQB y]
+gatebar MQB
+set stack [gatetab MQB [param MQB x]]
+vwire m3 [param MQB x] $stack [expr {[gatey MSRC] + 0.5}]
 
 # ---------------------------------------------------------------------------
 # Power-down clamps MK3 and MK1, gates joined on en
@@ -523,6 +554,7 @@ up3 $outx [param MSRC y] 2
 vwire m3 $outx [param MDR y] [param MSRC y] 1.0
 gatebar MSRC "" [expr {[col MQ 1] - 0.145}]
 set stack [gatetab MSRC [param MT1 x]]
+gatetab MSRC [param MQB x]
 
 # MQ and MQC: q1 on one bar, iq100 down from the drain of MQC
 coldown MQ odd 87.0

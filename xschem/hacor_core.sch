@@ -133,15 +133,44 @@ C {lab_pin.sym} 1820 -320 0 1 {name=l63 lab=d2}
 C {lab_pin.sym} 1820 -350 0 1 {name=l64 lab=vddh}
 T {low-voltage cascode diode of the mirror} 1860 -380 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -250 0 0 {name=MLS L=4 W=8 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1780 -250 0 0 {name=l107 lab=d3}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -250 0 0 {name=MX L=4 W=4 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1780 -250 0 0 {name=l107 lab=vls}
 C {lab_pin.sym} 1820 -280 0 1 {name=l108 lab=d2}
 C {lab_pin.sym} 1820 -220 0 1 {name=l109 lab=d3}
-C {lab_pin.sym} 1820 -250 0 1 {name=l110 lab=vddh}
-T {level-shift diode: takes about 2 V off MC2, whose
-impact-ionisation current otherwise follows VDDH
-into the mirror; L = 4 keeps it out of the short
-PMOS bins, whose own substrate current is large} 1860 -280 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1820 -250 0 1 {name=l110 lab=vss}
+T {clamp: holds MC2's drain near 2.1 V, so MC2's
+impact-ionisation current no longer follows VDDH;
+below about 4 V of VDDH it passes d2 straight on.
+L = 4 keeps its own substrate current to pA} 1860 -280 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 -250 0 0 {name=MQB L=1 W=4.8 nf=4 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2380 -250 0 0 {name=l111 lab=vbp}
+C {lab_pin.sym} 2420 -280 0 1 {name=l112 lab=vddh}
+C {lab_pin.sym} 2420 -220 0 1 {name=l113 lab=vls}
+C {lab_pin.sym} 2420 -250 0 1 {name=l114 lab=vddh}
+T {four fingers of MSRC, about 6 uA, so vls is up
+within tens of ns of en and the mirror never starves} 2460 -280 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 -150 0 0 {name=MB3 L=4 W=8 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2380 -150 0 0 {name=l115 lab=vls}
+C {lab_pin.sym} 2420 -180 0 1 {name=l116 lab=vls}
+C {lab_pin.sym} 2420 -120 0 1 {name=l117 lab=b2}
+C {lab_pin.sym} 2420 -150 0 1 {name=l118 lab=vss}
+T {three diodes: vls about 4.1 V from VSS, so
+MX takes the supply above that and MC2 keeps
+1.5 V to 2 V} 2460 -180 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 -50 0 0 {name=MB2 L=4 W=8 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2380 -50 0 0 {name=l119 lab=b2}
+C {lab_pin.sym} 2420 -80 0 1 {name=l120 lab=b2}
+C {lab_pin.sym} 2420 -20 0 1 {name=l121 lab=b1}
+C {lab_pin.sym} 2420 -50 0 1 {name=l122 lab=vss}
+
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 50 0 0 {name=MB1 L=4 W=8 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2380 50 0 0 {name=l123 lab=b1}
+C {lab_pin.sym} 2420 20 0 1 {name=l124 lab=b1}
+C {lab_pin.sym} 2420 80 0 1 {name=l125 lab=vss}
+C {lab_pin.sym} 2420 50 0 1 {name=l126 lab=vss} 1860 -280 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 -250 0 0 {name=CC model=cap_mim_m3_1 W=55 L=55 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2200 -280 0 0 {name=l65 lab=f1}
