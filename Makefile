@@ -9,7 +9,7 @@ CONFIG   := signoff/hacor.toml
 CELLS    := hacor_bias hacor_core hacor_fb hacor_tsw hacor_ls hacor_det
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists top check test signoff clean
+.PHONY: all netlists top check test signoff crossings clean
 
 # Build everything, then run the whole circuit at the typical corner
 all: netlists logic top
@@ -36,6 +36,19 @@ signoff: netlists logic
 	signoff run $(CONFIG)
 
 check: test signoff
+
+# ---------------------------------------------------------------------------
+# Runs outside CI
+# ---------------------------------------------------------------------------
+
+EXTRA            := extra/hacor_extra.toml
+CROSSING_CORNERS := ss_0c_5v5,ff_85c_4v5,ss_85c,ff_0c,ss_rc_low,ff_rc_high
+CROSSING_BENCHES := gain loop power top vddl_off readout_iq iq_copy
+
+# shortest bench of each block, and the output-current copy against the
+# output level, at the crossings that the corners leave out
+crossings: netlists logic
+	signoff sim $(EXTRA) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 --out build/crossings
 
 clean:
 	rm -rf build

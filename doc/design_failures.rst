@@ -98,3 +98,17 @@ still sampling. The SPICE netlist writer now drives every flip-flop's
 clock from one sky130_fd_sc_hd__clkbuf_2 on tck, as the flow's clock tree
 will. The next run of the 90 readout samples gave a valid figure in every
 sample, with the copy within -1.14 % to 2.02 % (mean and 3 sigma).
+
+8. Output-current copy at the supply crossings
+===============================================
+
+The first crossing runs (``make crossings``) gave -10.28 % at ss, 0 C and
+VDDH 5.5 V and +10.33 % at ff, 85 C and VDDH 4.5 V on the readout_iq
+bench, against the project's 10 % row, which holds at the three corners.
+The copy xcore.xmq is cascoded, so its Vsd stays at 0.63 V to 1.09 V,
+while the output source has VDDH - 4.0 V, 0.5 V to 1.5 V. At L = 1 um the
+source's output resistance turns that difference into some 10 %. Moving
+the output level until the two Vsd met brought the error to -3.2 % and
++1.5 % at the same two crossings. The fix belongs in hacor_core, which is
+left unchanged for now: the copy's Vsd must follow the source's, or both
+devices must be longer. The case is listed in signoff/pending.

@@ -45,8 +45,8 @@ The cases are listed in the following table.
        the fold node at 0.32 V to 0.55 V over the corners (note 2 of the
        design failure notes).
      - gain bench at 0.5 V, mid-scale and 4.0 V at every corner (worst
-       100.6 dB at ff_hot). The crossing run at ff, 85 C, 4.5 V is not run
-       yet and is listed in signoff/pending.
+       100.6 dB at ff_hot). At the crossing of ff, 85 C and 4.5 V the worst
+       was 99.7 dB at out = 4.0 V (Hacor crossing runs, section 3).
    * - R2
      - A planted Miller fault (Cc on the cascode drain) moves no figure
        that any row can see.
@@ -91,8 +91,9 @@ The cases are listed in the following table.
      - The latch PMOS of hacor_ls are 0.42/8 against 2/0.5 input NMOS, a
        W/L ratio of 76 where about 34 is needed.
      - A hand run of the hacor_ls netlist at that pair flipped both ways
-       (6.8 ns up, 1.3 ns down into 50 fF). That run is not kept in the
-       project; the crossing row is listed in signoff/pending.
+       (6.8 ns up, 1.3 ns down into 50 fF). The top bench at that crossing
+       raised en at pd release and lowered it at pd entry (Hacor crossing
+       runs, section 3).
    * - R7
      - vddl_off only starts with VDDL absent, so the forced-low device is
        tested by chance, and VDDL lost while running is never simulated.
@@ -142,4 +143,8 @@ The cases are listed in the following table.
        cascoded, sourced out of atest. The test level is out = 4.0 V
        (DAC 1.33333 V), where the copy's Vsd is near MSRC's.
      - readout_iq bench at every corner (output_current_copy, within
-       10 %): -2.5 %, -0.24 % and -1.4 % at tt, ss_cold and ff_hot.
+       10 %): -2.5 %, -0.24 % and -1.4 % at tt, ss_cold and ff_hot. At
+       the supply crossings it gave -10.28 % (ss, 0 C, 5.5 V) and
+       +10.33 % (ff, 85 C, 4.5 V), because the cascoded copy does not
+       follow the source's Vsd (Hacor crossing runs, section 4). Listed in
+       signoff/pending.
