@@ -9,7 +9,7 @@ CONFIG   := signoff/hacor.toml
 CELLS    := hacor_bias hacor_core hacor_fb hacor_tsw hacor_ls hacor_det
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists top check test signoff crossings clean
+.PHONY: all netlists top check test signoff crossings offset clean
 
 # Build everything, then run the whole circuit at the typical corner
 all: netlists logic top
@@ -49,6 +49,20 @@ CROSSING_BENCHES := gain loop power top vddl_off readout_iq iq_copy
 # output level, at the crossings that the corners leave out
 crossings: netlists logic
 	signoff sim $(EXTRA) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 --out build/crossings
+
+# Offset and gain error over 30 mismatch samples. values.csv holds mean - 3
+# sigma and mean + 3 sigma of each row, which awk turns into mean and 3 sigma.
+# signoff sim exits 0 when a voided sample leaves a stretch row unmeasured,
+# so awk fails unless both rows have figures at all three corners.
+offset: netlists logic
+	signoff sim $(EXTRA) offset --corner tt,ss_cold,ff_hot --samples 30 -j 2 --out build/offset
+	awk -F'"' 'NR > 1 { split($$3, f, ","); row = $$1; sub(/,$$/, "", row); \
+	  corner = substr($$2, 1, index($$2, ",") - 1); key = row " " corner; \
+	  if (key in low) { printf "%-11s %-8s mean %8.3f  3 sigma %7.3f  %s\n", row, corner, \
+	    (low[key] + f[2]) / 2, (f[2] - low[key]) / 2, f[3]; done++ } else low[key] = f[2] } \
+	  END { if (done != 6) { print "offset: rows missing in values.csv"; exit 1 } }' \
+	  build/offset/spec/values.csv
+	signoff sim $(EXTRA) offset offset_share --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/offset_nominal
 
 clean:
 	rm -rf build

@@ -112,3 +112,17 @@ the output level until the two Vsd met brought the error to -3.2 % and
 +1.5 % at the same two crossings. The fix belongs in hacor_core, which is
 left unchanged for now: the copy's Vsd must follow the source's, or both
 devices must be longer. The case is listed in signoff/pending.
+
+9. Offset samples powered down at reset release
+================================================
+
+The offset bench first took operating points with .nodeset, as the noise
+bench does. In one of 30 tt samples the operating point put the test
+register in 1001 (power-down), because a .nodeset on the code outputs
+does not hold the flip-flops' inner latches. The bench was changed to a
+transient with ramped supplies. At the default tolerances two of 30
+ss_cold samples then flipped code bits as por_n released the register,
+with no tck edge, and came up in 0101 and 1001. This is the effect of
+note 5. With the readout benches' tolerances both samples stayed in 0000,
+and every one of the 90 samples passed its state check. A run takes 17 s
+instead of 7 s. The state check voided each of the failed runs.
