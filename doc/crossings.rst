@@ -39,8 +39,9 @@ configuration and is kept out of ``signoff/``, so CI does not run it.
 ==========
 
 Each block was run once at each case on its shortest bench of the sign-off
-configuration, as listed in the following table (run time at tt on one
-core).
+configuration, as listed in the following table. The times are the wall
+times of ``signoff sim signoff/hacor.toml BENCH --corner tt -j 1`` on
+2026-12-24, on a machine shared with other runs.
 
 ==============  ============  ========  ==============================================================
 Block           Bench         Time (s)  What the bench shows for the block
@@ -49,7 +50,7 @@ hacor_bias      power         7         reference starts from its clamped state 
 hacor_core      gain          2         loaded DC gain at out = 0.5 V, 2.25 V and 4.0 V
 hacor_fb        loop          2         phase margin, with the divider's pole against Cf
 hacor_tsw       readout_iq    44        output-current copy routed to atest in code 0110
-hacor_ls        top           10        en flips up at pd release and down at pd entry
+hacor_ls        top           10        en rises at pd release, the output falls at pd entry
 hacor_det       vddl_off      9         output held low with VDDL absent and after VDDL is lost
 ==============  ============  ========  ==============================================================
 
@@ -68,9 +69,11 @@ the level shifter of sel_iq.
 The figures are listed in the following table. They come from
 ``make crossings`` run on 2026-12-25 and are from the schematic (xschem
 netlists with estimated wire loads, and the synthesised register as
-transistors). The power bench's figure is the reference current after
-start-up, which its state check holds between 4 uA and 25 uA. The
-output with VDDL absent was below 0.001 mV in every case.
+transistors). The columns follow the benches of section 2 (power, gain,
+loop, readout_iq and top). The power bench's figure is the reference
+current after start-up, which its state check holds between 4 uA and
+25 uA. The output of the vddl_off bench stayed below 0.001 mV in every
+case.
 
 ===========  ===============  =========  =============  ===========  ================  ==========================
 Case         Reference (uA)   Gain (dB)  Phase margin   Copy (%)     Track error (mV)  Verdict
@@ -86,12 +89,12 @@ ff_rc_high   9.98             101.3      90.5           -3.63        6.96       
 ===========  ===============  =========  =============  ===========  ================  ==========================
 
 At ss_0c_5v5 the three level shifters powered up in their normal states,
-en rose at pd release and fell at pd entry, and readout_iq set sel_iq. At
-ff_85c_4v5 the gain was 102.6 dB, 110.1 dB and 99.7 dB at out = 0.5 V,
-2.25 V and 4.0 V. The output source kept 0.50 V of Vsd against a Vdsat of
-0.29 V at out = 4.0 V, and the fold node sat at 0.54 V in the top run.
-The power bench printed 1.19 mW to 1.87 mW, which the specification bounds
-only at the typical corner.
+en rose at pd release, the output fell to 0 V at pd entry, and readout_iq
+set sel_iq. At ff_85c_4v5 the gain was 102.6 dB, 110.1 dB and 99.7 dB at
+out = 0.5 V, 2.25 V and 4.0 V. The output source kept 0.50 V of Vsd
+against a Vdsat of 0.29 V at out = 4.0 V, and the fold node sat at 0.54 V
+in the top run. The power bench printed 1.19 mW to 1.87 mW, which the
+specification bounds only at the typical corner.
 
 4. Output-current copy
 ======================

@@ -92,8 +92,8 @@ The cases are listed in the following table.
        W/L ratio of 76 where about 34 is needed.
      - A hand run of the hacor_ls netlist at that pair flipped both ways
        (6.8 ns up, 1.3 ns down into 50 fF). The top bench at that crossing
-       raised en at pd release and lowered it at pd entry (Hacor crossing
-       runs, section 3).
+       raised en at pd release, and its output fell to 0 V at pd entry
+       (Hacor crossing runs, section 3).
    * - R7
      - vddl_off only starts with VDDL absent, so the forced-low device is
        tested by chance, and VDDL lost while running is never simulated.
