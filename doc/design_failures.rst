@@ -242,3 +242,31 @@ tried from diode stacks of g5v0d10v5 devices and not kept: its threshold
 spread over 4.0 V to 5.3 V across the corners, which would hold the
 register in reset at ss_cold.
 
+
+15. Output-current copy at the supply crossings
+================================================
+
+The first crossing runs (``make crossings``) gave -10.28 % at ss, 0 C and
+VDDH 5.5 V and +10.33 % at ff, 85 C and VDDH 4.5 V on the readout_iq
+bench, against the project's 10 % row, which holds at the three corners.
+The copy xcore.xmq is cascoded, so its Vsd stays at 0.63 V to 1.09 V,
+while the output source has VDDH - 4.0 V, 0.5 V to 1.5 V. At L = 1 um the
+source's output resistance turns that difference into some 10 %. Moving
+the output level until the two Vsd met brought the error to -3.2 % and
++1.5 % at the same two crossings. The fix belongs in hacor_core, which is
+left unchanged for now: the copy's Vsd must follow the source's, or both
+devices must be longer. The case is listed in signoff/pending.
+
+16. Offset samples powered down at reset release
+=================================================
+
+The offset bench first took operating points with .nodeset, as the noise
+bench does. In one of 30 tt samples the operating point put the test
+register in 1001 (power-down), because a .nodeset on the code outputs
+does not hold the flip-flops' inner latches. The bench was changed to a
+transient with ramped supplies. At the default tolerances two of 30
+ss_cold samples then flipped code bits as por_n released the register,
+with no tck edge, and came up in 0101 and 1001. This is the effect of
+note 5. With the readout benches' tolerances both samples stayed in 0000,
+and every one of the 90 samples passed its state check. A run takes 17 s
+instead of 7 s. The state check voided each of the failed runs.
