@@ -69,14 +69,14 @@ CROSSING_BENCHES := gain loop power top vddl_off readout_iq iq_copy
 
 # shortest bench of each block, and the output-current copy against the
 # output level, at the crossings that the corners leave out
-crossings: netlists logic
+crossings: netlists logic layout
 	signoff sim $(EXTRA) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 --out build/crossings
 
 # Offset and gain error over 30 mismatch samples. values.csv holds mean - 3
 # sigma and mean + 3 sigma of each row, which awk turns into mean and 3 sigma.
 # signoff sim exits 0 when a voided sample leaves a stretch row unmeasured,
 # so awk fails unless both rows have figures at all three corners.
-offset: netlists logic
+offset: netlists logic layout
 	signoff sim $(EXTRA) offset --corner tt,ss_cold,ff_hot --samples 30 -j 2 --out build/offset
 	awk -F'"' 'NR > 1 { split($$3, f, ","); row = $$1; sub(/,$$/, "", row); \
 	  corner = substr($$2, 1, index($$2, ",") - 1); key = row " " corner; \

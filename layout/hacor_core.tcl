@@ -19,6 +19,7 @@
 #   MX, MB1 .. MB3     clamp and its diode stack in the cascode ring, off the
 #                      matched rows; MQB beside the tail, off MSRC's row
 #   MQ                 one more finger at the end of MSRC's row
+#   MQF, MQS           replica that sets MQC's gate, beside out and the clamp
 
 #     name  kind     w      l   nf        x       y
 set devices {
@@ -29,6 +30,7 @@ set devices {
     MK2      n   10.0    0.5    1    26.00   36.70
     MDR      n   10.0    1.0    5    70.00   36.70
     MX       n    4.0    4.0    1    36.00   38.00
+    MQS      n    2.5    4.0    1    30.00   38.00
     MB3      n    8.0    4.0    1    47.00   38.00
     MB2      n    8.0    4.0    1    53.00   38.00
     MB1      n    8.0    4.0    1    59.00   38.00
@@ -50,6 +52,7 @@ set devices {
     MSRC     p    1.2    1.0  100    68.00   88.30
     MQ       p    1.2    1.0    1   136.00   88.30
     MQC      p    1.2    1.0    1   139.50   88.30
+    MQF      p    1.2    1.0    1    84.00   80.00
 }
 
 # Cc: one MIM of 55 x 55 um, centred at x, y
@@ -264,6 +267,7 @@ set outx 79.0
 # one well for every pfet, all bodies on vddh
 rect nwell 0.6 50.8 76.7 93.0
 rect nwell 0.6 85.6 143.0 93.0
+rect nwell 76.7 74.0 88.0 86.0
 
 # well taps: a grid of strips that also rings the input pair
 htap n 52.0  2.0  75.3
@@ -287,6 +291,7 @@ vtap p 76.5  5.3  48.5
 # Metal4 buses
 # ---------------------------------------------------------------------------
 
+set bus(qg)   43.6
 set bus(vls)  44.6
 set bus(d3)   45.6
 set bus(d2)   46.6
@@ -296,6 +301,7 @@ set bus(f2)   50.4
 set bus(p2)   65.0
 set bus(inp)  67.3
 set bus(vbpc) 76.0
+set bus(qgtop) 84.0
 
 hwire m4 $bus(f1)   [col MC1 1] [expr {$capleft - 1.0}]
 hwire m4 $bus(f2)   [col MC2 1] 42.0
@@ -304,7 +310,9 @@ hwire m4 $bus(vls)  35.0 [col MB3 0]
 hwire m4 $bus(d3)   [col MC2 2] [col MX 1]
 hwire m4 $bus(d2)   [col MX 0] [col MK3 0]
 hwire m4 $bus(inp)  [param M1A x] [param M1B x]
-hwire m4 $bus(vbpc) [param MT2 x] [param MQC x]
+hwire m4 $bus(vbpc) [param MT2 x] 41.5
+hwire m4 $bus(qg)   [col MQS 0] 77.6
+hwire m4 $bus(qgtop) 77.6 [param MQC x]
 
 # ---------------------------------------------------------------------------
 # Fold sinks: MN1 and MN2 side by side in one ring, gates joined
@@ -564,7 +572,30 @@ hwire m2 [param MQ y] [col MQ 0] [col MQC 1] 0.36
 coldown MQC even 86.2
 gatebar MQC
 set stack [gatetab MQC [param MQC x]]
-stub [param MQC x] $stack $bus(vbpc)
+stub [param MQC x] $stack $bus(qgtop)
+
+# MQF: a diode from out, gate and drain on qg, which it takes up to MQC
+gatebar MQF [expr {[col MQF 0] - 0.115}]
+rect m1 [expr {[col MQF 0] - 0.115}] [top MQF] [expr {[col MQF 0] + 0.115}] [gatey MQF]
+set stack [gatetab MQF [param MQF x]]
+stub [param MQF x] $stack $bus(qgtop)
+via1 [col MQF 1] [expr {[param MQF y] - 0.2}]
+hwire m2 [expr {[param MQF y] - 0.2}] $outx [col MQF 1] 0.36
+via2 $outx [expr {[param MQF y] - 0.2}]
+
+# qg down the side of Cc to MQS
+via3 77.6 $bus(qg)
+vwire m3 77.6 $bus(qg) $bus(qgtop)
+via3 77.6 $bus(qgtop)
+
+# MQS: drain qg, source to the ring, gate on vbn
+coldown MQS odd 28.6
+up3 [col MQS 0] [param MQS y]
+stub [col MQS 0] [param MQS y] $bus(qg)
+gatebar MQS
+via1 30.0 [gatey MN1]
+vwire m2 30.0 [gatey MN1] [gatey MQS] 0.26
+via1 30.0 [gatey MQS]
 
 # ---------------------------------------------------------------------------
 # Ports

@@ -201,13 +201,29 @@ C {lab_pin.sym} 2720 -280 0 1 {name=l76 lab=vddh}
 C {lab_pin.sym} 2720 -220 0 1 {name=l77 lab=q1}
 C {lab_pin.sym} 2720 -250 0 1 {name=l78 lab=vddh}
 T {one finger of MSRC: I_Q / 100, sourced
-into atest; its Vsd matches MSRC near out = 4.0 V} 2760 -280 0 0 0.2 0.2 {}
+into atest; MQC holds its drain at out} 2760 -280 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2700 -150 0 0 {name=MQC L=1 W=1.2 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 2680 -150 0 0 {name=l79 lab=vbpc}
+C {lab_pin.sym} 2680 -150 0 0 {name=l79 lab=qg}
 C {lab_pin.sym} 2720 -180 0 1 {name=l80 lab=q1}
 C {lab_pin.sym} 2720 -120 0 1 {name=l81 lab=iq100}
 C {lab_pin.sym} 2720 -150 0 1 {name=l82 lab=vddh}
+
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 -150 0 0 {name=MQF L=1 W=1.2 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2980 -150 0 0 {name=l127 lab=qg}
+C {lab_pin.sym} 3020 -180 0 1 {name=l128 lab=out}
+C {lab_pin.sym} 3020 -120 0 1 {name=l129 lab=qg}
+C {lab_pin.sym} 3020 -150 0 1 {name=l130 lab=vddh}
+T {replica of MQC hung from out: qg sits one MQC
+gate voltage below out, so q1 follows out and MQ
+sees the Vsd of MSRC at any VDDH} 3060 -180 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 -50 0 0 {name=MQS L=4 W=2.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2980 -50 0 0 {name=l131 lab=vbn}
+C {lab_pin.sym} 3020 -80 0 1 {name=l132 lab=qg}
+C {lab_pin.sym} 3020 -20 0 1 {name=l133 lab=vss}
+C {lab_pin.sym} 3020 -50 0 1 {name=l134 lab=vss}
+T {about 1.5 uA from vbn, near MQ's own current} 3060 -80 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 500 0 0 {name=MK1 L=20 W=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2180 500 0 0 {name=l83 lab=en}
