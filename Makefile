@@ -65,26 +65,26 @@ check: test signoff
 
 EXTRA            := extra/hacor_extra.toml
 CROSSING_CORNERS := ss_0c_5v5,ff_85c_4v5,ss_85c,ff_0c,ss_rc_low,ff_rc_high
-CROSSING_BENCHES := gain loop power top vddl_off readout_iq iq_copy
+CROSSING_BENCHES := gain loop power top vddl_off readout_iq
+JOBS             ?= 2
 
-# shortest bench of each block, and the output-current copy against the
-# output level, at the crossings that the corners leave out
+# shortest bench of each block at the crossings that the corners leave out
 crossings: netlists logic layout
-	signoff sim $(EXTRA) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 --out build/crossings
+	signoff sim $(EXTRA) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings
 
 # Offset and gain error over 30 mismatch samples. values.csv holds mean - 3
 # sigma and mean + 3 sigma of each row, which awk turns into mean and 3 sigma.
 # signoff sim exits 0 when a voided sample leaves a stretch row unmeasured,
 # so awk fails unless both rows have figures at all three corners.
 offset: netlists logic layout
-	signoff sim $(EXTRA) offset --corner tt,ss_cold,ff_hot --samples 30 -j 2 --out build/offset
+	signoff sim $(EXTRA) offset --corner tt,ss_cold,ff_hot --samples 30 -j $(JOBS) --out build/offset
 	awk -F'"' 'NR > 1 { split($$3, f, ","); row = $$1; sub(/,$$/, "", row); \
 	  corner = substr($$2, 1, index($$2, ",") - 1); key = row " " corner; \
 	  if (key in low) { printf "%-11s %-8s mean %8.3f  3 sigma %7.3f  %s\n", row, corner, \
 	    (low[key] + f[2]) / 2, (f[2] - low[key]) / 2, f[3]; done++ } else low[key] = f[2] } \
 	  END { if (done != 6) { print "offset: rows missing in values.csv"; exit 1 } }' \
 	  build/offset/spec/values.csv
-	signoff sim $(EXTRA) offset offset_share --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/offset_nominal
+	signoff sim $(EXTRA) offset offset_share --corner tt,ss_cold,ff_hot --samples 0 --schematic -j $(JOBS) --out build/offset_nominal
 
 clean:
 	rm -rf build

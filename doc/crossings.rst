@@ -67,65 +67,47 @@ the level shifter of sel_iq.
 ==========
 
 The figures are listed in the following table. They come from
-``make crossings`` run on 2026-12-25 and are from the schematic (xschem
-netlists with estimated wire loads, and the synthesised register as
-transistors). The columns follow the benches of section 2 (power, gain,
-loop, readout_iq and top). The power bench's figure is the reference
-current after start-up, which its state check holds between 4 uA and
-25 uA. The output of the vddl_off bench stayed below 0.001 mV in every
-case.
+``make crossings JOBS=7`` run on 2026-12-25 on the sources that carry
+the clamp MX and the replica MQF of the output-current copy. Every
+figure is from the extracted core between the schematics of the other
+blocks and the synthesised register as transistors. The columns follow
+the benches of section 2 (power, gain, loop, readout_iq and top). The
+power bench's figure is the reference current after start-up, which its
+state check holds between 4 uA and 25 uA. The output of the vddl_off
+bench stayed below 0.001 mV in every case.
 
-===========  ===============  =========  =============  ===========  ================  ==========================
+===========  ===============  =========  =============  ===========  ================  =======
 Case         Reference (uA)   Gain (dB)  Phase margin   Copy (%)     Track error (mV)  Verdict
                                          (deg)
-===========  ===============  =========  =============  ===========  ================  ==========================
+===========  ===============  =========  =============  ===========  ================  =======
 Limit        4 to 25          90 min     55 min         within 10    50 max
-ss_0c_5v5    7.88             101.6      90.4           -10.28       5.31              copy missed, rest met
-ff_85c_4v5   15.24            99.7       89.0           10.33        1.44              copy missed, rest met
-ss_85c       10.04            102.4      90.5           4.07         0.78              met
-ff_0c        11.72            104.4      89.0           -4.65        5.57              met
-ss_rc_low    11.80            106.9      89.1           2.82         0.58              met
-ff_rc_high   9.98             101.3      90.5           -3.63        6.96              met
-===========  ===============  =========  =============  ===========  ================  ==========================
+ss_0c_5v5    7.88             101.7      90.1           -0.12        0.53              met
+ff_85c_4v5   15.24            99.8       88.5           0.67         1.13              met
+ss_85c       10.04            102.5      90.1           0.20         0.46              met
+ff_0c        11.72            104.5      88.6           -0.02        0.48              met
+ss_rc_low    11.80            107.0      88.6           0.12         0.35              met
+ff_rc_high   9.98             101.5      90.1           0.00         0.60              met
+===========  ===============  =========  =============  ===========  ================  =======
 
 At ss_0c_5v5 the three level shifters powered up in their normal states,
 en rose at pd release, the output fell to 0 V at pd entry, and readout_iq
-set sel_iq. At ff_85c_4v5 the gain was 102.6 dB, 110.1 dB and 99.7 dB at
-out = 0.5 V, 2.25 V and 4.0 V. The output source kept 0.50 V of Vsd
-against a Vdsat of 0.29 V at out = 4.0 V, and the fold node sat at 0.54 V
-in the top run. The power bench printed 1.19 mW to 1.87 mW, which the
-specification bounds only at the typical corner.
+set sel_iq. At ff_85c_4v5 the gain bench gave its worst figure (99.8 dB)
+and the fold node sat at 0.53 V in the top run. The power bench printed
+1.18 mW to 1.89 mW, which the specification bounds only at the typical
+corner.
 
 4. Output-current copy
 ======================
 
-The copy of the output source (iq100) missed the project's 10 % row at
-the two supply crossings, by about 0.3 % each. The copy (xcore.xmq, one
-1.2/1 finger) is cascoded, so its Vsd is set by vbpc, while the output
-source's Vsd is VDDH - 4.0 V. With L = 1 um the source's output
-resistance turns the difference into the error: at VDDH 5.5 V the source
-carries more than 100 copies, at 4.5 V fewer. The iq_copy bench of the
-same run holds iq100 at 1.0 V directly and agrees with readout_iq within
-0.01 %, so the test switch adds nothing. Its figures at out = 4.0 V are
-listed in the following table.
+The first crossing runs, on the sources before the replica, gave -10.28 %
+at ss_0c_5v5 and +10.33 % at ff_85c_4v5 on the readout_iq bench, against
+the project's 10 % row, which held at the three corners. The copy
+xcore.xmq was cascoded from vbpc, so its Vsd stayed between 0.63 V and
+1.09 V, while the output source has VDDH - 4.0 V (0.5 V to 1.5 V) at the
+test level. With L = 1 um the difference came to some 10 %.
 
-===========  ============  ==============  ==============
-Case         Copy Vsd (V)  Source Vsd (V)  Copy error (%)
-===========  ============  ==============  ==============
-ss_0c_5v5    0.63          1.50            -10.28
-ff_85c_4v5   1.09          0.50            10.33
-ss_85c       0.88          0.50            4.08
-ff_0c        0.77          1.51            -4.65
-ss_rc_low    0.79          0.50            2.82
-ff_rc_high   0.86          1.51            -3.63
-===========  ============  ==============  ==============
-
-The same bench moves the output level. Where the two Vsd nearly meet the
-error falls to -3.2 % (ss_0c_5v5, out = 4.8 V) and 1.5 % (ff_85c_4v5,
-out = 3.4 V).
-
-The copy and its cascode are in hacor_core, which is left unchanged for
-now. The case stands in ``signoff/pending`` with its figures. A fix must
-make the copy's Vsd follow the output source's, for example by biasing
-the copy's cascode from the output, or lengthen both devices to lower the
-error per volt of Vsd.
+The copy's cascode MQC now takes its gate from qg, which a replica MQF
+(a diode from out, 1.5 uA from vbn through MQS) holds one MQC gate
+voltage below out. The copy's drain then follows the output, and the
+copy error is within 0.7 % in every case of section 3, against 10.3 %
+before.

@@ -248,14 +248,16 @@ register in reset at ss_cold.
 
 The first crossing runs (``make crossings``) gave -10.28 % at ss, 0 C and
 VDDH 5.5 V and +10.33 % at ff, 85 C and VDDH 4.5 V on the readout_iq
-bench, against the project's 10 % row, which holds at the three corners.
-The copy xcore.xmq is cascoded, so its Vsd stays at 0.63 V to 1.09 V,
-while the output source has VDDH - 4.0 V, 0.5 V to 1.5 V. At L = 1 um the
-source's output resistance turns that difference into some 10 %. Moving
-the output level until the two Vsd met brought the error to -3.2 % and
-+1.5 % at the same two crossings. The fix belongs in hacor_core, which is
-left unchanged for now: the copy's Vsd must follow the source's, or both
-devices must be longer. The case is listed in signoff/pending.
+bench, against the project's 10 % row, which held at the three corners.
+The copy xcore.xmq was cascoded from vbpc, so its Vsd stayed at 0.63 V to
+1.09 V, while the output source has VDDH - 4.0 V, 0.5 V to 1.5 V. At
+L = 1 um the source's output resistance turned that difference into some
+10 %. Moving the output level until the two Vsd met brought the error to
+-3.2 % and +1.5 % at the same two crossings. MQC's gate now comes from a
+replica diode MQF hung from out (qg, 1.5 uA from vbn through MQS), so the
+copy's drain follows the output. The next ``make crossings JOBS=7`` run
+gave -0.12 % and +0.67 % at those crossings and within 0.7 % at the
+other four, on the extracted core.
 
 16. Offset samples powered down at reset release
 =================================================

@@ -10,13 +10,15 @@ specification, by analysis of the SKY130 model files, with concrete
 failing cases for ordinary operation, for limits and mode changes, and for
 the budgets. Ten faults (R1 to R10) were found and the plan was fixed. A
 second reading of the plan added the output-current readout case (S1). The
-review of the first cut added cases V1 to V4, of which V1 is kept here so
-far. The table in section 2 keeps each case, its severity, what the
+review of the first cut added cases V1 to V4. V1, V2 and V4 are kept here.
+V3, the clock buffer that the SPICE netlist writer places on tck, goes
+with the logic flow and is not in the table yet. The table in section 2 keeps each case, its severity, what the
 circuit does about it and what covers it now.
 
 Figures quoted here come from ``signoff sim signoff/hacor.toml BENCH``
-runs on the schematic (xschem netlists with estimated wire loads) at the
-corners tt, ss_cold and ff_hot, unless a line says otherwise.
+runs on the schematic at the corners tt, ss_cold and ff_hot, unless a
+line says otherwise. Since the core was drawn, the benches simulate its
+extracted netlist, and the README gives the figures of the last whole run.
 
 2. Cases
 ========
@@ -47,7 +49,7 @@ The cases are listed in the following table.
        design failure notes).
      - gain bench at 0.5 V, mid-scale and 4.0 V at every corner (worst
        100.6 dB at ff_hot). At the crossing of ff, 85 C and 4.5 V the worst
-       was 99.7 dB at out = 4.0 V (Hacor crossing runs, section 3).
+       was 99.8 dB (Hacor crossing runs, section 3).
    * - R2
      - A planted Miller fault (Cc on the cascode drain) moves no figure
        that any row can see.
@@ -91,7 +93,7 @@ The cases are listed in the following table.
      - medium
      - The latch PMOS of hacor_ls are 0.42/8 against 2/0.5 input NMOS, a
        W/L ratio of 76 where about 34 is needed.
-     - A hand run of the hacor_ls netlist at that pair flipped both ways
+     - A run of the hacor_ls netlist alone at that pair flipped both ways
        (6.8 ns up, 1.3 ns down into 50 fF). The top bench at that crossing
        raised en at pd release, and its output fell to 0 V at pd entry
        (Hacor crossing runs, section 3).
@@ -141,14 +143,14 @@ The cases are listed in the following table.
        direction was not defined.
      - medium
      - iq100 is one 1.2 um finger of the 100-finger output source MSRC,
-       cascoded, sourced out of atest. The test level is out = 4.0 V
-       (DAC 1.33333 V), where the copy's Vsd is near MSRC's.
+       cascoded, sourced out of atest, at out = 4.0 V (DAC 1.33333 V).
+       The cascode first took its gate from vbpc, which gave -10.28 % and
+       +10.33 % at the supply crossings (Hacor crossing runs, section 4).
+       Its gate now comes from a replica diode hung from out, so the
+       copy's drain follows the output.
      - readout_iq bench at every corner (output_current_copy, within
-       10 %): -2.5 %, -0.24 % and -1.4 % at tt, ss_cold and ff_hot. At
-       the supply crossings it gave -10.28 % (ss, 0 C, 5.5 V) and
-       +10.33 % (ff, 85 C, 4.5 V), because the cascoded copy does not
-       follow the source's Vsd (Hacor crossing runs, section 4). Listed in
-       signoff/pending.
+       10 %), and the crossing runs, which gave -0.12 % to +0.67 % on the
+       extracted core.
    * - V1
      - The noise run's contributor list has nan shares for fully-on NMOS
        switches (xbias.xms4, three devices of hacor_det, an output device
@@ -170,6 +172,18 @@ The cases are listed in the following table.
        (tt, ss_cold, ff_hot). pytest cases in tests/test_noise.py for
        agreement, a total 3 % low, the 1 % edge, and missing, cut or
        garbled lists.
+   * - V2
+     - The specification reports the untrimmed offset, and no bench
+       measured it.
+     - medium
+     - An offset and gain-error bench (benches/offset.sp) on the whole
+       circuit from the 10 kOhm source, run over 30 fixed-seed mismatch
+       samples at each corner by ``make offset``, with two rows in
+       extra/hacor_extra.toml that are printed and gate nothing. The
+       input pair carries about 60 % of the offset variance, then the
+       mirror load and the fold sinks.
+     - ``make offset`` outside CI, recorded in the offset note and the
+       README.
    * - V4
      - Stepping VDDH from 4.5 V to 5.5 V at mid-scale moved the output by
        about 5 mV (47.8 dB of rejection at 1 kHz at tt, 38 dB at ff_hot),
