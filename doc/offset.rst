@@ -35,27 +35,32 @@ They are printed and gate nothing.
 
 The mean and 3 sigma of each corner's 30 samples are listed in the
 following table, beside the run without mismatch. They come from
-``make offset`` run on 2026-12-25 and are from the schematic (xschem
-netlists with estimated wire loads, and the synthesised register as
-transistors). Every sample passed its state check.
+``make offset JOBS=7`` run on 2026-12-25 on the sources with the clamp
+MX and the copy's replica MQF. The mismatch runs simulate the extracted
+core between the schematics of the other blocks and the synthesised
+register as transistors. The runs without mismatch are those of the
+offset_share bench's pass (section 4) and use the schematic of every
+block. Every sample passed its state check.
 
 ========  ==============  ===============  ===============  ================  =================
 Corner    Offset mean     Offset 3 sigma   Offset without   Gain error mean   Gain error
           (mV, input)     (mV, input)      mismatch (mV)    (%)               3 sigma (%)
 ========  ==============  ===============  ===============  ================  =================
-tt        0.17            8.12             -0.59            0.006             0.207
-ss_cold   0.53            8.15             -0.22            0.003             0.217
-ff_hot    -1.32           8.06             -2.08            0.008             0.208
+tt        -0.45           7.94             -0.13            0.008             0.190
+ss_cold   -0.43           7.93             -0.12            0.008             0.189
+ff_hot    -0.76           7.95             -0.44            0.008             0.190
 ========  ==============  ===============  ===============  ================  =================
 
-The sigma of the offset is 2.7 mV at each corner, or about 8 mV at the
-output.
+The sigma of the offset is 2.65 mV at each corner, or about 8 mV at the
+output. Before the clamp MX was added, the same bench gave a mean of
+-1.32 mV at ff_hot, where MC2's impact-ionisation current added a
+systematic part.
 
 4. Contributors
 ===============
 
 The offset_share bench, run by ``make offset`` at the same three corners
-without mismatch, moves one device's threshold by 1 mV at a time and reads
+without mismatch and on the schematic, moves one device's threshold by 1 mV at a time and reads
 the input-referred shift. The kit draws threshold mismatch with a sigma of
 8.2 mV um (NMOS) or 12 mV um (PMOS) over the square root of W L, from
 which each group's share of the offset sigma follows, as listed in the
@@ -67,7 +72,7 @@ Devices             Sigma of Vth    gm against      Offset per    Share of the
                     (mV)                            (mV / mV)     (mV)
 ==================  ==============  ==============  ============  ==============
 input pair (4)      1.90            1               0.51          1.95
-mirror load (2)     0.71            1.25            1.30          1.30
+mirror load (2)     0.71            1.25            1.30          1.31
 fold sinks (2)      0.32            1.86            1.87          0.86
 NMOS cascodes (2)   1.50                            0.022         0.05
 PMOS cascodes (2)   2.83                            0.003         0.01
@@ -75,11 +80,11 @@ output stage (2)    1.16, 1.10                      below 0.001   below 0.001
 ==================  ==============  ==============  ============  ==============
 
 The shares add up to 2.50 mV (2.46 mV at ss_cold, 2.49 mV at ff_hot),
-against the 2.7 mV of the 30 samples. The input pair leads with about 60 %
+against the 2.65 mV of the 30 samples. The input pair leads with about 60 %
 of the variance, then the mirror load (27 %) and the fold sinks (12 %).
 Lower offset would need a larger pair first, then a longer mirror load.
 
 The divider's 200 kOhm and 100 kOhm legs are four and two res_high_po
 units of 1.41/215. The kit's sigma of 2.06 % um over the square root of
 W L gives 0.12 % for each unit and about 0.068 % for the gain, which
-matches the 0.069 % to 0.072 % of the samples.
+is close to the 0.063 % of the samples.
