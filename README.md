@@ -42,84 +42,77 @@ is hand-written SPICE with the estimated wire loads between blocks.
 
 ## 2 Results
 
-The figures below come from `.ci/run` (`make check`, whose last step is
-`signoff run signoff/hacor.toml`) in a fresh clone on 2026-12-24, from the
-sources of commit 5660f48, before the core was drawn. That run ended
-`SIGNOFF OPEN` with every measured binding row met. Every figure is from
-the schematic (xschem netlists with estimated wire loads, and the
-synthesised register as transistors). Section 2.1 gives the figures of the
-drawn core. The corners are tt (5.0 V, 27 C, VDDL 1.8 V), ss_cold (4.5 V,
+The figures below come from `.ci/run` (`make check`, which runs
+`signoff run signoff/hacor_core.toml` and then `signoff run
+signoff/hacor.toml`) in a fresh clone with an empty HOME on 2026-12-25,
+from the sources of commit fc375b8 (later commits change documents only).
+It took 14 minutes on 8 cores. The drawn core ended `SIGNOFF PASS`, and
+Hacor ended `SIGNOFF OPEN` with every measured row met and only the items
+of `signoff/pending` open. In every bench the core is the netlist
+extracted from its layout, and the other blocks are their schematics,
+with the synthesised register as the kit's transistors. signoff's table
+marks these rows "on the schematic", because the other six cells have no
+layout. The corners are tt (5.0 V, 27 C, VDDL 1.8 V), ss_cold (4.5 V,
 0 C, VDDL 1.62 V, resistors and capacitors high) and ff_hot (5.5 V, 85 C,
 VDDL 1.98 V, resistors and capacitors low).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Phase margin (deg) | at least 55 | 89.8 | 90.5 | 88.9 | met |
-| Gain margin (dB) | reported | 17.9 | 15.6 | 21.0 | reported |
-| Output noise, 100 Hz to 100 kHz (uVrms) | at most 120 | 54.5 | 52.8 | 57.0 | met |
-| Output noise, stretch (uVrms) | at most 70 | 54.5 | 52.8 | 57.0 | met |
-| Settling of the 0.5 V to 4.0 V step to 4 mV (us) | at most 10 | 1.70 | 2.27 | 1.10 | met |
-| THD at 1 kHz, 3.5 Vpp (dB) | at most -60 | -112.8 | -94.3 | -109.2 | met |
-| Loaded DC open-loop gain, worst of three levels (dB) | at least 90 | 108.5 | 107.8 | 100.6 | met |
-| Reference copy, mean - 3 sigma to mean + 3 sigma of 30 samples (%) | within 3 | -0.94 to 1.70 | -1.14 to 2.02 | -0.75 to 1.20 | met |
-| Output-current copy, code 0110 at out = 4.0 V (%) | within 10 | -2.59 | -0.25 | -1.51 | met |
-| Total power at mid-scale (mW) | at most 2.0 (tt) | 1.43 | 1.01 | 2.26 | met at tt |
-| Closed-loop bandwidth, stretch (kHz) | at least 500 | 977 | 789 | 1320 | met |
-| Whole circuit, three DAC codes (mV) | at most 50 | 1.81 | 0.66 | 6.21 | met |
-| Start-up under either supply order (mV) | at most 50 | 1.76 | 0.65 | 6.17 | met |
+| Phase margin (deg) | at least 55 | 89.4 | 90.1 | 88.5 | met |
+| Phase margin, core configuration (deg) | at least 55 | 89.4 | 90.1 | 88.5 | met |
+| Gain margin (dB) | reported | 20.9 | 19.0 | 23.1 | reported |
+| Output noise, 100 Hz to 100 kHz (uVrms) | at most 120 | 54.6 | 53.0 | 57.0 | met |
+| Output noise, stretch (uVrms) | at most 70 | 54.6 | 53.0 | 57.0 | met |
+| Settling of the 0.5 V to 4.0 V step to 4 mV (us) | at most 10 | 1.82 | 2.42 | 1.19 | met |
+| THD at 1 kHz, 3.5 Vpp (dB) | at most -60 | -113.1 | -93.8 | -109.5 | met |
+| Loaded DC open-loop gain, worst of three levels (dB) | at least 90 | 108.7 | 107.8 | 101.1 | met |
+| Reference copy, mean - 3 sigma to mean + 3 sigma of 30 samples (%) | within 3 | -1.05 to 2.35 | -1.28 to 2.81 | -0.83 to 1.68 | met |
+| Output-current copy, code 0110 at out = 4.0 V (%) | within 10 | -0.02 | -0.13 | 0.10 | met |
+| Total power at mid-scale (mW) | at most 2.0 (tt) | 1.43 | | | met |
+| Closed-loop bandwidth, stretch (kHz) | at least 500 | 922 | 745 | 1240 | met |
+| Whole circuit, three DAC codes (mV) | at most 50 | 0.41 | 0.35 | 1.30 | met |
+| Start-up under either supply order (mV) | at most 50 | 0.40 | 0.35 | 1.30 | met |
 | Output while VDDL is absent (mV) | at most 50 | 0.00 | 0.00 | 0.00 | met |
+| Output shift per volt of VDDH, mid-scale (mV/V) | at most 1 | 0.12 | 0.18 | 0.17 | met |
+| Overshoot on 1 ms supply ramps (mV) | at most 50 | 7.4 | 6.8 | 8.2 | met |
 
-The sign-off run measures power at tt alone, as its row asks. The power at
-ss_cold and ff_hot comes from `signoff sim signoff/hacor.toml power
---corner ss_cold,ff_hot` on the same sources, also on the schematic. The
-gain margin is printed by the loop bench of the sign-off run and is bound
-by no row. The rows of the behavioural model, the logic bench, the reset
-test and the logic flow have no bench yet and stand in `signoff/pending`.
+The power row holds at tt alone, as the specification bounds it there.
+The gain margin is printed by the loop bench and is bound by no row. The
+last three rows are the project's own (output_current_copy,
+supply_shift and slow_ramp). The noise runs also compare the sum of the
+finite device shares with ngspice's total (54.58, 52.97 and 57.02 uVrms
+against equal totals). The rows of the behavioural model, the logic
+bench, the reset test and the logic flow have no bench yet and stand in
+`signoff/pending`.
 
 ### 2.1 Drawn core
 
 The core is drawn in Magic with the kit's device generators
 (`layout/hacor_core.tcl`, run by `make layout`) and is shown in
 `doc/hacor_core_layout.png`, which `doc/plot_layout.py` writes from that
-GDS. Its schematic no longer carries estimated wire loads. A run of
-`signoff run signoff/hacor_core.toml` on the sources of this commit ended
-`SIGNOFF PASS`: no DRC error in KLayout's deck or in Magic's full rules,
-an LVS match of 24 devices and 12 ports, and the planted fault
-cc_bottom_plate caught by LVS. The cell is 142.4 um by 90.7 um
-(hacor_core.area_um2 = 12916) with 1110 fF of extracted wiring
-capacitance (hacor_core.wiring_fF). The core's own row, judged on the
-extracted core between the schematics of the bias and the divider, is
-given in the following table.
+GDS. The CI run above found no DRC error in KLayout's deck or in Magic's
+full rules, an LVS match, and the planted fault cc_bottom_plate caught by
+LVS. The cell is 142.4 um by 90.7 um (hacor_core.area_um2 = 12916) with
+1155 fF of extracted wiring capacitance (hacor_core.wiring_fF).
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Phase margin with the core extracted (deg) | at least 55 | 89.5 | 90.2 | 88.5 | met |
+### 2.2 Offset, supply and crossings
 
-`signoff/hacor.toml` now simulates the extracted core in every bench. The
-whole sign-off run has not been repeated since. Single runs of
-`signoff sim signoff/hacor.toml BENCH --corner tt` on the sources of this
-commit, with the extracted core and every other block from its schematic,
-gave the figures in the following table next to the schematic's. Every
-bench of the configuration was run once.
+The offset is untrimmed and bound by no row. `make offset JOBS=7`, run
+outside CI on 2026-12-25 on the same circuit (extracted core), gave the
+figures in the following table over 30 fixed-seed mismatch samples at
+each corner. The offset note (doc/offset.rst) splits it among the devices.
 
-| Figure at tt | Schematic | Extracted core |
-|---|---|---|
-| Phase margin (deg) | 89.8 | 89.5 |
-| Gain margin (dB) | 17.9 | 19.4 |
-| Closed-loop bandwidth (kHz) | 977 | 945 |
-| Output noise, 100 Hz to 100 kHz (uVrms) | 54.5 | 54.4 |
-| Settling of the step (us) | 1.70 | 1.76 |
-| THD at 1 kHz, 3.5 Vpp (dB) | -112.8 | -112.5 |
-| Loaded DC open-loop gain, worst of three levels (dB) | 108.5 | 108.6 |
-| Reference copy, 30 samples (%) | -0.94 to 1.70 | -0.94 to 1.70 |
-| Output-current copy, code 0110 (%) | -2.59 | -2.60 |
-| Total power at mid-scale (mW) | 1.43 | 1.43 |
-| Whole circuit (mV) | 1.81 | 1.77 |
-| Start-up under either supply order (mV) | 1.76 | 1.76 |
-| Output while VDDL is absent (mV) | 0.00 | 0.00 |
+| Corner | Offset mean (mV, input) | Offset 3 sigma (mV, input) | Gain error mean (%) | Gain error 3 sigma (%) |
+|---|---|---|---|---|
+| tt | -0.45 | 7.94 | 0.008 | 0.190 |
+| ss_cold | -0.43 | 7.93 | 0.008 | 0.189 |
+| ff_hot | -0.76 | 7.95 | 0.008 | 0.190 |
 
-The readout bench's probe of the output source is summed over the 100
-devices that the extraction makes of it (`benches/readout_iq.py`).
+The supply rejection at 1 kHz is 81 dB, 84 dB and 71 dB at tt, ss_cold
+and ff_hot (supply bench of the CI run). `make crossings JOBS=7`, run
+outside CI on 2026-12-25, ran the shortest bench of each block at six
+crossings of process, supply, temperature and passives, and every case
+met its row. The crossing note (doc/crossings.rst) gives the table.
 
 ## 3 Tools
 
@@ -142,6 +135,8 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. While
 | `make test` | runs the pytest tests of the Python measurements |
 | `make layout` | draws the core in Magic into `build/layout/hacor_core.gds` |
 | `make check` | `make test`, then `signoff run` of `signoff/hacor_core.toml` and of `signoff/hacor.toml` |
+| `make crossings JOBS=N` | shortest bench of each block at the six crossings of `extra/hacor_extra.toml`, outside CI |
+| `make offset JOBS=N` | offset and gain error over 30 mismatch samples at each corner, outside CI |
 | `signoff sim signoff/hacor.toml BENCH --corner tt` | runs one bench at one corner while designing |
 
 ## 5 Contents
@@ -158,4 +153,5 @@ The project is laid out as in the following table.
 | `measure/` | phase margin, THD, integrated noise and settling from the decks' data |
 | `tests/` | pytest tests of `measure/`, their cases, and the planted faults |
 | `signoff/` | configurations of Hacor and of the drawn core, the copies of the locked limits, and the pending list |
-| `doc/` | design review record, design failure notes, and the layout plot with its script |
+| `extra/` | configuration of the crossings and the offset runs, with their analysis decks, kept out of CI |
+| `doc/` | design review record, design failure notes, crossing and offset notes, and the layout plot with its script |
