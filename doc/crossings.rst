@@ -111,3 +111,31 @@ The copy's cascode MQC now takes its gate from qg, which a replica MQF
 voltage below out. The copy's drain then follows the output, and the
 copy error is within 0.7 % in every case of section 3, against 10.3 %
 before.
+
+5. Detector at skewed process
+=============================
+
+The sign-off corners and the crossings above move NMOS and PMOS
+together. The detector's VDDL stage was also run at the kit's skewed
+corners, which are corners of their own in ``extra/hacor_extra.toml``
+(sf_0c: sf, 0 C, VDDH 5.5 V, VDDL 1.62 V, passives high; sf_85c: sf,
+85 C, 4.5 V, 1.98 V, passives low; fs_0c: fs, 0 C, 5.5 V, 1.62 V,
+passives high). The figures are listed in the following table. They come
+from ``signoff sim extra/hacor_extra.toml slow_ramp readout_iq startup
+vddl_off --corner tt,ss_cold,ff_hot,sf_0c,sf_85c,fs_0c -j 8`` run on
+2026-12-25, with the extracted core and the other blocks as schematics.
+
+=========  ======================  ==============  ==============  ===========
+Corner     por_n release, VDDL     slow_ramp       startup         Copy, code
+           rising (V)              overshoot (mV)  (mV)            0110 (%)
+=========  ======================  ==============  ==============  ===========
+tt         1.31                    7.4             0.40            -0.02
+ss_cold    1.37                    6.8             0.35            -0.13
+ff_hot     1.20                    8.3             1.30            0.10
+sf_0c      1.25                    9.3             0.56            -0.03
+sf_85c     1.05                    6.2             0.72            0.85
+fs_0c      1.51                    7.9             0.53            -0.18
+=========  ======================  ==============  ==============  ===========
+
+The output with VDDL absent stayed below 0.001 mV at each corner, and the
+register loaded code 0110 at each.

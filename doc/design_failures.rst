@@ -242,7 +242,6 @@ tried from diode stacks of g5v0d10v5 devices and not kept: its threshold
 spread over 4.0 V to 5.3 V across the corners, which would hold the
 register in reset at ss_cold.
 
-
 15. Output-current copy at the supply crossings
 ================================================
 
@@ -272,3 +271,23 @@ with no tck edge, and came up in 0101 and 1001. This is the effect of
 note 5. With the readout benches' tolerances both samples stayed in 0000,
 and every one of the 90 samples passed its state check. A run takes 17 s
 instead of 7 s. The state check voided each of the failed runs.
+
+17. VDDL stage never released at the sf corner
+===============================================
+
+The VDDL level stage of note 14 compared an NMOS threshold with a PMOS
+one. A review run at the kit's sf corner (fast NMOS, slow PMOS) and 0 C
+found that it never released por_n inside the VDDL range (21 mV at
+1.98 V in a DC sweep of hacor_det), so no test code could be loaded, and
+at fs it held nothing. The stage now divides VDDL by twelve res_high_po
+units (vdiv = 0.75 VDDL, 1.4 uA) onto a 0.42/2 NMOS that pulls s2 down
+against eight 0.42/20 PMOS from VDDH, and two VDDH inverters drive MNVL
+from s2. The ratio of the divider scales one NMOS threshold, so the trip
+no longer depends on the PMOS. DC sweeps of the stage alone at tt, ss,
+ff, sf and fs, each at 0 C and 85 C and at VDDH 4.5 V and 5.5 V, put
+the release at VDDL = 1.04 V to 1.51 V. ``signoff sim
+extra/hacor_extra.toml slow_ramp readout_iq startup vddl_off --corner
+tt,ss_cold,ff_hot,sf_0c,sf_85c,fs_0c`` then released por_n at VDDL =
+1.31, 1.37, 1.20, 1.25, 1.05 and 1.51 V, loaded code 0110 at every one
+of those corners (sf_0c among them), and met the slow_ramp, startup,
+vddl_absent and output_current_copy rows there, with the core extracted.

@@ -15,7 +15,8 @@ T {squaring} 2260 -1620 0 0 0.3 0.3 {}
 T {VDDL domain} 2760 -1620 0 0 0.3 0.3 {}
 T {The register leaves reset in a wrong code if por_n rises near VDDL = 1.0 V,
 so MNVL holds it low until the VDDL level stage trips.
-The only static VDDH current is the MPU stack, and only while VDDL is up.
+That stage compares 0.75 VDDL with one NMOS threshold, powered from VDDH.
+The only static VDDH currents are the MPU and MPW stacks, only while VDDL is up.
 MP5 and MP6 sit in their own well on vddl. A well on vddh would forward-bias
 their sources whenever VDDL is up and VDDH is not.} 2260 -520 0 0 0.25 0.25 {}
 C {ipin.sym} 60 -1650 0 0 {name=p1 lab=vddl}
@@ -232,52 +233,131 @@ C {lab_pin.sym} 2820 -770 0 1 {name=l124 lab=vss}
 T {0.42/1: por_n held low from VDDH
 until dly is up} 2970 -820 0 0 0.2 0.2 {}
 T {VDDL level} 3260 -1620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 -1500 0 0 {name=MPV L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 3280 -1500 0 0 {name=l130 lab=vss}
-C {lab_pin.sym} 3320 -1530 0 1 {name=l131 lab=vddl}
-C {lab_pin.sym} 3320 -1500 0 1 {name=l132 lab=vddl}
-C {lab_pin.sym} 3320 -1470 0 1 {name=l133 lab=vok}
-T {0.42/20 against the MNV stack: vok rises
-once VDDL is 1.1 to 1.45 V (corners)} 3470 -1520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3300 -1380 0 0 {name=MNV1 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 3280 -1380 0 0 {name=l134 lab=vddl}
-C {lab_pin.sym} 3320 -1410 0 1 {name=l135 lab=vok}
-C {lab_pin.sym} 3320 -1380 0 1 {name=l136 lab=vss}
-C {lab_pin.sym} 3320 -1350 0 1 {name=l137 lab=v1}
-T {0.42/20, 4 in series: about 0.2 uA
-from VDDL, sets the trip with MPV} 3470 -1400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3300 -1260 0 0 {name=MNV2 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 3280 -1260 0 0 {name=l138 lab=vddl}
-C {lab_pin.sym} 3320 -1290 0 1 {name=l139 lab=v1}
-C {lab_pin.sym} 3320 -1260 0 1 {name=l140 lab=vss}
-C {lab_pin.sym} 3320 -1230 0 1 {name=l141 lab=v2}
-T {0.42/20, as MNV1} 3470 -1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3300 -1140 0 0 {name=MNV3 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 3280 -1140 0 0 {name=l142 lab=vddl}
-C {lab_pin.sym} 3320 -1170 0 1 {name=l143 lab=v2}
-C {lab_pin.sym} 3320 -1140 0 1 {name=l144 lab=vss}
-C {lab_pin.sym} 3320 -1110 0 1 {name=l145 lab=v3}
-T {0.42/20, as MNV1} 3470 -1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3300 -1020 0 0 {name=MNV4 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 3280 -1020 0 0 {name=l146 lab=vddl}
-C {lab_pin.sym} 3320 -1050 0 1 {name=l147 lab=v3}
-C {lab_pin.sym} 3320 -1020 0 1 {name=l148 lab=vss}
-C {lab_pin.sym} 3320 -990 0 1 {name=l149 lab=vss}
-T {0.42/20, as MNV1} 3470 -1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 -850 0 0 {name=MPI L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 3280 -850 0 0 {name=l150 lab=vok}
-C {lab_pin.sym} 3320 -880 0 1 {name=l151 lab=vddl}
-C {lab_pin.sym} 3320 -850 0 1 {name=l152 lab=vddl}
-C {lab_pin.sym} 3320 -820 0 1 {name=l153 lab=vlow}
-T {0.42/1: small, vok moves slowly} 3470 -870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3300 -730 0 0 {name=MNI L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 3280 -730 0 0 {name=l154 lab=vok}
-C {lab_pin.sym} 3320 -760 0 1 {name=l155 lab=vlow}
-C {lab_pin.sym} 3320 -730 0 1 {name=l156 lab=vss}
-C {lab_pin.sym} 3320 -700 0 1 {name=l157 lab=vss}
-T {0.42/1: as MPI} 3470 -750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3300 -1500 0 0 {name=RV1 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3300 -1530 0 0 {name=l201 lab=vddl}
+C {lab_pin.sym} 3300 -1470 0 0 {name=l202 lab=t1}
+C {lab_pin.sym} 3280 -1500 0 0 {name=l203 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3300 -1400 0 0 {name=RV2 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3300 -1430 0 0 {name=l204 lab=t1}
+C {lab_pin.sym} 3300 -1370 0 0 {name=l205 lab=t2}
+C {lab_pin.sym} 3280 -1400 0 0 {name=l206 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3300 -1300 0 0 {name=RV3 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3300 -1330 0 0 {name=l207 lab=t2}
+C {lab_pin.sym} 3300 -1270 0 0 {name=l208 lab=vdiv}
+C {lab_pin.sym} 3280 -1300 0 0 {name=l209 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3300 -1200 0 0 {name=RV4 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3300 -1230 0 0 {name=l210 lab=vdiv}
+C {lab_pin.sym} 3300 -1170 0 0 {name=l211 lab=d1}
+C {lab_pin.sym} 3280 -1200 0 0 {name=l212 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3300 -1100 0 0 {name=RV5 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3300 -1130 0 0 {name=l213 lab=d1}
+C {lab_pin.sym} 3300 -1070 0 0 {name=l214 lab=d2}
+C {lab_pin.sym} 3280 -1100 0 0 {name=l215 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3300 -1000 0 0 {name=RV6 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3300 -1030 0 0 {name=l216 lab=d2}
+C {lab_pin.sym} 3300 -970 0 0 {name=l217 lab=d3}
+C {lab_pin.sym} 3280 -1000 0 0 {name=l218 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3450 -1500 0 0 {name=RV7 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3450 -1530 0 0 {name=l219 lab=d3}
+C {lab_pin.sym} 3450 -1470 0 0 {name=l220 lab=d4}
+C {lab_pin.sym} 3430 -1500 0 0 {name=l221 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3450 -1400 0 0 {name=RV8 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3450 -1430 0 0 {name=l222 lab=d4}
+C {lab_pin.sym} 3450 -1370 0 0 {name=l223 lab=d5}
+C {lab_pin.sym} 3430 -1400 0 0 {name=l224 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3450 -1300 0 0 {name=RV9 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3450 -1330 0 0 {name=l225 lab=d5}
+C {lab_pin.sym} 3450 -1270 0 0 {name=l226 lab=d6}
+C {lab_pin.sym} 3430 -1300 0 0 {name=l227 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3450 -1200 0 0 {name=RV10 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3450 -1230 0 0 {name=l228 lab=d6}
+C {lab_pin.sym} 3450 -1170 0 0 {name=l229 lab=d7}
+C {lab_pin.sym} 3430 -1200 0 0 {name=l230 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3450 -1100 0 0 {name=RV11 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3450 -1130 0 0 {name=l231 lab=d7}
+C {lab_pin.sym} 3450 -1070 0 0 {name=l232 lab=d8}
+C {lab_pin.sym} 3430 -1100 0 0 {name=l233 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3450 -1000 0 0 {name=RV12 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3450 -1030 0 0 {name=l234 lab=d8}
+C {lab_pin.sym} 3450 -970 0 0 {name=l235 lab=vss}
+C {lab_pin.sym} 3430 -1000 0 0 {name=l236 lab=vss}
+T {twelve 0.35/110 units of res_high_po, three above vdiv:
+vdiv = 0.75 VDDL, 1.4 uA from VDDL. The ratio alone
+scales the trip, so it follows one NMOS threshold} 3620 -1520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3900 -1500 0 0 {name=MPW1 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3880 -1500 0 0 {name=l237 lab=vss}
+C {lab_pin.sym} 3920 -1530 0 1 {name=l238 lab=vddh}
+C {lab_pin.sym} 3920 -1500 0 1 {name=l239 lab=vddh}
+C {lab_pin.sym} 3920 -1470 0 1 {name=l240 lab=u1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3900 -1400 0 0 {name=MPW2 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3880 -1400 0 0 {name=l241 lab=vss}
+C {lab_pin.sym} 3920 -1430 0 1 {name=l242 lab=u1}
+C {lab_pin.sym} 3920 -1400 0 1 {name=l243 lab=vddh}
+C {lab_pin.sym} 3920 -1370 0 1 {name=l244 lab=u2}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3900 -1300 0 0 {name=MPW3 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3880 -1300 0 0 {name=l245 lab=vss}
+C {lab_pin.sym} 3920 -1330 0 1 {name=l246 lab=u2}
+C {lab_pin.sym} 3920 -1300 0 1 {name=l247 lab=vddh}
+C {lab_pin.sym} 3920 -1270 0 1 {name=l248 lab=u3}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3900 -1200 0 0 {name=MPW4 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3880 -1200 0 0 {name=l249 lab=vss}
+C {lab_pin.sym} 3920 -1230 0 1 {name=l250 lab=u3}
+C {lab_pin.sym} 3920 -1200 0 1 {name=l251 lab=vddh}
+C {lab_pin.sym} 3920 -1170 0 1 {name=l252 lab=u4}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3900 -1100 0 0 {name=MPW5 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3880 -1100 0 0 {name=l253 lab=vss}
+C {lab_pin.sym} 3920 -1130 0 1 {name=l254 lab=u4}
+C {lab_pin.sym} 3920 -1100 0 1 {name=l255 lab=vddh}
+C {lab_pin.sym} 3920 -1070 0 1 {name=l256 lab=u5}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3900 -1000 0 0 {name=MPW6 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3880 -1000 0 0 {name=l257 lab=vss}
+C {lab_pin.sym} 3920 -1030 0 1 {name=l258 lab=u5}
+C {lab_pin.sym} 3920 -1000 0 1 {name=l259 lab=vddh}
+C {lab_pin.sym} 3920 -970 0 1 {name=l260 lab=u6}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3900 -900 0 0 {name=MPW7 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3880 -900 0 0 {name=l261 lab=vss}
+C {lab_pin.sym} 3920 -930 0 1 {name=l262 lab=u6}
+C {lab_pin.sym} 3920 -900 0 1 {name=l263 lab=vddh}
+C {lab_pin.sym} 3920 -870 0 1 {name=l264 lab=u7}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3900 -800 0 0 {name=MPW8 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3880 -800 0 0 {name=l265 lab=vss}
+C {lab_pin.sym} 3920 -830 0 1 {name=l266 lab=u7}
+C {lab_pin.sym} 3920 -800 0 1 {name=l267 lab=vddh}
+C {lab_pin.sym} 3920 -770 0 1 {name=l268 lab=s2}
+T {eight 0.42/20 in series, gates at VSS:
+0.3 to 0.8 uA, as the MPU stack} 3970 -1520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3900 -600 0 0 {name=MNW L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3880 -600 0 0 {name=l269 lab=vdiv}
+C {lab_pin.sym} 3920 -630 0 1 {name=l270 lab=s2}
+C {lab_pin.sym} 3920 -600 0 1 {name=l271 lab=vss}
+C {lab_pin.sym} 3920 -570 0 1 {name=l272 lab=vss}
+T {0.42/2, as MNS: s2 falls once vdiv passes
+its threshold, at VDDL = 1.04 V to 1.51 V over
+tt, ss, ff, sf, fs, 0 C to 85 C and VDDH 4.5 V to 5.5 V} 3970 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4400 -1500 0 0 {name=MPW9 L=1 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4380 -1500 0 0 {name=l273 lab=s2}
+C {lab_pin.sym} 4420 -1530 0 1 {name=l274 lab=vddh}
+C {lab_pin.sym} 4420 -1500 0 1 {name=l275 lab=vddh}
+C {lab_pin.sym} 4420 -1470 0 1 {name=l276 lab=s2b}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4400 -1380 0 0 {name=MNW9 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4380 -1380 0 0 {name=l277 lab=s2}
+C {lab_pin.sym} 4420 -1410 0 1 {name=l278 lab=s2b}
+C {lab_pin.sym} 4420 -1380 0 1 {name=l279 lab=vss}
+C {lab_pin.sym} 4420 -1350 0 1 {name=l280 lab=vss}
+T {squaring in VDDH, as MP1 and MN1} 4470 -1520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4400 -1200 0 0 {name=MPW10 L=1 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4380 -1200 0 0 {name=l281 lab=s2b}
+C {lab_pin.sym} 4420 -1230 0 1 {name=l282 lab=vddh}
+C {lab_pin.sym} 4420 -1200 0 1 {name=l283 lab=vddh}
+C {lab_pin.sym} 4420 -1170 0 1 {name=l284 lab=vhold}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4400 -1080 0 0 {name=MNW10 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4380 -1080 0 0 {name=l285 lab=s2b}
+C {lab_pin.sym} 4420 -1110 0 1 {name=l286 lab=vhold}
+C {lab_pin.sym} 4420 -1080 0 1 {name=l287 lab=vss}
+C {lab_pin.sym} 4420 -1050 0 1 {name=l288 lab=vss}
+T {vhold high while VDDL is too low} 4470 -1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 -650 0 0 {name=MNVL L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 2780 -650 0 0 {name=l158 lab=vlow}
+C {lab_pin.sym} 2780 -650 0 0 {name=l158 lab=vhold}
 C {lab_pin.sym} 2820 -680 0 1 {name=l159 lab=por_n}
 C {lab_pin.sym} 2820 -650 0 1 {name=l160 lab=vss}
 C {lab_pin.sym} 2820 -620 0 1 {name=l161 lab=vss}
