@@ -45,10 +45,10 @@ is hand-written SPICE with the estimated wire loads between blocks.
 The figures below come from `.ci/run` (`make check`, which runs
 `signoff run signoff/hacor_core.toml` and then `signoff run
 signoff/hacor.toml`) in a fresh clone with an empty HOME on 2026-12-25,
-from the sources of commit fc375b8 (later commits change documents only).
-It took 14 minutes on 8 cores. The drawn core ended `SIGNOFF PASS`, and
-Hacor ended `SIGNOFF OPEN` with every measured row met and only the items
-of `signoff/pending` open. In every bench the core is the netlist
+from the sources of commit 54d3ca0 (later commits change documents only).
+It took 15 minutes on 8 cores and passed 109 pytest tests. The drawn
+core ended `SIGNOFF PASS`, and Hacor ended `SIGNOFF OPEN` with every
+measured row met and only the items of `signoff/pending` open. In every bench the core is the netlist
 extracted from its layout, and the other blocks are their schematics,
 with the synthesised register as the kit's transistors. signoff's table
 marks these rows "on the schematic", because the other six cells have no
@@ -66,15 +66,15 @@ VDDL 1.98 V, resistors and capacitors low).
 | Settling of the 0.5 V to 4.0 V step to 4 mV (us) | at most 10 | 1.82 | 2.42 | 1.19 | met |
 | THD at 1 kHz, 3.5 Vpp (dB) | at most -60 | -113.1 | -93.8 | -109.5 | met |
 | Loaded DC open-loop gain, worst of three levels (dB) | at least 90 | 108.7 | 107.8 | 101.1 | met |
-| Reference copy, mean - 3 sigma to mean + 3 sigma of 30 samples (%) | within 3 | -1.05 to 2.35 | -1.28 to 2.81 | -0.83 to 1.68 | met |
+| Reference copy, mean - 3 sigma to mean + 3 sigma of 30 samples (%) | within 3 | -0.87 to 1.91 | -1.07 to 2.28 | -0.70 to 1.36 | met |
 | Output-current copy, code 0110 at out = 4.0 V (%) | within 10 | -0.02 | -0.13 | 0.10 | met |
 | Total power at mid-scale (mW) | at most 2.0 (tt) | 1.43 | | | met |
 | Closed-loop bandwidth, stretch (kHz) | at least 500 | 922 | 745 | 1240 | met |
-| Whole circuit, three DAC codes (mV) | at most 50 | 0.41 | 0.35 | 1.30 | met |
+| Whole circuit, three DAC codes (mV) | at most 50 | 0.41 | 0.36 | 1.30 | met |
 | Start-up under either supply order (mV) | at most 50 | 0.40 | 0.35 | 1.30 | met |
 | Output while VDDL is absent (mV) | at most 50 | 0.00 | 0.00 | 0.00 | met |
 | Output shift per volt of VDDH, mid-scale (mV/V) | at most 1 | 0.12 | 0.18 | 0.17 | met |
-| Overshoot on 1 ms supply ramps (mV) | at most 50 | 7.4 | 6.8 | 8.2 | met |
+| Overshoot on 1 ms supply ramps (mV) | at most 50 | 7.4 | 6.8 | 8.3 | met |
 
 The power row holds at tt alone, as the specification bounds it there.
 The gain margin is printed by the loop bench and is bound by no row. The
@@ -112,7 +112,9 @@ The supply rejection at 1 kHz is 81 dB, 84 dB and 71 dB at tt, ss_cold
 and ff_hot (supply bench of the CI run). `make crossings JOBS=7`, run
 outside CI on 2026-12-25, ran the shortest bench of each block at six
 crossings of process, supply, temperature and passives, and every case
-met its row. The crossing note (doc/crossings.rst) gives the table.
+met its row. The crossing note (doc/crossings.rst) gives the table, and
+the detector's release of por_n at the kit's skewed corners sf and fs
+(VDDL = 1.05 V to 1.51 V).
 
 ## 3 Tools
 
