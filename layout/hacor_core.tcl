@@ -337,21 +337,17 @@ gatebar MN1 "" [expr {[col MN2 4] - 0.145}]
 # Cascodes: MC1 and MC2 side by side, gates joined
 # ---------------------------------------------------------------------------
 
-# MC1: drains o1, source f1
-colbar MC1 even [expr {[param MC1 y] + 3.0}]
-up3 [col MC1 2] [expr {[param MC1 y] + 3.0}] 2
-stub [col MC1 2] [expr {[param MC1 y] + 3.0}] $bus(o1)
-colbar MC1 odd [expr {[param MC1 y] - 3.0}]
-up3 [col MC1 1] [expr {[param MC1 y] - 3.0}] 2
-stub [col MC1 1] [expr {[param MC1 y] - 3.0}] $bus(f1)
-
-# MC2: drains d3, source f2
-colbar MC2 even [expr {[param MC2 y] + 3.0}]
-up3 [col MC2 2] [expr {[param MC2 y] + 3.0}] 2
-stub [col MC2 2] [expr {[param MC2 y] + 3.0}] $bus(d3)
-colbar MC2 odd [expr {[param MC2 y] - 3.0}]
-up3 [col MC2 1] [expr {[param MC2 y] - 3.0}] 2
-stub [col MC2 1] [expr {[param MC2 y] - 3.0}] $bus(f2)
+# drains above, source below: MC1 on o1 and f1, MC2 on d3 and f2
+foreach {name drain source} {MC1 o1 f1 MC2 d3 f2} {
+    set high [expr {[param $name y] + 3.0}]
+    set low  [expr {[param $name y] - 3.0}]
+    colbar $name even $high
+    up3 [col $name 2] $high 2
+    stub [col $name 2] $high $bus($drain)
+    colbar $name odd $low
+    up3 [col $name 1] $low 2
+    stub [col $name 1] $low $bus($source)
+}
 
 # vbnc
 gatebar MC1 "" [expr {[col MC2 2] - 0.145}]
