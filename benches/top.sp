@@ -4,6 +4,7 @@
 * 8 us; the DAC then steps through 0.25 V, 1.25 V and 0.75 V, and each
 * settled output is compared with three times the DAC. At 56 us, with the
 * output at 4.0 V, pd is asserted and the fold node's lowest level is kept.
+* The supply currents in power-down are averaged over its last 4 us.
 * ---------------------------------------------------------------------------
 .include ../spice/hacor.spice
 .param vddl=1.8
@@ -36,7 +37,7 @@ rload  out 0 200k
 xdut   in out atest pd tck tdi tle vddh vddl 0 hacor
 
 .control
-save v(out) v(dac) v(vddh) v(xdut.en) v(xdut.sel_iref) v(xdut.sel_iq) v(xdut.xcore.f1) @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id]
+save v(out) v(dac) v(vddh) i(vddh) i(vddl) v(xdut.en) v(xdut.sel_iref) v(xdut.sel_iq) v(xdut.xcore.f1) @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id]
 tran 10n 66u 0 50n
 let iref = abs(@m.xdut.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id])
 let error = abs(v(out) - 3*v(dac))
@@ -54,6 +55,8 @@ meas tran iref_max max iref from=15u to=44u
 meas tran out_pd find v(out) at=66u
 meas tran fold_min_v min v(xdut.xcore.f1) from=56u to=66u
 meas tran fold_run_v find v(xdut.xcore.f1) at=55.9u
+meas tran pd_ih avg i(vddh) from=62u to=66u
+meas tran pd_il avg i(vddl) from=62u to=66u
 
 if en1 < 0.9*vh
   set state_bad
@@ -88,6 +91,9 @@ if $?state_bad
 else
   echo "state_ok = 1"
   print track_error_mv
+  let pd_vddh_ua = -pd_ih*1e6
+  let pd_vddl_ua = -pd_il*1e6
+  print pd_vddh_ua pd_vddl_ua
 end
 .endc
 .end
