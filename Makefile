@@ -12,7 +12,7 @@ CELLS    := hacor_bias hacor_core hacor_fb hacor_tsw hacor_ls hacor_det
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SUBCKTS  := build/xschem/subckt/hacor_bias.spice build/xschem/subckt/hacor_fb.spice
 
-.PHONY: all netlists layout top check test signoff crossings offset clean
+.PHONY: all netlists layout top check test signoff crossings offset plots clean
 
 # Build everything, then run the whole circuit at the typical corner
 all: netlists logic layout top
@@ -85,6 +85,14 @@ offset: netlists logic layout
 	  END { if (done != 6) { print "offset: rows missing in values.csv"; exit 1 } }' \
 	  build/offset/spec/values.csv
 	signoff sim $(EXTRA) offset offset_share --corner tt,ss_cold,ff_hot --samples 0 --schematic -j $(JOBS) --out build/offset_nominal
+
+# Datasheet curves from the last signoff run of Hacor, and the layout plot
+PLOT_SPEC  ?= build/signoff/hacor/spec
+PYTHON_EXE ?= python3
+
+plots:
+	python3 doc/plot_curves.py $(PLOT_SPEC)
+	$(PYTHON_EXE) doc/plot_layout.py
 
 clean:
 	rm -rf build
