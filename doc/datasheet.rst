@@ -1,0 +1,294 @@
+=====================================
+Hacor low-noise bias driver datasheet
+=====================================
+
+1. Description
+==============
+
+Hacor drives the transducer bias node of an ultrasound patch chip from
+a 1.8 V-domain DAC. It is a non-inverting amplifier with a gain of 3 that
+turns 0.17 V to 1.33 V, fed through 10 kOhm, into 0.5 V to 4.0 V across
+10 pF in parallel with 200 kOhm, with at most 120 uVrms of output noise
+from 100 Hz to 100 kHz. It runs from a VDDH rail of 4.5 V to 5.5 V, and
+its test logic from VDDL (1.62 V to 1.98 V). It is built in SKY130 with
+g5v0d10v5 transistors, res_high_po resistors and cap_mim_m3_1 capacitors.
+
+The amplifier is a folded cascode with a PMOS input pair in common
+centroid, followed by a class-A output stage (an NMOS driver against a
+PMOS current source). It is compensated indirectly: Cc returns from the
+output to the source of the output-side NMOS cascode, which acts as a
+current buffer, so no right-half-plane zero forms. A res_high_po divider
+of about 300 kOhm sets the gain. A beta-multiplier reference of 10 uA
+biases every block. A 4-bit serial test register, clocked by the
+production tester on tck, selects normal operation, a readout of the
+reference current or of the output-stage current on atest, or
+power-down. A detector holds the register in reset and the driver
+powered down while VDDL is absent.
+
+1.1 Block diagram
+-----------------
+
+The blocks and the signals between them are shown below.
+
+::
+
+   tck tdi tle pd (VDDL)                                   VDDH domain
+         |        +-----------+  en, sel_iref, sel_iq  +-----------+
+         +------->| hacor_test|----------------------->|  hacor_ls |---+ en/enb, sel
+                  |  (logic)  |<--- por_n ---+         |   (x 3)   |   |
+                  +-----------+              |         +-----------+   |
+                                       +-----------+       ^ lost      |
+                              vddl --->| hacor_det |-------+           |
+                                       +-----------+                   v
+                  +-----------+  vbp vbpc vbn vbnc   +-----------+
+                  | hacor_bias|--------------------->| hacor_core|----+----> out
+                  +-----------+                      |  Cc, out  |    |
+   in (DAC via 10 kOhm) ---------------------- inp ->|  stage    |    |
+                        |  iref10          +- inm -->+-----------+    |
+                        v                  |   +--------+   | iq100   |
+                  +-----------+            +---|hacor_fb|<--|---------+
+        atest <---| hacor_tsw |<-- sel         +--------+   |
+                  +-----------+<-----------------------------+
+
+2. Pins
+=======
+
+The pins of the top cell hacor are listed in the following table.
+
+=========  ==========  ======  ==============================================
+Pin        Direction   Domain  Function
+=========  ==========  ======  ==============================================
+in         input       VDDH    DAC voltage, 0.17 V to 1.33 V, from 10 kOhm
+out        output      VDDH    bias node, 3 x in, into 10 pF || 200 kOhm
+atest      analog      VDDH    current readout, held at 1.0 V by the tester
+pd         input       VDDL    power-down, asserted high, asynchronous
+tck        input       VDDL    test register clock, rising edge
+tdi        input       VDDL    test register serial data
+tle        input       VDDL    test register load enable, asserted high
+vddh       supply              4.5 V to 5.5 V, every analog block
+vddl       supply              1.62 V to 1.98 V, test logic and level shifters
+vss        supply              ground
+=========  ==========  ======  ==============================================
+
+3. Operating conditions
+=======================
+
+Hacor is specified over the conditions in the following table. The
+supplies may come up in either order.
+
+===========================  ==========  ==========  ==========  ======
+Parameter                    Minimum     Typical     Maximum     Unit
+===========================  ==========  ==========  ==========  ======
+VDDH                         4.5         5.0         5.5         V
+VDDL                         1.62        1.8         1.98        V
+Temperature                  0           27          85          C
+Input voltage (in)           0.17                    1.33        V
+DAC source resistance                    10                      kOhm
+Load capacitance                         10                      pF
+Load resistance                          200                     kOhm
+atest during a readout                   1.0                     V
+tck frequency                                        20          MHz
+===========================  ==========  ==========  ==========  ======
+
+The sign-off corners are listed in the following table. The resistors
+and capacitors follow the transistors.
+
+========  =================  ======  ======  =============================
+Corner    Transistors        VDDH    VDDL    Temperature, passives
+========  =================  ======  ======  =============================
+tt        typical            5.0 V   1.8 V   27 C, typical
+ss_cold   slow               4.5 V   1.62 V  0 C, high
+ff_hot    fast               5.5 V   1.98 V  85 C, low
+========  =================  ======  ======  =============================
+
+4. Electrical characteristics
+=============================
+
+The characteristics at each corner are listed in the following table.
+Every figure comes from the CI run of section 8. The source column says
+what was simulated: "extracted" is the core's netlist extracted from
+its layout, between the schematics of the other blocks and the
+synthesised register as the kit's transistors; "schematic" is the same
+without the core's layout; "model" is the real-number model.
+
+========================================  ==============  ========  ========  ========  ==========
+Parameter                                 Limit           tt        ss_cold   ff_hot    Source
+========================================  ==============  ========  ========  ========  ==========
+Phase margin, gain-of-3 loop (deg)        at least 55     89.4      90.1      88.5      extracted
+Gain margin (dB)                          reported        20.9      19.0      23.1      extracted
+Output noise, 100 Hz to 100 kHz (uVrms)   at most 120     54.6      53.0      57.0      extracted
+Settling, 0.5 V to 4.0 V step, 4 mV (us)  at most 10      1.82      2.42      1.19      extracted
+Closed-loop bandwidth (kHz)               at least 500    922       745       1240      extracted
+THD, 1 kHz, 3.5 Vpp (dB)                  at most -60     -113.1    -93.8     -109.5    extracted
+Loaded DC open-loop gain (dB)             at least 90     108.7     107.8     101.1     extracted
+Reference copy, 3 sigma (%)               within 3        1.91      2.28      1.36      extracted
+Output-current copy at 4.0 V (%)          within 10       -0.02     -0.13     0.10      extracted
+Total power, mid-scale (mW)               at most 2.0     1.43                          extracted
+Three DAC codes, tracking error (mV)      at most 50      0.41      0.36      1.30      extracted
+Start-up, either supply order (mV)        at most 50      0.40      0.35      1.30      extracted
+Output with VDDL absent (mV)              at most 50      0.00      0.00      0.00      extracted
+Output shift per volt of VDDH (mV/V)      at most 1       0.12      0.18      0.17      extracted
+Supply rejection at 1 kHz (dB)            reported        81        84        71        extracted
+Overshoot on 1 ms supply ramps (mV)       at most 50      7.4       6.8       8.3       extracted
+Model settling against transistors (%)    within 20                                     model
+========================================  ==============  ========  ========  ========  ==========
+
+The power limit holds at tt alone. The reference copy row gives the
+larger of the two bounds (mean minus and plus 3 sigma) of 30 fixed-seed
+mismatch samples. Its bounds are -0.87 % to 1.91 % at tt, -1.07 % to
+2.28 % at ss_cold and -0.70 % to 1.36 % at ff_hot.
+
+4.1 Offset and gain error
+-------------------------
+
+The offset is not trimmed and has no limit. Its figures over 30
+fixed-seed mismatch samples at each corner are listed in the following
+table. They come from ``make offset JOBS=7``, run outside CI on the
+extracted core, and the offset note of the project splits them among
+the devices. The output offset is three times the input figure.
+
+========  =================  ==================  ===============  ================
+Corner    Offset mean (mV)   Offset 3 sigma (mV)  Gain error mean  Gain error 3 sigma
+========  =================  ==================  ===============  ================
+tt        -0.45              7.94                0.008 %          0.190 %
+ss_cold   -0.43              7.93                0.008 %          0.189 %
+ff_hot    -0.76              7.95                0.008 %          0.190 %
+========  =================  ==================  ===============  ================
+
+4.2 Power-down
+--------------
+
+In power-down the output is held at VSS by the NMOS driver and the
+output source is off. The supply currents in power-down, averaged over
+the last 4 us of the top bench's power-down phase with the output at
+VSS, are listed in the following table.
+
+==============================  ========  ========  ========  ==========
+Parameter                       tt        ss_cold   ff_hot    Source
+==============================  ========  ========  ========  ==========
+VDDH current (uA)               1.02                          extracted
+VDDL current (uA)               1.36                          extracted
+Output (mV)                     0.00                          extracted
+==============================  ========  ========  ========  ==========
+
+4.3 Curves
+----------
+
+The loop gain and phase of the gain-of-3 loop, broken at the output by
+Tian's method, are shown below at the three corners.
+
+.. image:: loop_gain.png
+
+The output noise density with the 10 kOhm source is shown below.
+
+.. image:: noise_density.png
+
+The response of the output to the 0.5 V to 4.0 V step and back is shown
+below.
+
+.. image:: step.png
+
+``doc/plot_curves.py`` generates these three plots from the data of the
+loop, noise and step benches of the CI run (``make plots``).
+
+5. Test register
+================
+
+5.1 Codes
+---------
+
+The codes are listed in the following table. A code is written with its
+first-shifted bit on the left. Every code not listed decodes to normal,
+and so does the reset state. pd, when asserted, powers the driver down
+whatever code is loaded.
+
+=======  =====================================  ====================
+Code     Mode                                   atest
+=======  =====================================  ====================
+0000     normal                                 no current
+0101     reference readout                      I_REF / 10
+0110     output-current readout                 I_Q / 100
+1001     power-down                             no current
+=======  =====================================  ====================
+
+No listed code is the bit reversal of another or a one-place shift of
+another, so an extra tck edge or a reversed bit order loads a code that
+decodes to normal.
+
+5.2 Timing
+----------
+
+On each rising edge of tck, tdi is shifted into the 4-bit shift
+register while tle is low. A rising edge of tck while tle is high copies
+the shift register into the code register, which decodes at once. por_n,
+from the VDDL detector, clears both registers asynchronously while VDDL
+is low. The timing at the pins is listed in the following table.
+
+======================================  ==========  ======
+Parameter                               Minimum     Unit
+======================================  ==========  ======
+tck period                              50          ns
+tck high or low time                    20          ns
+tdi, tle setup before rising tck        10          ns
+tdi, tle hold after rising tck          5           ns
+======================================  ==========  ======
+
+6. Tester procedure
+===================
+
+6.1 Shift sequence
+------------------
+
+Every code is loaded the same way, after both supplies are up and pd is
+low. Start with tck low and tle low. For each of the four bits of the
+code, first bit first, set tdi and give one rising edge of tck. Then set
+tle high, give one more rising edge of tck, and set tle low again. The
+register ignores tdi while tle is high. An extra tck edge before the load
+shifts a further bit in, so the sequence must give exactly four edges
+with tle low.
+
+6.2 Measurements
+----------------
+
+The wait, the tester's set-up and the expected value of each code are
+listed in the following table. The wait runs from the load edge. The
+expected readout currents are the reference and output-stage currents
+of the three corners at the copy ratio, widened by the copy limits,
+because a tester cannot see the internal current that the copy is
+compared with in simulation. Code 0110 is read with the output at
+4.0 V, where the readout_iq bench compares the copy with the output
+source's own current.
+
+======  =====  ============================  ====================  ==============================
+Code    Wait   Tester applies                Tester measures       Expected
+======  =====  ============================  ====================  ==============================
+0000    10 us  in at 0.17 V, 0.75 V, 1.33 V  out at each level     3 x in within 35 mV
+0101    5 us   in at 0.75 V, atest at 1.0 V  current out of atest  0.74 uA to 1.60 uA (1.02 typ.)
+0110    5 us   in at 1.33 V, atest at 1.0 V  current out of atest  1.13 uA to 2.66 uA (1.68 typ.)
+1001    10 us  in at 0.75 V                  out                   below 50 mV
+pd = 1  10 us  in at 0.75 V, any code        out                   below 50 mV
+======  =====  ============================  ====================  ==============================
+
+In normal mode the output band is three times the input offset's
+3 sigma (about 24 mV) with the gain error's 3 sigma at 4.0 V (about
+8 mV). In power-down the supply currents are those of section 4.2. In
+either readout code, atest must be held at 1.0 V while it is measured,
+and the current leaves the pin into the tester. Between readouts, code
+0000 returns the driver to normal.
+
+7. Behavioural model
+====================
+
+The real-number model (``model/hacor_model.sv``) takes its dominant pole
+and GBW from the compensation equations of the reference paper on
+indirect feedback compensation, with slew, clipping and a seeded output
+noise source. Its parameters are drawn at each corner from block runs of
+the transistors by the model bench, and its settling time is compared
+with the transistors' in the row of section 4.
+
+8. Source of the figures
+========================
+
+The figures of section 4 come from ``.ci/run`` in a fresh clone with an
+empty HOME, which runs ``signoff run`` of the drawn core's configuration
+and of Hacor's.

@@ -35,10 +35,14 @@ current or of the output-stage current on atest, or power-down.
 
 The leaf cells are xschem schematics in `xschem/`. The test register is
 SystemVerilog (`rtl/hacor_test.sv`), synthesised to sky130_fd_sc_hd cells
-and simulated as the kit's transistors. The SPICE netlist writer drives
-the register's clock through one clkbuf_2, which stands in for the flow's
-clock tree. The top level `spice/hacor.spice`
+and simulated as the kit's transistors. Synthesis drives the register's
+clock through one clkbuf_2, and the benches simulate the netlist that
+synthesis writes. The kit's stock OpenROAD flow places and routes the
+register on its own (`flow/`). The top level `spice/hacor.spice`
 is hand-written SPICE with the estimated wire loads between blocks.
+A timed real-number model (`model/hacor_model.sv`) serves the chip's
+simulations, and the datasheet (`doc/datasheet.rst`) gives the figures
+at each corner and the tester procedure for each test code.
 
 ## 2 Results
 
