@@ -12,7 +12,7 @@ CELLS    := hacor_bias hacor_core hacor_fb hacor_tsw hacor_ls hacor_det
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SUBCKTS  := build/xschem/subckt/hacor_bias.spice build/xschem/subckt/hacor_fb.spice
 
-.PHONY: all netlists layout top check test signoff crossings offset clean
+.PHONY: all netlists layout top check test signoff crossings offset linearity noise-record clean
 
 # Build everything, then run the whole circuit at the typical corner
 all: netlists logic layout top
@@ -85,6 +85,25 @@ offset: netlists logic layout
 	  END { if (done != 6) { print "offset: rows missing in values.csv"; exit 1 } }' \
 	  build/offset/spec/values.csv
 	signoff sim $(EXTRA) offset offset_share --corner tt,ss_cold,ff_hot --samples 0 --schematic -j $(JOBS) --out build/offset_nominal
+
+# The model and its test register, compiled by Icarus
+MODEL_SOURCES := model/hacor_model.sv rtl/hacor_test.sv
+MODEL_BUILD   := build/model
+
+# DC sweep of the model over the whole input range, with its noise off
+linearity:
+	mkdir -p $(MODEL_BUILD)
+	iverilog -g2012 -s hacor_model_sweep -o $(MODEL_BUILD)/sweep.vvp model/hacor_model_sweep.sv $(MODEL_SOURCES)
+	vvp -n $(MODEL_BUILD)/sweep.vvp
+
+# 50 ms of the model's output noise at mid-scale against the noise bench's
+# .noise density at tt (extracted core); the model takes its tt defaults
+noise-record: netlists logic layout
+	mkdir -p $(MODEL_BUILD)
+	signoff sim $(CONFIG) noise --corner tt --out $(MODEL_BUILD)/noise
+	iverilog -g2012 -s hacor_model_noise -o $(MODEL_BUILD)/noise.vvp model/hacor_model_noise.sv $(MODEL_SOURCES)
+	vvp -n $(MODEL_BUILD)/noise.vvp +out=$(CURDIR)/$(MODEL_BUILD)/noise_record.dat
+	python3 benches/model_noise.py $(MODEL_BUILD)/noise_record.dat $(MODEL_BUILD)/noise/spec/noise/tt/noise.dat
 
 clean:
 	rm -rf build

@@ -5,19 +5,20 @@
 `timescale 1ns/1ps
 
 module hacor_model #(
+    // defaults are the model bench's figures at tt
     parameter real    GAIN         = 3.0,
-    parameter real    GM1          = 110e-6,
-    parameter real    CC           = 6.08e-12,
-    parameter real    GM_OUT       = 1.5e-3,
-    parameter real    R1           = 60e6,
-    parameter real    R_OUT        = 110e3,
-    parameter real    VOUT_MIN     = 0.01,
-    parameter real    VOUT_MAX     = 4.8,
-    parameter real    SLEW_CURRENT = 20e-6,
-    parameter real    NOISE_WHITE  = 170e-9,    // V/sqrt(Hz) at out
-    parameter real    NOISE_CORNER = 1e3,       // Hz
-    parameter real    IREF         = 10e-6,
-    parameter real    IQ           = 150e-6,
+    parameter real    GM1          = 109.93e-6,
+    parameter real    CC           = 6.083e-12,
+    parameter real    GM_OUT       = 1.3379e-3,
+    parameter real    R1           = 181.25e6,
+    parameter real    R_OUT        = 50.808e3,
+    parameter real    VOUT_MIN     = 0.011926,
+    parameter real    VOUT_MAX     = 4.9588,
+    parameter real    SLEW_CURRENT = 20.409e-6,
+    parameter real    NOISE_WHITE  = 156.79e-9,    // V/sqrt(Hz) at out
+    parameter real    NOISE_CORNER = 3564.0,       // Hz
+    parameter real    IREF         = 10.137e-6,
+    parameter real    IQ           = 186.53e-6,
     parameter integer SEED         = 1
 ) (
     input  real  in,
@@ -87,39 +88,52 @@ module hacor_model #(
     // A sample held for one step has a one-sided density of 2 STEP sigma^2.
     // Lags with equal variance and poles spaced by a ratio r sum to a
     // density of pi sigma^2 / (2 f ln r) between the lowest and highest pole.
+    // A lag is drawn every 2^n steps, as seldom as keeps 50 draws in its
+    // time constant, because vvp spends most of a step in this loop.
 
     integer seed = SEED;
+    integer tick = 0;
     real    white_sigma;
     real    lag_sigma;
+    integer lag_period [LAGS];
     real    lag_pole   [LAGS];
+    real    lag_gain   [LAGS];
     real    lag_state  [LAGS];
-    real    noise_in;
+    real    flicker    = 0.0;
+    real    noise_in   = 0.0;
 
     function automatic real normal();
         return $dist_normal(seed, 0, 1000000) * 1e-6;
     endfunction
 
+    // lags from the highest pole down, so the periods never shrink
     initial begin
+        real pole_hz;
         white_sigma = NOISE_WHITE / GAIN / $sqrt(2.0 * STEP);
         lag_sigma   = NOISE_WHITE / GAIN * $sqrt(NOISE_CORNER * $ln(LAG_STEP));
         for (int k = 0; k < LAGS; k++) begin
-            lag_pole[k]  = $exp(-2.0 * PI * LAG_LOW * LAG_STEP ** k * STEP);
-            lag_state[k] = lag_sigma * normal();
+            pole_hz       = LAG_LOW * LAG_STEP ** (LAGS - 1 - k);
+            lag_period[k] = 1;
+            while (100.0 * PI * pole_hz * STEP * lag_period[k] * 2 <= 1.0)
+                lag_period[k] *= 2;
+            lag_pole[k]   = $exp(-2.0 * PI * pole_hz * STEP * lag_period[k]);
+            lag_gain[k]   = lag_sigma * $sqrt(1.0 - lag_pole[k] ** 2);
+            lag_state[k]  = lag_sigma * normal();
+            flicker      += lag_state[k];
         end
-        noise_in = 0.0;
     end
 
     task automatic draw_noise();
-        real flicker;
-        flicker = 0.0;
+        real next;
         if (NOISE_CORNER > 0.0) begin
-            for (int k = 0; k < LAGS; k++) begin
-                lag_state[k] = lag_pole[k] * lag_state[k]
-                             + lag_sigma * $sqrt(1.0 - lag_pole[k] ** 2) * normal();
-                flicker += lag_state[k];
+            for (int k = 0; k < LAGS && tick % lag_period[k] == 0; k++) begin
+                next          = lag_pole[k] * lag_state[k] + lag_gain[k] * normal();
+                flicker      += next - lag_state[k];
+                lag_state[k]  = next;
             end
         end
         noise_in = white_sigma * normal() + flicker;
+        tick++;
     endtask
 
     // -----------------------------------------------------------------------

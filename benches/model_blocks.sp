@@ -1,0 +1,95 @@
+* model_blocks.sp   block runs that set the model's parameters
+* ---------------------------------------------------------------------------
+* The core between its own bias and divider, the gain-of-3 loop closed
+* through a 0 V source (x the core's output, y the divider and load), as in
+* the loop bench. Sign-off runs this deck through benches/model.py, which
+* writes the device sums in place of the line "* device sums", because the
+* extracted core's devices are numbered anew at each extraction.
+* ---------------------------------------------------------------------------
+
+* supplies and controls
+vdd    vddh 0 {vdd}
+ven    en_s  0 {vdd}
+venb   enb_s 0 0
+ren    en_s  en  1k
+renb   enb_s enb 1k
+
+* DAC at mid-scale through its 10 kOhm source
+vdac   dac 0 dc 0.75 ac 1
+rdac   dac in 10k
+
+* analog path
+xbias  vddh 0 en enb vbp vbpc vbn vbnc iref10 hacor_bias
+xcore  in fb x vbp vbpc vbn vbnc en enb iq100 vddh 0 hacor_core
+xfb    y fb 0 hacor_fb
+cwfb   fb 0 20f
+cwout  y 0 100f
+vref   iref10 0 0.1
+viq    iq100  0 0.1
+
+* load
+cload  y 0 10p
+rload  y 0 200k
+
+* output current into the divider and load
+vsense y x 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* operating point
+op
+let iref = abs(@m.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id])
+if iref < 4e-6
+  set state_bad
+end
+if iref > 25e-6
+  set state_bad
+end
+if v(en) < 0.9*v(vddh)
+  set state_bad
+end
+* device sums
+let g_load = abs(i(vsense))/v(y)
+let r_out = 1/(gds_out + g_load)
+print iref
+print gm1
+print gm_out
+print slew_current
+print iq
+print cc
+print g_load
+print r_out
+
+* swing of the closed loop, the DAC driven past both ends
+alter vdac dc=-0.2
+op
+let vout_min = v(x)
+print vout_min
+alter vdac dc=2.0
+op
+let vout_max = v(x)
+print vout_max
+alter vdac dc=0.75
+
+* open-loop gain in place
+ac dec 20 0.01 100meg
+let gain = v(x)/(v(in)-v(fb))
+wrdata openloop.dat gain
+
+* output noise density with the 10 kOhm source
+noise v(y) vdac dec 20 100 100k
+* the spectrum is the plot before the integrated noise
+setplot previous
+let density = onoise_spectrum
+wrdata noise.dat density
+
+if $?state_bad
+  echo "state_ok = 0"
+else
+  echo "state_ok = 1"
+end
+.endc
+.end

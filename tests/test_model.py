@@ -1,0 +1,237 @@
+# ---------------------------------------------------------------------------
+# test_model.py   Figures of the model bench and the noise record
+# ---------------------------------------------------------------------------
+
+import importlib.util
+import math
+
+import numpy as np
+import pytest
+
+from conftest import CASES, ROOT
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+model = load("model")
+model_noise = load("model_noise")
+
+
+# ---------------------------------------------------------------------------
+# Core devices and device sums
+# ---------------------------------------------------------------------------
+
+def test_groups_of_the_split_core():
+    devices = model.core_devices((CASES / "model_core.spice").read_text())
+    assert "x0" not in [name for name, _, _ in devices]
+    assert model.groups(devices) == {
+        "pair_plus":  ["x1", "x3"],
+        "pair_minus": ["x2", "x12"],
+        "driver":     ["x4", "x6"],
+        "source":     ["x7", "x8"],
+        "cc":         ["x5"],
+    }
+
+
+def test_quoted_parameters_end_the_nodes():
+    devices = dict((name, (model_name, nodes)) for name, model_name, nodes in
+                   model.core_devices((CASES / "model_core.spice").read_text()))
+    assert devices["xm11"] == (model.NFET, ["vss", "enb", "f1", "vss"])
+
+
+def test_a_core_without_its_driver_fails():
+    text = (CASES / "model_core.spice").read_text()
+    text = "\n".join(line for line in text.splitlines() if " o1 " not in line)
+    with pytest.raises(model.BenchError, match="driver"):
+        model.groups(model.core_devices(text))
+
+
+def test_sums_take_each_group_with_its_model():
+    found = {"pair_plus": ["x1", "x3"], "pair_minus": ["x2"], "driver": ["x4"],
+             "source": ["x7", "x8"], "cc": ["x5"]}
+    lines = model.device_sums(found)
+    pfet = "msky130_fd_pr__pfet_g5v0d10v5"
+    nfet = "msky130_fd_pr__nfet_g5v0d10v5"
+    assert lines[:2] == [f"let gm1 = @m.xcore.x1.{pfet}[gm]", f"let gm1 = gm1 + @m.xcore.x3.{pfet}[gm]"]
+    assert f"let gm_out = @m.xcore.x4.{nfet}[gm]" in lines
+    assert f"let slew_current = slew_current + abs(@m.xcore.x2.{pfet}[id])" in lines
+    assert f"let gds_out = gds_out + @m.xcore.x8.{pfet}[gds]" in lines
+    assert "let cc = @c.xcore.x5.c1[capacitance]" in lines
+    assert sum(line.startswith("let gm1 ") for line in lines) == 2
+
+
+# ---------------------------------------------------------------------------
+# Decks and logs
+# ---------------------------------------------------------------------------
+
+def test_deck_gets_the_corner_and_the_sums():
+    deck = model.deck_for((ROOT / model.BLOCKS).read_text(), "/h.spice", "/n.spice", ROOT, ["let gm1 = 1"])
+    assert f"\n{model.MARKER}\n" not in deck
+    assert "\nlet gm1 = 1\n" in deck
+    assert deck.index('.include "/n.spice"') < deck.index("\n.control\nset num_threads=1\n")
+
+
+def test_step_deck_is_run_with_one_thread():
+    deck = model.deck_for((ROOT / model.STEP).read_text(), "/h.spice", "/n.spice", ROOT)
+    assert f".include {ROOT}/spice/hacor.spice" in deck
+    assert "\n.control\nset num_threads=1\n" in deck
+
+
+def test_a_deck_without_the_marker_is_refused():
+    with pytest.raises(model.BenchError, match="device sums"):
+        model.deck_for("* title\n.control\n.endc\n", "/h", "/n", ROOT, ["let gm1 = 1"])
+
+
+def test_values_of_the_block_log():
+    figures = model.values((CASES / "model_blocks.log").read_text(), ["gm1", "cc", "vout_max", "state_ok"])
+    assert figures == {"gm1": 1.099252e-4, "cc": 6.083045e-12, "vout_max": 4.958846, "state_ok": 1}
+
+
+@pytest.mark.parametrize("change, fragment", [
+    (("gm1 = 1.099252e-04\n", ""), "no line gm1"),
+    (("gm1 = 1.099252e-04", "gm1 = nan"), "came out as nan"),
+    (("gm1 = 1.099252e-04", "gm1 = 1.09x"), "cannot read gm1"),
+])
+def test_a_missing_or_garbled_value_fails(change, fragment):
+    log = (CASES / "model_blocks.log").read_text().replace(*change)
+    with pytest.raises(model.BenchError, match=fragment):
+        model.values(log, ["gm1"])
+
+
+def test_ngspice_failures_are_found():
+    assert model.FAILURE.search("Error: no such vector density\n")
+    assert model.FAILURE.search("meas tran en_min min v(xdut.en) failed!\n")
+    assert model.FAILURE.search("doAnalyses: TRAN:  Timestep too small; time = 2e-05\n")
+    assert not model.FAILURE.search("state_ok = 1\nsettle_error_pct = -3.4\n")
+
+
+# ---------------------------------------------------------------------------
+# Settling: parsing, the unsettled-window rule and the error
+# ---------------------------------------------------------------------------
+
+def test_settled_output():
+    edges, unsettled = model.settle_output((CASES / "model_settle_settled.txt").read_text())
+    assert edges == {1: 1.8216, 2: 1.7666}
+    assert unsettled == set()
+    assert model.settling_time(edges, unsettled) == 1.8216
+
+
+def test_unsettled_edge_counts_as_the_window():
+    edges, unsettled = model.settle_output((CASES / "model_settle_unsettled.txt").read_text())
+    assert unsettled == {1}
+    assert model.settling_time(edges, unsettled) == pytest.approx(20.0)
+
+    # the window stands even where the figure beside the note is shorter
+    assert model.settling_time({1: 3.0, 2: 1.0}, {1}) == pytest.approx(20.0)
+    assert model.settling_time({1: 3.0, 2: 1.0}, {2}, window=10e-6) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("edges, worst", [({1: 1.2, 2: 2.5}, 2.5), ({1: 2.5, 2: 1.2}, 2.5)])
+def test_worse_edge_in_either_place(edges, worst):
+    assert model.settling_time(edges, set()) == worst
+
+
+@pytest.mark.parametrize("text", [
+    "settle_us = 1.8\nsettle_edge1_us = 1.8\n",
+    "settle_us = 1.8\nsettle_edge1_us = 1.8\nsettle_edge2_us = 1.7\nstray text\n",
+    "settle_us = 1.8\nsettle_edge1_us = 1.8\nsettle_edge2_us = 1.7x\n",
+    "",
+])
+def test_garbled_settling_output_fails(text):
+    with pytest.raises(model.BenchError):
+        model.settle_output(text)
+
+
+@pytest.mark.parametrize("model_us, transistor_us, error", [
+    (2.0, 1.0, 100.0), (1.0, 2.0, -50.0), (1.76, 1.82, -3.2967), (1.76, 20.0, -91.2)])
+def test_settle_error_formula(model_us, transistor_us, error):
+    assert model.settle_error_pct(model_us, transistor_us) == pytest.approx(error, abs=1e-3)
+
+
+def test_zero_transistor_time_fails():
+    with pytest.raises(model.BenchError):
+        model.settle_error_pct(1.0, 0.0)
+
+
+# ---------------------------------------------------------------------------
+# Open-loop gain and noise fit
+# ---------------------------------------------------------------------------
+
+def test_open_loop_of_one_pole(table):
+    frequency = np.logspace(-2, 8, 201)
+    gain = 1e5 / (1 + 1j * frequency / 20.0)
+    path = table("openloop.dat", "frequency", frequency, gain=gain)
+    a0, gbw = model.open_loop(path)
+    assert a0 == pytest.approx(1e5, rel=1e-6)
+    assert gbw == pytest.approx(2e6, rel=1e-3)
+
+
+def test_open_loop_needs_its_frequency(table):
+    frequency = np.logspace(-2, 3, 51)
+    path = table("openloop.dat", "frequency", frequency, gain=1e5 / (1 + 1j * frequency / 20.0))
+    with pytest.raises(model.MeasureError):
+        model.open_loop(path)
+
+
+@pytest.mark.parametrize("white, corner", [(150e-9, 3000.0), (60e-9, 300.0), (150e-9, 0.0)])
+def test_noise_fit_recovers_white_and_corner(white, corner):
+    frequency = np.logspace(1, 6, 101)
+    density = white * np.sqrt(1 + corner / frequency)
+    fitted_white, fitted_corner, misfit = model.noise_fit(frequency, density)
+    assert fitted_white == pytest.approx(white, rel=1e-6)
+    assert fitted_corner == pytest.approx(corner, rel=1e-6, abs=1e-6)
+    assert misfit < 1e-9
+
+
+def test_noise_fit_refuses_a_rising_density():
+    frequency = np.logspace(2, 5, 61)
+    with pytest.raises(model.MeasureError):
+        model.noise_fit(frequency, 1e-7 * np.sqrt(frequency / 100))
+
+
+def test_noise_fit_needs_the_band():
+    with pytest.raises(model.MeasureError):
+        model.noise_fit(np.array([1e6, 2e6, 3e6]), np.full(3, 1e-7))
+
+
+def test_rms_of_white_and_flicker():
+    frequency = np.logspace(2, 5, 3001)
+    density = 100e-9 * np.sqrt(1 + 1000 / frequency)
+    expected = 100e-9 * math.sqrt(99.9e3 + 1000 * math.log(1000))
+    assert model.band_rms(frequency, density) == pytest.approx(expected, rel=1e-4)
+    assert model.model_rms(100e-9, 1000) == pytest.approx(expected, rel=1e-12)
+
+
+# ---------------------------------------------------------------------------
+# Noise record
+# ---------------------------------------------------------------------------
+
+def test_psd_of_white_noise():
+    rate, level = 10e6, 100e-9
+    samples = np.random.default_rng(1).normal(0, level * math.sqrt(rate / 2), 400_000)
+    time = np.arange(len(samples)) / rate
+    frequency, density = model_noise.psd(time, samples, segment=1e-3)
+    inside = (frequency > 1e3) & (frequency < 1e6)
+    assert math.sqrt(np.mean(density[inside] ** 2)) == pytest.approx(level, rel=0.02)
+
+
+def test_psd_of_a_sine_holds_its_power():
+    rate, amplitude = 1e6, 1e-3
+    time = np.arange(200_000) / rate
+    frequency, density = model_noise.psd(time, amplitude * np.sin(2 * math.pi * 10e3 * time), segment=10e-3)
+    power = np.sum(density ** 2) * (frequency[1] - frequency[0])
+    assert power == pytest.approx(amplitude ** 2 / 2, rel=0.01)
+
+
+def test_psd_refuses_a_short_or_uneven_record():
+    time = np.arange(1000) * 1e-7
+    with pytest.raises(model_noise.MeasureError):
+        model_noise.psd(time, np.zeros(1000), segment=1e-3)
+    time[500:] += 1e-8
+    with pytest.raises(model_noise.MeasureError):
+        model_noise.psd(time, np.zeros(1000), segment=1e-5)
