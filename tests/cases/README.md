@@ -26,3 +26,16 @@ The lists are described in the following table.
 | contributors_agree.txt | five finite device shares, one nan share, and onoise_total equal to the root-sum-square of the finite shares (42.988 uVrms) |
 | contributors_low.txt | the same shares with onoise_total 3 % low, as a switch with negative noise on the signal path would leave it |
 | contributors_cut.txt | the first 70 lines of contributors_agree.txt and part of the 71st, as a run cut off while writing would leave it |
+
+## 3 Model bench inputs written by hand
+
+The inputs of the model bench's tests are written by hand, not by a simulator. Their figures are round copies of a model bench run at tt, so the tests can state each expected value.
+
+The files are described in the following table.
+
+| file | contents |
+|---|---|
+| model_core.spice | a core split into fingers as an extraction writes it, with one card in xschem's form (quoted parameters and a continuation) and a divider subcircuit whose device must be ignored |
+| model_blocks.log | the lines that the model bench's block deck prints, between ngspice's own messages |
+| model_settle_settled.txt | the output of measure.settle with both edges settled |
+| model_settle_unsettled.txt | the output of measure.settle with its note for a first edge that never settles |
