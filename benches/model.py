@@ -356,12 +356,41 @@ def parameters_from_blocks(folder, header, netlist):
     return parameters, checks
 
 
+def verilog_number(value):
+    """A parameter value as iverilog's -P reads it: an integer, or a real with an exponent."""
+    if isinstance(value, int):
+        return str(value)
+    value = float(value)
+    if not math.isfinite(value):
+        raise BenchError(f"a model parameter is {value}")
+    return f"{value:.10e}"
+
+
+def received_parameters(log):
+    """NAME = value lines that the step testbench prints."""
+    found = {}
+    for match in re.finditer(r"(?m)^([A-Z][A-Z0-9_]*) = (\S+)$", log):
+        try:
+            found[match[1]] = float(match[2])
+        except ValueError:
+            raise BenchError(f"cannot read the model's {match[1]} = {match[2]}") from None
+    return found
+
+
 def model_step(folder, parameters):
     command = ["iverilog", "-g2012", "-s", TESTBENCH, "-o", "model_step.vvp"]
-    command += [f"-P{TESTBENCH}.{name}={value!r}" for name, value in parameters.items()]
+    command += [f"-P{TESTBENCH}.{name}={verilog_number(value)}" for name, value in parameters.items()]
     command += [str(ROOT / source) for source in SOURCES]
-    run(command, folder, "model_compile")
-    run(["vvp", "-n", "model_step.vvp", "+out=model_step.dat"], folder, "model_step")
+
+    # iverilog only warns of a value that it cannot read, and keeps the default
+    log = run(command, folder, "model_compile")
+    if re.search(r"error|warning", log, re.I):
+        raise BenchError(f"iverilog (model_compile) printed: {log.strip().splitlines()[0]}")
+    log = run(["vvp", "-n", "model_step.vvp", "+out=model_step.dat"], folder, "model_step")
+    received = received_parameters(log)
+    for name, value in parameters.items():
+        if name not in received or not math.isclose(received[name], value, rel_tol=1e-9, abs_tol=1e-300):
+            raise BenchError(f"the model ran with {name} = {received.get(name)}, not {value:.10e}")
     return settle(folder / "model_step.dat")
 
 

@@ -53,6 +53,24 @@ module hacor_model_step #(
         .por_n (por_n)
     );
 
+    // parameters as received, which the model bench checks against those it passed
+    initial begin
+        $display("GAIN = %.10e", GAIN);
+        $display("GM1 = %.10e", GM1);
+        $display("CC = %.10e", CC);
+        $display("GM_OUT = %.10e", GM_OUT);
+        $display("R1 = %.10e", R1);
+        $display("R_OUT = %.10e", R_OUT);
+        $display("VOUT_MIN = %.10e", VOUT_MIN);
+        $display("VOUT_MAX = %.10e", VOUT_MAX);
+        $display("SLEW_CURRENT = %.10e", SLEW_CURRENT);
+        $display("NOISE_WHITE = %.10e", NOISE_WHITE);
+        $display("NOISE_CORNER = %.10e", NOISE_CORNER);
+        $display("IREF = %.10e", IREF);
+        $display("IQ = %.10e", IQ);
+        $display("SEED = %0d", SEED);
+    end
+
     // DAC edge of 20 ns
     task automatic ramp(real from, real to);
         for (int k = 1; k <= 20; k++)

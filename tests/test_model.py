@@ -235,3 +235,23 @@ def test_psd_refuses_a_short_or_uneven_record():
     time[500:] += 1e-8
     with pytest.raises(model_noise.MeasureError):
         model_noise.psd(time, np.zeros(1000), segment=1e-5)
+
+
+# ---------------------------------------------------------------------------
+# Parameters handed to Icarus
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("value, text", [
+    (np.float64(181251876.19112417), "1.8125187619e+08"), (3.0, "3.0000000000e+00"), (1, "1")])
+def test_parameters_carry_an_exponent(value, text):
+    assert model.verilog_number(value) == text
+
+
+def test_a_parameter_that_is_not_finite_fails():
+    with pytest.raises(model.BenchError):
+        model.verilog_number(float("nan"))
+
+
+def test_received_parameters():
+    log = "GM1 = 1.0992521000e-04\nSEED = 1\nstep.sv:89: $finish called at 60005000 (1ps)\n"
+    assert model.received_parameters(log) == {"GM1": 1.0992521e-4, "SEED": 1.0}
