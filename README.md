@@ -81,9 +81,10 @@ The gain margin is printed by the loop bench and is bound by no row. The
 last three rows are the project's own (output_current_copy,
 supply_shift and slow_ramp). The noise runs also compare the sum of the
 finite device shares with ngspice's total (54.58, 52.97 and 57.02 uVrms
-against equal totals). The rows of the behavioural model, the logic
-bench, the reset test and the logic flow have no bench yet and stand in
-`signoff/pending`.
+against equal totals). The rows of the logic bench, the reset test and
+the logic flow have no bench yet and stand in `signoff/pending`. The
+behavioural model's row model_settling came after this run, and its
+figures are in the note Hacor behavioural model, sections 3 and 4.
 
 ### 2.1 Drawn core
 
@@ -120,10 +121,12 @@ the detector's release of por_n at the kit's skewed corners sf and fs
 
 The project needs these tools on the path: `signoff` (the sign-off
 command), ngspice, xschem, Yosys with read_slang, tclsh, GNU make and
-Python 3 with NumPy and pytest. The drawn core needs Magic, Netgen and
+Python 3 with NumPy and pytest, and Icarus Verilog for the behavioural
+model. The drawn core needs Magic, Netgen and
 KLayout, and the layout plot needs the klayout Python module (`$PYTHON_EXE`).
 The SKY130 kit is read from `$PDK_ROOT` (default `/opt/pdk`). `.ci/run`
-installs pytest, make, KLayout and Netgen where they are missing. Debian
+installs pytest, make, Icarus Verilog, KLayout and Netgen where they are
+missing. Debian
 has no package of Magic, so `.ci/run` stops where Magic is missing.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. While
@@ -139,6 +142,8 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. While
 | `make check` | `make test`, then `signoff run` of `signoff/hacor_core.toml` and of `signoff/hacor.toml` |
 | `make crossings JOBS=N` | shortest bench of each block at the six crossings of `extra/hacor_extra.toml`, outside CI |
 | `make offset JOBS=N` | offset and gain error over 30 mismatch samples at each corner, outside CI |
+| `make linearity` | DC sweep of the behavioural model against 3 x in and its clip levels, outside CI |
+| `make noise-record` | 50 ms of the model's output noise against the noise bench's .noise density at tt, outside CI |
 | `signoff sim signoff/hacor.toml BENCH --corner tt` | runs one bench at one corner while designing |
 
 ## 5 Contents
@@ -149,11 +154,12 @@ The project is laid out as in the following table.
 |---|---|
 | `xschem/` | leaf cells hacor_bias, hacor_core, hacor_fb, hacor_tsw, hacor_ls, hacor_det |
 | `rtl/`, `logic/` | test register, its Yosys script and the SPICE netlist writer |
+| `model/` | real-number model of the driver and its Icarus testbenches |
 | `layout/` | Magic script of the drawn core |
 | `spice/` | top level hacor |
-| `benches/` | ngspice decks, one for each bench of `signoff/hacor.toml` and `signoff/hacor_core.toml`, and the readout bench's runner |
+| `benches/` | ngspice decks, one for each bench of `signoff/hacor.toml` and `signoff/hacor_core.toml`, the readout and model benches' runners, and the model's noise comparison |
 | `measure/` | phase margin, THD, integrated noise and settling from the decks' data |
 | `tests/` | pytest tests of `measure/`, their cases, and the planted faults |
 | `signoff/` | configurations of Hacor and of the drawn core, the copies of the locked limits, and the pending list |
 | `extra/` | configuration of the crossings and the offset runs, with their analysis decks, kept out of CI |
-| `doc/` | design review record, design failure notes, crossing and offset notes, and the layout plot with its script |
+| `doc/` | design review record, design failure notes, crossing, offset and model notes, and the layout plot with its script |
