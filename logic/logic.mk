@@ -22,3 +22,8 @@ $(LOGIC_BUILD)/hacor_test.v: $(LOGIC_RTL) logic/synth.tcl $(LOGIC_LIBERTY)
 
 $(LOGIC_BUILD)/hacor_test.spice: $(LOGIC_BUILD)/hacor_test.v logic/netlist.tcl $(LOGIC_CELLS)
 	PDK_ROOT=$(PDK_ROOT) $(TCLSH) logic/netlist.tcl $< $@
+
+# Testbenches of the test register around the behavioural model
+.PHONY: logic-bench
+logic-bench:
+	bash benches/logic.sh

@@ -1,0 +1,336 @@
+// ---------------------------------------------------------------------------
+// logic_tb   Test register through the behavioural model
+// ---------------------------------------------------------------------------
+
+`timescale 1ns/1ps
+
+module logic_tb;
+
+    // Tester timing (ns)
+    localparam real TCK_PERIOD   = 100.0;
+    localparam real SETUP        = 25.0;
+    localparam real TCK_HIGH     = 50.0;
+    localparam real RESET_HOLD   = 1000.0;
+    localparam real SETTLE_WAIT  = 20000.0;
+    localparam real MEASURE_STEP = 10.0;
+    localparam int  MEASURES     = 100;
+    localparam real TIME_LIMIT   = 20.0e6;
+
+    // Pass bands
+    localparam real OUT_BAND     = 10e-3;   // V about GAIN * in
+    localparam real OUT_OFF      = 50e-3;   // V, powered down
+    localparam real ATEST_OFF    = 1e-9;    // A, no readout selected
+    localparam real IREF_TOL     = 0.03;    // share of IREF / 10
+    localparam real IQ_TOL       = 0.10;    // share of IQ / 100
+
+    localparam int  SEED         = 1;
+
+    // DAC levels (V)
+    localparam real DAC_LOW      = 0.17;
+    localparam real DAC_MID      = 0.75;
+    localparam real DAC_HIGH     = 1.33;
+
+    // Test codes
+    localparam logic [3:0] CODE_NORMAL = 4'b0000;
+    localparam logic [3:0] CODE_IREF   = 4'b0101;
+    localparam logic [3:0] CODE_IQ     = 4'b0110;
+    localparam logic [3:0] CODE_OFF    = 4'b1001;
+
+    // Listed codes, normal in the low nibble
+    localparam logic [15:0] LISTED = {CODE_OFF, CODE_IQ, CODE_IREF, CODE_NORMAL};
+
+    typedef enum {NORMAL, IREF_READOUT, IQ_READOUT, POWER_DOWN} mode_t;
+
+    real  in = 0.0;
+    real  out, atest;
+    logic pd, tck, tdi, tle, por_n;
+
+    hacor_model #(.SEED(SEED)) dut (
+        .in    (in),
+        .out   (out),
+        .atest (atest),
+        .pd    (pd),
+        .tck   (tck),
+        .tdi   (tdi),
+        .tle   (tle),
+        .por_n (por_n)
+    );
+
+    int    failures      = 0;
+    int    test_checks   = 0;
+    int    test_failures = 0;
+    string test_name     = "";
+
+    // Registers as the tester expects them to be
+    logic [3:0] expected_shift = 4'b0000;
+    logic [3:0] expected_code  = 4'b0000;
+
+    // ---------------------------------------------------------------------------
+    // Expected decode
+    // ---------------------------------------------------------------------------
+
+    function automatic mode_t mode_of(input logic [3:0] code);
+        case (code)
+            CODE_IREF: return IREF_READOUT;
+            CODE_IQ:   return IQ_READOUT;
+            CODE_OFF:  return POWER_DOWN;
+            default:   return NORMAL;
+        endcase
+    endfunction
+
+    function automatic logic [3:0] reversed(input logic [3:0] code);
+        return {code[0], code[1], code[2], code[3]};
+    endfunction
+
+    // ---------------------------------------------------------------------------
+    // Test bookkeeping
+    // ---------------------------------------------------------------------------
+
+    task automatic end_test;
+        if (test_name != "")
+            $display("logic_tb: test %s: %0d checks, %0d failed", test_name, test_checks, test_failures);
+        test_name = "";
+    endtask
+
+    task automatic start_test(input string name);
+        end_test();
+        test_name     = name;
+        test_checks   = 0;
+        test_failures = 0;
+    endtask
+
+    task automatic fail(input string what);
+        failures++;
+        test_failures++;
+        $display("logic_tb: %s at %0.1f us: %s", test_name, $realtime / 1000.0, what);
+    endtask
+
+    // ---------------------------------------------------------------------------
+    // Tester steps
+    // ---------------------------------------------------------------------------
+
+    // tdi and tle change 75 ns after one rising edge and 25 ns before the next
+    task automatic clock_bit(input logic data, input logic load);
+        tdi = data;
+        tle = load;
+        #(SETUP) tck = 1'b1;
+        if (load)
+            expected_code = expected_shift;
+        else
+            expected_shift = {expected_shift[2:0], data};
+        #(TCK_HIGH) tck = 1'b0;
+        #(TCK_PERIOD - SETUP - TCK_HIGH);
+        tdi = 1'b0;
+        tle = 1'b0;
+    endtask
+
+    // first bit first, which ends as the code's MSB
+    task automatic shift_code(input logic [3:0] code);
+        for (int position = 3; position >= 0; position--)
+            clock_bit(code[position], 1'b0);
+    endtask
+
+    task automatic load;
+        clock_bit(1'b0, 1'b1);
+    endtask
+
+    task automatic load_code(input logic [3:0] code);
+        shift_code(code);
+        load();
+    endtask
+
+    task automatic reset_pulse;
+        #(TCK_PERIOD / 2) por_n = 1'b0;
+        expected_shift = 4'b0000;
+        expected_code  = 4'b0000;
+        #(RESET_HOLD) por_n = 1'b1;
+        #(TCK_PERIOD / 2);
+    endtask
+
+    // ---------------------------------------------------------------------------
+    // Checks on the model's pins
+    // ---------------------------------------------------------------------------
+
+    // mean of out and atest over one aperture, as a tester's meter reads them
+    task automatic measure(output real out_mean, output real atest_mean);
+        real out_sum = 0.0;
+        real atest_sum = 0.0;
+        for (int count = 0; count < MEASURES; count++) begin
+            #(MEASURE_STEP);
+            out_sum   += out;
+            atest_sum += atest;
+        end
+        out_mean   = out_sum / MEASURES;
+        atest_mean = atest_sum / MEASURES;
+    endtask
+
+    task automatic check_current(input string why, input string readout, input real seen, input real expected,
+                                 input real tolerance);
+        test_checks++;
+        if (!(seen >= expected * (1.0 - tolerance) && seen <= expected * (1.0 + tolerance)))
+            fail($sformatf("%s: atest expected the %s, %0.4g A within %0.0f %%, seen %0.4g A",
+                           why, readout, expected, tolerance * 100.0, seen));
+    endtask
+
+    task automatic check_mode(input mode_t expected, input string why);
+        real out_seen, atest_seen, out_expected;
+        #(SETTLE_WAIT);
+        measure(out_seen, atest_seen);
+        out_expected = dut.GAIN * in;
+
+        test_checks++;
+        if (expected == POWER_DOWN) begin
+            if (!(out_seen >= -OUT_OFF && out_seen <= OUT_OFF))
+                fail($sformatf("%s: out expected powered down within %0.0f mV of 0 V, seen %0.4f V",
+                               why, OUT_OFF * 1e3, out_seen));
+        end else begin
+            if (!(out_seen >= out_expected - OUT_BAND && out_seen <= out_expected + OUT_BAND))
+                fail($sformatf("%s: out expected %0.4f V within %0.0f mV (in %0.2f V), seen %0.4f V",
+                               why, out_expected, OUT_BAND * 1e3, in, out_seen));
+        end
+
+        case (expected)
+            IREF_READOUT: check_current(why, "reference readout", atest_seen, dut.IREF / 10.0, IREF_TOL);
+            IQ_READOUT:   check_current(why, "output-current readout", atest_seen, dut.IQ / 100.0, IQ_TOL);
+            default: begin
+                test_checks++;
+                if (!(atest_seen >= -ATEST_OFF && atest_seen <= ATEST_OFF))
+                    fail($sformatf("%s: atest expected no current (below %0.0g A), seen %0.4g A",
+                                   why, ATEST_OFF, atest_seen));
+            end
+        endcase
+    endtask
+
+    // pins against the code that the tester's own sequence leaves loaded
+    task automatic check_loaded(input string why);
+        mode_t expected;
+        expected = mode_of(expected_code);
+        if (pd)
+            expected = POWER_DOWN;
+        check_mode(expected, $sformatf("%s, code %b loaded", why, expected_code));
+    endtask
+
+    // A slip must leave the register holding the code that the tester's
+    // sequence predicts, and that code may decode to normal or to the
+    // intended mode, never to another test mode.
+    task automatic check_slip(input logic [3:0] intended, input string why);
+        mode_t landed;
+        landed = mode_of(expected_code);
+        test_checks++;
+        if (dut.test.code !== expected_code)
+            fail($sformatf("%s: code %b expected in the register, seen %b", why, expected_code, dut.test.code));
+        test_checks++;
+        if (landed != NORMAL && landed != mode_of(intended))
+            fail($sformatf("%s: code %b shifted as %b lands in mode %s", why, intended, expected_code,
+                           landed.name()));
+        check_loaded(why);
+    endtask
+
+    // ---------------------------------------------------------------------------
+    // Sequence
+    // ---------------------------------------------------------------------------
+
+    initial begin
+        tck   = 1'b0;
+        tdi   = 1'b0;
+        tle   = 1'b0;
+        pd    = 1'b0;
+        por_n = 1'b0;
+        in    = DAC_MID;
+        #(RESET_HOLD) por_n = 1'b1;
+
+        // Power-up
+        start_test("power_up");
+        check_mode(NORMAL, "after reset");
+
+        // Normal mode
+        start_test("normal");
+        load_code(CODE_NORMAL);
+        in = DAC_LOW;
+        check_mode(NORMAL, "code 0000");
+        in = DAC_MID;
+        check_mode(NORMAL, "code 0000");
+        in = DAC_HIGH;
+        check_mode(NORMAL, "code 0000");
+        in = DAC_MID;
+
+        // Readouts and power-down
+        start_test("reference_readout");
+        load_code(CODE_IREF);
+        check_mode(IREF_READOUT, "code 0101");
+
+        start_test("output_current_readout");
+        load_code(CODE_IQ);
+        check_mode(IQ_READOUT, "code 0110");
+
+        start_test("power_down");
+        load_code(CODE_OFF);
+        check_mode(POWER_DOWN, "code 1001");
+
+        // Every code, unused ones decoding to normal
+        start_test("every_code");
+        for (int code = 0; code < 16; code++) begin
+            load_code(code[3:0]);
+            check_mode(mode_of(code[3:0]), $sformatf("code %b", code[3:0]));
+        end
+
+        // pd over a loaded code, and a load while pd is asserted
+        start_test("pd_override");
+        for (int index = 0; index < 4; index++) begin
+            load_code(LISTED[4 * index +: 4]);
+            pd = 1'b1;
+            check_mode(POWER_DOWN, $sformatf("pd with code %b", LISTED[4 * index +: 4]));
+            pd = 1'b0;
+            check_mode(mode_of(LISTED[4 * index +: 4]), $sformatf("pd released, code %b", LISTED[4 * index +: 4]));
+        end
+        pd = 1'b1;
+        load_code(CODE_IREF);
+        check_mode(POWER_DOWN, "code 0101 loaded under pd");
+        pd = 1'b0;
+        check_mode(IREF_READOUT, "pd released after loading 0101");
+
+        // por_n in the middle of a shift clears both registers
+        start_test("reset_mid_shift");
+        load_code(CODE_IQ);
+        clock_bit(CODE_OFF[3], 1'b0);
+        clock_bit(CODE_OFF[2], 1'b0);
+        reset_pulse();
+        check_mode(NORMAL, "reset after two bits of 1001");
+        clock_bit(CODE_OFF[1], 1'b0);
+        clock_bit(CODE_OFF[0], 1'b0);
+        load();
+        check_loaded("last two bits of 1001 after reset");
+
+        // One extra tck edge after the last bit, with tdi low and high
+        start_test("extra_edge");
+        for (int index = 0; index < 4; index++) begin
+            for (int level = 0; level < 2; level++) begin
+                load_code(CODE_NORMAL);
+                shift_code(LISTED[4 * index +: 4]);
+                clock_bit(level[0], 1'b0);
+                load();
+                check_slip(LISTED[4 * index +: 4], $sformatf("extra edge with tdi %0d", level));
+            end
+        end
+
+        // Bit order reversed
+        start_test("reversed_order");
+        for (int index = 0; index < 4; index++) begin
+            load_code(CODE_NORMAL);
+            load_code(reversed(LISTED[4 * index +: 4]));
+            check_slip(LISTED[4 * index +: 4], "reversed order");
+        end
+
+        end_test();
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+    // A run that outlives its sequence is stopped with no count, which the
+    // runner treats as a failed bench.
+    initial begin
+        #(TIME_LIMIT);
+        $fatal(1, "logic_tb: simulated time limit of %0.0f ns reached", TIME_LIMIT);
+    end
+
+endmodule

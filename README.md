@@ -81,9 +81,8 @@ The gain margin is printed by the loop bench and is bound by no row. The
 last three rows are the project's own (output_current_copy,
 supply_shift and slow_ramp). The noise runs also compare the sum of the
 finite device shares with ngspice's total (54.58, 52.97 and 57.02 uVrms
-against equal totals). The rows of the behavioural model, the logic
-bench, the reset test and the logic flow have no bench yet and stand in
-`signoff/pending`.
+against equal totals). The rows of the behavioural model and the logic
+flow have no bench yet and stand in `signoff/pending`.
 
 ### 2.1 Drawn core
 
@@ -119,12 +118,13 @@ the detector's release of por_n at the kit's skewed corners sf and fs
 ## 3 Tools
 
 The project needs these tools on the path: `signoff` (the sign-off
-command), ngspice, xschem, Yosys with read_slang, tclsh, GNU make and
-Python 3 with NumPy and pytest. The drawn core needs Magic, Netgen and
-KLayout, and the layout plot needs the klayout Python module (`$PYTHON_EXE`).
-The SKY130 kit is read from `$PDK_ROOT` (default `/opt/pdk`). `.ci/run`
-installs pytest, make, KLayout and Netgen where they are missing. Debian
-has no package of Magic, so `.ci/run` stops where Magic is missing.
+command), ngspice, xschem, Yosys with read_slang, tclsh, GNU make, Icarus
+Verilog and Python 3 with NumPy and pytest. The drawn core needs Magic,
+Netgen and KLayout, and the layout plot needs the klayout Python module
+(`$PYTHON_EXE`). The SKY130 kit is read from `$PDK_ROOT` (default
+`/opt/pdk`). `.ci/run` installs pytest, make, Icarus Verilog, KLayout and
+Netgen where they are missing. Debian has no package of Magic, so
+`.ci/run` stops where Magic is missing.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. While
 `signoff/pending` lists an item, `signoff run` ends `SIGNOFF OPEN` at best.
@@ -136,6 +136,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. While
 | `make` | netlists the schematics, synthesises the register, draws the core and runs the whole circuit at tt (the top bench) |
 | `make test` | runs the pytest tests of the Python measurements |
 | `make layout` | draws the core in Magic into `build/layout/hacor_core.gds` |
+| `make logic-bench` | runs the test register's testbench around the model and its reset test in Icarus |
 | `make check` | `make test`, then `signoff run` of `signoff/hacor_core.toml` and of `signoff/hacor.toml` |
 | `make crossings JOBS=N` | shortest bench of each block at the six crossings of `extra/hacor_extra.toml`, outside CI |
 | `make offset JOBS=N` | offset and gain error over 30 mismatch samples at each corner, outside CI |
@@ -151,7 +152,7 @@ The project is laid out as in the following table.
 | `rtl/`, `logic/` | test register, its Yosys script and the SPICE netlist writer |
 | `layout/` | Magic script of the drawn core |
 | `spice/` | top level hacor |
-| `benches/` | ngspice decks, one for each bench of `signoff/hacor.toml` and `signoff/hacor_core.toml`, and the readout bench's runner |
+| `benches/` | ngspice decks, one for each bench of `signoff/hacor.toml` and `signoff/hacor_core.toml`, the readout bench's runner, and the test register's testbenches with their runner |
 | `measure/` | phase margin, THD, integrated noise and settling from the decks' data |
 | `tests/` | pytest tests of `measure/`, their cases, and the planted faults |
 | `signoff/` | configurations of Hacor and of the drawn core, the copies of the locked limits, and the pending list |
