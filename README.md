@@ -81,8 +81,8 @@ The gain margin is printed by the loop bench and is bound by no row. The
 last three rows are the project's own (output_current_copy,
 supply_shift and slow_ramp). The noise runs also compare the sum of the
 finite device shares with ngspice's total (54.58, 52.97 and 57.02 uVrms
-against equal totals). The rows of the behavioural model and the logic
-flow have no bench yet and stand in `signoff/pending`.
+against equal totals). The rows of the logic flow have no bench
+yet and stand in `signoff/pending`.
 
 ### 2.1 Drawn core
 
