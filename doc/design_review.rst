@@ -54,11 +54,15 @@ The cases are listed in the following table.
      - A planted Miller fault (Cc on the cascode drain) moves no figure
        that any row can see.
      - high
-     - The circuit fault will return Cc to the mirror-side cascode source,
-       which makes the inner loop regenerative, and is judged by the model
-       row.
-     - Not built yet: the fault needs the behavioural model. Listed in
-       signoff/pending.
+     - The circuit fault returns Cc to the mirror-side cascode source
+       (f1 to f2, in the schematic and the layout script), which makes the
+       inner loop regenerative, and is judged by the model row. The
+       patched circuit oscillates between about -0.2 V and 4.95 V, so the
+       model bench takes the 20 us window as the transistors' settling
+       time (settle_error_pct -91.2 % at tt, model bench on a patched
+       copy, recorded in the note Hacor behavioural model).
+     - fault cc_mirror_side of signoff/hacor.toml, which must fail
+       model_settling in every CI run.
    * - R3
      - A bench that starts from an operating point can leave the test
        register in any code and the reference at zero current, and pass a
@@ -84,9 +88,14 @@ The cases are listed in the following table.
        an extra tck edge or a reversed bit order enter the wrong mode.
      - medium
      - Codes 0000, 0101, 0110 and 1001 as planned. Every other code decodes
-       to normal.
-     - The logic bench with the extra-edge and reversed-order cases is not
-       built yet and is listed in signoff/pending.
+       to normal. Note that 0110 and 1001 read the same in either bit
+       order, so a reversed shift of either loads the intended mode. Only
+       0101 becomes another code (1010), which is normal. No slip lands in
+       a different test mode, and that is what the bench checks.
+     - logic bench (tt, no process corner): an extra tck edge with tdi low
+       and high, and a reversed bit order, for each listed code, against
+       the code the register then holds. The fault code_swap must fail
+       it in every CI run.
    * - R6
      - The level shifter may not flip at ss, 0 C, VDDH 5.5 V and VDDL
        1.62 V, a pair that no corner covers.
