@@ -222,15 +222,17 @@ On each rising edge of tck, tdi is shifted into the 4-bit shift
 register while tle is low. A rising edge of tck while tle is high copies
 the shift register into the code register, which decodes at once. por_n,
 from the VDDL detector, clears both registers asynchronously while VDDL
-is low. The timing at the pins is listed in the following table.
+is low. The timing at the pins is listed in the following table. It is
+the timing that the flow closes at its slow and fast corners (tdi and tle
+change between 0 ns and 10 ns after a rising tck, with a 5 % derate and
+0.25 ns of clock uncertainty).
 
 ======================================  ==========  ======
 Parameter                               Minimum     Unit
 ======================================  ==========  ======
 tck period                              50          ns
-tck high or low time                    20          ns
-tdi, tle setup before rising tck        10          ns
-tdi, tle hold after rising tck          5           ns
+tdi, tle setup before rising tck        40          ns
+tdi, tle hold after rising tck          0           ns
 ======================================  ==========  ======
 
 6. Tester procedure
