@@ -12,7 +12,7 @@ CELLS    := hacor_bias hacor_core hacor_fb hacor_tsw hacor_ls hacor_det
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SUBCKTS  := build/xschem/subckt/hacor_bias.spice build/xschem/subckt/hacor_fb.spice
 
-.PHONY: all netlists layout top check test signoff crossings offset clean
+.PHONY: all netlists layout top flow check test signoff crossings offset clean
 
 # Build everything, then run the whole circuit at the typical corner
 all: netlists logic layout top
@@ -46,6 +46,10 @@ layout:
 
 top: netlists logic layout
 	signoff sim $(CONFIG) top --corner tt
+
+# test register through the stock OpenROAD flow, into build/flow
+flow:
+	flow/flow.sh
 
 test:
 	python3 -m pytest -q tests

@@ -220,40 +220,6 @@ foreach port $module_ports {
 }
 
 # ---------------------------------------------------------------------------
-# Clock buffer
-# ---------------------------------------------------------------------------
-
-# A clock pin fed straight from a port gets one clkbuf_2, as the flow's
-# clock tree would give it. With a tester edge of a few ns shared by all
-# flip-flops, a shift flop can take its neighbour's new bit instead of the
-# old one, which the readout runs showed in some mismatch samples.
-set clock_buffer sky130_fd_sc_hd__clkbuf_2
-if {![info exists cell_ports($clock_buffer)]} {
-    fail "$clock_buffer is not in $cell_file"
-}
-set buffered {}
-set rebuilt {}
-foreach item $instances {
-    lassign $item cell instance pins
-    set new_pins {}
-    foreach {pin net} $pins {
-        set net [string trim $net]
-        if {$pin eq "CLK" && [lsearch -exact $module_ports $net] >= 0} {
-            if {[lsearch -exact $buffered $net] < 0} {
-                lappend buffered $net
-            }
-            set net ${net}_tree
-        }
-        lappend new_pins $pin $net
-    }
-    lappend rebuilt [list $cell $instance $new_pins]
-}
-set instances $rebuilt
-foreach net $buffered {
-    lappend instances [list $clock_buffer ${net}_buffer [list A $net X ${net}_tree]]
-}
-
-# ---------------------------------------------------------------------------
 # SPICE
 # ---------------------------------------------------------------------------
 

@@ -38,6 +38,13 @@ opt_clean -purge
 # Flip-flops
 dfflibmap -liberty $liberty {*}$dont_use_args
 
+# Clock buffer
+# tck reaches the flip-flops through one clkbuf_2, because a slow tester edge
+# shared by all of them let a shift stage take its neighbour's new bit. The
+# Liberty reader marks no clock pin, so the CLK pins are marked here.
+setattr -set clkbuf_sink 1 =sky130_fd_sc_hd__dfrtp_*/CLK
+clkbufmap -buf sky130_fd_sc_hd__clkbuf_2 X:A
+
 # Combinational logic
 abc -liberty $liberty {*}$dont_use_args
 opt_clean -purge
@@ -56,6 +63,9 @@ opt_clean -purge
 check -assert
 select -assert-none t:\$*
 select -assert-count 8 t:sky130_fd_sc_hd__dfrtp_*
+select -assert-count 1 t:sky130_fd_sc_hd__clkbuf_2
+select -assert-count 1 w:tck {%x:+[A]} t:sky130_fd_sc_hd__clkbuf_2 %i
+select -assert-count 8 t:sky130_fd_sc_hd__clkbuf_2 {%x:+[X]} {%x:+[CLK]} t:sky130_fd_sc_hd__dfrtp_* %i
 stat -liberty $liberty
 file mkdir [file dirname $netlist]
 write_verilog -noattr -noexpr -nohex -nodec $netlist

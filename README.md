@@ -35,9 +35,11 @@ current or of the output-stage current on atest, or power-down.
 
 The leaf cells are xschem schematics in `xschem/`. The test register is
 SystemVerilog (`rtl/hacor_test.sv`), synthesised to sky130_fd_sc_hd cells
-and simulated as the kit's transistors. The SPICE netlist writer drives
-the register's clock through one clkbuf_2, which stands in for the flow's
-clock tree. The top level `spice/hacor.spice`
+and simulated as the kit's transistors. Synthesis drives the register's
+clock through one clkbuf_2, which stands in for the flow's clock tree, and
+the SPICE netlist is converted from its gate-level netlist unchanged. The
+stock OpenROAD flow places and routes the register on its own (`make flow`).
+The top level `spice/hacor.spice`
 is hand-written SPICE with the estimated wire loads between blocks.
 
 ## 2 Results
