@@ -113,6 +113,9 @@ still sampling. The SPICE netlist writer now drives every flip-flop's
 clock from one sky130_fd_sc_hd__clkbuf_2 on tck, as the flow's clock tree
 will. The next run of the 90 readout samples gave a valid figure in every
 sample, with the copy within -1.14 % to 2.02 % (mean and 3 sigma).
+The buffer is now inserted by synthesis, so the simulated netlist is the
+one that synthesis writes. The readout runs of commit 5f522a0 again gave
+a valid figure in all 90 samples.
 
 8. Supply step moved the output by 5 mV
 ========================================

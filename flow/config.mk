@@ -16,7 +16,8 @@ export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # Corners
-# The slow corner is the kit's 1.60 V view, because VDDL goes down to 1.62 V.
+# The slow view is the kit's 1.60 V, 100 C one, because VDDL goes down to
+# 1.62 V and the register runs up to 85 C.
 export CORNERS           = slow fast
 export SLOW_LIB_FILES    = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES    = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib

@@ -84,8 +84,9 @@ last three rows are the project's own (output_current_copy,
 supply_shift and slow_ramp). The noise runs also compare the sum of the
 finite device shares with ngspice's total (54.58, 52.97 and 57.02 uVrms
 against equal totals). The rows of the behavioural model, the logic
-bench, the reset test and the logic flow have no bench yet and stand in
-`signoff/pending`.
+bench and the reset test have no bench yet and stand in
+`signoff/pending`. The flow's rows, which came later, are given in
+section 2.3.
 
 ### 2.1 Drawn core
 
@@ -118,11 +119,43 @@ met its row. The crossing note (doc/crossings.rst) gives the table, and
 the detector's release of por_n at the kit's skewed corners sf and fs
 (VDDL = 1.05 V to 1.51 V).
 
+### 2.3 Test register flow and clock buffer
+
+Synthesis inserts the clock buffer on tck, and the SPICE netlist is
+converted from its gate-level netlist unchanged. On that netlist,
+`signoff sim signoff/hacor.toml readout readout_iq --corner
+tt,ss_cold,ff_hot -j 2` (commit 5f522a0, extracted core) gave a valid
+state in all 90 readout samples. The reference copy spans -0.87 % to
+1.91 %, -1.07 % to 2.28 % and -0.70 % to 1.36 % (mean - 3 sigma to mean +
+3 sigma) at tt, ss_cold and ff_hot, and the output-current copy is
+-0.02 %, -0.13 % and 0.10 %, as in the CI run above.
+
+The stock OpenROAD flow (`flow/flow.sh`) synthesises the RTL with its own
+Yosys, builds its own clock tree, and places and routes the register on
+a 60 um by 60 um die. Its SDC times tck at 20 MHz with 10 ns of input
+and output delay and 5 % early and late derates, at the kit's ss 100 C
+1.60 V and ff -40 C 1.95 V views. `signoff sim signoff/hacor.toml flow
+--corner tt` (commit 5f522a0) gave the figures in the following table,
+where each slack is the worse of setup and hold.
+
+| Row | Limit | Figure |
+|---|---|---|
+| Worst slack at the slow corner (ns) | at least 0 | 0.773 |
+| Worst slack at the fast corner (ns) | at least 0 | 0.104 |
+| Detailed-router violations | at most 0 | 0 |
+
+Both slacks are hold slacks. After clock tree synthesis the flow found
+hold misses of up to 0.19 ns at 8 flip-flops, the worst at shift[0] from
+tdi, whose tester input delay may be 0 ns. It repaired them to its
+margin of 0.1 ns with 8 buffers.
+
 ## 3 Tools
 
 The project needs these tools on the path: `signoff` (the sign-off
-command), ngspice, xschem, Yosys with read_slang, tclsh, GNU make and
-Python 3 with NumPy and pytest. The drawn core needs Magic, Netgen and
+command), ngspice, xschem, Yosys with read_slang, OpenROAD, tclsh, GNU
+make and Python 3 with NumPy and pytest. The flow needs the OpenROAD
+flow scripts in `$FLOW_HOME`, and `.ci/run` stops where they, OpenROAD
+or Yosys are missing. The drawn core needs Magic, Netgen and
 KLayout, and the layout plot needs the klayout Python module (`$PYTHON_EXE`).
 The SKY130 kit is read from `$PDK_ROOT` (default `/opt/pdk`). `.ci/run`
 installs pytest, make, KLayout and Netgen where they are missing. Debian
@@ -138,6 +171,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. While
 | `make` | netlists the schematics, synthesises the register, draws the core and runs the whole circuit at tt (the top bench) |
 | `make test` | runs the pytest tests of the Python measurements |
 | `make layout` | draws the core in Magic into `build/layout/hacor_core.gds` |
+| `make flow` | places and routes the register with the stock OpenROAD flow into `build/flow`, and prints its slack and route figures |
 | `make check` | `make test`, then `signoff run` of `signoff/hacor_core.toml` and of `signoff/hacor.toml` |
 | `make crossings JOBS=N` | shortest bench of each block at the six crossings of `extra/hacor_extra.toml`, outside CI |
 | `make offset JOBS=N` | offset and gain error over 30 mismatch samples at each corner, outside CI |
@@ -152,10 +186,11 @@ The project is laid out as in the following table.
 | `xschem/` | leaf cells hacor_bias, hacor_core, hacor_fb, hacor_tsw, hacor_ls, hacor_det |
 | `rtl/`, `logic/` | test register, its Yosys script and the SPICE netlist writer |
 | `layout/` | Magic script of the drawn core |
+| `flow/` | stock OpenROAD flow settings, SDC and report reader of the test register |
 | `spice/` | top level hacor |
 | `benches/` | ngspice decks, one for each bench of `signoff/hacor.toml` and `signoff/hacor_core.toml`, and the readout bench's runner |
 | `measure/` | phase margin, THD, integrated noise and settling from the decks' data |
-| `tests/` | pytest tests of `measure/`, their cases, and the planted faults |
+| `tests/` | pytest tests of `measure/` and of the flow's report reader, their cases, and the planted faults |
 | `signoff/` | configurations of Hacor and of the drawn core, the copies of the locked limits, and the pending list |
 | `extra/` | configuration of the crossings and the offset runs, with their analysis decks, kept out of CI |
 | `doc/` | design review record, design failure notes, crossing and offset notes, and the layout plot with its script |
