@@ -10,10 +10,9 @@ specification, by analysis of the SKY130 model files, with concrete
 failing cases for ordinary operation, for limits and mode changes, and for
 the budgets. Ten faults (R1 to R10) were found and the plan was fixed. A
 second reading of the plan added the output-current readout case (S1). The
-review of the first cut added cases V1 to V4. V1, V2 and V4 are kept here.
-V3, the clock buffer that the SPICE netlist writer places on tck, goes
-with the logic flow and is not in the table yet. The table in section 2 keeps each case, its severity, what the
-circuit does about it and what covers it now.
+review of the first cut added cases V1 to V4. The table in section 2
+keeps each case, its severity, what the circuit does about it and what
+covers it now.
 
 Figures quoted here come from ``signoff sim signoff/hacor.toml BENCH``
 runs on the schematic at the corners tt, ss_cold and ff_hot, unless a
@@ -193,6 +192,21 @@ The cases are listed in the following table.
        mirror load and the fold sinks.
      - ``make offset`` outside CI, recorded in the offset note and the
        README.
+   * - V3
+     - The clock buffer on tck, which cured a shift-register race in the
+       readout runs, was placed by the SPICE netlist writer, so the
+       simulated netlist differed from the synthesised one and a flow
+       would time a register with no buffer.
+     - low
+     - Synthesis places the clkbuf_2 on tck (clkbufmap in the Yosys
+       script, with assertions that exactly one clkbuf_2 takes tck and
+       drives the 8 flip-flops), and the netlist writer only converts.
+       The stock OpenROAD flow builds its own clock tree and hold buffers
+       on the same RTL.
+     - readout and readout_iq benches at every corner (all 90 readout
+       samples valid, copy within -0.87 % to 2.28 %, readout runs of
+       commit 5f522a0), and the flow bench's rows logic_slack_slow,
+       logic_slack_fast and logic_routing in every CI run.
    * - V4
      - Stepping VDDH from 4.5 V to 5.5 V at mid-scale moved the output by
        about 5 mV (47.8 dB of rejection at 1 kHz at tt, 38 dB at ff_hot),
