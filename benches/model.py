@@ -13,8 +13,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from measure import MeasureError, wrdata  # noqa: E402
+from readout_iq import cards  # noqa: E402
 
 BLOCKS = Path("benches/model_blocks.sp")
 STEP = Path("benches/step.sp")
@@ -45,17 +47,6 @@ MARKER = "* device sums"
 
 class BenchError(Exception):
     """A sub-run or a figure that the bench cannot trust."""
-
-
-def cards(text):
-    """Netlist lines with continuations joined and comments dropped."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            lines.append(line)
-    return lines
 
 
 def core_devices(netlist):

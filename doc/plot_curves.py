@@ -36,6 +36,16 @@ def scale(data):
     return next(iter(data.values()))
 
 
+def finish(figure, axis, xlabel, ylabel, png):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.legend()
+    axis.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(png, dpi=DPI)
+    plt.close(figure)
+
+
 # Loop gain and phase
 def plot_loop(spec, png):
     figure, (gain_axis, phase_axis) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 5.2))
@@ -69,13 +79,7 @@ def plot_noise(spec, png):
         frequency = scale(data)
         axis.loglog(frequency, np.abs(data["density"]) * 1e9, color=COLOURS[corner], label=corner)
 
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("output noise (nV/rtHz)")
-    axis.legend()
-    axis.grid(True, which="both", linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(png, dpi=DPI)
-    plt.close(figure)
+    finish(figure, axis, "frequency (Hz)", "output noise (nV/rtHz)", png)
 
 
 # Settling step
@@ -87,13 +91,7 @@ def plot_step(spec, png):
         axis.plot(time * 1e6, data["out"], color=COLOURS[corner], label=corner)
 
     axis.set_xlim(18, 50)
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("out (V)")
-    axis.legend()
-    axis.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(png, dpi=DPI)
-    plt.close(figure)
+    finish(figure, axis, "time (us)", "out (V)", png)
 
 
 def main(argv=None):
