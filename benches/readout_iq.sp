@@ -14,11 +14,11 @@
 vddh   vddh 0 pwl(0 0 1u {vdd})
 vddl   vddl 0 pwl(0 0 0.2u 0 1.2u {vddl})
 
-* tester pins through 1 kOhm with 5 ns edges: code 0110 at 5 us
+* tester pins through 1 kOhm with 5 ns edges: code 0110 at 4 us
 vpd    pd_s  0 0
-vtck   tck_s 0 pwl(0 0 5.1u 0 5.105u {vddl} 5.3u {vddl} 5.305u 0 5.5u 0 5.505u {vddl} 5.7u {vddl} 5.705u 0 5.9u 0 5.905u {vddl} 6.1u {vddl} 6.105u 0 6.3u 0 6.305u {vddl} 6.5u {vddl} 6.505u 0 6.7u 0 6.705u {vddl} 6.9u {vddl} 6.905u 0)
-vtdi   tdi_s 0 pwl(0 0 5.3u 0 5.305u {vddl} 6.1u {vddl} 6.105u 0)
-vtle   tle_s 0 pwl(0 0 6.5u 0 6.505u {vddl} 6.9u {vddl} 6.905u 0)
+vtck   tck_s 0 pwl(0 0 4u 0 4.005u {vddl} 4.2u {vddl} 4.205u 0 4.4u 0 4.405u {vddl} 4.6u {vddl} 4.605u 0 4.8u 0 4.805u {vddl} 5u {vddl} 5.005u 0 5.2u 0 5.205u {vddl} 5.4u {vddl} 5.405u 0 5.6u 0 5.605u {vddl} 5.8u {vddl} 5.805u 0)
+vtdi   tdi_s 0 pwl(0 0 4.2u 0 4.205u {vddl} 5u {vddl} 5.005u 0)
+vtle   tle_s 0 pwl(0 0 5.4u 0 5.405u {vddl} 5.8u {vddl} 5.805u 0)
 rpd    pd_s  pd  1k
 rtck   tck_s tck 1k
 rtdi   tdi_s tdi 1k
@@ -45,16 +45,16 @@ xdut   in out atest pd tck tdi tle vddh vddl 0 hacor
 
 .control
 save v(out) v(vddh) i(vatest) v(xdut.en) v(xdut.sel_iref) v(xdut.sel_iq) @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xcore.xmsrc.msky130_fd_pr__pfet_g5v0d10v5[id]
-tran 1n 12u 0 10n
+tran 1n 9u 0 10n
 let iref = abs(@m.xdut.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id])
 let reference = abs(@m.xdut.xcore.xmsrc.msky130_fd_pr__pfet_g5v0d10v5[id])
-meas tran vh find v(vddh) at=11.5u
-meas tran en_end find v(xdut.en) at=11.5u
-meas tran sel_end find v(xdut.sel_iq) at=11.5u
-meas tran other_end find v(xdut.sel_iref) at=11.5u
-meas tran iref_end find iref at=11.5u
-meas tran atest_ua find i(vatest) at=11.5u
-meas tran reference_ua find reference at=11.5u
+meas tran vh find v(vddh) at=8.5u
+meas tran en_end find v(xdut.en) at=8.5u
+meas tran sel_end find v(xdut.sel_iq) at=8.5u
+meas tran other_end find v(xdut.sel_iref) at=8.5u
+meas tran iref_end find iref at=8.5u
+meas tran atest_ua find i(vatest) at=8.5u
+meas tran reference_ua find reference at=8.5u
 if en_end < 0.9*vh
   set state_bad
 end

@@ -143,17 +143,18 @@ mismatch samples. Its bounds are -0.87 % to 1.91 % at tt, -1.07 % to
 
 The offset is not trimmed and has no limit. Its figures over 30
 fixed-seed mismatch samples at each corner are listed in the following
-table. They come from ``make offset JOBS=7``, run outside CI on the
-extracted core, and the offset note of the project splits them among
-the devices. The output offset is three times the input figure.
+table, referred to the input. They come from ``make offset JOBS=7``,
+run outside CI on 2026-12-25 on the same circuit (extracted core), and
+are recorded with their split among the devices in the note Hacor
+offset, section 3. The output offset is three times the input figure.
 
-========  =================  ==================  ===============  ================
-Corner    Offset mean (mV)   Offset 3 sigma (mV)  Gain error mean  Gain error 3 sigma
-========  =================  ==================  ===============  ================
-tt        -0.45              7.94                0.008 %          0.190 %
-ss_cold   -0.43              7.93                0.008 %          0.189 %
-ff_hot    -0.76              7.95                0.008 %          0.190 %
-========  =================  ==================  ===============  ================
+=======  ================  ===================  ===================  ======================
+Corner   Offset mean (mV)  Offset 3 sigma (mV)  Gain error mean (%)  Gain error 3 sigma (%)
+=======  ================  ===================  ===================  ======================
+tt       -0.45             7.94                 0.008                0.190
+ss_cold  -0.43             7.93                 0.008                0.189
+ff_hot   -0.76             7.95                 0.008                0.190
+=======  ================  ===================  ===================  ======================
 
 4.2 Power-down
 --------------

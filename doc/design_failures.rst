@@ -294,3 +294,22 @@ tt,ss_cold,ff_hot,sf_0c,sf_85c,fs_0c`` then released por_n at VDDL =
 1.31, 1.37, 1.20, 1.25, 1.05 and 1.51 V, loaded code 0110 at every one
 of those corners (sf_0c among them), and met the slow_ramp, startup,
 vddl_absent and output_current_copy rows there, with the core extracted.
+
+18. CI over its 30 minutes
+==========================
+
+The first whole CI run with the model, logic and flow benches (clean
+clone of commit 8db45dc, empty HOME) ended SIGNOFF PASS for both
+configurations but took 31.5 minutes on 8 cores. The reference readout
+takes 30 mismatch samples at each corner, and each sample ran 12 us of
+transient at a 10 ns maximum step, which made up about 80 % of the CPU
+time. Its deck waited 5 us for a code that por_n allows from 2.6 us at
+ss_cold, and read atest 4.6 us after the load, where atest settles
+within 0.6 us. Both readout decks now shift the code in from 4 us and
+read at 8.5 us, 2.7 us after the load, in a 9 us run. The step and its
+tolerances are unchanged. ``signoff sim signoff/hacor.toml readout
+readout_iq --corner tt,ss_cold,ff_hot --samples 0`` gave the same
+figures to five digits as the longer decks, and ``signoff sim
+extra/hacor_extra.toml readout_iq readout --corner
+sf_0c,sf_85c,fs_0c,ss_0c_5v5 --samples 0`` loaded both codes at those
+corners.
