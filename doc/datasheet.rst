@@ -108,8 +108,8 @@ The characteristics at each corner are listed in the following table.
 Every figure comes from the CI run of section 8. The source column says
 what was simulated: "extracted" is the core's netlist extracted from
 its layout, between the schematics of the other blocks and the
-synthesised register as the kit's transistors; "schematic" is the same
-without the core's layout; "model" is the real-number model.
+synthesised register as the kit's transistors, and "model" is the
+real-number model against that circuit.
 
 ========================================  ==============  ========  ========  ========  ==========
 Parameter                                 Limit           tt        ss_cold   ff_hot    Source
@@ -129,11 +129,14 @@ Start-up, either supply order (mV)        at most 50      0.40      0.35      1.
 Output with VDDL absent (mV)              at most 50      0.00      0.00      0.00      extracted
 Output shift per volt of VDDH (mV/V)      at most 1       0.12      0.18      0.17      extracted
 Supply rejection at 1 kHz (dB)            reported        81        84        71        extracted
-Overshoot on 1 ms supply ramps (mV)       at most 50      7.4       6.8       8.3       extracted
-Model settling against transistors (%)    within 20                                     model
+Overshoot on 1 ms supply ramps (mV)       at most 50      7.3       7.0       8.3       extracted
+Model settling against transistors (%)    within 20       -3.42     0.93      -2.56     model
 ========================================  ==============  ========  ========  ========  ==========
 
-The power limit holds at tt alone. The reference copy row gives the
+The power limit holds at tt alone. The model row compares the model's
+settling time with the transistors' (1.76 us against 1.82 us at tt,
+2.45 us against 2.42 us at ss_cold and 1.16 us against 1.19 us at
+ff_hot). The reference copy row gives the
 larger of the two bounds (mean minus and plus 3 sigma) of 30 fixed-seed
 mismatch samples. Its bounds are -0.87 % to 1.91 % at tt, -1.07 % to
 2.28 % at ss_cold and -0.70 % to 1.36 % at ff_hot.
@@ -167,9 +170,9 @@ VSS, are listed in the following table.
 ==============================  ========  ========  ========  ==========
 Parameter                       tt        ss_cold   ff_hot    Source
 ==============================  ========  ========  ========  ==========
-VDDH current (uA)               1.02                          extracted
-VDDL current (uA)               1.36                          extracted
-Output (mV)                     0.00                          extracted
+VDDH current (uA)               1.02      0.79      1.18      extracted
+VDDL current (uA)               1.36      1.12      1.64      extracted
+Output (mV)                     0.00      0.00      0.00      extracted
 ==============================  ========  ========  ========  ==========
 
 4.3 Curves
@@ -189,8 +192,8 @@ below.
 
 .. image:: step.png
 
-``doc/plot_curves.py`` generates these three plots from the data of the
-loop, noise and step benches of the CI run (``make plots``).
+``doc/plot_curves.py`` generated these three plots from the data of the
+loop, noise and step benches of the CI run of section 8 (``make plots``).
 
 5. Test register
 ================
@@ -258,7 +261,10 @@ listed in the following table. The wait runs from the load edge. The
 expected readout currents are the reference and output-stage currents
 of the three corners at the copy ratio, widened by the copy limits,
 because a tester cannot see the internal current that the copy is
-compared with in simulation. Code 0110 is read with the output at
+compared with in simulation. The typical and corner currents come from
+``signoff sim signoff/hacor.toml readout readout_iq --corner
+tt,ss_cold,ff_hot --samples 0`` on the sources of commit ffd6c50
+(extracted core, no mismatch). Code 0110 is read with the output at
 4.0 V, where the readout_iq bench compares the copy with the output
 source's own current.
 
@@ -287,11 +293,19 @@ and GBW from the compensation equations of the reference paper on
 indirect feedback compensation, with slew, clipping and a seeded output
 noise source. Its parameters are drawn at each corner from block runs of
 the transistors by the model bench, and its settling time is compared
-with the transistors' in the row of section 4.
+with the transistors' in the row of section 4. The note Hacor
+behavioural model gives its parameters at each corner and its long DC
+and noise records.
 
 8. Source of the figures
 ========================
 
-The figures of section 4 come from ``.ci/run`` in a fresh clone with an
-empty HOME, which runs ``signoff run`` of the drawn core's configuration
-and of Hacor's.
+The figures of section 4 come from ``.ci/run`` in a fresh clone of
+commit ffd6c50 with an empty HOME on 2026-12-25, which ran ``signoff
+run`` of the drawn core's configuration and of Hacor's. Both ended
+SIGNOFF PASS. The register's flow rows of the same run (worst slack
+0.773 ns at the slow corner and 0.104 ns at the fast corner, no
+detailed-router violation) bound the timing of section 5.2. The drawn
+core is 142.4 um by 90.7 um, and its layout is shown below.
+
+.. image:: hacor_core_layout.png

@@ -58,8 +58,9 @@ The cases are listed in the following table.
        inner loop regenerative, and is judged by the model row. The
        patched circuit oscillates between about -0.2 V and 4.95 V, so the
        model bench takes the 20 us window as the transistors' settling
-       time (settle_error_pct -91.2 % at tt, model bench on a patched
-       copy, recorded in the note Hacor behavioural model).
+       time. In the CI run of commit ffd6c50 the fault read -87.8 % to
+       -94.2 % at the three corners, against -3.42 % to 0.93 % for the
+       circuit.
      - fault cc_mirror_side of signoff/hacor.toml, which must fail
        model_settling in every CI run.
    * - R3
@@ -204,9 +205,10 @@ The cases are listed in the following table.
        The stock OpenROAD flow builds its own clock tree and hold buffers
        on the same RTL.
      - readout and readout_iq benches at every corner (all 90 readout
-       samples valid, copy within -0.87 % to 2.28 %, readout runs of
-       commit 5f522a0), and the flow bench's rows logic_slack_slow,
-       logic_slack_fast and logic_routing in every CI run.
+       samples valid, copy within -1.07 % to 2.28 % in the CI run of
+       commit ffd6c50), and the flow bench's rows logic_slack_slow,
+       logic_slack_fast and logic_routing in every CI run (0.773 ns,
+       0.104 ns and no violation in that run).
    * - V4
      - Stepping VDDH from 4.5 V to 5.5 V at mid-scale moved the output by
        about 5 mV (47.8 dB of rejection at 1 kHz at tt, 38 dB at ff_hot),

@@ -41,7 +41,7 @@ gate-level netlist unchanged. The kit's stock OpenROAD flow places and
 routes the register on its own (`make flow`). The top level `spice/hacor.spice`
 is hand-written SPICE with the estimated wire loads between blocks.
 A timed real-number model (`model/hacor_model.sv`) serves the chip's
-simulations, and the datasheet (`doc/datasheet.rst`) gives the figures
+simulations, and the Hacor datasheet gives the figures
 at each corner and the tester procedure for each test code.
 
 ## 2 Results
@@ -49,10 +49,10 @@ at each corner and the tester procedure for each test code.
 The figures below come from `.ci/run` (`make check`, which runs
 `signoff run signoff/hacor_core.toml` and then `signoff run
 signoff/hacor.toml`) in a fresh clone with an empty HOME on 2026-12-25,
-from the sources of commit 54d3ca0 (later commits change documents only).
-It took 15 minutes on 8 cores and passed 109 pytest tests. The drawn
-core ended `SIGNOFF PASS`, and Hacor ended `SIGNOFF OPEN` with every
-measured row met and only the items of `signoff/pending` open. In every bench the core is the netlist
+from the sources of commit ffd6c50 (later commits change documents
+only). It took 28.7 minutes on 8 cores and passed 159 pytest tests. Both
+configurations ended `SIGNOFF PASS`, and the four planted faults were
+caught (section 2.4). In every analog bench the core is the netlist
 extracted from its layout, and the other blocks are their schematics,
 with the synthesised register as the kit's transistors. signoff's table
 marks these rows "on the schematic", because the other six cells have no
@@ -60,33 +60,41 @@ layout. The corners are tt (5.0 V, 27 C, VDDL 1.8 V), ss_cold (4.5 V,
 0 C, VDDL 1.62 V, resistors and capacitors high) and ff_hot (5.5 V, 85 C,
 VDDL 1.98 V, resistors and capacitors low).
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Phase margin (deg) | at least 55 | 89.4 | 90.1 | 88.5 | met |
-| Phase margin, core configuration (deg) | at least 55 | 89.4 | 90.1 | 88.5 | met |
-| Gain margin (dB) | reported | 20.9 | 19.0 | 23.1 | reported |
-| Output noise, 100 Hz to 100 kHz (uVrms) | at most 120 | 54.6 | 53.0 | 57.0 | met |
-| Output noise, stretch (uVrms) | at most 70 | 54.6 | 53.0 | 57.0 | met |
-| Settling of the 0.5 V to 4.0 V step to 4 mV (us) | at most 10 | 1.82 | 2.42 | 1.19 | met |
-| THD at 1 kHz, 3.5 Vpp (dB) | at most -60 | -113.1 | -93.8 | -109.5 | met |
-| Loaded DC open-loop gain, worst of three levels (dB) | at least 90 | 108.7 | 107.8 | 101.1 | met |
-| Reference copy, mean - 3 sigma to mean + 3 sigma of 30 samples (%) | within 3 | -0.87 to 1.91 | -1.07 to 2.28 | -0.70 to 1.36 | met |
-| Output-current copy, code 0110 at out = 4.0 V (%) | within 10 | -0.02 | -0.13 | 0.10 | met |
-| Total power at mid-scale (mW) | at most 2.0 (tt) | 1.43 | | | met |
-| Closed-loop bandwidth, stretch (kHz) | at least 500 | 922 | 745 | 1240 | met |
-| Whole circuit, three DAC codes (mV) | at most 50 | 0.41 | 0.36 | 1.30 | met |
-| Start-up under either supply order (mV) | at most 50 | 0.40 | 0.35 | 1.30 | met |
-| Output while VDDL is absent (mV) | at most 50 | 0.00 | 0.00 | 0.00 | met |
-| Output shift per volt of VDDH, mid-scale (mV/V) | at most 1 | 0.12 | 0.18 | 0.17 | met |
-| Overshoot on 1 ms supply ramps (mV) | at most 50 | 7.4 | 6.8 | 8.3 | met |
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| Phase margin (deg) | at least 55 | 89.4 | 90.1 | 88.5 | extracted core | met |
+| Phase margin, core configuration (deg) | at least 55 | 89.4 | 90.1 | 88.5 | extracted core | met |
+| Gain margin (dB) | reported | 20.9 | 19.0 | 23.1 | extracted core | reported |
+| Output noise, 100 Hz to 100 kHz (uVrms) | at most 120 | 54.6 | 53.0 | 57.0 | extracted core | met |
+| Output noise, stretch (uVrms) | at most 70 | 54.6 | 53.0 | 57.0 | extracted core | met |
+| Settling of the 0.5 V to 4.0 V step to 4 mV (us) | at most 10 | 1.82 | 2.42 | 1.19 | extracted core | met |
+| THD at 1 kHz, 3.5 Vpp (dB) | at most -60 | -113.1 | -93.8 | -109.5 | extracted core | met |
+| Loaded DC open-loop gain, worst of three levels (dB) | at least 90 | 108.7 | 107.8 | 101.1 | extracted core | met |
+| Reference copy, mean - 3 sigma to mean + 3 sigma of 30 samples (%) | within 3 | -0.87 to 1.91 | -1.07 to 2.28 | -0.70 to 1.36 | extracted core | met |
+| Output-current copy, code 0110 at out = 4.0 V (%) | within 10 | -0.02 | -0.13 | 0.10 | extracted core | met |
+| Total power at mid-scale (mW) | at most 2.0 (tt) | 1.43 | | | extracted core | met |
+| Closed-loop bandwidth, stretch (kHz) | at least 500 | 922 | 745 | 1240 | extracted core | met |
+| Whole circuit, three DAC codes (mV) | at most 50 | 0.41 | 0.36 | 1.30 | extracted core | met |
+| Start-up under either supply order (mV) | at most 50 | 0.40 | 0.35 | 1.30 | extracted core | met |
+| Output while VDDL is absent (mV) | at most 50 | 0.00 | 0.00 | 0.00 | extracted core | met |
+| Output shift per volt of VDDH, mid-scale (mV/V) | at most 1 | 0.12 | 0.18 | 0.17 | extracted core | met |
+| Overshoot on 1 ms supply ramps (mV) | at most 50 | 7.3 | 7.0 | 8.3 | extracted core | met |
+| Model settling against the transistors (%) | within 20 | -3.42 | 0.93 | -2.56 | model and extracted core | met |
+| Failures of the logic bench (count) | at most 0 | 0 | | | model and RTL | met |
+| Unknown outputs after reset (count) | at most 0 | 0 | | | RTL | met |
+| Worst slack, slow corner (ns) | at least 0 | 0.773 | | | routed register | met |
+| Worst slack, fast corner (ns) | at least 0 | 0.104 | | | routed register | met |
+| Detailed-router violations (count) | at most 0 | 0 | | | routed register | met |
 
 The power row holds at tt alone, as the specification bounds it there.
+The logic and flow rows take no process corner and are shown under tt.
 The gain margin is printed by the loop bench and is bound by no row. The
-last three rows are the project's own (output_current_copy,
-supply_shift and slow_ramp). The noise runs also compare the sum of the
-finite device shares with ngspice's total (54.58, 52.97 and 57.02 uVrms
-against equal totals). The rows of the behavioural model, the logic
-bench, the reset test and the flow came after this run.
+rows output_current_copy, supply_shift and slow_ramp are the project's
+own. The noise runs also compare the sum of the finite device shares
+with ngspice's total (54.58, 52.97 and 57.02 uVrms against equal
+totals). The model bench's own figures are given in the note Hacor
+behavioural model, and the datasheet (section 4) repeats this table
+with the power-down currents.
 
 ### 2.1 Drawn core
 
@@ -103,7 +111,7 @@ LVS. The cell is 142.4 um by 90.7 um (hacor_core.area_um2 = 12916) with
 The offset is untrimmed and bound by no row. `make offset JOBS=7`, run
 outside CI on 2026-12-25 on the same circuit (extracted core), gave the
 figures in the following table over 30 fixed-seed mismatch samples at
-each corner. The offset note (doc/offset.rst) splits it among the devices.
+each corner. The note Hacor offset (section 3) splits it among the devices.
 
 | Corner | Offset mean (mV, input) | Offset 3 sigma (mV, input) | Gain error mean (%) | Gain error 3 sigma (%) |
 |---|---|---|---|---|
@@ -115,39 +123,37 @@ The supply rejection at 1 kHz is 81 dB, 84 dB and 71 dB at tt, ss_cold
 and ff_hot (supply bench of the CI run). `make crossings JOBS=7`, run
 outside CI on 2026-12-25, ran the shortest bench of each block at six
 crossings of process, supply, temperature and passives, and every case
-met its row. The crossing note (doc/crossings.rst) gives the table, and
+met its row. The note Hacor crossing runs gives the table, and
 the detector's release of por_n at the kit's skewed corners sf and fs
 (VDDL = 1.05 V to 1.51 V).
 
 ### 2.3 Test register flow and clock buffer
 
 Synthesis inserts the clock buffer on tck, and the SPICE netlist is
-converted from its gate-level netlist unchanged. On that netlist,
-`signoff sim signoff/hacor.toml readout readout_iq --corner
-tt,ss_cold,ff_hot -j 2` (commit 5f522a0, extracted core) gave a valid
-state in all 90 readout samples. The reference copy spans -0.87 % to
-1.91 %, -1.07 % to 2.28 % and -0.70 % to 1.36 % (mean - 3 sigma to mean +
-3 sigma) at tt, ss_cold and ff_hot, and the output-current copy is
--0.02 %, -0.13 % and 0.10 %, as in the CI run above.
-
-The stock OpenROAD flow (`flow/flow.sh`) synthesises the RTL with its own
+converted from its gate-level netlist unchanged, so the readout benches
+of the CI run above simulate the netlist that synthesis writes. The
+stock OpenROAD flow (`flow/flow.sh`) synthesises the RTL with its own
 Yosys, builds its own clock tree, and places and routes the register on
 a 60 um by 60 um die. Its SDC times tck at 20 MHz with 10 ns of input
 and output delay and 5 % early and late derates, at the kit's ss 100 C
-1.60 V and ff -40 C 1.95 V views. `signoff sim signoff/hacor.toml flow
---corner tt` (commit 5f522a0) gave the figures in the following table,
-where each slack is the worse of setup and hold.
+1.60 V and ff -40 C 1.95 V views. Both slacks of the CI run are hold
+slacks: after clock tree synthesis the flow found hold misses at the
+flip-flops, the worst from tdi, whose tester input delay may be 0 ns,
+and repaired them to its margin of 0.1 ns with buffers. Setup slack is
+about 27 ns (flow bench at commit 5f522a0).
 
-| Row | Limit | Figure |
+### 2.4 Planted faults
+
+Each planted fault is a patch in `tests/cases/` that signoff applies to
+a copy of the project. The CI run above caught each of them, as listed
+in the following table.
+
+| Fault | Caught by | Figure in the CI run |
 |---|---|---|
-| Worst slack at the slow corner (ns) | at least 0 | 0.773 |
-| Worst slack at the fast corner (ns) | at least 0 | 0.104 |
-| Detailed-router violations | at most 0 | 0 |
-
-Both slacks are hold slacks. After clock tree synthesis the flow found
-hold misses of up to 0.19 ns at 8 flip-flops, the worst at shift[0] from
-tdi, whose tester input delay may be 0 ns. It repaired them to its
-margin of 0.1 ns with 8 buffers.
+| cc_bottom_plate (Cc's bottom plate on the wrong net in the layout script) | lvs of hacor_core | out lacks the MIM bottom plate |
+| cc_mirror_side (Cc returned to the mirror-side cascode source) | model_settling | -87.8 % to -94.2 % at the three corners |
+| ls_forced_low (level shifter without its forced-low device) | vddl_absent | 2249 mV to 2251 mV at the three corners |
+| code_swap (power-down and reference-readout codes swapped in the RTL) | logic_bench | 16 failures |
 
 ## 3 Tools
 
@@ -180,6 +186,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. While
 | `make offset JOBS=N` | offset and gain error over 30 mismatch samples at each corner, outside CI |
 | `make linearity` | DC sweep of the behavioural model against 3 x in and its clip levels, outside CI |
 | `make noise-record` | 50 ms of the model's output noise against the noise bench's .noise density at tt, outside CI |
+| `make plots PLOT_SPEC=DIR` | writes the datasheet's curves from the loop, noise and step data of a signoff run (default its last run of Hacor) and the layout plot, outside CI |
 | `signoff sim signoff/hacor.toml BENCH --corner tt` | runs one bench at one corner while designing |
 
 ## 5 Contents
@@ -199,4 +206,4 @@ The project is laid out as in the following table.
 | `tests/` | pytest tests of `measure/` and of the flow's report reader, their cases, and the planted faults |
 | `signoff/` | configurations of Hacor and of the drawn core, the copies of the locked limits, and the pending list |
 | `extra/` | configuration of the crossings and the offset runs, with their analysis decks, kept out of CI |
-| `doc/` | design review record, design failure notes, crossing, offset and model notes, and the layout plot with its script |
+| `doc/` | datasheet with its curves, design review record, design failure notes, crossing, offset and model notes, and the plots with their scripts |
