@@ -215,9 +215,10 @@ Code     Mode                                   atest
 1001     power-down                             no current
 =======  =====================================  ====================
 
-No listed code is the bit reversal of another or a one-place shift of
-another, so an extra tck edge or a reversed bit order loads a code that
-decodes to normal.
+An extra tck edge or a reversed bit order never enters a different test
+mode. Codes 0110 and 1001 read the same in either order, so a reversed
+shift loads the intended code, and every other such slip loads a code
+that decodes to normal.
 
 5.2 Timing
 ----------
