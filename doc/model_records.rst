@@ -231,9 +231,8 @@ which averages nine overlapping windows.
 
 The model has one pole. The loop's phase margin is 88.5 to 90.1 degrees
 at the corners in the loop bench's figures of the CI run at commit
-54d3ca0 (Hacor, section 2, extracted core), so the non-dominant poles barely shape
-the step, and the
-model leaves them out together with the first stage's own node
+ffd6c50 (extracted core), so the non-dominant poles barely shape the
+step, and the model leaves them out together with the first stage's own node
 capacitance. It also leaves out offset, supply rejection, the start-up of
 the reference and the level shifters, and VDDL itself (por_n stands for
 it). Its slew and its clip levels are those of the operating point at
