@@ -16,6 +16,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from measure import MeasureError, wrdata  # noqa: E402
+from measure.noise import band_power  # noqa: E402
+from measure.settle import measure as settle_figures  # noqa: E402
 from readout_iq import cards  # noqa: E402
 
 BLOCKS = Path("benches/model_blocks.sp")
@@ -25,7 +27,6 @@ SOURCES = [Path("model/hacor_model_step.sv"), Path("model/hacor_model.sv"), Path
 
 # step bench and settling band
 EDGES = (20e-6, 40e-6)
-WINDOW = 20e-6
 BAND = 4e-3
 FINAL = 2e-6
 
@@ -239,49 +240,9 @@ def noise_fit(frequency, density, band=NOISE_BAND):
     return math.sqrt(white_power), flicker_power / white_power, misfit
 
 
-def band_rms(frequency, density, band=NOISE_BAND):
-    inside = (frequency >= band[0] * (1 - 1e-9)) & (frequency <= band[1] * (1 + 1e-9))
-    f, power = frequency[inside], density[inside] ** 2
-    return math.sqrt(float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(f))))
-
-
 def model_rms(white, corner, band=NOISE_BAND):
     low, high = band
     return white * math.sqrt(high - low + corner * math.log(high / low))
-
-
-SETTLE_NOTE = re.compile(r"^note: edge (\d+) at \S+ s does not settle\b")
-
-
-def settle_output(text):
-    """Figures and unsettled edge numbers from the output of measure.settle."""
-    figures, unsettled = {}, set()
-    for line in text.splitlines():
-        if not line.strip():
-            continue
-        note = SETTLE_NOTE.match(line)
-        if note:
-            unsettled.add(int(note[1]))
-            continue
-        match = VALUE.match(line.strip())
-        if not match:
-            raise BenchError(f"cannot read the settling line {line!r}")
-        try:
-            figures[match[1]] = float(match[2])
-        except ValueError:
-            raise BenchError(f"cannot read the settling line {line!r}") from None
-    edges = {int(name[len("settle_edge"):-len("_us")]): value
-             for name, value in figures.items() if re.fullmatch(r"settle_edge\d+_us", name)}
-    if "settle_us" not in figures or sorted(edges) != list(range(1, len(EDGES) + 1)):
-        raise BenchError(f"the settling output lacks settle_us or an edge: {text.strip()!r}")
-    if not unsettled <= set(edges):
-        raise BenchError("the settling output names an edge that it did not measure")
-    return edges, unsettled
-
-
-def settling_time(edges, unsettled, window=WINDOW):
-    """Worse edge in us. An edge that never settles counts as the whole window."""
-    return max(window * 1e6 if number in unsettled else value for number, value in edges.items())
 
 
 def settle_error_pct(model_us, transistor_us):
@@ -291,14 +252,12 @@ def settle_error_pct(model_us, transistor_us):
 
 
 def settle(path):
-    done = subprocess.run(
-        [sys.executable, "-m", "measure.settle", str(path),
-         "--edges", ",".join(f"{edge:g}" for edge in EDGES),
-         "--band", f"{BAND:g}", "--final", f"{FINAL:g}", "--vector", "out"],
-        cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise BenchError(f"measure.settle failed on {path}: {done.stderr.strip()}")
-    return settle_output(done.stdout)
+    """Settling figures of one step table, and measure.settle's notes.
+
+    An edge that never settles is given its whole segment, the 20 us
+    window, as its settling time.
+    """
+    return settle_figures(path, list(EDGES), BAND, FINAL, "out")
 
 
 # ---------------------------------------------------------------------------
@@ -340,7 +299,7 @@ def parameters_from_blocks(folder, header, netlist):
         "a0_db":             20 * math.log10(a0),
         "gbw_hz":            gbw,
         "model_gbw_hz":      op["gm1"] / (2 * math.pi * op["cc"]),
-        "noise_uvrms":       band_rms(frequency, density) * 1e6,
+        "noise_uvrms":       math.sqrt(band_power(frequency, density ** 2, *NOISE_BAND)) * 1e6,
         "model_noise_uvrms": model_rms(white, corner) * 1e6,
         "noise_misfit_pct":  misfit * 100,
     }
@@ -406,32 +365,28 @@ def main():
         parameters, checks = parameters_from_blocks(folder, header, netlist)
         if not all(math.isfinite(value) for value in parameters.values()):
             raise BenchError(f"a model parameter is not finite: {parameters}")
-        model_edges, model_unsettled = model_step(folder, parameters)
-        transistor_edges, transistor_unsettled = transistor_step(folder, header, netlist)
+        model_settle, model_notes = model_step(folder, parameters)
+        transistor_settle, transistor_notes = transistor_step(folder, header, netlist)
     except (BenchError, MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    model_us = settling_time(model_edges, model_unsettled)
-    transistor_us = settling_time(transistor_edges, transistor_unsettled)
     figures = {name.lower(): value for name, value in parameters.items()} | checks
-    for number in sorted(model_edges):
-        figures[f"model_settle_edge{number}_us"] = model_edges[number]
-        figures[f"transistor_settle_edge{number}_us"] = transistor_edges[number]
-    figures["model_settle_us"] = model_us
-    figures["transistor_settle_us"] = transistor_us
+    for name in sorted(model_settle):
+        figures[f"model_{name}"] = model_settle[name]
+        figures[f"transistor_{name}"] = transistor_settle[name]
+    model_us = model_settle["settle_us"]
+    transistor_us = transistor_settle["settle_us"]
     try:
         figures["settle_error_pct"] = settle_error_pct(model_us, transistor_us)
     except BenchError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    for number in sorted(transistor_unsettled):
-        print(f"note: the transistors' edge {number} never settles, so the window of "
-              f"{WINDOW * 1e6:g} us stands as its settling time")
-    for number in sorted(model_unsettled):
-        print(f"note: the model's edge {number} never settles, so the window of "
-              f"{WINDOW * 1e6:g} us stands as its settling time")
+    for note in transistor_notes:
+        print(f"note: transistors: {note}")
+    for note in model_notes:
+        print(f"note: model: {note}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -12,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import MeasureError, format_lines, wrdata  # noqa: E402
+from measure.noise import band_power  # noqa: E402
 
 BAND = (100.0, 100e3)
 POINTS = (100.0, 1e3, 10e3, 100e3)
@@ -46,8 +47,7 @@ def band_rms(frequency, density, band=BAND):
     inside = (frequency >= band[0] * (1 - 1e-9)) & (frequency <= band[1] * (1 + 1e-9))
     if np.count_nonzero(inside) < 2:
         raise MeasureError(f"fewer than two points from {band[0]:g} to {band[1]:g} Hz")
-    f, power = frequency[inside], density[inside] ** 2
-    return math.sqrt(float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(f))))
+    return math.sqrt(band_power(frequency, density ** 2, *band))
 
 
 def level_near(frequency, density, at, width=0.1):

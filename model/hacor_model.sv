@@ -42,11 +42,12 @@ module hacor_model #(
     // Cc is returned to the cascode source, so its current reaches the first
     // stage's output through a current buffer and no feedforward zero forms.
     // For two stages the reference paper on indirect feedback compensation
-    // (section II, equations 10 and 11) reduces to these.
+    // (section II, equations 10 and 11) reduces to these. Their product, the
+    // GBW, tends to GM1 / (2 pi CC) as the Miller term dominates C_MILLER.
     localparam real A0       = GM1 * R1 * GM_OUT * R_OUT;
     localparam real C_MILLER = CLOAD + CC + GM_OUT * R1 * CC;
     localparam real POLE_HZ  = 1.0 / (2.0 * PI * R_OUT * C_MILLER);
-    localparam real GBW_HZ   = GM1 / (2.0 * PI * CC);
+    localparam real OMEGA_P  = 2.0 * PI * POLE_HZ;
 
     // flicker as a bank of lags half a decade apart
     localparam int  LAGS     = 13;
@@ -161,8 +162,8 @@ module hacor_model #(
             error   = in + noise_in - vout / GAIN;
             current = SLEW_CURRENT * $tanh(GM1 * error / SLEW_CURRENT);
             slope   = GM1 * (1.0 - (current / SLEW_CURRENT) ** 2);
-            rate    = (GM_OUT * R1 * current - vout / R_OUT) / C_MILLER;
-            decay   = (GM_OUT * R1 * slope / GAIN + 1.0 / R_OUT) / C_MILLER;
+            rate    = OMEGA_P * (A0 * current / GM1 - vout);
+            decay   = OMEGA_P * (A0 * slope / (GM1 * GAIN) + 1.0);
             dv      = rate * (1.0 - $exp(-decay * STEP)) / decay;
 
             // output source limit and swing

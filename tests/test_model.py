@@ -111,40 +111,39 @@ def test_ngspice_failures_are_found():
 
 
 # ---------------------------------------------------------------------------
-# Settling: parsing, the unsettled-window rule and the error
+# Settling: the unsettled-window rule and the error
 # ---------------------------------------------------------------------------
 
-def test_settled_output():
-    edges, unsettled = model.settle_output((CASES / "model_settle_settled.txt").read_text())
-    assert edges == {1: 1.8216, 2: 1.7666}
-    assert unsettled == set()
-    assert model.settling_time(edges, unsettled) == 1.8216
+STEP_TIME = np.linspace(0.0, 60e-6, 6001)
 
 
-def test_unsettled_edge_counts_as_the_window():
-    edges, unsettled = model.settle_output((CASES / "model_settle_unsettled.txt").read_text())
-    assert unsettled == {1}
-    assert model.settling_time(edges, unsettled) == pytest.approx(20.0)
-
-    # the window stands even where the figure beside the note is shorter
-    assert model.settling_time({1: 3.0, 2: 1.0}, {1}) == pytest.approx(20.0)
-    assert model.settling_time({1: 3.0, 2: 1.0}, {2}, window=10e-6) == pytest.approx(10.0)
-
-
-@pytest.mark.parametrize("edges, worst", [({1: 1.2, 2: 2.5}, 2.5), ({1: 2.5, 2: 1.2}, 2.5)])
-def test_worse_edge_in_either_place(edges, worst):
-    assert model.settling_time(edges, set()) == worst
+def step_out(tau_rise, tau_fall):
+    """0.5 V to 4.0 V at 20 us and back at 40 us, each edge with its own time constant."""
+    out = np.full_like(STEP_TIME, 0.5)
+    rise = (STEP_TIME >= 20e-6) & (STEP_TIME < 40e-6)
+    high = 0.5 + 3.5 * (1 - np.exp(-(STEP_TIME[rise] - 20e-6) / tau_rise))
+    out[rise] = high
+    fall = STEP_TIME >= 40e-6
+    out[fall] = 0.5 + (high[-1] - 0.5) * np.exp(-(STEP_TIME[fall] - 40e-6) / tau_fall)
+    return out
 
 
-@pytest.mark.parametrize("text", [
-    "settle_us = 1.8\nsettle_edge1_us = 1.8\n",
-    "settle_us = 1.8\nsettle_edge1_us = 1.8\nsettle_edge2_us = 1.7\nstray text\n",
-    "settle_us = 1.8\nsettle_edge1_us = 1.8\nsettle_edge2_us = 1.7x\n",
-    "",
-])
-def test_garbled_settling_output_fails(text):
-    with pytest.raises(model.BenchError):
-        model.settle_output(text)
+def test_settled_step(table):
+    path = table("step.dat", "time", STEP_TIME, out=step_out(0.3e-6, 0.3e-6))
+    figures, notes = model.settle(path)
+    expected = 0.3 * math.log(3.5 / 4e-3)
+    assert figures["settle_edge1_us"] == pytest.approx(expected, abs=0.02)
+    assert figures["settle_us"] == max(figures["settle_edge1_us"], figures["settle_edge2_us"])
+    assert notes == []
+
+
+def test_unsettled_edge_counts_as_the_window(table):
+    # a 10 us time constant is still moving at the end of its 20 us segment
+    path = table("step.dat", "time", STEP_TIME, out=step_out(10e-6, 0.3e-6))
+    figures, notes = model.settle(path)
+    assert figures["settle_edge1_us"] == pytest.approx(20.0)
+    assert figures["settle_us"] == pytest.approx(20.0)
+    assert len(notes) == 1 and "edge 1 " in notes[0]
 
 
 @pytest.mark.parametrize("model_us, transistor_us, error", [
@@ -203,7 +202,7 @@ def test_rms_of_white_and_flicker():
     frequency = np.logspace(2, 5, 3001)
     density = 100e-9 * np.sqrt(1 + 1000 / frequency)
     expected = 100e-9 * math.sqrt(99.9e3 + 1000 * math.log(1000))
-    assert model.band_rms(frequency, density) == pytest.approx(expected, rel=1e-4)
+    assert model_noise.band_rms(frequency, density) == pytest.approx(expected, rel=1e-4)
     assert model.model_rms(100e-9, 1000) == pytest.approx(expected, rel=1e-12)
 
 

@@ -37,5 +37,3 @@ The files are described in the following table.
 |---|---|
 | model_core.spice | a core split into fingers as an extraction writes it, with one card in xschem's form (quoted parameters and a continuation) and a divider subcircuit whose device must be ignored |
 | model_blocks.log | the lines that the model bench's block deck prints, between ngspice's own messages |
-| model_settle_settled.txt | the output of measure.settle with both edges settled |
-| model_settle_unsettled.txt | the output of measure.settle with its note for a first edge that never settles |
