@@ -302,7 +302,7 @@ and noise records.
 ========================
 
 The figures of section 4 come from ``.ci/run`` in a fresh clone of
-commit ffd6c50 with an empty HOME on 2026-12-25, which ran ``signoff
+commit f099426 with an empty HOME on 2026-12-25, which ran ``signoff
 run`` of the drawn core's configuration and of Hacor's. Both ended
 SIGNOFF PASS. The register's flow rows of the same run (worst slack
 0.773 ns at the slow corner and 0.104 ns at the fast corner, no

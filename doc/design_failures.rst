@@ -313,3 +313,6 @@ figures to five digits as the longer decks, and ``signoff sim
 extra/hacor_extra.toml readout_iq readout --corner
 sf_0c,sf_85c,fs_0c,ss_0c_5v5 --samples 0`` loaded both codes at those
 corners.
+The whole CI then took 28.7 minutes (commit ffd6c50) and 29.6 minutes
+(commit f099426), so it keeps less than half a minute in hand. The
+readout samples remain about 80 % of its CPU time.

@@ -58,7 +58,7 @@ The cases are listed in the following table.
        inner loop regenerative, and is judged by the model row. The
        patched circuit oscillates between about -0.2 V and 4.95 V, so the
        model bench takes the 20 us window as the transistors' settling
-       time. In the CI run of commit ffd6c50 the fault read -87.8 % to
+       time. In the CI run of commit f099426 the fault read -87.8 % to
        -94.2 % at the three corners, against -3.42 % to 0.93 % for the
        circuit.
      - fault cc_mirror_side of signoff/hacor.toml, which must fail
@@ -206,7 +206,7 @@ The cases are listed in the following table.
        on the same RTL.
      - readout and readout_iq benches at every corner (all 90 readout
        samples valid, copy within -1.07 % to 2.28 % in the CI run of
-       commit ffd6c50), and the flow bench's rows logic_slack_slow,
+       commit f099426), and the flow bench's rows logic_slack_slow,
        logic_slack_fast and logic_routing in every CI run (0.773 ns,
        0.104 ns and no violation in that run).
    * - V4

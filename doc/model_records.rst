@@ -231,7 +231,7 @@ which averages nine overlapping windows.
 
 The model has one pole. The loop's phase margin is 88.5 to 90.1 degrees
 at the corners in the loop bench's figures of the CI run at commit
-ffd6c50 (extracted core), so the non-dominant poles barely shape the
+f099426 (extracted core), so the non-dominant poles barely shape the
 step, and the model leaves them out together with the first stage's own node
 capacitance. It also leaves out offset, supply rejection, the start-up of
 the reference and the level shifters, and VDDL itself (por_n stands for

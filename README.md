@@ -49,8 +49,8 @@ at each corner and the tester procedure for each test code.
 The figures below come from `.ci/run` (`make check`, which runs
 `signoff run signoff/hacor_core.toml` and then `signoff run
 signoff/hacor.toml`) in a fresh clone with an empty HOME on 2026-12-25,
-from the sources of commit ffd6c50 (later commits change documents and
-the project's own rows of `signoff/pending` only). It took 28.7 minutes on 8 cores and passed 159 pytest tests. Both
+from the sources of commit f099426 (later commits change documents
+only). It took 29.6 minutes on 8 cores and passed 153 pytest tests. Both
 configurations ended `SIGNOFF PASS`, and the four planted faults were
 caught (section 2.4). In every analog bench the core is the netlist
 extracted from its layout, and the other blocks are their schematics,
