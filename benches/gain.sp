@@ -13,6 +13,10 @@ ven    en_s  0 {vdd}
 venb   enb_s 0 0
 ren    en_s  en  1k
 renb   enb_s enb 1k
+vg5    g5_s  0 0
+vg5b   g5b_s 0 {vdd}
+rg5    g5_s  g5  1k
+rg5b   g5b_s g5b 1k
 
 * DAC through its 10 kOhm source
 vdac   dac 0 dc 0.75
@@ -20,8 +24,8 @@ rdac   dac in 10k
 
 * analog path
 xbias  vddh 0 en enb vbp vbpc vbn vbnc iref10 hacor_bias
-xcore  in inm out vbp vbpc vbn vbnc en enb iq100 vddh 0 hacor_core
-xfb    out fb 0 hacor_fb
+xcore  in inm out vbp vbpc vbn vbnc en enb g5 g5b iq100 vddh 0 hacor_core
+xfb    out fb 0 g5 g5b hacor_fb
 cwfb   fb 0 20f
 cwout  out 0 100f
 

@@ -31,6 +31,7 @@ xdut   in out atest idle idle idle idle vddh vddl 0 hacor
 .nodeset v(xdut.xtest.shift_0)=0 v(xdut.xtest.shift_1)=0 v(xdut.xtest.shift_2)=0 v(xdut.xtest.shift_3)=0
 .nodeset v(xdut.por_n)={vddl} v(xdut.lost)=0
 .nodeset v(xdut.en)={vdd} v(xdut.enb)=0 v(xdut.sel_iref)=0 v(xdut.sel_irefb)={vdd} v(xdut.sel_iq)=0 v(xdut.sel_iqb)={vdd}
+.nodeset v(xdut.g5)=0 v(xdut.g5b)={vdd}
 .nodeset v(xdut.xbias.nref)=1.0 v(xdut.xbias.pref)={vdd-1.9}
 
 .control

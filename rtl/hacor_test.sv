@@ -13,13 +13,16 @@ module hacor_test (
     output logic sel_iref,
     output logic sel_irefb,
     output logic sel_iq,
-    output logic sel_iqb
+    output logic sel_iqb,
+    output logic sel_g5,
+    output logic sel_g5b
 );
 
     // Test codes
     localparam logic [3:0] CODE_IREF = 4'b0101;
     localparam logic [3:0] CODE_IQ   = 4'b0110;
     localparam logic [3:0] CODE_OFF  = 4'b1001;
+    localparam logic [3:0] CODE_G5   = 4'b1110;
 
     logic [3:0] shift;
     logic [3:0] code;
@@ -43,9 +46,14 @@ module hacor_test (
     assign sel_iref = en && (code == CODE_IREF);
     assign sel_iq   = en && (code == CODE_IQ);
 
+    // Range 5 stays selected through pd, so the driver returns in the
+    // same range when pd is released.
+    assign sel_g5   = (code == CODE_G5);
+
     // Complements for the differential level shifters
     assign enb       = !en;
     assign sel_irefb = !sel_iref;
     assign sel_iqb   = !sel_iq;
+    assign sel_g5b   = !sel_g5;
 
 endmodule

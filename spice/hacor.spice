@@ -7,18 +7,19 @@
 .subckt hacor in out atest pd tck tdi tle vddh vddl vss
 
 * test register and supply detector, VDDL domain
-xtest    tck tdi tle pd por_n en_l enb_l iref_l irefb_l iq_l iqb_l vddl vss hacor_test
+xtest    tck tdi tle pd por_n en_l enb_l iref_l irefb_l iq_l iqb_l g5_l g5b_l vddl vss hacor_test
 xdet     vddl vddh vss lost por_n hacor_det
 
 * level shifters
 xls_en   en_l enb_l en enb lost vddh vss hacor_ls
 xls_iref iref_l irefb_l sel_iref sel_irefb lost vddh vss hacor_ls
 xls_iq   iq_l iqb_l sel_iq sel_iqb lost vddh vss hacor_ls
+xls_g5   g5_l g5b_l g5 g5b lost vddh vss hacor_ls
 
 * amplifier
 xbias    vddh vss en enb vbp vbpc vbn vbnc iref10 hacor_bias
-xcore    in fb out vbp vbpc vbn vbnc en enb iq100 vddh vss hacor_core
-xfb      out fb vss hacor_fb
+xcore    in fb out vbp vbpc vbn vbnc en enb g5 g5b iq100 vddh vss hacor_core
+xfb      out fb vss g5 g5b hacor_fb
 
 * test switches
 xtsw     iref10 iq100 atest sel_iref sel_irefb sel_iq sel_iqb vss hacor_tsw
@@ -30,6 +31,8 @@ cw_vbn    vbn    vss 30f
 cw_vbnc   vbnc   vss 30f
 cw_en     en     vss 40f
 cw_enb    enb    vss 40f
+cw_g5     g5     vss 40f
+cw_g5b    g5b    vss 40f
 cw_fb     fb     vss 20f
 cw_out    out    vss 100f
 cw_iref10 iref10 vss 30f

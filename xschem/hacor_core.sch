@@ -19,9 +19,11 @@ C {ipin.sym} -400 -350 0 0 {name=p6 lab=vbn}
 C {ipin.sym} -400 -320 0 0 {name=p7 lab=vbnc}
 C {ipin.sym} -400 -290 0 0 {name=p8 lab=en}
 C {ipin.sym} -400 -260 0 0 {name=p9 lab=enb}
-C {opin.sym} -400 -230 0 0 {name=p10 lab=iq100}
-C {iopin.sym} -400 -200 0 0 {name=p11 lab=vddh}
-C {iopin.sym} -400 -170 0 0 {name=p12 lab=vss}
+C {ipin.sym} -400 -230 0 0 {name=p13 lab=g5}
+C {ipin.sym} -400 -215 0 0 {name=p14 lab=g5b}
+C {opin.sym} -400 -200 0 0 {name=p10 lab=iq100}
+C {iopin.sym} -400 -170 0 0 {name=p11 lab=vddh}
+C {iopin.sym} -400 -140 0 0 {name=p12 lab=vss}
 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -450 0 0 {name=MT1 L=1 W=24 nf=4 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 380 -450 0 0 {name=l1 lab=vbp}
@@ -170,7 +172,7 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 50 0 0 {name=MB1 L=4 W=8 nf=1 model=nfe
 C {lab_pin.sym} 2380 50 0 0 {name=l123 lab=b1}
 C {lab_pin.sym} 2420 20 0 1 {name=l124 lab=b1}
 C {lab_pin.sym} 2420 80 0 1 {name=l125 lab=vss}
-C {lab_pin.sym} 2420 50 0 1 {name=l126 lab=vss} 1860 -280 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 50 0 1 {name=l126 lab=vss}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 -250 0 0 {name=CC model=cap_mim_m3_1 W=55 L=55 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2200 -280 0 0 {name=l65 lab=f1}
