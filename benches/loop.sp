@@ -7,6 +7,7 @@
 * ---------------------------------------------------------------------------
 .include ../spice/hacor.spice
 .param vddl=1.8
+.param g5=0 dac=0.75
 
 * supplies and controls
 vdd    vddh 0 {vdd}
@@ -14,13 +15,13 @@ ven    en_s  0 {vdd}
 venb   enb_s 0 0
 ren    en_s  en  1k
 renb   enb_s enb 1k
-vg5    g5_s  0 0
-vg5b   g5b_s 0 {vdd}
+vg5    g5_s  0 {g5*vdd}
+vg5b   g5b_s 0 {(1-g5)*vdd}
 rg5    g5_s  g5  1k
 rg5b   g5b_s g5b 1k
 
 * DAC at mid-scale through its 10 kOhm source
-vdac   dac 0 dc 0.75 ac 0
+vdac   dac 0 dc {dac} ac 0
 rdac   dac in 10k
 
 * analog path

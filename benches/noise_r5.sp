@@ -1,0 +1,75 @@
+* noise_r5.sp   output noise in range 5 with the 10 kOhm DAC source
+* ---------------------------------------------------------------------------
+* A .noise estimate of the analog path (bias, core, divider, load) in range
+* 5 at the range's mid-scale, with en and g5 driven through 1 kOhm, since an
+* operating point cannot load code 1110 through the register.
+* ---------------------------------------------------------------------------
+.include ../spice/hacor.spice
+.param vddl=1.8
+
+* supplies and controls
+vdd    vddh 0 {vdd}
+ven    en_s  0 {vdd}
+venb   enb_s 0 0
+vg5    g5_s  0 {vdd}
+vg5b   g5b_s 0 0
+ren    en_s  en  1k
+renb   enb_s enb 1k
+rg5    g5_s  g5  1k
+rg5b   g5b_s g5b 1k
+
+* DAC at 0.485 V (out 2.425 V) through 10 kOhm
+vdac   dac 0 dc 0.485 ac 1
+rdac   dac in 10k
+
+* analog path, with the top level's estimated loads
+xbias  vddh 0 en enb vbp vbpc vbn vbnc iref10 hacor_bias
+xcore  in fb out vbp vbpc vbn vbnc en enb g5 g5b iq100 vddh 0 hacor_core
+xfb    out fb 0 g5 g5b hacor_fb
+cwfb   fb 0 20f
+cwout  out 0 100f
+vref   iref10 0 0.1
+viq    iq100  0 0.1
+
+* load
+cload  out 0 10p
+rload  out 0 200k
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let iref_op = abs(@m.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id])
+print iref_op v(out) v(en) v(g5)
+if iref_op < 4e-6
+  set state_bad
+end
+if iref_op > 25e-6
+  set state_bad
+end
+if v(en) < 0.9*v(vddh)
+  set state_bad
+end
+if v(g5) < 0.9*v(vddh)
+  set state_bad
+end
+if abs(v(out) - 5*v(dac)) > 0.05
+  set state_bad
+end
+
+* the last argument lists each device's share over 100 Hz to 100 kHz
+noise v(out) vdac dec 40 100 100k 1
+setplot noise2
+print onoise_total
+print all > contributors.txt
+setplot noise1
+let density = onoise_spectrum
+wrdata noise.dat density
+if $?state_bad
+  echo "state_ok = 0"
+  shell rm -f noise.dat
+else
+  echo "state_ok = 1"
+end
+.endc
+.end
