@@ -1,0 +1,310 @@
+# ---------------------------------------------------------------------------
+# hacor_fb.tcl   Magic layout script of the feedback divider
+# ---------------------------------------------------------------------------
+
+# ---------------------------------------------------------------------------
+# Devices
+# ---------------------------------------------------------------------------
+# The fifteen units and the two dummies are one generator row of 17, so the
+# implants of neighbouring units merge. Positions count from the left dummy
+# at 0, with a pitch of 1.89 um.
+#
+# Matching:
+#   RA1 .. RA10   positions 2 3 5 6 7 9 10 11 13 14   centroid 8
+#   RB1 RB2       positions 4 12                      centroid 8
+#   RC1 .. RC3    positions 1 8 15                    centroid 8
+#   RDA RDB       positions 0 16, every terminal on vss
+#   MS3 MS5       side by side right of the row, sources joined on fb
+
+#     position  unit   top   bottom
+set units {
+    0           RDA    vss   vss
+    1           RC1    fb5   c1
+    2           RA1    out   a1
+    3           RA2    a2    a1
+    4           RB2    fb5   b1
+    5           RA3    a2    a3
+    6           RA4    a4    a3
+    7           RA5    a4    a5
+    8           RC2    c2    c1
+    9           RA6    a6    a5
+    10          RA7    a6    a7
+    11          RA8    a8    a7
+    12          RB1    fb3   b1
+    13          RA9    a8    a9
+    14          RA10   fb3   a9
+    15          RC3    c2    vss
+    16          RDB    vss   vss
+}
+
+# metal2 tracks above (top) and below (bottom) the row, counted outwards
+#    net   track
+set tracks {
+    a1     1
+    a3     1
+    a5     1
+    a7     1
+    a9     1
+    c1     2
+    b1     3
+    a2     1
+    a4     1
+    a6     1
+    a8     1
+    fb5    2
+    c2     3
+    fb3    4
+    out    5
+}
+
+#      unit  w     l      x      y
+set resistor {
+    row      1.41  86.0   19.12  0.0
+}
+
+#      name  w     l     x      y
+set switches {
+    MS5      10.0  2.0   40.0   40.0
+    MS3      10.0  2.0   45.0   40.0
+}
+
+# Cf: one MIM, w, l and centre
+set cap {CF 7.0 7.0 44.0 22.0}
+
+# unit pitch, terminal pads at +-pad, first track, ring
+set pitch       1.89
+set pad         44.0
+set track0      45.4
+set vss(top)    51.6
+set vss(bottom) -49.6
+set ringleft    1.6
+set ringright   49.8
+
+# ---------------------------------------------------------------------------
+# Drawing helpers
+# ---------------------------------------------------------------------------
+
+proc grid {v} {
+    return [expr {round($v * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+proc square {x y half} {
+    box values [grid [expr {$x - $half}]]um [grid [expr {$y - $half}]]um \
+        [grid [expr {$x + $half}]]um [grid [expr {$y + $half}]]um
+}
+
+proc via1 {x y} { square $x $y 0.13; sky130::via1_draw }
+proc via2 {x y} { square $x $y 0.14; sky130::via2_draw }
+proc via3 {x y} { square $x $y 0.16; sky130::via3_draw }
+
+proc vwire {layer x y1 y2 {width 0.4}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+proc hwire {layer y x1 x2 {width 0.4}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+# substrate tap strip in mvpsd, strapped in first metal along its length
+proc tap {x1 y1 x2 y2} {
+    rect mvpsd $x1 $y1 $x2 $y2
+
+    # Contacts stop 0.6 um short of each end, so strips can meet at the
+    # ring's corners without their contact rows coming too close.
+    if {$x2 - $x1 > $y2 - $y1} {
+        set y [expr {($y1 + $y2) / 2.0}]
+        set cx1 [expr {$x1 + 0.6}]
+        set cx2 [expr {$x2 - 0.6}]
+        set cy1 [expr {$y - 0.085}]
+        set cy2 [expr {$y + 0.085}]
+        rect li [expr {$cx1 - 0.08}] $cy1 [expr {$cx2 + 0.08}] $cy2
+        rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
+    } else {
+        set x [expr {($x1 + $x2) / 2.0}]
+        set cx1 [expr {$x - 0.085}]
+        set cx2 [expr {$x + 0.085}]
+        set cy1 [expr {$y1 + 0.6}]
+        set cy2 [expr {$y2 - 0.6}]
+        rect li $cx1 [expr {$cy1 - 0.08}] $cx2 [expr {$cy2 + 0.08}]
+        rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
+    }
+    rect mvpsc $cx1 $cy1 $cx2 $cy2
+    box values [grid $cx1]um [grid $cy1]um [grid $cx2]um [grid $cy2]um
+    sky130::mcon_draw
+}
+
+proc htap {y x1 x2} { tap $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}] }
+proc vtap {x y1 y2} { tap [expr {$x - 0.205}] $y1 [expr {$x + 0.205}] $y2 }
+
+# one generator cell with its origin at (x, y)
+proc place {name device x y args} {
+    box values 0 0 0 0
+    magic::gencell $device $name {*}$args
+    set def [instance list celldef $name]
+    select cell $name
+    delete
+    getcell $def child 0 0 parent [grid $x]um [grid $y]um
+    identify $name
+    select clear
+}
+
+proc unitx {position} {
+    global rowx pitch units
+    set count [expr {[llength $units] / 4}]
+    return [expr {$rowx + ($position - ($count - 1) / 2.0) * $pitch}]
+}
+
+proc tracky {side track} {
+    global track0
+    set y [expr {$track0 + $track}]
+    return [expr {$side == "top" ? $y : -$y}]
+}
+
+# left and right columns of a one-finger switch
+proc column {name side} {
+    global switch
+    lassign $switch($name) x y w l
+    set offset [expr {($l + 0.29) / 2.0}]
+    return [expr {$side == "left" ? $x - $offset : $x + $offset}]
+}
+
+proc gatey {name} {
+    global switch
+    lassign $switch($name) x y w l
+    return [expr {$y + $w / 2.0 + 0.275}]
+}
+
+# ---------------------------------------------------------------------------
+# Cell
+# ---------------------------------------------------------------------------
+
+drc off
+snap internal
+cellname create hacor_fb
+load hacor_fb
+
+lassign $resistor name w l rowx rowy
+place $name sky130::sky130_fd_pr__res_high_po_1p41 $rowx $rowy \
+    w $w l $l nx [expr {[llength $units] / 4}] guard 0
+
+# The generator centres the gate in x and puts the diffusion centre
+# 0.155 um below the cell origin when only the top gate contact is drawn.
+foreach {name w l x y} $switches {
+    place $name sky130::sky130_fd_pr__nfet_g5v0d10v5 $x [expr {$y + 0.155}] \
+        w $w l $l nf 1 guard 0 botc 0
+    set switch($name) [list $x $y $w $l]
+}
+
+lassign $cap name w l capx capy
+place $name sky130::sky130_fd_pr__cap_mim_m3_1 $capx $capy w $w l $l
+
+# ---------------------------------------------------------------------------
+# Guard ring round the row and the switches
+# ---------------------------------------------------------------------------
+
+htap $vss(top)    $ringleft $ringright
+htap $vss(bottom) $ringleft $ringright
+vtap $ringleft  $vss(bottom) $vss(top)
+vtap $ringright $vss(bottom) $vss(top)
+
+# ---------------------------------------------------------------------------
+# Series chain
+# ---------------------------------------------------------------------------
+# Each terminal pad gets a first-metal stub out to its net's metal2 track,
+# or to the ring for vss.
+
+foreach {position unit top bottom} $units {
+    set x [unitx $position]
+    foreach side {top bottom} net [list $top $bottom] {
+        set sign [expr {$side == "top" ? 1 : -1}]
+        if {$net == "vss"} {
+            vwire m1 $x [expr {$sign * $pad}] $vss($side)
+            continue
+        }
+        set y [tracky $side [dict get $tracks $net]]
+        vwire m1 $x [expr {$sign * $pad}] $y
+        via1 $x $y
+        lappend span($net) $x
+        set netside($net) $side
+    }
+}
+
+# fb3 and fb5 run on to the switches, out on to Cf
+set outx 48.0
+lappend span(fb5) [column MS5 left]
+lappend span(fb3) [column MS3 left]
+lappend span(out) $outx
+
+foreach net [array names span] {
+    set list [lsort -real $span($net)]
+    set y [tracky $netside($net) [dict get $tracks $net]]
+    hwire m2 $y [lindex $list 0] [lindex $list end]
+}
+
+# ---------------------------------------------------------------------------
+# Switches: fb3 and fb5 on the left columns, fb on the right
+# ---------------------------------------------------------------------------
+
+set draintap 42.0
+set source   37.0
+
+foreach {name net} {MS5 fb5 MS3 fb3} {
+    set x [column $name left]
+    vwire m2 $x [tracky top [dict get $tracks $net]] $draintap
+    via1 $x $draintap
+    via1 [column $name right] $source
+}
+hwire m2 $source [column MS5 right] [column MS3 right]
+
+# gate bars over the generators' contacts, for the labels
+foreach name {MS5 MS3} {
+    hwire m1 [gatey $name] [expr {[column $name left] + 0.145}] \
+        [expr {[column $name right] - 0.145}] 0.23
+}
+
+# ---------------------------------------------------------------------------
+# Cf: top plate (metal4) on fb, bottom plate (metal3) on out
+# ---------------------------------------------------------------------------
+
+# fb comes down to the top plate in metal4, and out down the right edge of
+# the bottom plate in metal3.
+set fbx 43.5
+via2 $fbx $source
+hwire m3 $source [expr {$fbx - 0.2}] [expr {$fbx + 0.2}] 0.6
+via3 $fbx $source
+vwire m4 $fbx $source $capy 0.6
+
+via2 $outx [tracky top [dict get $tracks out]]
+vwire m3 $outx [tracky top [dict get $tracks out]] $capy 1.0
+
+# ---------------------------------------------------------------------------
+# Ports
+# ---------------------------------------------------------------------------
+
+proc pin {name layer x y} {
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    label $name c $layer
+}
+
+pin out metal3 $outx 30.0
+pin fb  metal2 [expr {$fbx - 1.0}] $source
+pin g5  metal1 [lindex $switch(MS5) 0] [gatey MS5]
+pin g5b metal1 [lindex $switch(MS3) 0] [gatey MS3]
+pin vss metal1 $ringleft $vss(bottom)
+
+# ---------------------------------------------------------------------------
+# Output
+# ---------------------------------------------------------------------------
+
+file mkdir build/layout
+gds write build/layout/hacor_fb.gds
+quit -noprompt
