@@ -62,10 +62,10 @@ set resistor {
     row      1.41  86.0   19.12  0.0
 }
 
-#      name  w     l     x      y
+#      name  w     l     x      y      tap
 set switches {
-    MS5      10.0  2.0   40.0   40.0
-    MS3      10.0  2.0   45.0   40.0
+    MS5      10.0  2.0   40.0   40.0   fb5
+    MS3      10.0  2.0   45.0   40.0   fb3
 }
 
 # Cf: one MIM, w, l and centre
@@ -198,7 +198,7 @@ place $name sky130::sky130_fd_pr__res_high_po_1p41 $rowx $rowy \
 
 # The generator centres the gate in x and puts the diffusion centre
 # 0.155 um below the cell origin when only the top gate contact is drawn.
-foreach {name w l x y} $switches {
+foreach {name w l x y tap} $switches {
     place $name sky130::sky130_fd_pr__nfet_g5v0d10v5 $x [expr {$y + 0.155}] \
         w $w l $l nf 1 guard 0 botc 0
     set switch($name) [list $x $y $w $l]
@@ -238,10 +238,11 @@ foreach {position unit top bottom} $units {
     }
 }
 
-# fb3 and fb5 run on to the switches, out on to Cf
+# fb3 and fb5 run on to their switches, out on to Cf
 set outx 48.0
-lappend span(fb5) [column MS5 left]
-lappend span(fb3) [column MS3 left]
+foreach {name w l x y tap} $switches {
+    lappend span($tap) [column $name left]
+}
 lappend span(out) $outx
 
 foreach net [array names span] {
@@ -257,10 +258,10 @@ foreach net [array names span] {
 set draintap 42.0
 set source   37.0
 
-foreach {name net} {MS5 fb5 MS3 fb3} {
-    set x [column $name left]
-    vwire m2 $x [tracky top [dict get $tracks $net]] $draintap
-    via1 $x $draintap
+foreach {name w l x y tap} $switches {
+    set left [column $name left]
+    vwire m2 $left [tracky top [dict get $tracks $tap]] $draintap
+    via1 $left $draintap
     via1 [column $name right] $source
 }
 hwire m2 $source [column MS5 right] [column MS3 right]
