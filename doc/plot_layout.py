@@ -1,36 +1,42 @@
 # ---------------------------------------------------------------------------
-# plot_layout.py   PNG of the drawn core from its GDS
+# plot_layout.py   PNGs of the drawn blocks from their GDS
 # ---------------------------------------------------------------------------
-# Generates doc/hacor_core_layout.png. Run from the project's root with
-# $PYTHON_EXE doc/plot_layout.py after make layout.
+# Generates doc/hacor_core_layout.png and doc/hacor_fb_layout.png. Run from
+# the project's root with $PYTHON_EXE doc/plot_layout.py after make layout.
 
 import os
 import sys
 
 import klayout.lay as lay
 
-GDS = "build/layout/hacor_core.gds"
-PNG = "doc/hacor_core_layout.png"
-WIDTH = 1000
-HEIGHT = 720
+#          GDS                              PNG                          width  height
+LAYOUTS = [
+    ("build/layout/hacor_core.gds", "doc/hacor_core_layout.png", 1000, 720),
+    ("build/layout/hacor_fb.gds",   "doc/hacor_fb_layout.png",    400, 800),
+]
 
 
-def main():
-    if not os.path.exists(GDS):
-        sys.exit(f"{GDS} is missing: run make layout first")
-    layers = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                          "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-
+def plot(gds, png, width, height, layers):
     view = lay.LayoutView()
-    view.load_layout(GDS, True)
+    view.load_layout(gds, True)
     view.load_layer_props(layers)
     view.max_hier()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     view.zoom_fit()
-    view.save_image(PNG, WIDTH, HEIGHT)
-    print(f"wrote {PNG}")
+    view.save_image(png, width, height)
+    print(f"wrote {png}")
+
+
+def main():
+    missing = [gds for gds, _, _, _ in LAYOUTS if not os.path.exists(gds)]
+    if missing:
+        sys.exit(f"{', '.join(missing)} missing: run make layout first")
+    layers = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                          "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    for gds, png, width, height in LAYOUTS:
+        plot(gds, png, width, height, layers)
 
 
 if __name__ == "__main__":
