@@ -7,7 +7,7 @@
 # ---------------------------------------------------------------------------
 # The fifteen units and the two dummies are one generator row of 17, so the
 # implants of neighbouring units merge. Positions count from the left dummy
-# at 0, with a pitch of 1.89 um.
+# at 0, at the generator's pitch of 1.89 um (0.48 um between units).
 #
 # Matching:
 #   RA1 .. RA10   positions 2 3 5 6 7 9 10 11 13 14   centroid 8
@@ -255,16 +255,16 @@ foreach net [array names span] {
 # Switches: fb3 and fb5 on the left columns, fb on the right
 # ---------------------------------------------------------------------------
 
-set draintap 42.0
-set source   37.0
+set tapvia   42.0
+set fbbar    37.0
 
 foreach {name w l x y tap} $switches {
     set left [column $name left]
-    vwire m2 $left [tracky top [dict get $tracks $tap]] $draintap
-    via1 $left $draintap
-    via1 [column $name right] $source
+    vwire m2 $left [tracky top [dict get $tracks $tap]] $tapvia
+    via1 $left $tapvia
+    via1 [column $name right] $fbbar
 }
-hwire m2 $source [column MS5 right] [column MS3 right]
+hwire m2 $fbbar [column MS5 right] [column MS3 right]
 
 # gate bars over the generators' contacts, for the labels
 foreach name {MS5 MS3} {
@@ -279,10 +279,10 @@ foreach name {MS5 MS3} {
 # fb comes down to the top plate in metal4, and out down the right edge of
 # the bottom plate in metal3.
 set fbx 43.5
-via2 $fbx $source
-hwire m3 $source [expr {$fbx - 0.2}] [expr {$fbx + 0.2}] 0.6
-via3 $fbx $source
-vwire m4 $fbx $source $capy 0.6
+via2 $fbx $fbbar
+hwire m3 $fbbar [expr {$fbx - 0.2}] [expr {$fbx + 0.2}] 0.6
+via3 $fbx $fbbar
+vwire m4 $fbx $fbbar $capy 0.6
 
 via2 $outx [tracky top [dict get $tracks out]]
 vwire m3 $outx [tracky top [dict get $tracks out]] $capy 1.0
@@ -297,7 +297,7 @@ proc pin {name layer x y} {
 }
 
 pin out metal3 $outx 30.0
-pin fb  metal2 [expr {$fbx - 1.0}] $source
+pin fb  metal2 [expr {$fbx - 1.0}] $fbbar
 pin g5  metal1 [lindex $switch(MS5) 0] [gatey MS5]
 pin g5b metal1 [lindex $switch(MS3) 0] [gatey MS3]
 pin vss metal1 $ringleft $vss(bottom)
