@@ -7,6 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG   := signoff/hacor.toml
 CORE     := signoff/hacor_core.toml
+FB       := signoff/hacor_fb.toml
 
 CELLS    := hacor_bias hacor_core hacor_fb hacor_tsw hacor_ls hacor_det
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -56,10 +57,11 @@ flow:
 test:
 	python3 -m pytest -q tests
 
-# both configurations run even where the first fails
+# every configuration runs even where an earlier one fails
 signoff: netlists logic layout
 	status=0; \
 	signoff run $(CORE) || status=$$?; \
+	signoff run $(FB) || status=$$?; \
 	signoff run $(CONFIG) || status=$$?; \
 	exit $$status
 
