@@ -6,7 +6,8 @@
 
 module hacor_model #(
     // defaults are the model bench's figures at tt
-    parameter real    GAIN         = 3.0,
+    parameter real    FEEDBACK_3   = 0.333333,     // fb / out, range 3
+    parameter real    FEEDBACK_5   = 0.2,          // fb / out, range 5
     parameter real    GM1          = 109.93e-6,
     parameter real    CC           = 6.083e-12,
     parameter real    GM_OUT       = 1.3379e-3,
@@ -14,6 +15,7 @@ module hacor_model #(
     parameter real    R_OUT        = 50.808e3,
     parameter real    VOUT_MIN     = 0.011926,
     parameter real    VOUT_MAX     = 4.9588,
+    parameter real    VOUT_CLAMP   = 4.3,          // output clamp, range 5 only
     parameter real    SLEW_CURRENT = 20.409e-6,
     parameter real    NOISE_WHITE  = 156.79e-9,    // V/sqrt(Hz) at out
     parameter real    NOISE_CORNER = 3564.0,       // Hz
@@ -49,6 +51,10 @@ module hacor_model #(
     localparam real POLE_HZ  = 1.0 / (2.0 * PI * R_OUT * C_MILLER);
     localparam real OMEGA_P  = 2.0 * PI * POLE_HZ;
 
+    // loop gain of each range
+    localparam real LOOP_GAIN_3 = A0 * FEEDBACK_3;
+    localparam real LOOP_GAIN_5 = A0 * FEEDBACK_5;
+
     // flicker as a bank of lags half a decade apart
     localparam int  LAGS     = 13;
     localparam real LAG_LOW  = 1.0;             // Hz
@@ -58,7 +64,7 @@ module hacor_model #(
     // Test register
     // -----------------------------------------------------------------------
 
-    logic en, enb, sel_iref, sel_irefb, sel_iq, sel_iqb;
+    logic en, enb, sel_iref, sel_irefb, sel_iq, sel_iqb, sel_g5, sel_g5b;
 
     hacor_test test (
         .tck       (tck),
@@ -71,7 +77,9 @@ module hacor_model #(
         .sel_iref  (sel_iref),
         .sel_irefb (sel_irefb),
         .sel_iq    (sel_iq),
-        .sel_iqb   (sel_iqb)
+        .sel_iqb   (sel_iqb),
+        .sel_g5    (sel_g5),
+        .sel_g5b   (sel_g5b)
     );
 
     always @* begin
@@ -84,6 +92,52 @@ module hacor_model #(
     end
 
     // -----------------------------------------------------------------------
+    // Unknown controls
+    // -----------------------------------------------------------------------
+    // A register that never saw a por_n edge (por_n held low from time 0)
+    // stays unknown in Icarus, and the model then holds out at 0 V. A
+    // control that stays unknown for UNKNOWN_STEPS is reported once, by
+    // name, so the usual unknown before a reset at time 0 passes silently.
+
+    localparam int UNKNOWN_STEPS = 100;
+
+    int    unknown_steps    = 0;
+    int    unknown_warnings = 0;
+    string unknown_controls = "";
+    string instance_name;
+
+    initial instance_name = $sformatf("%m");
+
+    function automatic string unknown_names();
+        string names;
+        names = "";
+        if ($isunknown(en))
+            names = {names, " en"};
+        if ($isunknown(sel_iref))
+            names = {names, " sel_iref"};
+        if ($isunknown(sel_iq))
+            names = {names, " sel_iq"};
+        if ($isunknown(sel_g5))
+            names = {names, " sel_g5"};
+        return names;
+    endfunction
+
+    task automatic check_controls();
+        string names;
+        names = unknown_names();
+        if (names == "")
+            unknown_steps = 0;
+        else
+            unknown_steps++;
+        if (unknown_steps == UNKNOWN_STEPS) begin
+            unknown_warnings++;
+            unknown_controls = names.substr(1, names.len() - 1);
+            $display("hacor_model: warning: %s: unknown control %s since %0.3f us, out held at 0 V",
+                     instance_name, unknown_controls, ($realtime - UNKNOWN_STEPS * STEP * 1e9) / 1000.0);
+        end
+    endtask
+
+    // -----------------------------------------------------------------------
     // Noise, referred to the input
     // -----------------------------------------------------------------------
     // A sample held for one step has a one-sided density of 2 STEP sigma^2.
@@ -91,8 +145,10 @@ module hacor_model #(
     // density of pi sigma^2 / (2 f ln r) between the lowest and highest pole.
     // A lag is drawn every 2^n steps, as seldom as keeps 50 draws in its
     // time constant, because vvp spends most of a step in this loop.
+    // NOISE_WHITE is measured in range 3, so it is referred to the input
+    // through FEEDBACK_3, and range 5 shows it 5 / 3 times larger at out.
 
-    integer seed = SEED;
+    integer seed;
     integer tick = 0;
     real    white_sigma;
     real    lag_sigma;
@@ -101,17 +157,19 @@ module hacor_model #(
     real    lag_gain   [LAGS];
     real    lag_state  [LAGS];
     real    flicker    = 0.0;
-    real    noise_in   = 0.0;
 
     function automatic real normal();
         return $dist_normal(seed, 0, 1000000) * 1e-6;
     endfunction
 
-    // lags from the highest pole down, so the periods never shrink
+    // Lags from the highest pole down, so the periods never shrink. seed is
+    // set here rather than in its declaration, because Verilator 5's gate
+    // optimisation otherwise loses the draws' updates of it.
     initial begin
         real pole_hz;
-        white_sigma = NOISE_WHITE / GAIN / $sqrt(2.0 * STEP);
-        lag_sigma   = NOISE_WHITE / GAIN * $sqrt(NOISE_CORNER * $ln(LAG_STEP));
+        seed        = SEED;
+        white_sigma = NOISE_WHITE * FEEDBACK_3 / $sqrt(2.0 * STEP);
+        lag_sigma   = NOISE_WHITE * FEEDBACK_3 * $sqrt(NOISE_CORNER * $ln(LAG_STEP));
         for (int k = 0; k < LAGS; k++) begin
             pole_hz       = LAG_LOW * LAG_STEP ** (LAGS - 1 - k);
             lag_period[k] = 1;
@@ -124,8 +182,8 @@ module hacor_model #(
         end
     end
 
-    task automatic draw_noise();
-        real next;
+    function automatic real draw_noise();
+        real next, white;
         if (NOISE_CORNER > 0.0) begin
             for (int k = 0; k < LAGS && tick % lag_period[k] == 0; k++) begin
                 next          = lag_pole[k] * lag_state[k] + lag_gain[k] * normal();
@@ -133,9 +191,10 @@ module hacor_model #(
                 lag_state[k]  = next;
             end
         end
-        noise_in = white_sigma * normal() + flicker;
+        white = white_sigma * normal();
         tick++;
-    endtask
+        return white + flicker;
+    endfunction
 
     // -----------------------------------------------------------------------
     // Loop
@@ -145,25 +204,36 @@ module hacor_model #(
     // SLEW_CURRENT / CC, and the class-A source can lift out by IQ at most
     // (the reference paper on indirect feedback compensation, section II,
     // equation 17). Each step is an exponential Euler step, exact while the
-    // pair is linear.
+    // pair is linear. sel_g5 picks the divider tap, as the switches do.
 
     real vout = 0.0;
 
     initial out = 0.0;
 
     always #(STEP * 1e9) begin
-        real error, current, slope, rate, decay, dv, lift;
+        real noise_in, feedback, loop_gain, error, current, slope, rate, decay, dv, lift;
 
-        if (NOISE_WHITE > 0.0)
-            draw_noise();
+        if (unknown_warnings == 0)
+            check_controls();
+
+        noise_in = (NOISE_WHITE > 0.0) ? draw_noise() : 0.0;
+
+        // range
+        if (sel_g5 === 1'b1) begin
+            feedback  = FEEDBACK_5;
+            loop_gain = LOOP_GAIN_5;
+        end else begin
+            feedback  = FEEDBACK_3;
+            loop_gain = LOOP_GAIN_3;
+        end
 
         if (en === 1'b1) begin
             // amplifier
-            error   = in + noise_in - vout / GAIN;
+            error   = in + noise_in - feedback * vout;
             current = SLEW_CURRENT * $tanh(GM1 * error / SLEW_CURRENT);
             slope   = GM1 * (1.0 - (current / SLEW_CURRENT) ** 2);
             rate    = OMEGA_P * (A0 * current / GM1 - vout);
-            decay   = OMEGA_P * (A0 * slope / (GM1 * GAIN) + 1.0);
+            decay   = OMEGA_P * (loop_gain * slope / GM1 + 1.0);
             dv      = rate * (1.0 - $exp(-decay * STEP)) / decay;
 
             // output source limit and swing
@@ -175,6 +245,10 @@ module hacor_model #(
                 vout = VOUT_MAX;
             if (vout < VOUT_MIN)
                 vout = VOUT_MIN;
+
+            // range-5 clamp
+            if (sel_g5 === 1'b1 && vout > VOUT_CLAMP)
+                vout = VOUT_CLAMP;
         end else begin
             // The source is off and the driver, still carrying about IQ,
             // discharges out to VSS.
