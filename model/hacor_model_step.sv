@@ -5,7 +5,8 @@
 `timescale 1ns/1ps
 
 module hacor_model_step #(
-    parameter real    GAIN         = 3.0,
+    parameter real    FEEDBACK_3   = 0.333333,
+    parameter real    FEEDBACK_5   = 0.2,
     parameter real    GM1          = 109.93e-6,
     parameter real    CC           = 6.083e-12,
     parameter real    GM_OUT       = 1.3379e-3,
@@ -13,6 +14,7 @@ module hacor_model_step #(
     parameter real    R_OUT        = 50.808e3,
     parameter real    VOUT_MIN     = 0.011926,
     parameter real    VOUT_MAX     = 4.9588,
+    parameter real    VOUT_CLAMP   = 4.3,
     parameter real    SLEW_CURRENT = 20.409e-6,
     parameter real    NOISE_WHITE  = 156.79e-9,
     parameter real    NOISE_CORNER = 3564.0,
@@ -21,14 +23,21 @@ module hacor_model_step #(
     parameter integer SEED         = 1
 );
 
-    localparam real LOW  = 0.16667;
-    localparam real HIGH = 1.33333;
+    // DAC levels of each range (V)
+    localparam real LOW_3  = 0.16667;
+    localparam real HIGH_3 = 1.33333;
+    localparam real LOW_5  = 0.17;
+    localparam real HIGH_5 = 0.8;
+
+    // tester clock (ns)
+    localparam real TCK_PERIOD = 100.0;
 
     real  in, out, atest;
     logic pd, tck, tdi, tle, por_n;
 
     hacor_model #(
-        .GAIN         (GAIN),
+        .FEEDBACK_3   (FEEDBACK_3),
+        .FEEDBACK_5   (FEEDBACK_5),
         .GM1          (GM1),
         .CC           (CC),
         .GM_OUT       (GM_OUT),
@@ -36,6 +45,7 @@ module hacor_model_step #(
         .R_OUT        (R_OUT),
         .VOUT_MIN     (VOUT_MIN),
         .VOUT_MAX     (VOUT_MAX),
+        .VOUT_CLAMP   (VOUT_CLAMP),
         .SLEW_CURRENT (SLEW_CURRENT),
         .NOISE_WHITE  (NOISE_WHITE),
         .NOISE_CORNER (NOISE_CORNER),
@@ -55,7 +65,8 @@ module hacor_model_step #(
 
     // parameters as received, which the model bench checks against those it passed
     initial begin
-        $display("GAIN = %.10e", GAIN);
+        $display("FEEDBACK_3 = %.10e", FEEDBACK_3);
+        $display("FEEDBACK_5 = %.10e", FEEDBACK_5);
         $display("GM1 = %.10e", GM1);
         $display("CC = %.10e", CC);
         $display("GM_OUT = %.10e", GM_OUT);
@@ -63,6 +74,7 @@ module hacor_model_step #(
         $display("R_OUT = %.10e", R_OUT);
         $display("VOUT_MIN = %.10e", VOUT_MIN);
         $display("VOUT_MAX = %.10e", VOUT_MAX);
+        $display("VOUT_CLAMP = %.10e", VOUT_CLAMP);
         $display("SLEW_CURRENT = %.10e", SLEW_CURRENT);
         $display("NOISE_WHITE = %.10e", NOISE_WHITE);
         $display("NOISE_CORNER = %.10e", NOISE_CORNER);
@@ -77,14 +89,46 @@ module hacor_model_step #(
             #1 in = from + (to - from) * k / 20.0;
     endtask
 
-    // pins: por_n low while VDDL ramps, pd released at 8 us, DAC edges at 20 us and 40 us
+    // code shifted in first bit first, then loaded
+    task automatic load_code(logic [3:0] code);
+        for (int position = 4; position >= 0; position--) begin
+            tdi = (position > 0) ? code[position - 1] : 1'b0;
+            tle = (position == 0);
+            #(TCK_PERIOD / 4) tck = 1;
+            #(TCK_PERIOD / 2) tck = 0;
+            #(TCK_PERIOD / 4);
+        end
+        tdi = 0;
+        tle = 0;
+    endtask
+
+    // Pins: por_n low while VDDL ramps, pd released at 8 us, DAC edges at
+    // 20 us and 40 us. +range=5 loads code 1110 at 3 us and steps the DAC
+    // over the range-5 input span.
+    int  range_number;
+    real low, high;
+
     initial begin
-        in = LOW; pd = 1; tck = 0; tdi = 0; tle = 0; por_n = 1;
-        #10    por_n = 0;
-        #2490  por_n = 1;
-        #5500  pd = 0;
-        #12000 ramp(LOW, HIGH);
-        #19980 ramp(HIGH, LOW);
+        if (!$value$plusargs("range=%d", range_number))
+            range_number = 3;
+        if (range_number != 3 && range_number != 5)
+            $fatal(1, "+range=%0d is neither 3 nor 5", range_number);
+        low  = (range_number == 5) ? LOW_5 : LOW_3;
+        high = (range_number == 5) ? HIGH_5 : HIGH_3;
+
+        in = low; pd = 1; tck = 0; tdi = 0; tle = 0; por_n = 1;
+        #10   por_n = 0;
+        #2490 por_n = 1;
+        #500;
+        if (range_number == 5)
+            load_code(4'b1110);
+        else
+            #(5 * TCK_PERIOD);
+        #4500  pd = 0;
+        if (dut.sel_g5 !== (range_number == 5))
+            $fatal(1, "range %0d asked for, sel_g5 is %b", range_number, dut.sel_g5);
+        #12000 ramp(low, high);
+        #19980 ramp(high, low);
     end
 
     // output table in the layout of ngspice's wrdata, sampled half a model step after each update
