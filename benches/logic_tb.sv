@@ -17,7 +17,7 @@ module logic_tb;
     localparam real TIME_LIMIT   = 20.0e6;
 
     // Pass bands
-    localparam real OUT_BAND     = 10e-3;   // V about GAIN * in
+    localparam real OUT_BAND     = 10e-3;   // V about in / feedback factor
     localparam real OUT_OFF      = 50e-3;   // V, powered down
     localparam real ATEST_OFF    = 1e-9;    // A, no readout selected
     localparam real IREF_TOL     = 0.03;    // share of IREF / 10
@@ -29,17 +29,21 @@ module logic_tb;
     localparam real DAC_LOW      = 0.17;
     localparam real DAC_MID      = 0.75;
     localparam real DAC_HIGH     = 1.33;
+    localparam real DAC_HIGH_5   = 0.8;     // top of the range-5 input span
 
     // Test codes
     localparam logic [3:0] CODE_NORMAL = 4'b0000;
     localparam logic [3:0] CODE_IREF   = 4'b0101;
     localparam logic [3:0] CODE_IQ     = 4'b0110;
     localparam logic [3:0] CODE_OFF    = 4'b1001;
+    localparam logic [3:0] CODE_G5     = 4'b1110;
 
     // Listed codes, normal in the low nibble
-    localparam logic [15:0] LISTED = {CODE_OFF, CODE_IQ, CODE_IREF, CODE_NORMAL};
+    localparam int          CODES  = 5;
+    localparam logic [19:0] LISTED = {CODE_G5, CODE_OFF, CODE_IQ, CODE_IREF, CODE_NORMAL};
 
-    typedef enum {NORMAL, IREF_READOUT, IQ_READOUT, POWER_DOWN} mode_t;
+    // NORMAL is range 3, the reset state
+    typedef enum {NORMAL, IREF_READOUT, IQ_READOUT, POWER_DOWN, RANGE_5} mode_t;
 
     real  in = 0.0;
     real  out, atest;
@@ -54,6 +58,28 @@ module logic_tb;
         .tdi   (tdi),
         .tle   (tle),
         .por_n (por_n)
+    );
+
+    // Second model that never sees a por_n edge
+    // Its pins are set by their declarations, which make no event, so its
+    // register stays unknown for the whole run.
+    real  unreset_in    = DAC_MID;
+    real  unreset_out, unreset_atest;
+    logic unreset_pd    = 1'b0;
+    logic unreset_tck   = 1'b0;
+    logic unreset_tdi   = 1'b0;
+    logic unreset_tle   = 1'b0;
+    logic unreset_por_n = 1'b0;
+
+    hacor_model #(.SEED(SEED), .NOISE_WHITE(0.0)) unreset (
+        .in    (unreset_in),
+        .out   (unreset_out),
+        .atest (unreset_atest),
+        .pd    (unreset_pd),
+        .tck   (unreset_tck),
+        .tdi   (unreset_tdi),
+        .tle   (unreset_tle),
+        .por_n (unreset_por_n)
     );
 
     int    failures      = 0;
@@ -74,6 +100,7 @@ module logic_tb;
             CODE_IREF: return IREF_READOUT;
             CODE_IQ:   return IQ_READOUT;
             CODE_OFF:  return POWER_DOWN;
+            CODE_G5:   return RANGE_5;
             default:   return NORMAL;
         endcase
     endfunction
@@ -176,7 +203,13 @@ module logic_tb;
         real out_seen, atest_seen, out_expected;
         #(SETTLE_WAIT);
         measure(out_seen, atest_seen);
-        out_expected = dut.GAIN * in;
+        if (expected == RANGE_5) begin
+            out_expected = in / dut.FEEDBACK_5;
+            if (out_expected > dut.VOUT_CLAMP)
+                out_expected = dut.VOUT_CLAMP;
+        end else begin
+            out_expected = in / dut.FEEDBACK_3;
+        end
 
         test_checks++;
         if (expected == POWER_DOWN) begin
@@ -213,12 +246,16 @@ module logic_tb;
     // A slip must leave the register holding the code that the tester's
     // sequence predicts, and that code may decode to normal or to the
     // intended mode, never to another test mode.
-    task automatic check_slip(input logic [3:0] intended, input string why);
-        mode_t landed;
-        landed = mode_of(expected_code);
+    task automatic check_code(input string why);
         test_checks++;
         if (dut.test.code !== expected_code)
             fail($sformatf("%s: code %b expected in the register, seen %b", why, expected_code, dut.test.code));
+    endtask
+
+    task automatic check_slip(input logic [3:0] intended, input string why);
+        mode_t landed;
+        landed = mode_of(expected_code);
+        check_code(why);
         test_checks++;
         if (landed != NORMAL && landed != mode_of(intended))
             fail($sformatf("%s: code %b shifted as %b lands in mode %s", why, intended, expected_code,
@@ -267,6 +304,22 @@ module logic_tb;
         load_code(CODE_OFF);
         check_mode(POWER_DOWN, "code 1001");
 
+        // Range 5, loaded and unloaded
+        start_test("range_5");
+        load_code(CODE_G5);
+        in = DAC_LOW;
+        check_mode(RANGE_5, "code 1110");
+        in = DAC_MID;
+        check_mode(RANGE_5, "code 1110");
+        in = DAC_HIGH_5;
+        check_mode(RANGE_5, "code 1110");
+        in = DAC_HIGH;
+        check_mode(RANGE_5, "code 1110, DAC above the range-5 span, out held by the clamp");
+        in = DAC_MID;
+        check_mode(RANGE_5, "code 1110, back from the clamp");
+        load_code(CODE_NORMAL);
+        check_mode(NORMAL, "code 0000 after 1110");
+
         // Every code, unused ones decoding to normal
         start_test("every_code");
         for (int code = 0; code < 16; code++) begin
@@ -276,7 +329,7 @@ module logic_tb;
 
         // pd over a loaded code, and a load while pd is asserted
         start_test("pd_override");
-        for (int index = 0; index < 4; index++) begin
+        for (int index = 0; index < CODES; index++) begin
             load_code(LISTED[4 * index +: 4]);
             pd = 1'b1;
             check_mode(POWER_DOWN, $sformatf("pd with code %b", LISTED[4 * index +: 4]));
@@ -288,6 +341,24 @@ module logic_tb;
         check_mode(POWER_DOWN, "code 0101 loaded under pd");
         pd = 1'b0;
         check_mode(IREF_READOUT, "pd released after loading 0101");
+
+        // pd in range 5 leaves the code in place
+        start_test("pd_range_5");
+        load_code(CODE_G5);
+        pd = 1'b1;
+        check_mode(POWER_DOWN, "pd with code 1110");
+        check_code("pd with code 1110");
+        test_checks++;
+        if (dut.sel_g5 !== 1'b1)
+            fail($sformatf("pd with code 1110: sel_g5 expected 1, seen %b", dut.sel_g5));
+        pd = 1'b0;
+        check_mode(RANGE_5, "pd released, code 1110");
+        load_code(CODE_NORMAL);
+        pd = 1'b1;
+        load_code(CODE_G5);
+        check_mode(POWER_DOWN, "code 1110 loaded under pd");
+        pd = 1'b0;
+        check_mode(RANGE_5, "pd released after loading 1110");
 
         // por_n in the middle of a shift clears both registers
         start_test("reset_mid_shift");
@@ -301,9 +372,26 @@ module logic_tb;
         load();
         check_loaded("last two bits of 1001 after reset");
 
+        load_code(CODE_G5);
+        check_mode(RANGE_5, "code 1110 before reset");
+        clock_bit(CODE_IREF[3], 1'b0);
+        clock_bit(CODE_IREF[2], 1'b0);
+        reset_pulse();
+        check_code("reset in range 5 after two bits of 0101");
+        check_mode(NORMAL, "reset in range 5 after two bits of 0101");
+
+        // Stuck tdi, loaded over range 5
+        start_test("stuck_tdi");
+        for (int level = 0; level < 2; level++) begin
+            load_code(CODE_G5);
+            load_code({4{level[0]}});
+            check_code($sformatf("tdi stuck at %0d", level));
+            check_mode(NORMAL, $sformatf("tdi stuck at %0d", level));
+        end
+
         // One extra tck edge after the last bit, with tdi low and high
         start_test("extra_edge");
-        for (int index = 0; index < 4; index++) begin
+        for (int index = 0; index < CODES; index++) begin
             for (int level = 0; level < 2; level++) begin
                 load_code(CODE_NORMAL);
                 shift_code(LISTED[4 * index +: 4]);
@@ -313,13 +401,40 @@ module logic_tb;
             end
         end
 
+        // The last tck edge missing, with a stale 0 or 1 entering
+        start_test("missing_edge");
+        for (int index = 0; index < CODES; index++) begin
+            for (int level = 0; level < 2; level++) begin
+                load_code(CODE_NORMAL);
+                shift_code({4{level[0]}});
+                for (int position = 3; position >= 1; position--)
+                    clock_bit(LISTED[4 * index + position], 1'b0);
+                load();
+                check_slip(LISTED[4 * index +: 4], $sformatf("last edge missing with %0d entering", level));
+            end
+        end
+
         // Bit order reversed
         start_test("reversed_order");
-        for (int index = 0; index < 4; index++) begin
+        for (int index = 0; index < CODES; index++) begin
             load_code(CODE_NORMAL);
             load_code(reversed(LISTED[4 * index +: 4]));
             check_slip(LISTED[4 * index +: 4], "reversed order");
         end
+
+        // The unreset model warns once, naming its unknown controls
+        start_test("unknown_control");
+        test_checks++;
+        if (unreset.unknown_warnings != 1 || unreset.unknown_controls != "en sel_iref sel_iq sel_g5")
+            fail($sformatf("unreset model: one warning naming en sel_iref sel_iq sel_g5 expected, seen %0d naming '%s'",
+                           unreset.unknown_warnings, unreset.unknown_controls));
+        test_checks++;
+        if (unreset_out != 0.0)
+            fail($sformatf("unreset model: out expected at 0 V, seen %0.4f V", unreset_out));
+        test_checks++;
+        if (dut.unknown_warnings != 0)
+            fail($sformatf("reset model: no warning expected, seen %0d naming '%s'",
+                           dut.unknown_warnings, dut.unknown_controls));
 
         end_test();
         $display("failures = %0d", failures);

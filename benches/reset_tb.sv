@@ -16,7 +16,7 @@ module reset_tb;
     localparam real TIME_LIMIT = 100000.0;
 
     logic tck, tdi, tle, pd, por_n;
-    logic en, enb, sel_iref, sel_irefb, sel_iq, sel_iqb;
+    logic en, enb, sel_iref, sel_irefb, sel_iq, sel_iqb, sel_g5, sel_g5b;
 
     int unknowns = 0;
     bit watching = 0;
@@ -32,7 +32,9 @@ module reset_tb;
         .sel_iref  (sel_iref),
         .sel_irefb (sel_irefb),
         .sel_iq    (sel_iq),
-        .sel_iqb   (sel_iqb)
+        .sel_iqb   (sel_iqb),
+        .sel_g5    (sel_g5),
+        .sel_g5b   (sel_g5b)
     );
 
     // ---------------------------------------------------------------------------
@@ -40,18 +42,29 @@ module reset_tb;
     // ---------------------------------------------------------------------------
 
     task automatic sample(input string when);
-        logic [5:0] outputs;
-        outputs = {en, enb, sel_iref, sel_irefb, sel_iq, sel_iqb};
+        logic [7:0] outputs;
+        outputs = {en, enb, sel_iref, sel_irefb, sel_iq, sel_iqb, sel_g5, sel_g5b};
         if ($isunknown(outputs)) begin
             unknowns++;
-            $display("reset_tb: %s at %0.1f ns: expected known outputs, seen {en enb sel_iref sel_irefb sel_iq sel_iqb} %b",
+            $display("reset_tb: %s at %0.1f ns: expected known outputs, seen {en enb sel_iref sel_irefb sel_iq sel_iqb sel_g5 sel_g5b} %b",
                      when, $realtime, outputs);
         end
     endtask
 
     // every sample step, and every output change in between
     always #(SAMPLE) if (watching) sample("sample");
-    always @(en, enb, sel_iref, sel_irefb, sel_iq, sel_iqb) if (watching) sample("change");
+    always @(en, enb, sel_iref, sel_irefb, sel_iq, sel_iqb, sel_g5, sel_g5b) if (watching) sample("change");
+
+    // The reset state is normal in range 3. A known but wrong level stops
+    // the test with no count, which the runner treats as a failed test.
+    // Unknown levels are left to the count.
+    task automatic check_reset_state(input string when);
+        logic [7:0] outputs;
+        outputs = {en, enb, sel_iref, sel_irefb, sel_iq, sel_iqb, sel_g5, sel_g5b};
+        if (!$isunknown(outputs) && outputs !== 8'b10010101)
+            $fatal(1, "reset_tb: %s at %0.1f ns: expected normal in range 3, {en enb sel_iref sel_irefb sel_iq sel_iqb sel_g5 sel_g5b} 10010101, seen %b",
+                   when, $realtime, outputs);
+    endtask
 
     // ---------------------------------------------------------------------------
     // Tester steps
@@ -98,8 +111,10 @@ module reset_tb;
         tdi = 1'b0;
         tle = 1'b0;
         #(RESET_HOLD);
+        check_reset_state("reset asserted");
         por_n = 1'b1;
         #(TCK_PERIOD);
+        check_reset_state("reset released");
 
         // shifts and loads after release
         load_code(4'b0101);
@@ -109,6 +124,30 @@ module reset_tb;
         pd = 1'b0;
         load_code(4'b1001);
         load_code(4'b1111);
+        load_code(4'b1110);
+        if (sel_g5 !== 1'b1 || sel_g5b !== 1'b0)
+            $fatal(1, "reset_tb: code 1110 at %0.1f ns: expected range 5, seen sel_g5 %b sel_g5b %b",
+                   $realtime, sel_g5, sel_g5b);
+        pd = 1'b1;
+        #(TCK_PERIOD);
+        pd = 1'b0;
+        #(TCK_PERIOD);
+
+        // reset in range 5, with the tester pins unknown again
+        por_n = 1'b0;
+        #(SETTLE);
+        tck = 1'bx;
+        tdi = 1'bx;
+        tle = 1'bx;
+        #(RESET_HOLD);
+        check_reset_state("reset asserted in range 5");
+        tck = 1'b0;
+        tdi = 1'b0;
+        tle = 1'b0;
+        #(TCK_PERIOD);
+        por_n = 1'b1;
+        #(TCK_PERIOD);
+        check_reset_state("reset released after range 5");
         load_code(4'b0000);
         #(TCK_PERIOD);
 
