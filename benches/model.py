@@ -29,8 +29,8 @@ SOURCES = [Path("model/hacor_model_step.sv"), Path("model/hacor_model.sv"), Path
 EDGES = (20e-6, 40e-6)
 BAND = 4e-3
 FINAL = 2e-6
+RANGES = (3, 5)
 
-GAIN = 3.0
 SEED = 1
 NOISE_BAND = (100.0, 100e3)
 GBW_FREQUENCY = 10e3
@@ -269,9 +269,9 @@ def parameters_from_blocks(folder, header, netlist):
     deck = deck_for((ROOT / BLOCKS).read_text(), header, netlist, ROOT, device_sums(found))
     log = ngspice(deck, folder, "blocks")
     op = values(log, ["state_ok", "iref", "gm1", "gm_out", "slew_current", "iq", "cc",
-                      "r_out", "vout_min", "vout_max"])
+                      "r_out", "vout_min", "vout_max", "feedback_3", "feedback_5"])
     if op["state_ok"] != 1:
-        raise BenchError("the block run is not in its running state (en or the reference current)")
+        raise BenchError("the block run is not in its running state (en, g5 or the reference current)")
 
     a0, gbw = open_loop(folder / "openloop.dat")
     noise = wrdata.read(folder / "noise.dat")
@@ -280,7 +280,8 @@ def parameters_from_blocks(folder, header, netlist):
     white, corner, misfit = noise_fit(frequency, density)
 
     parameters = {
-        "GAIN":         GAIN,
+        "FEEDBACK_3":   op["feedback_3"],
+        "FEEDBACK_5":   op["feedback_5"],
         "GM1":          op["gm1"],
         "CC":           op["cc"],
         "GM_OUT":       op["gm_out"],
@@ -327,7 +328,8 @@ def received_parameters(log):
     return found
 
 
-def model_step(folder, parameters):
+def model_steps(folder, parameters):
+    """Settling figures and notes of the model's step in each range."""
     command = ["iverilog", "-g2012", "-s", TESTBENCH, "-o", "model_step.vvp"]
     command += [f"-P{TESTBENCH}.{name}={verilog_number(value)}" for name, value in parameters.items()]
     command += [str(ROOT / source) for source in SOURCES]
@@ -336,12 +338,21 @@ def model_step(folder, parameters):
     log = run(command, folder, "model_compile")
     if re.search(r"error|warning", log, re.I):
         raise BenchError(f"iverilog (model_compile) printed: {log.strip().splitlines()[0]}")
-    log = run(["vvp", "-n", "model_step.vvp", "+out=model_step.dat"], folder, "model_step")
-    received = received_parameters(log)
-    for name, value in parameters.items():
-        if name not in received or not math.isclose(received[name], value, rel_tol=1e-9, abs_tol=1e-300):
-            raise BenchError(f"the model ran with {name} = {received.get(name)}, not {value:.10e}")
-    return settle(folder / "model_step.dat")
+
+    results = {}
+    for number in RANGES:
+        name = f"model_step{number}"
+        log = run(["vvp", "-n", "model_step.vvp", f"+out={name}.dat", f"+range={number}"], folder, name)
+        warned = re.search(r"(?im)^.*warning.*$", log)
+        if warned:
+            raise BenchError(f"the model ({name}) printed: {warned[0].strip()}")
+        received = received_parameters(log)
+        for parameter, value in parameters.items():
+            if parameter not in received or not math.isclose(received[parameter], value, rel_tol=1e-9,
+                                                               abs_tol=1e-300):
+                raise BenchError(f"the model ran with {parameter} = {received.get(parameter)}, not {value:.10e}")
+        results[number] = settle(folder / f"{name}.dat")
+    return results
 
 
 def transistor_step(folder, header, netlist):
@@ -350,6 +361,30 @@ def transistor_step(folder, header, netlist):
     if values(log, ["state_ok"])["state_ok"] != 1:
         raise BenchError("the step run is not in its running state (en, selects or the reference current)")
     return settle(folder / "step.dat")
+
+
+def comparison(model, transistors):
+    """Figures and notes of the model's steps against the transistors' in each range.
+
+    Range 3 keeps the names that the row model_settling reads; range 5 puts
+    its number after model, transistor and settle.
+    """
+    figures, notes = {}, []
+    for number in RANGES:
+        prefix = "" if number == 3 else str(number)
+        model_settle, model_notes = model[number]
+        transistor_settle, transistor_notes = transistors[number]
+        for name in sorted(model_settle):
+            figures[f"model{prefix}_{name}"] = model_settle[name]
+            figures[f"transistor{prefix}_{name}"] = transistor_settle[name]
+        try:
+            figures[f"settle{prefix}_error_pct"] = settle_error_pct(model_settle["settle_us"],
+                                                                     transistor_settle["settle_us"])
+        except BenchError as error:
+            raise BenchError(f"range {number}: {error}") from None
+        notes += [f"transistors, range {number}: {note}" for note in transistor_notes]
+        notes += [f"model, range {number}: {note}" for note in model_notes]
+    return figures, notes
 
 
 def main():
@@ -365,28 +400,16 @@ def main():
         parameters, checks = parameters_from_blocks(folder, header, netlist)
         if not all(math.isfinite(value) for value in parameters.values()):
             raise BenchError(f"a model parameter is not finite: {parameters}")
-        model_settle, model_notes = model_step(folder, parameters)
-        transistor_settle, transistor_notes = transistor_step(folder, header, netlist)
+        model = model_steps(folder, parameters)
+        transistors = {3: transistor_step(folder, header, netlist), 5: settle(folder / "step5.dat")}
+        step_figures, notes = comparison(model, transistors)
     except (BenchError, MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    figures = {name.lower(): value for name, value in parameters.items()} | checks
-    for name in sorted(model_settle):
-        figures[f"model_{name}"] = model_settle[name]
-        figures[f"transistor_{name}"] = transistor_settle[name]
-    model_us = model_settle["settle_us"]
-    transistor_us = transistor_settle["settle_us"]
-    try:
-        figures["settle_error_pct"] = settle_error_pct(model_us, transistor_us)
-    except BenchError as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
-
-    for note in transistor_notes:
-        print(f"note: transistors: {note}")
-    for note in model_notes:
-        print(f"note: model: {note}")
+    figures = {name.lower(): value for name, value in parameters.items()} | checks | step_figures
+    for note in notes:
+        print(f"note: {note}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

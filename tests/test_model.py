@@ -92,6 +92,18 @@ def test_values_of_the_block_log():
     assert figures == {"gm1": 1.099252e-4, "cc": 6.083045e-12, "vout_max": 4.958846, "state_ok": 1}
 
 
+def test_feedback_factors_of_the_block_log():
+    figures = model.values((CASES / "model_blocks.log").read_text(), ["feedback_5", "feedback_3"])
+    assert figures == {"feedback_3": 0.3333333, "feedback_5": 0.2}
+
+
+def test_block_deck_drives_the_range_switches_through_1k():
+    cards = [line.split() for line in (ROOT / model.BLOCKS).read_text().splitlines()]
+    assert ["rg5", "g5_s", "g5", "1k"] in cards
+    assert ["rg5b", "g5b_s", "g5b", "1k"] in cards
+    assert ["xfb", "y", "fb", "0", "g5", "g5b", "hacor_fb"] in cards
+
+
 @pytest.mark.parametrize("change, fragment", [
     (("gm1 = 1.099252e-04\n", ""), "no line gm1"),
     (("gm1 = 1.099252e-04", "gm1 = nan"), "came out as nan"),
@@ -155,6 +167,33 @@ def test_settle_error_formula(model_us, transistor_us, error):
 def test_zero_transistor_time_fails():
     with pytest.raises(model.BenchError):
         model.settle_error_pct(1.0, 0.0)
+
+
+def settled(seconds, note=None):
+    return {"settle_us": seconds, "settle_edge1_us": seconds}, [note] if note else []
+
+
+def test_comparison_names_each_range():
+    figures, notes = model.comparison({3: settled(1.76), 5: settled(2.0, "edge 2 never settled")},
+                                      {3: settled(1.82), 5: settled(2.5)})
+    assert figures["settle_error_pct"] == pytest.approx(-3.2967, abs=1e-3)
+    assert figures["settle5_error_pct"] == pytest.approx(-20.0, abs=1e-9)
+    assert figures["model5_settle_edge1_us"] == 2.0
+    assert figures["transistor5_settle_us"] == 2.5
+    assert figures["transistor_settle_us"] == 1.82
+    assert notes == ["model, range 5: edge 2 never settled"]
+
+
+def test_comparison_keeps_each_range_apart():
+    # unequal figures in both orders, so a swapped range would show
+    figures, _ = model.comparison({3: settled(3.0), 5: settled(1.0)}, {3: settled(1.5), 5: settled(2.0)})
+    assert figures["settle_error_pct"] == pytest.approx(100.0)
+    assert figures["settle5_error_pct"] == pytest.approx(-50.0)
+
+
+def test_comparison_without_a_range_5_time_fails():
+    with pytest.raises(model.BenchError, match="range 5"):
+        model.comparison({3: settled(1.0), 5: settled(1.0)}, {3: settled(1.0), 5: settled(0.0)})
 
 
 # ---------------------------------------------------------------------------
@@ -252,5 +291,6 @@ def test_a_parameter_that_is_not_finite_fails():
 
 
 def test_received_parameters():
-    log = "GM1 = 1.0992521000e-04\nSEED = 1\nstep.sv:89: $finish called at 60005000 (1ps)\n"
-    assert model.received_parameters(log) == {"GM1": 1.0992521e-4, "SEED": 1.0}
+    log = ("FEEDBACK_5 = 1.9999995736e-01\nGM1 = 1.0992521000e-04\nSEED = 1\n"
+           "step.sv:89: $finish called at 60005000 (1ps)\n")
+    assert model.received_parameters(log) == {"FEEDBACK_5": 0.19999995736, "GM1": 1.0992521e-4, "SEED": 1.0}
