@@ -12,7 +12,7 @@ CELLS    := hacor_bias hacor_core hacor_fb hacor_tsw hacor_ls hacor_det
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SUBCKTS  := build/xschem/subckt/hacor_bias.spice build/xschem/subckt/hacor_fb.spice
 
-.PHONY: all netlists layout top flow check test signoff crossings offset linearity noise-record plots clean
+.PHONY: all netlists layout top flow check test signoff crossings offset linearity noise-record model-sims plots clean
 
 # Build everything, then run the whole circuit at the typical corner
 all: netlists logic layout top
@@ -108,6 +108,37 @@ noise-record: netlists logic layout
 	iverilog -g2012 -s hacor_model_noise -o $(MODEL_BUILD)/noise.vvp model/hacor_model_noise.sv $(MODEL_SOURCES)
 	vvp -n $(MODEL_BUILD)/noise.vvp +out=$(CURDIR)/$(MODEL_BUILD)/noise_record.dat
 	python3 benches/model_noise.py $(MODEL_BUILD)/noise_record.dat $(MODEL_BUILD)/noise/spec/noise/tt/noise.dat
+
+# The model's step testbench in both ranges under Icarus and under Verilator,
+# whose settling times must agree within MODEL_SIMS_TOLERANCE percent
+VERILATOR               ?= verilator
+MODEL_SIMS              := $(MODEL_BUILD)/sims
+MODEL_SIMS_TOLERANCE    := 0.1
+MODEL_SETTLE_OPTIONS    := --edges 20e-6,40e-6 --band 4e-3 --final 2e-6 --vector out
+
+model-sims:
+	rm -rf $(MODEL_SIMS)
+	mkdir -p $(MODEL_SIMS)
+	iverilog -g2012 -s hacor_model_step -o $(MODEL_SIMS)/step.vvp model/hacor_model_step.sv $(MODEL_SOURCES)
+	$(VERILATOR) --binary --timing -j 2 --top-module hacor_model_step -Mdir $(MODEL_SIMS)/verilator \
+	  model/hacor_model_step.sv $(MODEL_SOURCES)
+	for range in 3 5; do \
+	  vvp -n $(MODEL_SIMS)/step.vvp +out=$(MODEL_SIMS)/icarus_$$range.dat +range=$$range \
+	    > $(MODEL_SIMS)/icarus_$$range.log || exit 1; \
+	  $(MODEL_SIMS)/verilator/Vhacor_model_step +out=$(MODEL_SIMS)/verilator_$$range.dat +range=$$range \
+	    > $(MODEL_SIMS)/verilator_$$range.log || exit 1; \
+	done
+	status=0; \
+	for range in 3 5; do \
+	  icarus=$$(python3 -m measure.settle $(MODEL_SIMS)/icarus_$$range.dat $(MODEL_SETTLE_OPTIONS) | awk '$$1 == "settle_us" { print $$3 }'); \
+	  verilator=$$(python3 -m measure.settle $(MODEL_SIMS)/verilator_$$range.dat $(MODEL_SETTLE_OPTIONS) | awk '$$1 == "settle_us" { print $$3 }'); \
+	  awk -v range=$$range -v icarus="$$icarus" -v verilator="$$verilator" -v tolerance=$(MODEL_SIMS_TOLERANCE) 'BEGIN { \
+	    if (icarus == "" || verilator == "") { print "model-sims: range " range ": no settling time"; exit 1 } \
+	    error = 100 * (verilator - icarus) / icarus; \
+	    printf "range %d: settle_us Icarus %.4f, Verilator %.4f (%+.3f %%)\n", range, icarus, verilator, error; \
+	    if (error > tolerance || error < -tolerance) exit 1 }' || status=1; \
+	done; \
+	exit $$status
 
 # Datasheet curves from the last signoff run of Hacor, and the layout plot
 PLOT_SPEC  ?= build/signoff/hacor/spec
