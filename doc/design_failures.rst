@@ -316,3 +316,33 @@ corners.
 The whole CI then took 28.7 minutes (commit ffd6c50) and 29.6 minutes
 (commit f099426), so it keeps less than half a minute in hand. The
 readout samples remain about 80 % of its CPU time.
+
+19. Range switches read negative channel noise
+==============================================
+
+The first range switches of the divider were nfet_g5v0d10v5 of
+W/L = 4/0.5. In a .noise run of the divider with one switch fully on
+(gate at 5 V, no DC current, 85 C, tt) the switch's channel share came
+out as nan at fb3 levels of 0.17 V to 0.67 V and its total reduced the
+run's total by about 4 %, so the noise measurement's check of the finite
+shares against the total would have failed every normal-mode run. The
+kit gives a fully-on switch at Vds = 0 a negative channel noise in its
+shorter bins. A sweep of W from 1 um to 40 um and L from 0.5 um to 8 um
+at output levels of 0.5 V, 2.0 V and 3.5 V gave a finite, positive share
+at every level only for L = 2 um and longer. The switches MS3 and MS5 are
+now W/L = 10/2 (about 1.3 kOhm on), and the range-3 noise run gives
+54.76 uVrms with the finite shares equal to the total (schematic, tt).
+
+20. Register state could not be set for the range-5 noise run
+=============================================================
+
+The first range-5 noise deck was the whole-top noise deck with the code
+register's outputs set to 1110 by .nodeset. Its operating point came out
+in range 3 (g5 at 10 nV) and the state check voided the run. Setting the
+flip-flops' slave latch nodes as well, by their instance names in the
+synthesised netlist, gave the same result. Each flip-flop's output is an
+inverter after the latch, so a .nodeset on it does not steer the latch,
+and the operating point that ngspice finds holds the register at reset.
+The range-5 noise bench (noise_r5) therefore runs the analog path, with
+g5 and en driven through 1 kOhm as in the loop bench. The whole-top
+range-5 benches load code 1110 through the register in a transient.
