@@ -320,16 +320,17 @@ readout samples remain about 80 % of its CPU time.
 19. Range switches read negative channel noise
 ==============================================
 
-The first range switches of the divider were nfet_g5v0d10v5 of
-W/L = 4/0.5. In a .noise run of the divider with one switch fully on
-(gate at 5 V, no DC current, 85 C, tt) the switch's channel share came
-out as nan at fb3 levels of 0.17 V to 0.67 V and its total reduced the
-run's total by about 4 %, so the noise measurement's check of the finite
-shares against the total would have failed every normal-mode run. The
+The range switches were first tried as nfet_g5v0d10v5 of W/L = 4/0.5,
+in a hand-written .noise deck of two resistors and one switch fully on
+(gate at 5 V, no DC current, tt, 85 C). The switch's channel share came
+out as nan with the output at 0.5 V, 1.0 V and 2.0 V, and at 2.0 V the
+run's total was about 4 % below the sum of the finite shares, so the
+noise measurement's check of the finite shares against the total would
+have failed the normal-mode runs. The
 kit gives a fully-on switch at Vds = 0 a negative channel noise in its
-shorter bins. A sweep of W from 1 um to 40 um and L from 0.5 um to 8 um
-at output levels of 0.5 V, 2.0 V and 3.5 V gave a finite, positive share
-at every level only for L = 2 um and longer. The switches MS3 and MS5 are
+shorter bins. A sweep in the same deck over fourteen sizes from W/L = 1/0.5
+to 40/1 and 20/8, at output levels of 0.5 V, 2.0 V and 3.5 V, gave a
+finite, positive share at every level only for L = 2 um and longer. The switches MS3 and MS5 are
 now W/L = 10/2 (about 1.3 kOhm on), and the range-3 noise run gives
 54.76 uVrms with the finite shares equal to the total (schematic, tt).
 
