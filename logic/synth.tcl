@@ -62,10 +62,10 @@ opt_clean -purge
 # The registers must keep their asynchronous reset from por_n.
 check -assert
 select -assert-none t:\$*
-select -assert-count 8 t:sky130_fd_sc_hd__dfrtp_*
+select -assert-count 11 t:sky130_fd_sc_hd__dfrtp_*
 select -assert-count 1 t:sky130_fd_sc_hd__clkbuf_2
 select -assert-count 1 w:tck {%x:+[A]} t:sky130_fd_sc_hd__clkbuf_2 %i
-select -assert-count 8 t:sky130_fd_sc_hd__clkbuf_2 {%x:+[X]} {%x:+[CLK]} t:sky130_fd_sc_hd__dfrtp_* %i
+select -assert-count 11 t:sky130_fd_sc_hd__clkbuf_2 {%x:+[X]} {%x:+[CLK]} t:sky130_fd_sc_hd__dfrtp_* %i
 stat -liberty $liberty
 file mkdir [file dirname $netlist]
 write_verilog -noattr -noexpr -nohex -nodec $netlist

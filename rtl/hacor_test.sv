@@ -26,16 +26,24 @@ module hacor_test (
 
     logic [3:0] shift;
     logic [3:0] code;
+    logic [2:0] count;
 
-    // Shift and load
+    // Shift, count and load
+    // A load takes the shift register only after exactly four edges, and
+    // 0000 otherwise, because a missed or extra tck edge leaves a stale bit
+    // in the code. The count stops at 7 so that it never wraps back to 4.
     always_ff @(posedge tck or negedge por_n) begin
         if (!por_n) begin
             shift <= 4'b0000;
             code  <= 4'b0000;
+            count <= 3'd0;
         end else if (tle) begin
-            code  <= shift;
+            code  <= (count == 3'd4) ? shift : 4'b0000;
+            count <= 3'd0;
         end else begin
             shift <= {shift[2:0], tdi};
+            if (count != 3'd7)
+                count <= count + 3'd1;
         end
     end
 
