@@ -90,6 +90,7 @@ module logic_tb;
     // Registers as the tester expects them to be
     logic [3:0] expected_shift = 4'b0000;
     logic [3:0] expected_code  = 4'b0000;
+    int         expected_edges = 0;
 
     // ---------------------------------------------------------------------------
     // Expected decode
@@ -107,6 +108,16 @@ module logic_tb;
 
     function automatic logic [3:0] reversed(input logic [3:0] code);
         return {code[0], code[1], code[2], code[3]};
+    endfunction
+
+    // place of a code bit in shift order
+    function automatic string place_of(input int position);
+        case (position)
+            3:       return "first";
+            2:       return "second";
+            1:       return "third";
+            default: return "last";
+        endcase
     endfunction
 
     // ---------------------------------------------------------------------------
@@ -141,10 +152,13 @@ module logic_tb;
         tdi = data;
         tle = load;
         #(SETUP) tck = 1'b1;
-        if (load)
-            expected_code = expected_shift;
-        else
+        if (load) begin
+            expected_code  = (expected_edges == 4) ? expected_shift : CODE_NORMAL;
+            expected_edges = 0;
+        end else begin
             expected_shift = {expected_shift[2:0], data};
+            expected_edges++;
+        end
         #(TCK_HIGH) tck = 1'b0;
         #(TCK_PERIOD - SETUP - TCK_HIGH);
         tdi = 1'b0;
@@ -170,6 +184,7 @@ module logic_tb;
         #(TCK_PERIOD / 2) por_n = 1'b0;
         expected_shift = 4'b0000;
         expected_code  = 4'b0000;
+        expected_edges = 0;
         #(RESET_HOLD) por_n = 1'b1;
         #(TCK_PERIOD / 2);
     endtask
@@ -243,23 +258,23 @@ module logic_tb;
         check_mode(expected, $sformatf("%s, code %b loaded", why, expected_code));
     endtask
 
-    // A slip must leave the register holding the code that the tester's
-    // sequence predicts, and that code may decode to normal or to the
-    // intended mode, never to another test mode.
     task automatic check_code(input string why);
         test_checks++;
         if (dut.test.code !== expected_code)
             fail($sformatf("%s: code %b expected in the register, seen %b", why, expected_code, dut.test.code));
     endtask
 
-    task automatic check_slip(input logic [3:0] intended, input string why);
+    // A slip must leave the register holding the code that the tester's
+    // sequence predicts, and that code must decode to the mode that the
+    // sequence names, which is normal unless exactly four bits were taken.
+    task automatic check_slip(input logic [3:0] intended, input mode_t expected, input string why);
         mode_t landed;
         landed = mode_of(expected_code);
         check_code(why);
         test_checks++;
-        if (landed != NORMAL && landed != mode_of(intended))
-            fail($sformatf("%s: code %b shifted as %b lands in mode %s", why, intended, expected_code,
-                           landed.name()));
+        if (landed != expected)
+            fail($sformatf("%s: code %b slipped to %b lands in mode %s, %s expected", why, intended,
+                           expected_code, landed.name(), expected.name()));
         check_loaded(why);
     endtask
 
@@ -389,37 +404,65 @@ module logic_tb;
             check_mode(NORMAL, $sformatf("tdi stuck at %0d", level));
         end
 
+        // Slips
+        // Each slip follows the load of a code other than 0000, so a load
+        // that takes nothing leaves that code's mode in place and is seen.
+
         // One extra tck edge after the last bit, with tdi low and high
         start_test("extra_edge");
         for (int index = 0; index < CODES; index++) begin
             for (int level = 0; level < 2; level++) begin
-                load_code(CODE_NORMAL);
+                load_code(CODE_G5);
                 shift_code(LISTED[4 * index +: 4]);
                 clock_bit(level[0], 1'b0);
                 load();
-                check_slip(LISTED[4 * index +: 4], $sformatf("extra edge with tdi %0d", level));
+                check_slip(LISTED[4 * index +: 4], NORMAL, $sformatf("extra edge with tdi %0d", level));
             end
         end
 
-        // The last tck edge missing, with a stale 0 or 1 entering
+        // One tck edge missing at each place, with a stale 0 (after 1110) or
+        // a stale 1 (after 0101) left in the shift register
         start_test("missing_edge");
         for (int index = 0; index < CODES; index++) begin
             for (int level = 0; level < 2; level++) begin
-                load_code(CODE_NORMAL);
-                shift_code({4{level[0]}});
-                for (int position = 3; position >= 1; position--)
-                    clock_bit(LISTED[4 * index + position], 1'b0);
-                load();
-                check_slip(LISTED[4 * index +: 4], $sformatf("last edge missing with %0d entering", level));
+                for (int missing = 3; missing >= 0; missing--) begin
+                    load_code(level ? CODE_IREF : CODE_G5);
+                    for (int position = 3; position >= 0; position--)
+                        if (position != missing)
+                            clock_bit(LISTED[4 * index + position], 1'b0);
+                    load();
+                    check_slip(LISTED[4 * index +: 4], NORMAL,
+                               $sformatf("%s edge missing with a stale %0d", place_of(missing), level));
+                end
             end
         end
 
-        // Bit order reversed
+        // Bit order reversed, which only 0110 and 1001 survive
         start_test("reversed_order");
         for (int index = 0; index < CODES; index++) begin
-            load_code(CODE_NORMAL);
+            load_code(CODE_G5);
             load_code(reversed(LISTED[4 * index +: 4]));
-            check_slip(LISTED[4 * index +: 4], "reversed order");
+            check_slip(LISTED[4 * index +: 4], mode_of(reversed(LISTED[4 * index +: 4])), "reversed order");
+        end
+
+        // A second load with no shift in between
+        start_test("no_shift");
+        for (int index = 1; index < CODES; index++) begin
+            load_code(LISTED[4 * index +: 4]);
+            load();
+            check_slip(LISTED[4 * index +: 4], NORMAL, "second load with no shift");
+        end
+
+        // 12 edges, ending with a listed code, must not wrap the count to 4,
+        // and the next load of four bits must take its code
+        start_test("saturated_count");
+        for (int index = 0; index < CODES; index++) begin
+            load_code(CODE_G5);
+            repeat (3) shift_code(LISTED[4 * index +: 4]);
+            load();
+            check_slip(LISTED[4 * index +: 4], NORMAL, "12 edges before the load");
+            load_code(LISTED[4 * index +: 4]);
+            check_loaded("four edges after 12");
         end
 
         // The unreset model warns once, naming its unknown controls
