@@ -55,15 +55,28 @@ module reset_tb;
     always #(SAMPLE) if (watching) sample("sample");
     always @(en, enb, sel_iref, sel_irefb, sel_iq, sel_iqb, sel_g5, sel_g5b) if (watching) sample("change");
 
-    // The reset state is normal in range 3. A known but wrong level stops
-    // the test with no count, which the runner treats as a failed test.
-    // Unknown levels are left to the count.
+    // The reset state is normal in range 3 with the edge count at 0. A known
+    // but wrong level stops the test with no count, which the runner treats
+    // as a failed test. Unknown levels are left to the count.
     task automatic check_reset_state(input string when);
         logic [7:0] outputs;
         outputs = {en, enb, sel_iref, sel_irefb, sel_iq, sel_iqb, sel_g5, sel_g5b};
         if (!$isunknown(outputs) && outputs !== 8'b10010101)
             $fatal(1, "reset_tb: %s at %0.1f ns: expected normal in range 3, {en enb sel_iref sel_irefb sel_iq sel_iqb sel_g5 sel_g5b} 10010101, seen %b",
                    when, $realtime, outputs);
+
+        if ($isunknown(dut.count)) begin
+            unknowns++;
+            $display("reset_tb: %s at %0.1f ns: expected a known edge count, seen %b", when, $realtime, dut.count);
+        end else if (dut.count != 3'd0) begin
+            $fatal(1, "reset_tb: %s at %0.1f ns: expected the edge count at 0, seen %0d", when, $realtime, dut.count);
+        end
+    endtask
+
+    task automatic check_range_5(input string when);
+        if (sel_g5 !== 1'b1 || sel_g5b !== 1'b0)
+            $fatal(1, "reset_tb: %s at %0.1f ns: expected range 5, seen sel_g5 %b sel_g5b %b",
+                   when, $realtime, sel_g5, sel_g5b);
     endtask
 
     // ---------------------------------------------------------------------------
@@ -125,15 +138,14 @@ module reset_tb;
         load_code(4'b1001);
         load_code(4'b1111);
         load_code(4'b1110);
-        if (sel_g5 !== 1'b1 || sel_g5b !== 1'b0)
-            $fatal(1, "reset_tb: code 1110 at %0.1f ns: expected range 5, seen sel_g5 %b sel_g5b %b",
-                   $realtime, sel_g5, sel_g5b);
+        check_range_5("code 1110");
         pd = 1'b1;
         #(TCK_PERIOD);
         pd = 1'b0;
         #(TCK_PERIOD);
 
-        // reset in range 5, with the tester pins unknown again
+        // reset in range 5 after three bits, with the tester pins unknown again
+        repeat (3) clock_bit(1'b1, 1'b0);
         por_n = 1'b0;
         #(SETTLE);
         tck = 1'bx;
@@ -148,6 +160,11 @@ module reset_tb;
         por_n = 1'b1;
         #(TCK_PERIOD);
         check_reset_state("reset released after range 5");
+
+        // The first four edges after reset must load their code, which
+        // they do not if the three bits before reset are still counted.
+        load_code(4'b1110);
+        check_range_5("code 1110 after reset");
         load_code(4'b0000);
         #(TCK_PERIOD);
 
