@@ -202,32 +202,41 @@ loop, noise and step benches of the CI run of section 8 (``make plots``).
 ---------
 
 The codes are listed in the following table. A code is written with its
-first-shifted bit on the left. Every code not listed decodes to normal,
-and so does the reset state. pd, when asserted, powers the driver down
-whatever code is loaded.
+first-shifted bit on the left. Every code not listed decodes to normal
+in range 3, and so does the reset state. pd, when asserted, powers the
+driver down whatever code is loaded, and leaves the code in place.
 
 =======  =====================================  ====================
 Code     Mode                                   atest
 =======  =====================================  ====================
-0000     normal                                 no current
-0101     reference readout                      I_REF / 10
-0110     output-current readout                 I_Q / 100
+0000     normal, range 3 (gain 3)               no current
+1110     normal, range 5 (gain 5)               no current
+0101     reference readout, range 3             I_REF / 10
+0110     output-current readout, range 3        I_Q / 100
 1001     power-down                             no current
 =======  =====================================  ====================
 
-An extra tck edge or a reversed bit order never enters a different test
-mode. Codes 0110 and 1001 read the same in either order, so a reversed
-shift loads the intended code, and every other such slip loads a code
-that decodes to normal.
+The register counts the tck edges taken with tle low since the last
+load or reset, in a count that stops at 7. A load copies the shift
+register into the code register only after exactly four such edges.
+After any other count, including none, it loads 0000. A missed or extra
+tck edge therefore loads normal mode in range 3 and never range 5 or a
+test mode. A reversed bit order loads normal mode too, except for 0110
+and 1001, which read the same in either order and load their own mode.
+A stuck tdi loads 0000 or 1111, both normal in range 3.
+
+Any por_n reset (VDDL lost, or a dip below about 1.0 V) returns the
+register to normal mode in range 3, so the host must load 1110 again
+after it. Hacor has no readback of the code.
 
 5.2 Timing
 ----------
 
 On each rising edge of tck, tdi is shifted into the 4-bit shift
-register while tle is low. A rising edge of tck while tle is high copies
-the shift register into the code register, which decodes at once. por_n,
-from the VDDL detector, clears both registers asynchronously while VDDL
-is low. The timing at the pins is listed in the following table. It is
+register while tle is low. A rising edge of tck while tle is high loads
+the code register as section 5.1 describes, and the code decodes at
+once. por_n, from the VDDL detector, clears both registers and the edge
+count asynchronously while VDDL is low. The timing at the pins is listed in the following table. It is
 the timing that the flow closes at its slow and fast corners (tdi and tle
 change between 0 ns and 10 ns after a rising tck, with a 5 % derate and
 0.25 ns of clock uncertainty).
@@ -250,9 +259,10 @@ Every code is loaded the same way, after both supplies are up and pd is
 low. Start with tck low and tle low. For each of the four bits of the
 code, first bit first, set tdi and give one rising edge of tck. Then set
 tle high, give one more rising edge of tck, and set tle low again. The
-register ignores tdi while tle is high. An extra tck edge before the load
-shifts a further bit in, so the sequence must give exactly four edges
-with tle low.
+register ignores tdi while tle is high. No other tck edge may fall
+between two loads. A load after any other number of edges gives normal
+mode in range 3, so the tester sends the whole sequence again and
+confirms the mode from out or atest before it measures.
 
 6.2 Measurements
 ----------------
