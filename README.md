@@ -8,16 +8,20 @@ is a folded cascode with a PMOS input pair and a class-A output stage,
 compensated indirectly: Cc returns from the output to the source of the
 output-side NMOS cascode, which acts as a current buffer, so no
 right-half-plane zero forms. A serial test register in the VDDL domain
-(1.62 V to 1.98 V) selects normal operation, a readout of the reference
-current or of the output-stage current on atest, or power-down.
+(1.62 V to 1.98 V) selects normal operation in either gain range, a
+readout of the reference current or of the output-stage current on
+atest, or power-down. Range 5 takes DAC inputs of 0.17 V to 0.8 V for the
+same output span of 0.85 V to 4.0 V, and an output clamp, enabled in
+range 5 only, holds the output at most 4.4 V when the DAC goes above
+0.8 V.
 
 ## 1 Block diagram
 
 ```
   tck tdi tle pd (VDDL)                                   VDDH domain
-        |        +-----------+  en, sel_iref, sel_iq  +-----------+
-        +------->| hacor_test|----------------------->|  hacor_ls |---+ en/enb, sel
-                 |  (logic)  |<--- por_n ---+         |   (x 3)   |   |
+        |        +-----------+  en, sel_iref,         +-----------+
+        +------->| hacor_test|--sel_iq, sel_g5------->|  hacor_ls |---+ en/enb, sel,
+                 |  (logic)  |<--- por_n ---+         |   (x 4)   |   | g5/g5b
                  +-----------+              |         +-----------+   |
                                       +-----------+       ^ lost      |
                              vddl --->| hacor_det |-------+           |
@@ -25,12 +29,15 @@ current or of the output-stage current on atest, or power-down.
                  +-----------+  vbp vbpc vbn vbnc   +-----------+
                  | hacor_bias|--------------------->| hacor_core|----+----> out
                  +-----------+                      |  Cc, out  |    |
-  in (DAC via 10 kOhm) ---------------------- inp ->|  stage    |    |
-                       |  iref10          +- inm -->+-----------+    |
-                       v                  |   +--------+   | iq100   |
-                 +-----------+            +---|hacor_fb|<--|---------+
-       atest <---| hacor_tsw |<-- sel         +--------+   |
-                 +-----------+<-----------------------------+
+  in (DAC via 10 kOhm) ---------------------- inp ->|  stage,   |    |
+                       |  iref10          +- inm -->| clamp (g5)|    |
+                       v                  |         +-----------+    |
+                 +-----------+            |  +----------+    | iq100 |
+       atest <---| hacor_tsw |<-- sel     +--| hacor_fb |<---|-------+
+                 +-----------+<-----+        | 1/3, 1/5 |    |
+                                    |        +----------+    |
+                                    |             ^ g5       |
+                                    +------------------------+
 ```
 
 The leaf cells are xschem schematics in `xschem/`. The test register is
