@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {hacor_core   folded cascode, indirect compensation, class-A output} 0 -660 0 0 0.5 0.5 {}
+T {hacor_core   folded cascode, indirect compensation, class-A output, range-5 clamp} 0 -660 0 0 0.5 0.5 {}
 T {tail and input pair} 0 -540 0 0 0.35 0.35 {}
 T {fold sinks and cascodes} 0 160 0 0 0.35 0.35 {}
 T {cascode mirror load} 1400 -540 0 0 0.35 0.35 {}
@@ -249,3 +249,117 @@ C {lab_pin.sym} 3220 530 0 1 {name=l105 lab=d2}
 C {lab_pin.sym} 3220 500 0 1 {name=l106 lab=vddh}
 T {turns the mirror load off at once, so only
 MK1 lifts the driver gate} 3260 470 0 0 0.2 0.2 {}
+
+T {range-5 output clamp} 3600 -540 0 0 0.35 0.35 {}
+
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3700 -450 0 0 {name=MCF L=4 W=28.8 nf=4 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3680 -450 0 0 {name=l201 lab=vbp}
+C {lab_pin.sym} 3720 -480 0 1 {name=l202 lab=vddh}
+C {lab_pin.sym} 3720 -420 0 1 {name=l203 lab=cf}
+C {lab_pin.sym} 3720 -450 0 1 {name=l204 lab=vddh}
+T {about 4 uA from vbp into the stack, in range 5 only} 3760 -480 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3700 -350 0 0 {name=MCS L=0.5 W=4 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3680 -350 0 0 {name=l205 lab=g5b}
+C {lab_pin.sym} 3720 -380 0 1 {name=l206 lab=cf}
+C {lab_pin.sym} 3720 -320 0 1 {name=l207 lab=vr}
+C {lab_pin.sym} 3720 -350 0 1 {name=l208 lab=vddh}
+T {switch on the drain side, so its drop takes
+headroom at VDDH = 4.5 V, not current} 3760 -380 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3700 -250 0 0 {name=MCD1 L=3 W=3 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3680 -250 0 0 {name=l209 lab=vr}
+C {lab_pin.sym} 3720 -280 0 1 {name=l210 lab=vr}
+C {lab_pin.sym} 3720 -220 0 1 {name=l211 lab=r1}
+C {lab_pin.sym} 3720 -250 0 1 {name=l212 lab=vss}
+T {three diodes hold vr near 4.17 V from VSS.
+At this density the bias current's 1 / (mu R)
+offsets Vt, so vr moves about 0.1 V over the
+corners and 0.05 V per volt of VDDH} 3760 -280 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3700 -150 0 0 {name=MCD2 L=3 W=3 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3680 -150 0 0 {name=l213 lab=r1}
+C {lab_pin.sym} 3720 -180 0 1 {name=l214 lab=r1}
+C {lab_pin.sym} 3720 -120 0 1 {name=l215 lab=r2}
+C {lab_pin.sym} 3720 -150 0 1 {name=l216 lab=vss}
+
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3700 -50 0 0 {name=MCD3 L=3 W=3 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3680 -50 0 0 {name=l217 lab=r2}
+C {lab_pin.sym} 3720 -80 0 1 {name=l218 lab=r2}
+C {lab_pin.sym} 3720 -20 0 1 {name=l219 lab=vss}
+C {lab_pin.sym} 3720 -50 0 1 {name=l220 lab=vss}
+
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4100 -450 0 0 {name=MCR L=1 W=4 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4080 -450 0 0 {name=l221 lab=vg}
+C {lab_pin.sym} 4120 -480 0 1 {name=l222 lab=vr}
+C {lab_pin.sym} 4120 -420 0 1 {name=l223 lab=vg}
+C {lab_pin.sym} 4120 -450 0 1 {name=l224 lab=vddh}
+T {replica: one finger of MCL, with its body on
+VDDH as well, so vg sits one MCL gate voltage
+below vr and the PMOS threshold cancels} 4160 -480 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4100 -350 0 0 {name=MCRW L=0.5 W=1 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4080 -350 0 0 {name=l225 lab=g5}
+C {lab_pin.sym} 4120 -380 0 1 {name=l226 lab=vg}
+C {lab_pin.sym} 4120 -320 0 1 {name=l227 lab=rs}
+C {lab_pin.sym} 4120 -350 0 1 {name=l228 lab=vss}
+
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4100 -250 0 0 {name=MCRS L=8 W=1.6 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4080 -250 0 0 {name=l229 lab=vbn}
+C {lab_pin.sym} 4120 -280 0 1 {name=l230 lab=rs}
+C {lab_pin.sym} 4120 -220 0 1 {name=l231 lab=vss}
+C {lab_pin.sym} 4120 -250 0 1 {name=l232 lab=vss}
+T {0.45 uA through the replica, from vbn} 4160 -280 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4100 -150 0 0 {name=MCU1 L=0.5 W=1 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4080 -150 0 0 {name=l233 lab=g5}
+C {lab_pin.sym} 4120 -180 0 1 {name=l234 lab=vddh}
+C {lab_pin.sym} 4120 -120 0 1 {name=l235 lab=vg}
+C {lab_pin.sym} 4120 -150 0 1 {name=l236 lab=vddh}
+T {vg at VDDH unless g5 and en are both high} 4160 -180 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4100 -50 0 0 {name=MCU2 L=0.5 W=1 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4080 -50 0 0 {name=l237 lab=en}
+C {lab_pin.sym} 4120 -80 0 1 {name=l238 lab=vddh}
+C {lab_pin.sym} 4120 -20 0 1 {name=l239 lab=vg}
+C {lab_pin.sym} 4120 -50 0 1 {name=l240 lab=vddh}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4100 60 0 0 {name=CVG model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4100 30 0 0 {name=l241 lab=vg}
+C {lab_pin.sym} 4100 90 0 0 {name=l242 lab=vddh}
+T {about 1 pF holds vg while out slews. Without it
+MCL's Cgs lifts vg and out overshoots by 90 mV.
+Returned to VDDH, so it never sees 5.5 V} 4160 30 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4500 -450 0 0 {name=MCL L=1 W=40 nf=10 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4480 -450 0 0 {name=l243 lab=vg}
+C {lab_pin.sym} 4520 -480 0 1 {name=l244 lab=out}
+C {lab_pin.sym} 4520 -420 0 1 {name=l245 lab=s}
+C {lab_pin.sym} 4520 -450 0 1 {name=l246 lab=vddh}
+T {clamp, ten replica fingers: it matches MCB's
+current near out = vr + 40 mV} 4560 -480 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4500 -350 0 0 {name=MCB L=2 W=8 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4480 -350 0 0 {name=l247 lab=vbn}
+C {lab_pin.sym} 4520 -380 0 1 {name=l248 lab=s}
+C {lab_pin.sym} 4520 -320 0 1 {name=l249 lab=vss}
+C {lab_pin.sym} 4520 -350 0 1 {name=l250 lab=vss}
+T {about 10 uA: o1 gets nothing until MCL passes
+more than this, so the current into o1 stays at
+pA up to out = 4.1 V. No switch is needed,
+because MCL is off wherever vg is at VDDH} 4560 -380 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4500 -250 0 0 {name=MCI L=2 W=1 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4480 -250 0 0 {name=l251 lab=s}
+C {lab_pin.sym} 4520 -280 0 1 {name=l252 lab=s}
+C {lab_pin.sym} 4520 -220 0 1 {name=l253 lab=o1}
+C {lab_pin.sym} 4520 -250 0 1 {name=l254 lab=vss}
+T {passes MCL's excess into o1 and blocks o1 below
+its threshold. Weak, so that with CSS it damps
+the output stage's 60 MHz peak while clamping} 4560 -280 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4500 -150 0 0 {name=CSS model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4500 -180 0 0 {name=l255 lab=s}
+C {lab_pin.sym} 4500 -120 0 0 {name=l256 lab=vss}
+T {about 0.2 pF: damps enough, and adds little
+enough charge that out overshoots by 30 mV} 4560 -180 0 0 0.2 0.2 {}
