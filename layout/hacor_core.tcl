@@ -20,6 +20,9 @@
 #                      matched rows; MQB beside the tail, off MSRC's row
 #   MQ                 one more finger at the end of MSRC's row
 #   MQF, MQS           replica that sets MQC's gate, beside out and the clamp
+#   MCL MCR            the range-5 clamp and its replica in one row, gates
+#                      joined; their reference stack MCD1 .. MCD3 in the ring
+#                      below, right of the clamp's MCB and MCI
 
 #     name  kind     w      l   nf        x       y
 set devices {
@@ -53,10 +56,27 @@ set devices {
     MQ       p    1.2    1.0    1   136.00   88.30
     MQC      p    1.2    1.0    1   139.50   88.30
     MQF      p    1.2    1.0    1    84.00   80.00
+    MCU2     p    1.0    0.5    1    90.80   79.00
+    MCU1     p    1.0    0.5    1    93.30   79.00
+    MCL      p    4.0    1.0   10   104.00   79.00
+    MCR      p    4.0    1.0    1   113.20   79.00
+    MCS      p    4.0    0.5    1   117.00   79.00
+    MCF      p    7.2    4.0    4   130.00   78.80
+    MCRW     n    1.0    0.5    1    92.00   63.80
+    MCRS     n    1.6    8.0    1    99.00   63.80
+    MCD1     n    3.0    3.0    1   108.00   63.80
+    MCD2     n    3.0    3.0    1   113.00   63.80
+    MCD3     n    3.0    3.0    1   118.00   63.80
+    MCB      n    4.0    2.0    2   124.50   63.80
+    MCI      n    1.0    2.0    1   129.30   63.80
 }
 
-# Cc: one MIM of 55 x 55 um, centred at x, y
+# MIMs, w by l um, centred at x, y: Cc, and the clamp's CVG and CSS
 set cap {CC 55.0 55.0 110.0 30.0}
+set clampcaps {
+    CVG 12.0 40.0 152.45 52.00
+    CSS 10.0 10.0 138.40 64.40
+}
 
 # ---------------------------------------------------------------------------
 # Drawing helpers
@@ -257,6 +277,19 @@ identify $name
 select clear
 set capleft [expr {$x - $w / 2.0 - 0.93}]
 
+# CVG is 40 um tall, so its generator limit is raised too
+foreach {name w l x y} $clampcaps {
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l wmax $w lmax $l
+    set def [instance list celldef $name]
+    select cell $name
+    delete
+    getcell $def child 0 0 parent [grid $x]um [grid $y]um
+    identify $name
+    select clear
+    set mim($name) [dict create w $w l $l x $x y $y]
+}
+
 # out runs down between the wells and Cc
 set outx 79.0
 
@@ -279,6 +312,10 @@ vtap n 35.0 52.0  65.8
 vtap n 75.3 52.0  87.0
 vtap n 141.5 87.0 91.6
 
+# the clamp's PMOS row joins the well, with its own strip below the row
+rect nwell 76.7 70.4 143.0 86.0
+htap n 71.6 75.3 142.3
+
 # substrate taps: a ring round the fold sinks and one round the cascodes,
 # which share the strip between them
 htap p  5.3  1.5  76.5
@@ -286,6 +323,13 @@ htap p 28.6  1.5  76.5
 htap p 48.5  1.5  76.5
 vtap p  1.5  5.3  48.5
 vtap p 76.5  5.3  48.5
+
+# a ring round the clamp's NMOS, tied to the cascode ring along y = 48.5
+htap p 48.5 76.5  89.0
+htap p 59.3 89.0 142.3
+htap p 68.3 89.0 142.3
+vtap p 89.0 48.5  68.3
+vtap p 142.3 59.3 68.3
 
 # ---------------------------------------------------------------------------
 # Metal4 buses
@@ -302,6 +346,13 @@ set bus(p2)   65.0
 set bus(inp)  67.3
 set bus(vbpc) 76.0
 set bus(qgtop) 84.0
+
+# range-5 clamp, right of the wells and above Cc
+set bus(en)   61.0
+set bus(o1x)  62.5
+set bus(s)    70.3
+set bus(vg)   71.5
+set bus(vr)   73.5
 
 hwire m4 $bus(f1)   [col MC1 1] [expr {$capleft - 1.0}]
 hwire m4 $bus(f2)   [col MC2 1] 42.0
@@ -594,6 +645,131 @@ vwire m2 30.0 [gatey MN1] [gatey MQS] 0.26
 via1 30.0 [gatey MQS]
 
 # ---------------------------------------------------------------------------
+# Range-5 clamp: MCL into o1 through MCI, reference MCF, MCD1 .. MCD3, MCR
+# ---------------------------------------------------------------------------
+
+# MCL: sources on out from the left, drains on s
+colbar MCL odd 77.8
+hwire m2 77.8 $outx [col MCL 1] 0.36
+via2 $outx 77.8
+colbar MCL even 80.2
+up3 [col MCL 10] 80.2 2
+stub [col MCL 10] 80.2 $bus(s)
+hwire m4 $bus(s) [col MCL 10] [dict get $mim(CSS) x]
+
+# MCL and MCR gates on vg, with the drain of MCR
+gatebar MCL "" [expr {[col MCR 1] - 0.145}]
+rect m1 [expr {[col MCR 0] - 0.115}] [top MCR] [expr {[col MCR 0] + 0.115}] [gatey MCR]
+set stack [gatetab MCL 111.5]
+stub 111.5 $stack $bus(vg)
+
+# vr: MCR source and MCS drain, down to the stack
+via1 [col MCR 1] 77.8
+via1 [col MCS 0] 77.8
+hwire m2 77.8 [col MCR 1] [col MCS 0] 0.36
+up3 [col MCS 0] 77.8 2
+stub [col MCS 0] 77.8 $bus(vr)
+hwire m4 $bus(vr) [col MCD1 0] [col MCS 0]
+
+# MCS: source on the drains of MCF, gate g5b
+colbar MCF even 80.0
+via1 [col MCS 1] 80.0
+hwire m2 80.0 [col MCS 1] [col MCF 0] 0.36
+gatebar MCS
+
+# MCF: sources to the strip, gate from MSRC's gate bar (vbp)
+coldown MCF odd 71.6
+gatebar MCF
+set stack [gatetab MCF [param MCF x]]
+set top [gatetab MSRC [param MCF x]]
+vwire m3 [param MCF x] $stack $top
+
+# MCU1 and MCU2: sources to the strip, drains on vg
+foreach name {MCU1 MCU2} {
+    coldown $name odd 71.6
+    up3 [col $name 0] [param $name y]
+    stub [col $name 0] [param $name y] $bus(vg)
+}
+hwire m4 $bus(vg) [col MCU2 0] [expr {[dict get $mim(CVG) x] - 5.5}]
+
+# g5: MCU1 and MCRW
+gatebar MCU1 "" 94.4
+gatebar MCRW "" 94.4
+set high [gatetab MCU1 94.2]
+set low [gatetab MCRW 94.2]
+vwire m3 94.2 $low $high
+
+# en: MCU2, from the gate bar of MK3 and MK1
+gatebar MCU2 88.4 ""
+up3 88.6 [gatey MCU2]
+vwire m3 88.6 $bus(en) [gatey MCU2]
+via3 88.6 $bus(en)
+set stack [gatetab MK1 66.0]
+stub 66.0 $stack $bus(en)
+hwire m4 $bus(en) 66.0 88.6
+
+# MCRW and MCRS: the replica's sink, rs between them
+up3 [col MCRW 0] [param MCRW y]
+stub [col MCRW 0] [param MCRW y] $bus(vg)
+rect m1 [col MCRW 1] [expr {[param MCRW y] - 0.2}] [col MCRS 0] [expr {[param MCRW y] + 0.2}]
+coldown MCRS odd 59.3
+gatebar MCRS
+
+# MCD1, MCD2, MCD3: diodes in series from vr down to the ring
+foreach name {MCD1 MCD2 MCD3} {
+    gatebar $name [expr {[col $name 0] - 0.115}]
+    rect m1 [expr {[col $name 0] - 0.115}] [top $name] [expr {[col $name 0] + 0.115}] [gatey $name]
+}
+foreach {upper lower} {MCD1 MCD2 MCD2 MCD3} {
+    rect m1 [col $upper 1] [expr {[param $upper y] - 0.2}] [col $lower 0] [expr {[param $upper y] + 0.2}]
+}
+coldown MCD3 odd 59.3
+up3 [col MCD1 0] [param MCD1 y]
+stub [col MCD1 0] [param MCD1 y] $bus(vr)
+
+# MCB: drains on s, sources to the ring
+coldown MCB odd 59.3
+colbar MCB even 62.5
+up3 [col MCB 2] 62.5 2
+stub [col MCB 2] 62.5 $bus(s)
+gatebar MCB 119.8 ""
+
+# vbn to MCRS and MCB, from the end of the fold sinks' gate bar
+rect m1 74.3 [expr {[gatey MN1] - 0.115}] 75.3 [expr {[gatey MN1] + 0.115}]
+via1 75.0 [gatey MN1]
+vwire m2 75.0 [gatey MN1] 58.2 0.26
+hwire m2 58.2 75.0 120.0 0.26
+foreach {x name} {99.0 MCRS 120.0 MCB} {
+    vwire m2 $x 58.2 [gatey $name] 0.26
+    via1 $x [gatey $name]
+}
+
+# MCI: a diode from s into o1
+gatebar MCI [expr {[col MCI 0] - 0.115}]
+rect m1 [expr {[col MCI 0] - 0.115}] [top MCI] [expr {[col MCI 0] + 0.115}] [gatey MCI]
+up3 [col MCI 0] [param MCI y]
+stub [col MCI 0] [param MCI y] $bus(s)
+up3 [col MCI 1] [param MCI y]
+stub [col MCI 1] [param MCI y] $bus(o1x)
+
+# o1 from the end of its bus, up the side of the wells
+hwire m4 $bus(o1) [param MDR x] 73.5
+via3 73.5 $bus(o1)
+vwire m3 73.5 $bus(o1) $bus(o1x)
+via3 73.5 $bus(o1x)
+hwire m4 $bus(o1x) 73.5 [col MCI 1]
+
+# CSS: top plate (metal4) on s, bottom plate (metal3) on the ring
+set cssx [dict get $mim(CSS) x]
+vwire m4 $cssx $bus(s) [expr {[dict get $mim(CSS) y] + 4.0}]
+up3 132.1 59.3
+hwire m3 59.3 132.1 133.6
+
+# CVG: top plate (metal4) on vg, bottom plate (metal3) on the well strip
+up3 142.0 71.6
+hwire m3 71.6 142.0 [expr {[dict get $mim(CVG) x] - 5.5}]
+
+# ---------------------------------------------------------------------------
 # Ports
 # ---------------------------------------------------------------------------
 
@@ -614,6 +790,8 @@ pin enb   metal1 [param MK2 x] [gatey MK2]
 pin iq100 metal1 [col MQC 0] 86.5
 pin vddh  metal1 3.3 53.0
 pin vss   metal1 [col MN1 1] 5.8
+pin g5    metal3 94.2 74.0
+pin g5b   metal1 [param MCS x] [gatey MCS]
 
 # ---------------------------------------------------------------------------
 # Output

@@ -324,7 +324,7 @@ C {lab_pin.sym} 4120 -80 0 1 {name=l238 lab=vddh}
 C {lab_pin.sym} 4120 -20 0 1 {name=l239 lab=vg}
 C {lab_pin.sym} 4120 -50 0 1 {name=l240 lab=vddh}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4100 60 0 0 {name=CVG model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4100 60 0 0 {name=CVG model=cap_mim_m3_1 W=12 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4100 30 0 0 {name=l241 lab=vg}
 C {lab_pin.sym} 4100 90 0 0 {name=l242 lab=vddh}
 T {about 1 pF holds vg while out slews. Without it
@@ -339,7 +339,7 @@ C {lab_pin.sym} 4520 -450 0 1 {name=l246 lab=vddh}
 T {clamp, ten replica fingers: it matches MCB's
 current near out = vr + 40 mV} 4560 -480 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4500 -350 0 0 {name=MCB L=2 W=8 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4500 -350 0 0 {name=MCB L=2 W=8 nf=2 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 4480 -350 0 0 {name=l247 lab=vbn}
 C {lab_pin.sym} 4520 -380 0 1 {name=l248 lab=s}
 C {lab_pin.sym} 4520 -320 0 1 {name=l249 lab=vss}
