@@ -22,7 +22,7 @@
 #   MQF, MQS           replica that sets MQC's gate, beside out and the clamp
 #   MCL MCR            the range-5 clamp and its replica in one row, gates
 #                      joined; their reference stack MCD1 .. MCD3 in the ring
-#                      below, right of the clamp's MCB and MCI
+#                      below, between the replica's sink and MCB, MCI
 
 #     name  kind     w      l   nf        x       y
 set devices {

@@ -362,4 +362,4 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 4500 -150 0 0 {name=CSS model=cap_mim_m3_1 W=1
 C {lab_pin.sym} 4500 -180 0 0 {name=l255 lab=s}
 C {lab_pin.sym} 4500 -120 0 0 {name=l256 lab=vss}
 T {about 0.2 pF: damps enough, and adds little
-enough charge that out overshoots by 30 mV} 4560 -180 0 0 0.2 0.2 {}
+enough charge that out overshoots by 40 mV} 4560 -180 0 0 0.2 0.2 {}
