@@ -8,7 +8,8 @@ Hacor low-noise bias driver datasheet
 Hacor drives the transducer bias node of an ultrasound patch chip from
 a 1.8 V-domain DAC. It is a non-inverting amplifier with a gain of 3 that
 turns 0.17 V to 1.33 V, fed through 10 kOhm, into 0.5 V to 4.0 V across
-10 pF in parallel with 200 kOhm, with at most 120 uVrms of output noise
+10 pF in parallel with 200 kOhm. A second range with a gain of 5 turns
+0.17 V to 0.8 V into 0.85 V to 4.0 V, with at most 120 uVrms of output noise
 from 100 Hz to 100 kHz. It runs from a VDDH rail of 4.5 V to 5.5 V, and
 its test logic from VDDL (1.62 V to 1.98 V). It is built in SKY130 with
 g5v0d10v5 transistors, res_high_po resistors and cap_mim_m3_1 capacitors.
@@ -18,11 +19,13 @@ centroid, followed by a class-A output stage (an NMOS driver against a
 PMOS current source). It is compensated indirectly: Cc returns from the
 output to the source of the output-side NMOS cascode, which acts as a
 current buffer, so no right-half-plane zero forms. A res_high_po divider
-of about 300 kOhm sets the gain. A beta-multiplier reference of 10 uA
-biases every block. A 4-bit serial test register, clocked by the
-production tester on tck, selects normal operation, a readout of the
-reference current or of the output-stage current on atest, or
-power-down. A detector holds the register in reset and the driver
+of about 300 kOhm sets the gain, with taps at 1/3 and 1/5 that two
+switches connect to the inverting input. In range 5 an output clamp
+holds the output at most 4.4 V when the DAC goes above 0.8 V. A
+beta-multiplier reference of 10 uA biases every block. A 4-bit serial
+test register, clocked by the production tester on tck, selects normal
+operation in either range, a readout of the reference current or of the
+output-stage current on atest, or power-down. A detector holds the register in reset and the driver
 powered down while VDDL is absent.
 
 1.1 Block diagram
@@ -33,9 +36,9 @@ The blocks and the signals between them are shown below.
 ::
 
    tck tdi tle pd (VDDL)                                   VDDH domain
-         |        +-----------+  en, sel_iref, sel_iq  +-----------+
-         +------->| hacor_test|----------------------->|  hacor_ls |---+ en/enb, sel
-                  |  (logic)  |<--- por_n ---+         |   (x 3)   |   |
+         |        +-----------+  en, sel_iref,         +-----------+
+         +------->| hacor_test|--sel_iq, sel_g5------->|  hacor_ls |---+ en/enb, sel,
+                  |  (logic)  |<--- por_n ---+         |   (x 4)   |   | g5/g5b
                   +-----------+              |         +-----------+   |
                                        +-----------+       ^ lost      |
                               vddl --->| hacor_det |-------+           |
@@ -43,12 +46,15 @@ The blocks and the signals between them are shown below.
                   +-----------+  vbp vbpc vbn vbnc   +-----------+
                   | hacor_bias|--------------------->| hacor_core|----+----> out
                   +-----------+                      |  Cc, out  |    |
-   in (DAC via 10 kOhm) ---------------------- inp ->|  stage    |    |
-                        |  iref10          +- inm -->+-----------+    |
-                        v                  |   +--------+   | iq100   |
-                  +-----------+            +---|hacor_fb|<--|---------+
-        atest <---| hacor_tsw |<-- sel         +--------+   |
-                  +-----------+<-----------------------------+
+   in (DAC via 10 kOhm) ---------------------- inp ->|  stage,   |    |
+                        |  iref10          +- inm -->| clamp (g5)|    |
+                        v                  |         +-----------+    |
+                  +-----------+            |  +----------+    | iq100 |
+        atest <---| hacor_tsw |<-- sel     +--| hacor_fb |<---|-------+
+                  +-----------+<-----+        | 1/3, 1/5 |    |
+                                     |        +----------+    |
+                                     |             ^ g5       |
+                                     +------------------------+
 
 2. Pins
 =======
@@ -59,7 +65,7 @@ The pins of the top cell hacor are listed in the following table.
 Pin        Direction   Domain  Function
 =========  ==========  ======  ==============================================
 in         input       VDDH    DAC voltage, 0.17 V to 1.33 V, from 10 kOhm
-out        output      VDDH    bias node, 3 x in, into 10 pF || 200 kOhm
+out        output      VDDH    bias node, 3 x in or 5 x in, 10 pF || 200 kOhm
 atest      analog      VDDH    current readout, held at 1.0 V by the tester
 pd         input       VDDL    power-down, asserted high, asynchronous
 tck        input       VDDL    test register clock, rising edge
@@ -82,7 +88,8 @@ Parameter                    Minimum     Typical     Maximum     Unit
 VDDH                         4.5         5.0         5.5         V
 VDDL                         1.62        1.8         1.98        V
 Temperature                  0           27          85          C
-Input voltage (in)           0.17                    1.33        V
+Input voltage (in), range 3  0.17                    1.33        V
+Input voltage (in), range 5  0.17                    0.8         V
 DAC source resistance                    10                      kOhm
 Load capacitance                         10                      pF
 Load resistance                          200                     kOhm
@@ -104,44 +111,96 @@ ff_hot    fast               5.5 V   1.98 V  85 C, low
 4. Electrical characteristics
 =============================
 
-The characteristics at each corner are listed in the following table.
-Every figure comes from the CI run of section 8. The source column says
-what was simulated: "extracted" is the core's netlist extracted from
-its layout, between the schematics of the other blocks and the
-synthesised register as the kit's transistors, and "model" is the
-real-number model against that circuit.
+The characteristics in range 3 at each corner are listed in the
+following table. Every figure comes from the CI run of section 8. The
+source column says what was simulated: "extracted" is the core and the
+divider as netlists extracted from their layouts, between the schematics
+of the other blocks and the synthesised register as the kit's
+transistors, and "model" is the real-number model against that circuit.
 
 ========================================  ==============  ========  ========  ========  ==========
 Parameter                                 Limit           tt        ss_cold   ff_hot    Source
 ========================================  ==============  ========  ========  ========  ==========
-Phase margin, gain-of-3 loop (deg)        at least 55     89.4      90.1      88.5      extracted
-Gain margin (dB)                          reported        20.9      19.0      23.1      extracted
-Output noise, 100 Hz to 100 kHz (uVrms)   at most 120     54.6      53.0      57.0      extracted
-Settling, 0.5 V to 4.0 V step, 4 mV (us)  at most 10      1.82      2.42      1.19      extracted
-Closed-loop bandwidth (kHz)               at least 500    922       745       1240      extracted
-THD, 1 kHz, 3.5 Vpp (dB)                  at most -60     -113.1    -93.8     -109.5    extracted
+Phase margin, gain-of-3 loop (deg)        at least 55     87.7      88.5      86.5      extracted
+Gain margin (dB)                          reported        22.1      20.2      24.6      extracted
+Output noise, 100 Hz to 100 kHz (uVrms)   at most 120     54.7      53.1      57.2      extracted
+Settling, 0.5 V to 4.0 V step, 4 mV (us)  at most 10      1.79      2.39      1.16      extracted
+Closed-loop bandwidth (kHz)               at least 500    954       768       1291      extracted
+THD, 1 kHz, 3.5 Vpp (dB)                  at most -60     -119.2    -94.4     -112.6    extracted
 Loaded DC open-loop gain (dB)             at least 90     108.7     107.8     101.1     extracted
-Reference copy, 3 sigma (%)               within 3        1.91      2.28      1.36      extracted
+Reference copy, 3 sigma (%)               within 3        2.01      2.40      1.43      extracted
+Feedback factor against 1/3, 3 sigma (%)  within 0.5      0.23      0.23      0.23      extracted
 Output-current copy at 4.0 V (%)          within 10       -0.02     -0.13     0.10      extracted
 Total power, mid-scale (mW)               at most 2.0     1.43                          extracted
-Three DAC codes, tracking error (mV)      at most 50      0.41      0.36      1.30      extracted
+Three DAC codes, tracking error (mV)      at most 50      0.40      0.36      1.30      extracted
 Start-up, either supply order (mV)        at most 50      0.40      0.35      1.30      extracted
 Output with VDDL absent (mV)              at most 50      0.00      0.00      0.00      extracted
-Output shift per volt of VDDH (mV/V)      at most 1       0.12      0.18      0.17      extracted
-Supply rejection at 1 kHz (dB)            reported        81        84        71        extracted
-Overshoot on 1 ms supply ramps (mV)       at most 50      7.3       7.0       8.3       extracted
-Model settling against transistors (%)    within 20       -3.42     0.93      -2.56     model
+Output shift per volt of VDDH (mV/V)      at most 1       0.12      0.17      0.17      extracted
+Supply rejection at 1 kHz (dB)            reported        77        77        71        extracted
+Overshoot on 1 ms supply ramps (mV)       at most 50      7.3       6.7       8.2       extracted
+Model settling against transistors (%)    within 20       -1.85     2.33      -0.11     model
 ========================================  ==============  ========  ========  ========  ==========
 
 The power limit holds at tt alone. The model row compares the model's
-settling time with the transistors' (1.76 us against 1.82 us at tt,
-2.45 us against 2.42 us at ss_cold and 1.16 us against 1.19 us at
-ff_hot). The reference copy row gives the
-larger of the two bounds (mean minus and plus 3 sigma) of 30 fixed-seed
-mismatch samples. Its bounds are -0.87 % to 1.91 % at tt, -1.07 % to
-2.28 % at ss_cold and -0.70 % to 1.36 % at ff_hot.
+settling time with the transistors' (1.76 us against 1.79 us at tt,
+2.45 us against 2.39 us at ss_cold and 1.16 us against 1.16 us at
+ff_hot). The reference copy row gives the larger of the two bounds
+(mean minus and plus 3 sigma) of 30 fixed-seed mismatch samples. Its
+bounds are -1.43 % to 2.01 % at tt, -1.73 % to 2.40 % at ss_cold and
+-1.11 % to 1.43 % at ff_hot. The feedback factor's bounds are -0.23 %
+to 0.21 % at every corner.
 
-4.1 Offset and gain error
+4.1 Range 5
+-----------
+
+Code 1110 selects range 5, with a gain of 5 for DAC inputs of 0.17 V to
+0.8 V (output 0.85 V to 4.0 V). Its characteristics are listed in the
+following table. The rows are the project's own, with the
+specification's limits where it has one. The loop, noise, step and THD
+figures come from the analog path (reference, core, divider and load)
+with en and g5 driven through 1 kOhm. The tracking, range-change and
+VDDL rows come from the whole circuit with the code loaded through the
+register.
+
+=============================================  ==============  ========  ========  ========  ==========
+Parameter                                      Limit           tt        ss_cold   ff_hot    Source
+=============================================  ==============  ========  ========  ========  ==========
+Phase margin, gain-of-5 loop, out 2.425 V      at least 55     90.4      90.9      89.9      extracted
+(deg)
+Gain margin (dB)                               reported        21.8      20.0      24.5      extracted
+Closed-loop bandwidth (kHz)                    reported        543       435       725       extracted
+Output noise, 100 Hz to 100 kHz (uVrms)        at most 120     86.6      84.3      90.9      extracted
+Settling, 0.85 V to 4.0 V step, 4 mV (us)      at most 10      2.36      3.08      1.64      extracted
+THD, 1 kHz, 3.0 Vpp (dB)                       at most -60     -117.8    -96.5     -112.6    extracted
+Feedback factor against 1/5, 3 sigma (%)       within 0.5      0.36      0.36      0.36      extracted
+Three DAC codes, tracking error (mV)           at most 50      0.68      0.60      2.19      extracted
+Range change at DAC 0.5 V, settling (us)       at most 10      1.67      2.11      1.24      extracted
+Output with the DAC at 1.33 V (V)              at most 4.4     4.31      4.36      4.34      extracted
+Clamp release to 4 mV, DAC back to 0.8 V (us)  at most 10      1.21      1.57      0.92      extracted
+Return in range 3 after VDDL loss (mV)         at most 50      0.40      0.35      1.30      extracted
+Model settling against transistors (%)         within 20       -4.02     -1.09     -2.02     model
+=============================================  ==============  ========  ========  ========  ==========
+
+The range change is loaded at a fixed DAC input in both directions
+(range 5 to 3 and back), and the figure is the worse of the two. The
+70 uVrms noise stretch is out of reach in range 5: the divider gives
+44 uVrms to 46 uVrms and the 10 kOhm source 19 uVrms to 22 uVrms, and
+the amplifier's own noise at the gain of 5 is 72 uVrms to 75 uVrms.
+
+A DAC input above 0.8 V in range 5 drives the output towards VDDH. The
+output clamp, enabled in range 5 only, then holds the output at the
+levels in the table, and it draws no current into the driver's gate up
+to 4.1 V of output. Its gate level is held by a capacitor that is
+charged in about 4 us after range 5 or en is selected, and the clamp
+does not act before then. The clamp's level follows the bias current,
+so at crossings of process, supply, temperature and passives outside
+the three corners it moves outside 4.1 V to 4.4 V (section 4.4).
+
+Any por_n reset, from VDDL lost or a dip below about 1.0 V, returns the
+register to normal mode in range 3, and the driver then follows 3 x in.
+The host must load 1110 again after it.
+
+4.2 Offset and gain error
 -------------------------
 
 The offset is not trimmed and has no limit. Its figures over 30
@@ -159,7 +218,7 @@ ss_cold  -0.43             7.93                 0.008                0.189
 ff_hot   -0.76             7.95                 0.008                0.190
 =======  ================  ===================  ===================  ======================
 
-4.2 Power-down
+4.3 Power-down
 --------------
 
 In power-down the output is held at VSS by the NMOS driver and the
@@ -175,7 +234,7 @@ VDDL current (uA)               1.36      1.12      1.64      extracted
 Output (mV)                     0.00      0.00      0.00      extracted
 ==============================  ========  ========  ========  ==========
 
-4.3 Curves
+4.5 Curves
 ----------
 
 The loop gain and phase of the gain-of-3 loop, broken at the output by
@@ -283,40 +342,55 @@ source's own current.
 Code    Wait   Tester applies                Tester measures       Expected
 ======  =====  ============================  ====================  ==============================
 0000    10 us  in at 0.17 V, 0.75 V, 1.33 V  out at each level     3 x in within 35 mV
+1110    10 us  in at 0.17 V, 0.5 V, 0.8 V    out at each level     5 x in within 55 mV
 0101    5 us   in at 0.75 V, atest at 1.0 V  current out of atest  0.74 uA to 1.60 uA (1.02 typ.)
 0110    5 us   in at 1.33 V, atest at 1.0 V  current out of atest  1.13 uA to 2.66 uA (1.68 typ.)
 1001    10 us  in at 0.75 V                  out                   below 50 mV
 pd = 1  10 us  in at 0.75 V, any code        out                   below 50 mV
 ======  =====  ============================  ====================  ==============================
 
-In normal mode the output band is three times the input offset's
-3 sigma (about 24 mV) with the gain error's 3 sigma at 4.0 V (about
-8 mV). In power-down the supply currents are those of section 4.2. In
+In range 3 the output band is three times the input offset's 3 sigma
+(about 24 mV) with the gain error's 3 sigma at 4.0 V (about 8 mV). In
+range 5 it is five times the input offset's 3 sigma (about 40 mV) with
+the divider's 3 sigma of 0.36 % at 4.0 V (about 14 mV). The offset was
+recorded in range 3 only, and the range-5 band assumes the same input
+offset, since the divider's switches carry no current. In power-down
+the supply currents are those of section 4.3. In
 either readout code, atest must be held at 1.0 V while it is measured,
 and the current leaves the pin into the tester. Between readouts, code
-0000 returns the driver to normal.
+0000 returns the driver to normal. Every readout runs in range 3, so
+1110 must be loaded again after a readout.
 
 7. Behavioural model
 ====================
 
 The real-number model (``model/hacor_model.sv``) takes its dominant pole
 and GBW from the compensation equations of the reference paper on
-indirect feedback compensation, with slew, clipping and a seeded output
-noise source. Its parameters are drawn at each corner from block runs of
-the transistors by the model bench, and its settling time is compared
-with the transistors' in the row of section 4. The note Hacor
-behavioural model gives its parameters at each corner and its long DC
-and noise records.
+indirect feedback compensation, with slew, clipping, the range-5 clamp
+and a seeded output noise source. It contains the register's RTL, so it
+decodes 1110 as the transistors do, and takes the feedback factor of
+the selected range. Its parameters, both feedback factors among them,
+are drawn at each corner from block runs of the transistors by the
+model bench, and its settling time is compared with the transistors' in
+both ranges in the rows of section 4. Where en, sel_iref, sel_iq or
+sel_g5 stays unknown for 1 us (por_n held low from time 0 in a
+simulator with unknown values), the model prints a warning that names
+them. The model has been run under Icarus Verilog 13.0 and Verilator
+5.046. The note Hacor behavioural model gives its parameters at each
+corner and its long DC and noise records.
 
 8. Source of the figures
 ========================
 
 The figures of section 4 come from ``.ci/run`` in a fresh clone of
-commit f099426 with an empty HOME on 2026-12-25, which ran ``signoff
-run`` of the drawn core's configuration and of Hacor's. Both ended
-SIGNOFF PASS. The register's flow rows of the same run (worst slack
-0.773 ns at the slow corner and 0.104 ns at the fast corner, no
-detailed-router violation) bound the timing of section 5.2. The drawn
-core is 142.4 um by 90.7 um, and its layout is shown below.
+commit 4d39acb with an empty HOME on 2026-12-25, which ran ``signoff
+run`` of the drawn core's configuration, the drawn divider's and
+Hacor's. All three ended SIGNOFF PASS. The register's flow rows of the
+same run (worst slack 0.772 ns at the slow corner and 0.099 ns at the
+fast corner, no detailed-router violation) bound the timing of section
+5.2. The drawn core is 158.8 um by 90.7 um and the drawn divider 49.0 um
+by 102.0 um. Their layouts are shown below.
 
 .. image:: hacor_core_layout.png
+
+.. image:: hacor_fb_layout.png

@@ -347,3 +347,50 @@ and the operating point that ngspice finds holds the register at reset.
 The range-5 noise bench (noise_r5) therefore runs the analog path, with
 g5 and en driven through 1 kOhm as in the loop bench. The whole-top
 range-5 benches load code 1110 through the register in a transient.
+
+21. Range-5 clamp leaked into the driver's gate
+================================================
+
+The first range-5 clamp was the plain PMOS of the plan, from out into
+the driver's gate o1, with its gate one replica gate voltage below a
+reference level. In schematic runs with the DAC at 0.82 V (out 4.1 V)
+it put 0.1 uA to 1.6 uA into o1 and pulled the output to 4.03 V to
+4.09 V. A MOSFET's 85 mV to 130 mV per decade cannot cover the four
+decades between off at 4.1 V and on at 4.4 V together with the corner
+spread. The clamp PMOS now feeds a node with a 10 uA sink, and a weak
+NMOS diode passes only the current above the sink into o1, so o1 gets
+at most 2.7 pA at 4.1 V at the three corners and the three named
+crossings (schematic op runs).
+
+22. Clamp reference fell with its switch
+========================================
+
+The clamp's reference stack was first enabled by a switch on the source
+side of its PMOS feed. The switch degenerated the feed's mirror from
+vbp, so the stack's level fell by 0.1 V and spread 0.18 V over the
+corners. The switch now sits on the drain side, the feed is L = 4 um and
+the three diodes are W/L = 3/3, and the level moves 0.115 V over the
+corners.
+
+23. Clamp entry overshoot and clamp-loop margin
+===============================================
+
+With the clamp's gate node undecoupled, the clamp PMOS's gate
+capacitance lifted it as the output rose, and the output overshot the
+clamp level by 80 mV to 95 mV. A 1 pF MIM from the gate node to VDDH
+(CVG) now holds it. With that node held, the clamp loop's gain, about
+20 dB above the main loop's, pushed the loop back over 0 dB near 70 MHz
+to 95 MHz at the output stage's 60 MHz peak, with 28 to 50 degrees of
+margin. The weak diode into o1 and a 0.2 pF MIM on the sink node (CSS)
+damp that peak while the clamp holds, which leaves 106 to 112 degrees
+and about 25 mV of overshoot. Returning the clamp's current into the
+fold node f1 in place of o1 oscillated (gain margin about -2 dB), so it
+was not used.
+
+24. Clamp MIM too close to metal3
+=================================
+
+The first drawing of the clamp placed CSS too close to unrelated metal3,
+which Magic's full rules reported as capm.11 and capm.2b errors. CSS and
+the diode MCI were moved apart, and DRC and LVS of hacor_core are clean
+in the CI run of 4d39acb.

@@ -12,7 +12,9 @@ the budgets. Ten faults (R1 to R10) were found and the plan was fixed. A
 second reading of the plan added the output-current readout case (S1). The
 review of the first cut added cases V1 to V4. The table in section 2
 keeps each case, its severity, what the circuit does about it and what
-covers it now.
+covers it now. Section 4 keeps the cases of the review of the drawn core
+and of the plan for range 5 (W2, G1 to G5), with one case found while
+range 5 was built (G6).
 
 Figures quoted here come from ``signoff sim signoff/hacor.toml BENCH``
 runs on the schematic at the corners tt, ss_cold and ff_hot, unless a
@@ -282,3 +284,93 @@ ff, 85 C, 4.5 V crossing the fold node f2 dips to -0.38 V, which the top
 bench does not record (it records f1), for an estimated junction current
 of a few nA. The slow_ramp, step, THD, gain and offset benches were not
 rerun by the reviewer.
+
+4. Range 5 and the drawn divider
+================================
+
+The drawn core and the plan for the second gain range were read against
+the specification by hand analysis from the schematics. The cases are
+listed in the following table. The figures come from the CI run of
+commit 4d39acb (README, section 2), with the core and the divider
+extracted, unless a line names another run. W1, the interleaving of the
+core's matched pairs, comes with the redrawn core and is not listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 35 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W2
+     - Noise at the crossings exceeds the sign-off corners: hot, at low
+       VDDH and with high resistors the noise bench gave 62.0 uVrms,
+       against 57.0 uVrms worst at the three corners.
+     - low
+     - None needed: it stays below the 70 uVrms stretch. The case is a
+       corner of its own (ff_85c_4v5_rc_high) in extra/hacor_extra.toml.
+     - noise and noise_r5 in ``make crossings`` (Hacor crossing runs,
+       section 3); the worst crossing is given in the README.
+   * - G1
+     - A DAC input of 0.8 V to 1.33 V in range 5 drives the output
+       towards VDDH (5.45 V at ff_hot), beyond the transducer's range
+       and the MIM model's 5 V.
+     - medium
+     - Output clamp in the core, enabled by g5 and en only: a PMOS from
+       out whose gate sits one replica gate voltage below a 4.17 V stack
+       of three NMOS diodes, passing only its current above a 10 uA sink
+       into the driver's gate. It holds 4.31 V to 4.36 V and leaks at
+       most 2.7 pA into the driver's gate at 4.1 V (schematic op runs).
+       At crossings outside the three corners its level leaves the window
+       of 4.1 V to 4.4 V, which signoff/pending lists.
+     - clamp_r5 (4.31 V, 4.36 V, 4.34 V) and clamp_recovery_r5 (0.92 us
+       to 1.57 us) at every corner; clamp bench in ``make crossings``.
+   * - G2
+     - Drawing hacor_bias renames the reference-branch transistor
+       xbias.xmp2 that the readout and every state check probe.
+     - high
+     - The reference is not drawn yet, so the probe still reads the
+       schematic's device. The benches must sum the extracted branch
+       before the reference gets its layout key.
+     - hacor_bias_drawing in signoff/pending.
+   * - G3
+     - Code 1111 for range 5 is what a stuck-high tdi loads, and 0000 to
+       1111 flips every bit on one edge.
+     - medium
+     - Range 5 is code 1110. A stuck tdi loads 0000 or 1111, both normal
+       in range 3, and bit 0 stays 0 between 0000 and 1110.
+     - logic bench: 1110 loaded and unloaded, stuck-high and stuck-low
+       tdi, and the slips of every code (0 failures).
+   * - G4
+     - A VDDL dip in range 5 resets the register, and the driver returns
+       in range 3 with no readback to tell the host.
+     - medium
+     - The reset state stays normal in range 3. The datasheet says that
+       any por_n reset returns range 3 and that 1110 must be loaded again.
+     - vddl_return_r5 (0.40 mV, 0.35 mV, 1.30 mV): the third phase of
+       vddl_off loads 1110, loses and restores VDDL, and reads 3 x in.
+   * - G5
+     - The plan's range-5 figures were wrong: Cf leaves a phase lead, not
+       a lag, and the divider and the source give 49 uVrms and 22 uVrms
+       at 85 C, about 90 uVrms in all with the amplifier.
+     - low
+     - Plan corrected. The 70 uVrms stretch is out of reach in range 5
+       (README, section 2), and no row is kept for it.
+     - phase_margin_r5 (89.9 deg to 90.9 deg, gain margin 20.0 dB to
+       24.5 dB printed beside it) and output_noise_r5 (84.3 uVrms to
+       90.9 uVrms).
+   * - G6
+     - A missed tck edge other than the last lets a stale bit of the
+       shift register in: 0110 loaded after 0101 with its first edge
+       missed becomes 1110 (range 5), and 1110 with a stale 0 and one of
+       its first three edges missed becomes 0110 (a readout). No choice
+       of codes excludes this.
+     - medium
+     - The register counts the edges shifted since the last load, in a
+       count that stops at 7, and a load after any count but four loads
+       0000. Both the load and por_n clear the count.
+     - logic bench: a missing edge at each of the four places with a
+       stale 0 and 1, an extra edge, a load with no shift and 12 edges
+       before a load, for every listed code (0 failures); reset test.
