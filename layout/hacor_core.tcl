@@ -251,6 +251,22 @@ proc colbar {name parity y} {
         [expr {[lindex $list end] + 0.13}] [expr {$y + 0.18}]
 }
 
+# diodes in series: the first on a metal4 bus at height bus, the last to
+# the ring at height ring
+proc diodes {names ring bus} {
+    foreach name $names {
+        gatebar $name [expr {[col $name 0] - 0.115}]
+        rect m1 [expr {[col $name 0] - 0.115}] [top $name] [expr {[col $name 0] + 0.115}] [gatey $name]
+    }
+    foreach upper [lrange $names 0 end-1] lower [lrange $names 1 end] {
+        rect m1 [col $upper 1] [expr {[param $upper y] - 0.2}] [col $lower 0] [expr {[param $upper y] + 0.2}]
+    }
+    coldown [lindex $names end] odd $ring
+    set first [lindex $names 0]
+    up3 [col $first 0] [param $first y]
+    stub [col $first 0] [param $first y] $bus
+}
+
 # ---------------------------------------------------------------------------
 # Cell
 # ---------------------------------------------------------------------------
@@ -558,16 +574,7 @@ set stack [gatetab MX 35.0]
 stub 35.0 $stack $bus(vls)
 
 # MB3, MB2, MB1: diodes in series from vls down to the ring
-foreach name {MB3 MB2 MB1} {
-    gatebar $name [expr {[col $name 0] - 0.115}]
-    rect m1 [expr {[col $name 0] - 0.115}] [top $name] [expr {[col $name 0] + 0.115}] [gatey $name]
-}
-foreach {upper lower} {MB3 MB2 MB2 MB1} {
-    rect m1 [col $upper 1] [expr {[param $upper y] - 0.2}] [col $lower 0] [expr {[param $upper y] + 0.2}]
-}
-coldown MB1 odd 28.6
-up3 [col MB3 0] [param MB3 y]
-stub [col MB3 0] [param MB3 y] $bus(vls)
+diodes {MB3 MB2 MB1} 28.6 $bus(vls)
 
 # MQB: sources to the well tap, drains on vls, gate on MSRC's gate bar
 coldown MQB odd 65.8
@@ -716,16 +723,7 @@ coldown MCRS odd 59.3
 gatebar MCRS
 
 # MCD1, MCD2, MCD3: diodes in series from vr down to the ring
-foreach name {MCD1 MCD2 MCD3} {
-    gatebar $name [expr {[col $name 0] - 0.115}]
-    rect m1 [expr {[col $name 0] - 0.115}] [top $name] [expr {[col $name 0] + 0.115}] [gatey $name]
-}
-foreach {upper lower} {MCD1 MCD2 MCD2 MCD3} {
-    rect m1 [col $upper 1] [expr {[param $upper y] - 0.2}] [col $lower 0] [expr {[param $upper y] + 0.2}]
-}
-coldown MCD3 odd 59.3
-up3 [col MCD1 0] [param MCD1 y]
-stub [col MCD1 0] [param MCD1 y] $bus(vr)
+diodes {MCD1 MCD2 MCD3} 59.3 $bus(vr)
 
 # MCB: drains on s, sources to the ring
 coldown MCB odd 59.3
