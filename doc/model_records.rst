@@ -219,14 +219,14 @@ where the ends differ from VOUT_MIN, VOUT_MAX or VOUT_CLAMP by more than
 1 uV. It was run once on the sources of commit 4d39acb and passed, with
 the figures of the following table (model).
 
-==================================  ===================  ===================
-Figure                              Range 3              Range 5
-==================================  ===================  ===================
-Points                              181                  181
-Worst deviation from the gain       4.8 uV, at 1.33 V    14.8 uV, at 0.8 V
-Output at in = 0 V                  11.926 mV (VOUT_MIN) 11.926 mV (VOUT_MIN)
-Output at in = 1.8 V                4.9588 V (VOUT_MAX)  4.3 V (VOUT_CLAMP)
-==================================  ===================  ===================
+==================================  ====================  ====================
+Figure                              Range 3               Range 5
+==================================  ====================  ====================
+Points                              181                   181
+Worst deviation from the gain       4.8 uV, at 1.33 V     14.8 uV, at 0.8 V
+Output at in = 0 V                  11.926 mV (VOUT_MIN)  11.926 mV (VOUT_MIN)
+Output at in = 1.8 V                4.9588 V (VOUT_MAX)   4.3 V (VOUT_CLAMP)
+==================================  ====================  ====================
 
 The deviation is the finite DC gain of 122.6 dB. The model's settled
 output is linear between its clip levels by construction, so this record

@@ -166,7 +166,17 @@ each corner. The note Hacor offset (section 3) splits it among the devices.
 | ff_hot | -0.76 | 7.95 | 0.008 | 0.190 |
 
 The supply rejection at 1 kHz is 77 dB, 77 dB and 71 dB at tt, ss_cold
-and ff_hot (supply bench of the CI run). CROSSINGS_PARAGRAPH
+and ff_hot (supply bench of the CI run). `make crossings JOBS=7`, run
+outside CI on 2026-12-25 on the sources of the CI run, ran the shortest
+bench of each block, both noise benches and the range-5 clamp at seven
+crossings of process, supply, temperature and passives. The worst noise
+is 62.2 uVrms in range 3 and 97.9 uVrms in range 5, both at ff, 85 C,
+VDDH 4.5 V with resistors high, against 57.2 uVrms and 90.9 uVrms at the
+corners above. Every row was met there except the clamp, which held
+4.41 V and 4.44 V at two crossings and clamps at 3.94 V to 3.99 V at two
+others, as signoff/pending lists. The note Hacor crossing runs gives the
+tables, and the detector's release of por_n at the kit's skewed corners
+sf and fs (VDDL = 1.05 V to 1.51 V).
 
 ### 2.3 Test register flow and clock buffer
 
