@@ -234,6 +234,20 @@ VDDL current (uA)               1.36      1.12      1.64      extracted
 Output (mV)                     0.00      0.00      0.00      extracted
 ==============================  ========  ========  ========  ==========
 
+4.4 Crossings
+-------------
+
+The ranges of the specification also allow crossings of process, supply,
+temperature and passives that the three corners do not reach. The
+shortest bench of each block, both noise benches and the clamp were run
+once at seven such crossings outside CI (the note Hacor crossing runs,
+section 3). Every row was met there except the clamp's level. The worst
+noise was 62.2 uVrms in range 3 and 97.9 uVrms in range 5, at ff, 85 C,
+VDDH 4.5 V with high resistors. The clamp held 4.41 V at ss, 0 C,
+VDDH 5.5 V and 4.44 V at ss, 0 C, 4.5 V with low resistors, and it
+clamps at 3.99 V at ff, 85 C, 5.5 V and 3.94 V at ff, 85 C, 4.5 V, both
+with high resistors, where the range-5 output cannot reach 4.0 V.
+
 4.5 Curves
 ----------
 
