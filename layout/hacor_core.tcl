@@ -281,20 +281,9 @@ foreach {name kind w l nf x y} $devices {
 }
 
 # The kit's generator limits a MIM to 30 um on a side by default. Neither
-# sign-off deck has such a limit, so the limit is raised to draw Cc whole.
-lassign $cap name w l x y
-box values 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l wmax $w lmax $l
-set def [instance list celldef $name]
-select cell $name
-delete
-getcell $def child 0 0 parent [grid $x]um [grid $y]um
-identify $name
-select clear
-set capleft [expr {$x - $w / 2.0 - 0.93}]
-
-# CVG is 40 um tall, so its generator limit is raised too
-foreach {name w l x y} $clampcaps {
+# sign-off deck has such a limit, so the limit is raised to draw Cc and
+# CVG whole.
+proc mimcap {name w l x y} {
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l wmax $w lmax $l
     set def [instance list celldef $name]
@@ -303,6 +292,14 @@ foreach {name w l x y} $clampcaps {
     getcell $def child 0 0 parent [grid $x]um [grid $y]um
     identify $name
     select clear
+}
+
+lassign $cap name w l x y
+mimcap $name $w $l $x $y
+set capleft [expr {$x - $w / 2.0 - 0.93}]
+
+foreach {name w l x y} $clampcaps {
+    mimcap $name $w $l $x $y
     set mim($name) [dict create w $w l $l x $x y $y]
 }
 
