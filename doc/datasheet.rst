@@ -206,16 +206,17 @@ The host must load 1110 again after it.
 The offset is not trimmed and has no limit. Its figures over 30
 fixed-seed mismatch samples at each corner are listed in the following
 table, referred to the input. They come from ``make offset JOBS=7``,
-run outside CI on 2026-12-25 on the same circuit (extracted core), and
-are recorded with their split among the devices in the note Hacor
-offset, section 3. The output offset is three times the input figure.
+run outside CI on 2026-12-25 on the sources of the CI run of section 8
+(extracted core and divider, range 3), and are recorded with their split
+among the devices in the note Hacor offset, section 3. The output offset
+is three times the input figure in range 3 and five times in range 5.
 
 =======  ================  ===================  ===================  ======================
 Corner   Offset mean (mV)  Offset 3 sigma (mV)  Gain error mean (%)  Gain error 3 sigma (%)
 =======  ================  ===================  ===================  ======================
-tt       -0.45             7.94                 0.008                0.190
-ss_cold  -0.43             7.93                 0.008                0.189
-ff_hot   -0.76             7.95                 0.008                0.190
+tt       0.15              8.46                 0.006                0.156
+ss_cold  0.16              8.49                 0.005                0.161
+ff_hot   -0.16             8.39                 0.006                0.156
 =======  ================  ===================  ===================  ======================
 
 4.3 Power-down
@@ -356,7 +357,7 @@ source's own current.
 Code    Wait   Tester applies                Tester measures       Expected
 ======  =====  ============================  ====================  ==============================
 0000    10 us  in at 0.17 V, 0.75 V, 1.33 V  out at each level     3 x in within 35 mV
-1110    10 us  in at 0.17 V, 0.5 V, 0.8 V    out at each level     5 x in within 55 mV
+1110    10 us  in at 0.17 V, 0.5 V, 0.8 V    out at each level     5 x in within 60 mV
 0101    5 us   in at 0.75 V, atest at 1.0 V  current out of atest  0.74 uA to 1.60 uA (1.02 typ.)
 0110    5 us   in at 1.33 V, atest at 1.0 V  current out of atest  1.13 uA to 2.66 uA (1.68 typ.)
 1001    10 us  in at 0.75 V                  out                   below 50 mV
@@ -364,8 +365,8 @@ pd = 1  10 us  in at 0.75 V, any code        out                   below 50 mV
 ======  =====  ============================  ====================  ==============================
 
 In range 3 the output band is three times the input offset's 3 sigma
-(about 24 mV) with the gain error's 3 sigma at 4.0 V (about 8 mV). In
-range 5 it is five times the input offset's 3 sigma (about 40 mV) with
+(about 25 mV) with the gain error's 3 sigma at 4.0 V (about 7 mV). In
+range 5 it is five times the input offset's 3 sigma (about 42 mV) with
 the divider's 3 sigma of 0.36 % at 4.0 V (about 14 mV). The offset was
 recorded in range 3 only, and the range-5 band assumes the same input
 offset, since the divider's switches carry no current. In power-down

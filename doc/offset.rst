@@ -35,10 +35,10 @@ They are printed and gate nothing.
 
 The mean and 3 sigma of each corner's 30 samples are listed in the
 following table, beside the run without mismatch. They come from
-``make offset JOBS=7`` run on 2026-12-25 on the sources with the clamp
-MX and the copy's replica MQF. The mismatch runs simulate the extracted
-core between the schematics of the other blocks and the synthesised
-register as transistors. The runs without mismatch are those of the
+``make offset JOBS=7`` run on 2026-12-25 on the sources of the CI run of
+commit 4d39acb (range 3). The mismatch runs simulate the extracted core
+and divider between the schematics of the other blocks and the
+synthesised register as transistors. The runs without mismatch are those of the
 offset_share bench's pass (section 4) and use the schematic of every
 block. Every sample passed its state check.
 
@@ -46,13 +46,16 @@ block. Every sample passed its state check.
 Corner    Offset mean     Offset 3 sigma   Offset without   Gain error mean   Gain error
           (mV, input)     (mV, input)      mismatch (mV)    (%)               3 sigma (%)
 ========  ==============  ===============  ===============  ================  =================
-tt        -0.45           7.94             -0.13            0.008             0.190
-ss_cold   -0.43           7.93             -0.12            0.008             0.189
-ff_hot    -0.76           7.95             -0.44            0.008             0.190
+tt        0.15            8.46             -0.13            0.006             0.156
+ss_cold   0.16            8.49             -0.12            0.005             0.161
+ff_hot    -0.16           8.39             -0.44            0.006             0.156
 ========  ==============  ===============  ===============  ================  =================
 
-The sigma of the offset is 2.65 mV at each corner, or about 8 mV at the
-output. Before the clamp MX was added, the same bench gave a mean of
+The sigma of the offset is 2.80 mV to 2.83 mV, or about 8.5 mV at the
+output. The same bench gave 2.65 mV on the sources before the range-5
+clamp and the new divider. ngspice draws the samples in device order,
+so a new device list draws every sample anew, and a change of 6 % is
+within the spread of a sigma taken from 30 samples (about 13 %). Before the clamp MX was added, the same bench gave a mean of
 -1.32 mV at ff_hot, where MC2's impact-ionisation current added a
 systematic part.
 
@@ -80,11 +83,12 @@ output stage (2)    1.16, 1.10                      below 0.001   below 0.001
 ==================  ==============  ==============  ============  ==============
 
 The shares add up to 2.50 mV (2.46 mV at ss_cold, 2.49 mV at ff_hot),
-against the 2.65 mV of the 30 samples. The input pair leads with about 60 %
+against the 2.80 mV to 2.83 mV of the 30 samples. The input pair leads with about 60 %
 of the variance, then the mirror load (27 %) and the fold sinks (12 %).
 Lower offset would need a larger pair first, then a longer mirror load.
 
-The divider's 200 kOhm and 100 kOhm legs are four and two res_high_po
-units of 1.41/215. The kit's sigma of 2.06 % um over the square root of
-W L gives 0.12 % for each unit and about 0.068 % for the gain, which
-is close to the 0.063 % of the samples.
+In range 3 the divider's 200 kOhm and 100 kOhm legs are ten and five
+res_high_po units of 1.41/86. The kit's sigma of 2.06 % um over the
+square root of W L gives 0.19 % for each unit and about 0.068 % for the
+gain, against 0.052 % to 0.054 % in these samples and 0.073 % in the
+fb_ratio bench's 30 samples of the drawn divider.

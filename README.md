@@ -155,15 +155,16 @@ core gained the range-5 clamp beside its output stage.
 ### 2.2 Offset, supply and crossings
 
 The offset is untrimmed and bound by no row. `make offset JOBS=7`, run
-outside CI on 2026-12-25 on the same circuit (extracted core), gave the
-figures in the following table over 30 fixed-seed mismatch samples at
-each corner. The note Hacor offset (section 3) splits it among the devices.
+outside CI on 2026-12-25 on the sources of the CI run (extracted core
+and divider, range 3), gave the figures in the following table over 30
+fixed-seed mismatch samples at each corner. The note Hacor offset
+(section 3) splits it among the devices.
 
 | Corner | Offset mean (mV, input) | Offset 3 sigma (mV, input) | Gain error mean (%) | Gain error 3 sigma (%) |
 |---|---|---|---|---|
-| tt | -0.45 | 7.94 | 0.008 | 0.190 |
-| ss_cold | -0.43 | 7.93 | 0.008 | 0.189 |
-| ff_hot | -0.76 | 7.95 | 0.008 | 0.190 |
+| tt | 0.15 | 8.46 | 0.006 | 0.156 |
+| ss_cold | 0.16 | 8.49 | 0.005 | 0.161 |
+| ff_hot | -0.16 | 8.39 | 0.006 | 0.156 |
 
 The supply rejection at 1 kHz is 77 dB, 77 dB and 71 dB at tt, ss_cold
 and ff_hot (supply bench of the CI run). `make crossings JOBS=7`, run
