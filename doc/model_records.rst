@@ -189,8 +189,9 @@ ff_hot    5       1.6071      1.6402            -2.02
 Icarus Verilog 13.0 and under Verilator 5.046 (``--binary --timing``)
 with the tt defaults. Run once on the sources of commit 4d39acb, both
 gave 1.7593 us in range 3 and 2.2641 us in range 5. Verilator 5.046
-lost the updates that $dist_normal makes to a seed variable initialised in its declaration, which put range 5 2 % off,
-so the model sets the seed in an initial block.
+lost the updates that $dist_normal makes to a seed variable initialised
+in its declaration, which put range 5 2 % off, so the model sets the
+seed in an initial block.
 
 The planted fault cc_mirror_side (``tests/cases/cc_mirror_side.patch``)
 returns Cc to the cascode source on the mirror side of the fold, in the
