@@ -394,3 +394,21 @@ The first drawing of the clamp placed CSS too close to unrelated metal3,
 which Magic's full rules reported as capm.11 and capm.2b errors. CSS and
 the diode MCI were moved apart, and DRC and LVS of hacor_core are clean
 in the CI run of 4d39acb.
+
+25. CI over its 30 minutes again
+================================
+
+With the range-5 benches in place, the whole CI on commit 4d39acb took
+26.2 minutes on 8 cores, and the same circuits on commit cca57d8 took
+34.6 minutes. Each bench's CPU time rose by about half between the two
+runs, the readout's 90 samples from about 68 to 105 CPU-minutes, so the
+machine was slower in the second run. The new top_r5 and vddl_off runs
+load their codes through the register and need the readout's
+tolerances, which costs about 75 s a run (about 5 minutes of CPU a
+corner set, and again in the ls_forced_low fault). A first sampled
+readout of the copy's own blocks (hacor_bias, two hacor_ls and
+hacor_tsw, with en and the shifters' inputs driven from sources) did not
+settle as the whole top does: its atest current was still moving 20 us
+after the switch closed, while the reference-branch current had
+settled. It was not kept, and the cause was not found. The readout
+samples remain the cost, and the time is listed in signoff/pending.

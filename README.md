@@ -58,7 +58,11 @@ run` on `signoff/hacor_core.toml`, `signoff/hacor_fb.toml` and
 `signoff/hacor.toml`) in a fresh clone of commit 4d39acb with an empty
 HOME on 2026-12-25. It took 26.2 minutes on 8 cores and passed 158
 pytest tests. All three configurations ended `SIGNOFF PASS`, and the five
-planted faults were caught (section 2.4). The core and the feedback
+planted faults were caught (section 2.4). A second whole run, on commit
+cca57d8 after two procedures of the core's layout script were shared
+(the GDS came out identical) and the documents were written, gave the
+same figure in every row and caught the same faults, but took 34.6
+minutes, over the 30 minutes that CI aims at (signoff/pending, ci_time). The core and the feedback
 divider are drawn, and every analog bench simulates their netlists
 extracted from the layouts. The reference, the test switches, the level
 shifters and the detector are still their schematics, and the register
