@@ -404,8 +404,9 @@ With the range-5 benches in place, the whole CI on commit 4d39acb took
 runs, the readout's 90 samples from about 68 to 105 CPU-minutes, so the
 machine was slower in the second run. The new top_r5 and vddl_off runs
 load their codes through the register and need the readout's
-tolerances, which costs about 75 s a run (about 5 minutes of CPU a
-corner set, and again in the ls_forced_low fault). A first sampled
+tolerances, which cost 130 s to 240 s a run in the two CI runs (6.5 to
+11 CPU-minutes for each of the two benches over the three corners, and
+vddl_off's again in the ls_forced_low fault). A first sampled
 readout of the copy's own blocks (hacor_bias, two hacor_ls and
 hacor_tsw, with en and the shifters' inputs driven from sources) did not
 settle as the whole top does: its atest current was still moving 20 us
