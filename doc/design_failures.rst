@@ -338,8 +338,9 @@ now W/L = 10/2 (about 1.3 kOhm on), and the range-3 noise run gives
 =============================================================
 
 The first range-5 noise deck was the whole-top noise deck with the code
-register's outputs set to 1110 by .nodeset. Its operating point came out
-in range 3 (g5 at 10 nV) and the state check voided the run. Setting the
+register's outputs set to 1110 by .nodeset. In ``signoff sim
+signoff/hacor.toml noise --corner tt --schematic`` its operating point
+came out in range 3 (g5 at 10 nV) and the state check voided the run. Setting the
 flip-flops' slave latch nodes as well, by their instance names in the
 synthesised netlist, gave the same result. Each flip-flop's output is an
 inverter after the latch, so a .nodeset on it does not steer the latch,
