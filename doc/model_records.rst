@@ -107,9 +107,8 @@ transistors at the same corner. Both outputs are measured by
 --final 2e-6 --vector out``, and the figure of the row model_settling is
 100 (t_model - t_transistor) / t_transistor, with t the worse edge. In
 range 5 the model loads 1110 and takes a DAC step from 0.17 V to 0.8 V
-and back, and the transistors take the same step in the range-5 step
-bench's own deck (``benches/step_r5.sp``, the analog path with g5 high),
-which gives
+and back, and the transistors take the same step on the analog path
+(reference, core, divider and load with g5 high), which gives
 settle5_error_pct for the row model_settling_r5. An
 edge that never settles counts as the whole 20 us window instead of
 voiding the run (case R2 of the Hacor design review record). A failed
