@@ -21,7 +21,7 @@ from measure.settle import measure as settle_figures  # noqa: E402
 from readout_iq import cards  # noqa: E402
 
 BLOCKS = Path("benches/model_blocks.sp")
-STEPS = {3: Path("benches/step.sp"), 5: Path("benches/step_r5.sp")}
+STEP = Path("benches/step.sp")
 TESTBENCH = "hacor_model_step"
 SOURCES = [Path("model/hacor_model_step.sv"), Path("model/hacor_model.sv"), Path("rtl/hacor_test.sv")]
 
@@ -355,16 +355,12 @@ def model_steps(folder, parameters):
     return results
 
 
-def transistor_steps(folder, header, netlist):
-    """Settling figures and notes of the transistors' step bench of each range."""
-    results = {}
-    for number, path in STEPS.items():
-        name = path.stem
-        log = ngspice(deck_for((ROOT / path).read_text(), header, netlist, ROOT), folder, name)
-        if values(log, ["state_ok"])["state_ok"] != 1:
-            raise BenchError(f"the {name} run is not in its running state (en, selects, g5 or the reference current)")
-        results[number] = settle(folder / ("step.dat" if number == 3 else f"step{number}.dat"))
-    return results
+def transistor_step(folder, header, netlist):
+    deck = deck_for((ROOT / STEP).read_text(), header, netlist, ROOT)
+    log = ngspice(deck, folder, "step")
+    if values(log, ["state_ok"])["state_ok"] != 1:
+        raise BenchError("the step run is not in its running state (en, selects or the reference current)")
+    return settle(folder / "step.dat")
 
 
 def comparison(model, transistors):
@@ -405,7 +401,7 @@ def main():
         if not all(math.isfinite(value) for value in parameters.values()):
             raise BenchError(f"a model parameter is not finite: {parameters}")
         model = model_steps(folder, parameters)
-        transistors = transistor_steps(folder, header, netlist)
+        transistors = {3: transistor_step(folder, header, netlist), 5: settle(folder / "step5.dat")}
         step_figures, notes = comparison(model, transistors)
     except (BenchError, MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)

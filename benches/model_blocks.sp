@@ -5,7 +5,8 @@
 * the loop bench. Sign-off runs this deck through benches/model.py, which
 * writes the device sums in place of the line "* device sums", because the
 * extracted core's devices are numbered anew at each extraction. The
-* divider's ratio is read in both ranges.
+* divider's ratio is read in both ranges, and the same path then takes the
+* range-5 step (DAC 0.17 V to 0.8 V at 20 us and back at 40 us).
 * ---------------------------------------------------------------------------
 
 * supplies and controls
@@ -19,8 +20,9 @@ vg5b   g5b_s 0 {vdd}
 rg5    g5_s  g5  1k
 rg5b   g5b_s g5b 1k
 
-* DAC at mid-scale through its 10 kOhm source
-vdac   dac 0 dc 0.75 ac 1
+* DAC through its 10 kOhm source: mid-scale for the operating points, the
+* range-5 step with 20 ns edges for the transient
+vdac   dac 0 dc 0.75 ac 1 pwl(0 0.17 20u 0.17 20.02u 0.8 40u 0.8 40.02u 0.17)
 rdac   dac in 10k
 
 * analog path
@@ -109,6 +111,36 @@ noise v(y) vdac dec 20 100 100k
 setplot previous
 let density = onoise_spectrum
 wrdata noise.dat density
+
+* range-5 step
+alter vg5 dc = $vhigh
+alter vg5b dc = 0
+save v(y) v(en) v(g5) v(g5b) v(vddh) @m.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id]
+tran 10n 60u 0 20n
+let iref5 = abs(@m.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id])
+meas tran vh5 find v(vddh) at=19u
+meas tran en5_min min v(en) from=15u to=60u
+meas tran g5_min min v(g5) from=15u to=60u
+meas tran g5b_max max v(g5b) from=15u to=60u
+meas tran iref5_min min iref5 from=15u to=60u
+meas tran iref5_max max iref5 from=15u to=60u
+if en5_min < 0.9*vh5
+  set state_bad
+end
+if g5_min < 0.9*vh5
+  set state_bad
+end
+if g5b_max > 0.1*vh5
+  set state_bad
+end
+if iref5_min < 4e-6
+  set state_bad
+end
+if iref5_max > 25e-6
+  set state_bad
+end
+let out = v(y)
+wrdata step5.dat out
 
 if $?state_bad
   echo "state_ok = 0"

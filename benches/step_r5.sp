@@ -1,9 +1,8 @@
 * step_r5.sp   0.85 V to 4.0 V output step and back in range 5
 * ---------------------------------------------------------------------------
 * The analog path in range 5, en and g5 driven through 1 kOhm. The DAC steps
-* from 0.17 V to 0.8 V at 20 us and back at 40 us, with 20 ns edges through
+* from 0.17 V to 0.8 V at 10 us and back at 30 us, with 20 ns edges through
 * its 10 kOhm source, and the settling measurement reads both 20 us segments.
-* The model bench runs this deck too, against the model's range-5 step.
 * ---------------------------------------------------------------------------
 .include ../spice/hacor.spice
 .param vddl=1.8
@@ -20,7 +19,7 @@ rg5    g5_s  g5  1k
 rg5b   g5b_s g5b 1k
 
 * DAC through 10 kOhm with 20 ns edges
-vdac   dac 0 pwl(0 0.17 20u 0.17 20.02u 0.8 40u 0.8 40.02u 0.17)
+vdac   dac 0 pwl(0 0.17 10u 0.17 10.02u 0.8 30u 0.8 30.02u 0.17)
 rdac   dac in 10k
 
 * analog path, with the top level's estimated loads
@@ -40,14 +39,14 @@ rload  out 0 200k
 set wr_singlescale
 set wr_vecnames
 save v(out) v(vddh) v(en) v(g5) @m.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id]
-tran 10n 60u 0 20n
+tran 10n 50u 0 20n
 let iref = abs(@m.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id])
-meas tran vh find v(vddh) at=19u
-meas tran en_min min v(en) from=0 to=60u
-meas tran g5_min min v(g5) from=0 to=60u
-meas tran iref_min min iref from=0 to=60u
-meas tran iref_max max iref from=0 to=60u
-meas tran out_low find v(out) at=19.9u
+meas tran vh find v(vddh) at=9u
+meas tran en_min min v(en) from=0 to=50u
+meas tran g5_min min v(g5) from=0 to=50u
+meas tran iref_min min iref from=0 to=50u
+meas tran iref_max max iref from=0 to=50u
+meas tran out_low find v(out) at=9.9u
 if en_min < 0.9*vh
   set state_bad
 end
@@ -64,10 +63,10 @@ if abs(out_low - 0.85) > 0.05
   set state_bad
 end
 let out = v(out)
-wrdata step5.dat out
+wrdata step.dat out
 if $?state_bad
   echo "state_ok = 0"
-  shell rm -f step5.dat
+  shell rm -f step.dat
 else
   echo "state_ok = 1"
 end

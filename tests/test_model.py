@@ -77,7 +77,7 @@ def test_deck_gets_the_corner_and_the_sums():
 
 
 def test_step_deck_is_run_with_one_thread():
-    deck = model.deck_for((ROOT / model.STEPS[3]).read_text(), "/h.spice", "/n.spice", ROOT)
+    deck = model.deck_for((ROOT / model.STEP).read_text(), "/h.spice", "/n.spice", ROOT)
     assert f".include {ROOT}/spice/hacor.spice" in deck
     assert "\n.control\nset num_threads=1\n" in deck
 
