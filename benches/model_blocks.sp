@@ -6,7 +6,10 @@
 * writes the device sums in place of the line "* device sums", because the
 * extracted core's devices are numbered anew at each extraction. The
 * divider's ratio is read in both ranges, and the same path then takes the
-* range-5 step (DAC 0.17 V to 0.8 V at 20 us and back at 40 us).
+* range-5 step (DAC 0.17 V to 0.8 V at 20 us and back at 40 us). The
+* step_r5 deck is not used for it, because that deck voids a run whose
+* output is off its starting level, and an output that oscillates (the
+* Cc fault) must still give the model row its whole window.
 * ---------------------------------------------------------------------------
 
 * supplies and controls
