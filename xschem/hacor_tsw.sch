@@ -53,11 +53,3 @@ C {lab_pin.sym} 1620 -70 0 1 {name=l20 lab=vss}
 T {2/1 diode: dump sits at 0.76 to 1.0 V,
 near atest, so a code change moves
 the source node by 0.17 V at most} 1770 -120 0 0 0.2 0.2 {}
-C {capa.sym} 1600 -300 0 0 {name=Cw1 value=5f}
-C {lab_pin.sym} 1600 -330 0 1 {name=l21 lab=atest}
-C {lab_pin.sym} 1600 -270 0 1 {name=l22 lab=vss}
-C {capa.sym} 1700 -300 0 0 {name=Cw2 value=3f}
-C {lab_pin.sym} 1700 -330 0 1 {name=l23 lab=dump}
-C {lab_pin.sym} 1700 -270 0 1 {name=l24 lab=vss}
-T {wire loads, estimated: atest runs
-to the pad, dump joins both readouts} 1770 -320 0 0 0.2 0.2 {}
