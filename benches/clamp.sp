@@ -32,16 +32,20 @@ cload  out 0 10p
 rload  out 0 200k
 
 .control
+set iref_devices = ( `python3 $ROOT/benches/branch.py reference xbias cells.spice` )
 set wr_singlescale
 set wr_vecnames
-save v(out) v(vddh) v(en) v(g5) v(g5b) @m.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id]
+save v(out) v(vddh) v(en) v(g5) v(g5b) $iref_devices
 
 * The second segment runs 12 us, so that a release of up to 10 us still
 * leaves the measurement its 2 us final window.
 tran 5n 18u 0 5n
 
 * state: reference running, enabled, range 5
-let iref = abs(@m.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id])
+let iref = 0*time
+foreach device $iref_devices
+  let iref = iref + abs($device)
+end
 meas tran vh find v(vddh) at=1u
 meas tran en_min min v(en) from=0 to=18u
 meas tran g5_min min v(g5) from=0 to=18u

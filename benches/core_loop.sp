@@ -42,10 +42,14 @@ vinj   y x dc 0 ac 1
 iinj   0 x dc 0 ac 0
 
 .control
+set iref_devices = ( `python3 $ROOT/benches/branch.py reference xbias cells.spice $ROOT/build/xschem/subckt/hacor_bias.spice` )
 set wr_singlescale
 set wr_vecnames
 op
-let iref_op = abs(@m.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id])
+let iref_op = 0
+foreach device $iref_devices
+  let iref_op = iref_op + abs($device)
+end
 print iref_op v(en) v(y)
 if iref_op < 4e-6
   set state_bad

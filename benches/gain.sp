@@ -43,6 +43,7 @@ cac    acin inm 1
 vac    acin 0 dc 0 ac 1
 
 .control
+set iref_devices = ( `python3 $ROOT/benches/branch.py reference xbias cells.spice` )
 set wr_singlescale
 let gains = vector(3)
 let ok = 1
@@ -50,7 +51,10 @@ let k = 0
 foreach level 0.16667 0.75 1.33333
   alter vdac dc = $level
   op
-  let iref_op = abs(@m.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id])
+  let iref_op = 0
+  foreach device $iref_devices
+    let iref_op = iref_op + abs($device)
+  end
   if iref_op < 4e-6
     let ok = 0
   end

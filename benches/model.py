@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from measure import MeasureError, wrdata  # noqa: E402
 from measure.noise import band_power  # noqa: E402
 from measure.settle import measure as settle_figures  # noqa: E402
-from readout_iq import cards  # noqa: E402
+from branch import cards  # noqa: E402
 
 BLOCKS = Path("benches/model_blocks.sp")
 STEP = Path("benches/step.sp")
@@ -145,6 +145,7 @@ VALUE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
 def deck_for(text, header, netlist, root, sums=None):
     """A deck with the corner's files included and, where given, the device sums written in."""
     text = re.sub(r"(?m)^\.include \.\./", f".include {root}/", text)
+    text = text.replace("$ROOT", str(root))
     if sums is not None:
         if text.count(f"\n{MARKER}\n") != 1:
             raise BenchError(f"the deck no longer holds the line {MARKER!r} once")

@@ -45,13 +45,17 @@ rload  y 0 200k
 vsense y x 0
 
 .control
+set iref_devices = ( `python3 $ROOT/benches/branch.py reference xbias cells.spice` )
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
 * operating point
 op
-let iref = abs(@m.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id])
+let iref = 0
+foreach device $iref_devices
+  let iref = iref + abs($device)
+end
 if iref < 4e-6
   set state_bad
 end
@@ -118,9 +122,12 @@ wrdata noise.dat density
 * range-5 step
 alter vg5 dc = $vhigh
 alter vg5b dc = 0
-save v(y) v(en) v(g5) v(g5b) v(vddh) @m.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id]
+save v(y) v(en) v(g5) v(g5b) v(vddh) $iref_devices
 tran 10n 60u 0 20n
-let iref5 = abs(@m.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id])
+let iref5 = 0*time
+foreach device $iref_devices
+  let iref5 = iref5 + abs($device)
+end
 meas tran vh5 find v(vddh) at=19u
 meas tran en5_min min v(en) from=15u to=60u
 meas tran g5_min min v(g5) from=15u to=60u

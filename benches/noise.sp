@@ -35,10 +35,14 @@ xdut   in out atest idle idle idle idle vddh vddl 0 hacor
 .nodeset v(xdut.xbias.nref)=1.0 v(xdut.xbias.pref)={vdd-1.9}
 
 .control
+set iref_devices = ( `python3 $ROOT/benches/branch.py reference xdut.xbias cells.spice` )
 set wr_singlescale
 set wr_vecnames
 op
-let iref_op = abs(@m.xdut.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id])
+let iref_op = 0
+foreach device $iref_devices
+  let iref_op = iref_op + abs($device)
+end
 print iref_op v(out) v(xdut.en) v(xdut.sel_iref) v(xdut.sel_iq)
 if iref_op < 4e-6
   set state_bad

@@ -36,10 +36,14 @@ cload  out 0 10p
 rload  out 0 200k
 
 .control
+set iref_devices = ( `python3 $ROOT/benches/branch.py reference xbias cells.spice` )
 set wr_singlescale
 set wr_vecnames
 op
-let iref_op = abs(@m.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id])
+let iref_op = 0
+foreach device $iref_devices
+  let iref_op = iref_op + abs($device)
+end
 print iref_op v(out) v(en) v(g5)
 if iref_op < 4e-6
   set state_bad

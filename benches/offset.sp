@@ -38,9 +38,13 @@ xdut   in out atest pd tck tdi tle vddh vddl 0 hacor
 .options reltol=1e-4 abstol=1e-14 chgtol=1e-16
 
 .control
-save v(out) v(vddh) v(xdut.en) v(xdut.sel_iref) v(xdut.sel_iq) @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id]
+set iref_devices = ( `python3 $ROOT/benches/branch.py reference xdut.xbias cells.spice` )
+save v(out) v(vddh) v(xdut.en) v(xdut.sel_iref) v(xdut.sel_iq) $iref_devices
 tran 10n 50u 0 50n
-let iref = abs(@m.xdut.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id])
+let iref = 0*time
+foreach device $iref_devices
+  let iref = iref + abs($device)
+end
 meas tran vh find v(vddh) at=25u
 meas tran out_low avg v(out) from=29u to=30u
 meas tran out_mid avg v(out) from=39u to=40u

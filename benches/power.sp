@@ -31,9 +31,13 @@ rload  out 0 200k
 xdut   in out atest pd tck tdi tle vddh vddl 0 hacor
 
 .control
-save v(out) v(vddh) v(vddl) i(vddh) i(vddl) v(xdut.en) v(xdut.sel_iref) v(xdut.sel_iq) @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id]
+set iref_devices = ( `python3 $ROOT/benches/branch.py reference xdut.xbias cells.spice` )
+save v(out) v(vddh) v(vddl) i(vddh) i(vddl) v(xdut.en) v(xdut.sel_iref) v(xdut.sel_iq) $iref_devices
 tran 10n 40u 0 50n
-let iref = abs(@m.xdut.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id])
+let iref = 0*time
+foreach device $iref_devices
+  let iref = iref + abs($device)
+end
 meas tran vh find v(vddh) at=30u
 meas tran vl find v(vddl) at=30u
 meas tran ih avg i(vddh) from=30u to=40u

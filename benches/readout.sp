@@ -1,61 +1,58 @@
-* readout.sp   reference-current readout on atest
+* readout.sp   reference-current readout of the copy's own blocks
 * ---------------------------------------------------------------------------
-* Code 0101 is shifted in on tck after power-up. With atest held at 1.0 V
-* the current out of atest is compared with one tenth of the drain current
-* of the reference-branch transistor (xbias.xmp2), in the same run and
-* mismatch sample.
+* The reference, one level shifter and the test switches, without the core
+* and the register. Every device whose mismatch moves the copy is here:
+* the reference branch, the copy and its cascode, and the switches. en is
+* held at VDDH. sel_iref is raised through the level shifter from a
+* VDDL-level input, as the register does for code 0101, and iq100 gets an
+* ideal current in place of the core's output-current copy. The current out
+* of atest is compared with one tenth of the reference-branch current in
+* the same run and mismatch sample.
 * ---------------------------------------------------------------------------
-.include ../spice/hacor.spice
 .param vddl=1.8
 
 * supplies
 vddh   vddh 0 pwl(0 0 1u {vdd})
-vddl   vddl 0 pwl(0 0 0.2u 0 1.2u {vddl})
+vddl   vddl 0 {vddl}
 
-* tester pins through 1 kOhm with 5 ns edges: code 0101 at 4 us
-vpd    pd_s  0 0
-vtck   tck_s 0 pwl(0 0 4u 0 4.005u {vddl} 4.2u {vddl} 4.205u 0 4.4u 0 4.405u {vddl} 4.6u {vddl} 4.605u 0 4.8u 0 4.805u {vddl} 5u {vddl} 5.005u 0 5.2u 0 5.205u {vddl} 5.4u {vddl} 5.405u 0 5.6u 0 5.605u {vddl} 5.8u {vddl} 5.805u 0)
-vtdi   tdi_s 0 pwl(0 0 4.2u 0 4.205u {vddl} 4.6u {vddl} 4.605u 0 5u 0 5.005u {vddl} 5.4u {vddl} 5.405u 0)
-vtle   tle_s 0 pwl(0 0 5.4u 0 5.405u {vddl} 5.8u {vddl} 5.805u 0)
-rpd    pd_s  pd  1k
-rtck   tck_s tck 1k
-rtdi   tdi_s tdi 1k
-rtle   tle_s tle 1k
+* reference, always enabled
+venb   enb 0 0
+xbias  vddh 0 vddh enb vbp vbpc vbn vbnc iref10 hacor_bias
 
-* DAC through 10 kOhm
-vdac   dac 0 0.75
-rdac   dac in 10k
+* reference-readout select through the level shifter from 6 us
+vin    sel_l  0 pwl(0 0 6u 0 6.005u {vddl})
+vinb   selb_l 0 pwl(0 {vddl} 6u {vddl} 6.005u 0)
+vlost  lost   0 0
+xls    sel_l selb_l sel_iref sel_irefb lost vddh 0 hacor_ls
+
+* output-current readout off, its copy into the dump
+vsq    sel_iq  0 0
+vsqb   sel_iqb 0 pwl(0 0 1u {vdd})
+iq100  vddh iq100 1.5u
 
 * tester holds atest at 1.0 V and measures the current out of it
 vatest atest 0 1.0
-cload  out 0 10p
-rload  out 0 200k
 
-xdut   in out atest pd tck tdi tle vddh vddl 0 hacor
+xtsw   iref10 iq100 atest sel_iref sel_irefb sel_iq sel_iqb 0 hacor_tsw
 
-* The kit's flip-flops have no junction or wire capacitance, and at the
-* default tolerances a master latch can flip inside one step and store a
-* wrong bit with no warning. These tolerances with a 10 ns maximum step
-* loaded the code at tt, ss_cold and ff_hot and in 30 mismatch samples;
-* the default tolerances did not, and a 2 ns step took twice as long.
-* The state check still guards each run.
-.options reltol=1e-4 abstol=1e-14 chgtol=1e-16
+* Under the trapezoidal rule the current of vatest alternated from step to
+* step by up to 2 % about the switch's channel current and never settled.
+* Gear integration gives the channel current from 0.1 us after the switch.
+.options method=gear
 
 .control
-save v(out) v(vddh) i(vatest) v(xdut.en) v(xdut.sel_iref) v(xdut.sel_iq) @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id]
-tran 1n 9u 0 10n
-let iref = abs(@m.xdut.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id])
-let reference = abs(@m.xdut.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id])
-meas tran vh find v(vddh) at=8.5u
-meas tran en_end find v(xdut.en) at=8.5u
-meas tran sel_end find v(xdut.sel_iref) at=8.5u
-meas tran other_end find v(xdut.sel_iq) at=8.5u
-meas tran iref_end find iref at=8.5u
-meas tran atest_ua find i(vatest) at=8.5u
-meas tran reference_ua find reference at=8.5u
-if en_end < 0.9*vh
-  set state_bad
+set iref_devices = ( `python3 $ROOT/benches/branch.py reference xbias cells.spice` )
+save v(vddh) i(vatest) v(sel_iref) v(sel_irefb) $iref_devices
+tran 2n 8u 0 10n
+let iref = 0*time
+foreach device $iref_devices
+  let iref = iref + abs($device)
 end
+meas tran vh find v(vddh) at=7.5u
+meas tran sel_end find v(sel_iref) at=7.5u
+meas tran other_end find v(sel_irefb) at=7.5u
+meas tran iref_end find iref at=7.5u
+meas tran atest_ua find i(vatest) at=7.5u
 if sel_end < 0.9*vh
   set state_bad
 end
@@ -68,7 +65,7 @@ end
 if iref_end > 25e-6
   set state_bad
 end
-let iref_error_pct = (atest_ua/(reference_ua/10) - 1)*100
+let iref_error_pct = (atest_ua/(iref_end/10) - 1)*100
 if $?state_bad
   echo "state_ok = 0"
   echo "iref_error_pct = nan"

@@ -3,9 +3,7 @@
 * Code 0110 is shifted in on tck after power-up, with the output at 4.0 V
 * (DAC 1.33333 V), where the copy's Vsd is close to the output source's.
 * The current out of atest is compared with one hundredth of the drain
-* current of the output source (xcore.xmsrc) in the same run. Sign-off runs
-* this deck through benches/readout_iq.py, which sums the probe over the
-* output source's devices where the core is extracted.
+* current of the output source in the same run.
 * ---------------------------------------------------------------------------
 .include ../spice/hacor.spice
 .param vddl=1.8
@@ -44,10 +42,18 @@ xdut   in out atest pd tck tdi tle vddh vddl 0 hacor
 .options reltol=1e-4 abstol=1e-14 chgtol=1e-16
 
 .control
-save v(out) v(vddh) i(vatest) v(xdut.en) v(xdut.sel_iref) v(xdut.sel_iq) @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xcore.xmsrc.msky130_fd_pr__pfet_g5v0d10v5[id]
+set iref_devices = ( `python3 $ROOT/benches/branch.py reference xdut.xbias cells.spice` )
+set source_devices = ( `python3 $ROOT/benches/branch.py output xdut.xcore cells.spice` )
+save v(out) v(vddh) i(vatest) v(xdut.en) v(xdut.sel_iref) v(xdut.sel_iq) $iref_devices $source_devices
 tran 1n 9u 0 10n
-let iref = abs(@m.xdut.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id])
-let reference = abs(@m.xdut.xcore.xmsrc.msky130_fd_pr__pfet_g5v0d10v5[id])
+let iref = 0*time
+foreach device $iref_devices
+  let iref = iref + abs($device)
+end
+let reference = 0*time
+foreach device $source_devices
+  let reference = reference + abs($device)
+end
 meas tran vh find v(vddh) at=8.5u
 meas tran en_end find v(xdut.en) at=8.5u
 meas tran sel_end find v(xdut.sel_iq) at=8.5u

@@ -37,7 +37,9 @@ cload_h  out_h 0 10p
 rload_h  out_h 0 200k
 
 .control
-save v(out_l) v(out_h) v(vddh_l) v(vddl_h) v(xfirst_l.por_n) v(xfirst_h.por_n) v(xfirst_l.en) v(xfirst_h.en) v(xfirst_l.sel_iref) v(xfirst_h.sel_iref) v(xfirst_l.sel_iq) v(xfirst_h.sel_iq) @m.xfirst_l.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xfirst_h.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id]
+set iref_devices_l = ( `python3 $ROOT/benches/branch.py reference xfirst_l.xbias cells.spice` )
+set iref_devices_h = ( `python3 $ROOT/benches/branch.py reference xfirst_h.xbias cells.spice` )
+save v(out_l) v(out_h) v(vddh_l) v(vddl_h) v(xfirst_l.por_n) v(xfirst_h.por_n) v(xfirst_l.en) v(xfirst_h.en) v(xfirst_l.sel_iref) v(xfirst_h.sel_iref) v(xfirst_l.sel_iq) v(xfirst_h.sel_iq) $iref_devices_l $iref_devices_h
 tran 100n 1.06m 0 200n
 
 * supply levels at the edges of por_n and en
@@ -60,8 +62,16 @@ meas tran out_l find v(out_l) at=1.05m
 meas tran out_h find v(out_h) at=1.05m
 meas tran en_l find v(xfirst_l.en) at=1.05m
 meas tran en_h find v(xfirst_h.en) at=1.05m
-meas tran iref_l find @m.xfirst_l.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id] at=1.05m
-meas tran iref_h find @m.xfirst_h.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id] at=1.05m
+let ibranch_l = 0*time
+foreach device $iref_devices_l
+  let ibranch_l = ibranch_l + abs($device)
+end
+meas tran iref_l find ibranch_l at=1.05m
+let ibranch_h = 0*time
+foreach device $iref_devices_h
+  let ibranch_h = ibranch_h + abs($device)
+end
+meas tran iref_h find ibranch_h at=1.05m
 let iref_l = abs(iref_l)
 let iref_h = abs(iref_h)
 if sel_l > 0.1*vh

@@ -35,7 +35,9 @@ cload_b  out_b 0 10p
 rload_b  out_b 0 200k
 
 .control
-save v(out_a) v(out_b) v(vddh_a) v(xfirst_h.en) v(xfirst_l.en) v(xfirst_h.sel_iref) v(xfirst_l.sel_iref) v(xfirst_h.sel_iq) v(xfirst_l.sel_iq) @m.xfirst_h.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xfirst_l.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id]
+set iref_devices_h = ( `python3 $ROOT/benches/branch.py reference xfirst_h.xbias cells.spice` )
+set iref_devices_l = ( `python3 $ROOT/benches/branch.py reference xfirst_l.xbias cells.spice` )
+save v(out_a) v(out_b) v(vddh_a) v(xfirst_h.en) v(xfirst_l.en) v(xfirst_h.sel_iref) v(xfirst_l.sel_iref) v(xfirst_h.sel_iq) v(xfirst_l.sel_iq) $iref_devices_h $iref_devices_l
 tran 10n 40u 0 50n
 meas tran vh find v(vddh_a) at=39u
 meas tran out_h find v(out_a) at=39.5u
@@ -46,8 +48,16 @@ meas tran sel_h max v(xfirst_h.sel_iref) from=30u to=40u
 meas tran sel_l max v(xfirst_l.sel_iref) from=30u to=40u
 meas tran iq_h max v(xfirst_h.sel_iq) from=30u to=40u
 meas tran iq_l max v(xfirst_l.sel_iq) from=30u to=40u
-meas tran iref_h find @m.xfirst_h.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id] at=39.5u
-meas tran iref_l find @m.xfirst_l.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id] at=39.5u
+let ibranch_h = 0*time
+foreach device $iref_devices_h
+  let ibranch_h = ibranch_h + abs($device)
+end
+meas tran iref_h find ibranch_h at=39.5u
+let ibranch_l = 0*time
+foreach device $iref_devices_l
+  let ibranch_l = ibranch_l + abs($device)
+end
+meas tran iref_l find ibranch_l at=39.5u
 let iref_h = abs(iref_h)
 let iref_l = abs(iref_l)
 if en_h < 0.9*vh

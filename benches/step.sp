@@ -32,11 +32,15 @@ rload  out 0 200k
 xdut   in out atest pd tck tdi tle vddh vddl 0 hacor
 
 .control
+set iref_devices = ( `python3 $ROOT/benches/branch.py reference xdut.xbias cells.spice` )
 set wr_singlescale
 set wr_vecnames
-save v(out) v(vddh) v(xdut.en) v(xdut.sel_iref) v(xdut.sel_iq) @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id]
+save v(out) v(vddh) v(xdut.en) v(xdut.sel_iref) v(xdut.sel_iq) $iref_devices
 tran 10n 60u 0 20n
-let iref = abs(@m.xdut.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id])
+let iref = 0*time
+foreach device $iref_devices
+  let iref = iref + abs($device)
+end
 meas tran vh find v(vddh) at=19u
 meas tran en_min min v(xdut.en) from=15u to=60u
 meas tran sel_max max v(xdut.sel_iref) from=15u to=60u

@@ -36,11 +36,15 @@ cload  out 0 10p
 rload  out 0 200k
 
 .control
+set iref_devices = ( `python3 $ROOT/benches/branch.py reference xbias cells.spice` )
 set wr_singlescale
 set wr_vecnames
-save v(out) v(vddh) v(en) v(g5) @m.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id]
+save v(out) v(vddh) v(en) v(g5) $iref_devices
 tran 10n 50u 0 20n
-let iref = abs(@m.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id])
+let iref = 0*time
+foreach device $iref_devices
+  let iref = iref + abs($device)
+end
 meas tran vh find v(vddh) at=9u
 meas tran en_min min v(en) from=0 to=50u
 meas tran g5_min min v(g5) from=0 to=50u

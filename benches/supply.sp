@@ -37,9 +37,13 @@ xdut   in out atest pd idle idle idle vddh vddl 0 hacor
 .nodeset v(xdut.xbias.nref)=1.0 v(xdut.xbias.pref)={vdd-1.9}
 
 .control
-save v(out) v(vddh) v(xdut.en) v(xdut.sel_iref) v(xdut.sel_iq) @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id]
+set iref_devices = ( `python3 $ROOT/benches/branch.py reference xdut.xbias cells.spice` )
+save v(out) v(vddh) v(xdut.en) v(xdut.sel_iref) v(xdut.sel_iq) $iref_devices
 tran 10n 80u 0 50n
-let iref = abs(@m.xdut.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id])
+let iref = 0*time
+foreach device $iref_devices
+  let iref = iref + abs($device)
+end
 meas tran vh find v(vddh) at=79u
 meas tran out_low avg v(out) from=35u to=40u
 meas tran out_high avg v(out) from=75u to=80u
@@ -72,7 +76,10 @@ print out_low out_high shift_mv
 set shift_mv = "$&shift_mv"
 
 op
-let iref_op = abs(@m.xdut.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id])
+let iref_op = 0
+foreach device $iref_devices
+  let iref_op = iref_op + abs($device)
+end
 print iref_op v(out) v(xdut.en)
 if iref_op < 4e-6
   set state_bad

@@ -37,9 +37,13 @@ rload  out 0 200k
 xdut   in out atest pd tck tdi tle vddh vddl 0 hacor
 
 .control
-save v(out) v(dac) v(vddh) i(vddh) i(vddl) v(xdut.en) v(xdut.sel_iref) v(xdut.sel_iq) v(xdut.xcore.f1) @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id]
+set iref_devices = ( `python3 $ROOT/benches/branch.py reference xdut.xbias cells.spice` )
+save v(out) v(dac) v(vddh) i(vddh) i(vddl) v(xdut.en) v(xdut.sel_iref) v(xdut.sel_iq) v(xdut.xcore.f1) $iref_devices
 tran 10n 66u 0 50n
-let iref = abs(@m.xdut.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id])
+let iref = 0*time
+foreach device $iref_devices
+  let iref = iref + abs($device)
+end
 let error = abs(v(out) - 3*v(dac))
 
 meas tran err1 find error at=19.9u

@@ -43,11 +43,15 @@ xdut   in out atest pd tck tdi tle vddh vddl 0 hacor
 .options reltol=1e-4 abstol=1e-14 chgtol=1e-16
 
 .control
+set iref_devices = ( `python3 $ROOT/benches/branch.py reference xdut.xbias cells.spice` )
 set wr_singlescale
 set wr_vecnames
-save v(out) v(dac) v(vddh) v(xdut.en) v(xdut.g5) v(xdut.sel_iref) v(xdut.sel_iq) @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id]
+save v(out) v(dac) v(vddh) v(xdut.en) v(xdut.g5) v(xdut.sel_iref) v(xdut.sel_iq) $iref_devices
 tran 1n 59.6u 0 10n
-let iref = abs(@m.xdut.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id])
+let iref = 0*time
+foreach device $iref_devices
+  let iref = iref + abs($device)
+end
 let error = abs(v(out) - 5*v(dac))
 
 meas tran err1 find error at=14.9u

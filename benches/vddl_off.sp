@@ -40,7 +40,8 @@ xdut   in out atest pd tck tdi tle vddh vddl 0 hacor
 .options reltol=1e-4 abstol=1e-14 chgtol=1e-16
 
 .control
-save v(out) v(vddh) v(xdut.en) v(xdut.g5) v(xdut.lost) v(xdut.sel_iref) v(xdut.sel_iq) @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id]
+set iref_devices = ( `python3 $ROOT/benches/branch.py reference xdut.xbias cells.spice` )
+save v(out) v(vddh) v(xdut.en) v(xdut.g5) v(xdut.lost) v(xdut.sel_iref) v(xdut.sel_iq) $iref_devices
 tran 1n 105u 0 10n
 meas tran vh find v(vddh) at=20u
 meas tran out_off find v(out) at=20u
@@ -49,7 +50,11 @@ meas tran out_run find v(out) at=45u
 meas tran en_run find v(xdut.en) at=45u
 meas tran sel_run find v(xdut.sel_iref) at=45u
 meas tran iq_run find v(xdut.sel_iq) at=45u
-meas tran iref_run find @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id] at=45u
+let ibranch = 0*time
+foreach device $iref_devices
+  let ibranch = ibranch + abs($device)
+end
+meas tran iref_run find ibranch at=45u
 meas tran out_lost find v(out) at=61u
 meas tran en_lost find v(xdut.en) at=61u
 meas tran out_r5 find v(out) at=80u

@@ -19,21 +19,32 @@ C {opin.sym} -400 -220 0 0 {name=p7 lab=vbn}
 C {opin.sym} -400 -190 0 0 {name=p8 lab=vbnc}
 C {opin.sym} -400 -160 0 0 {name=p9 lab=iref10}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -300 0 0 {name=MP1 L=20 W=20 nf=10 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -300 0 0 {name=MP1A L=20 W=20 nf=10 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -20 -300 0 0 {name=l1 lab=pref}
 C {lab_pin.sym} 20 -330 0 1 {name=l2 lab=vddh}
-C {lab_pin.sym} 20 -270 0 1 {name=l3 lab=nref}
+C {lab_pin.sym} 20 -270 0 1 {name=l3 lab=p1m}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=vddh}
-T {Vov about 0.8 V (L = 20) keeps gm/Id near 2.4,
-so a finger's Vth mismatch moves the copy little} 60 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -200 0 0 {name=MP1B L=20 W=20 nf=10 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -20 -200 0 0 {name=l156 lab=pref}
+C {lab_pin.sym} 20 -230 0 1 {name=l157 lab=p1m}
+C {lab_pin.sym} 20 -170 0 1 {name=l158 lab=nref}
+C {lab_pin.sym} 20 -200 0 1 {name=l159 lab=vddh}
+T {every unit of this mirror is two L = 20 fingers in series,
+the longest the models allow: Vov about 1.1 V, and half the
+copy's Vth mismatch of a single finger} 60 -360 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -300 0 0 {name=MP2 L=20 W=20 nf=10 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -300 0 0 {name=MP2A L=20 W=20 nf=10 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 380 -300 0 0 {name=l5 lab=pref}
 C {lab_pin.sym} 420 -330 0 1 {name=l6 lab=vddh}
-C {lab_pin.sym} 420 -270 0 1 {name=l7 lab=pref}
+C {lab_pin.sym} 420 -270 0 1 {name=l7 lab=p2m}
 C {lab_pin.sym} 420 -300 0 1 {name=l8 lab=vddh}
-T {reference-branch transistor, 10 fingers of the
-copy's size; the readout bench probes its drain current} 460 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -200 0 0 {name=MP2B L=20 W=20 nf=10 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 380 -200 0 0 {name=l160 lab=pref}
+C {lab_pin.sym} 420 -230 0 1 {name=l161 lab=p2m}
+C {lab_pin.sym} 420 -170 0 1 {name=l162 lab=pref}
+C {lab_pin.sym} 420 -200 0 1 {name=l163 lab=vddh}
+T {reference branch, 10 units of the copy's size;
+the benches sum the drain current of MP2B} 460 -360 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -100 0 0 {name=MN1 L=4 W=20 nf=2 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -20 -100 0 0 {name=l9 lab=nref}
@@ -56,12 +67,20 @@ C {lab_pin.sym} 380 50 0 0 {name=l19 lab=vss}
 T {about 8.4 kOhm, sets 10 uA at tt;
 the current goes as 1/(mu R^2)} 460 30 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 200 0 0 {name=MR1 L=20 W=2 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 200 0 0 {name=MR1A L=20 W=2 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -20 200 0 0 {name=l20 lab=pref}
 C {lab_pin.sym} 20 170 0 1 {name=l21 lab=vddh}
-C {lab_pin.sym} 20 230 0 1 {name=l22 lab=rc}
+C {lab_pin.sym} 20 230 0 1 {name=l22 lab=r1m}
 C {lab_pin.sym} 20 200 0 1 {name=l23 lab=vddh}
-T {one finger of MP2, so I_REF / 10} 60 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 270 0 0 {name=MR1B L=20 W=2 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -20 270 0 0 {name=l164 lab=pref}
+C {lab_pin.sym} 20 240 0 1 {name=l165 lab=r1m}
+C {lab_pin.sym} 20 300 0 1 {name=l166 lab=rc}
+C {lab_pin.sym} 20 270 0 1 {name=l167 lab=vddh}
+T {one unit of MP2, so I_REF / 10. Copy error: about
+0.28 % sigma from this unit against 0.09 % from MP2's ten,
+plus 0.1 % to 0.3 % from the 0.1 V to 0.3 V more Vsd than MP2,
+less at ff_hot, and about 0.1 % of MR2's hole current} 60 170 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 350 0 0 {name=MR2 L=2 W=2 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -20 350 0 0 {name=l24 lab=nref}
@@ -146,12 +165,17 @@ C {lab_pin.sym} 2420 -100 0 1 {name=l71 lab=vss}
 T {2.5 uA} 2460 -130 0 0 0.2 0.2 {}
 
 T {distribution cascodes} 3000 -440 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 -300 0 0 {name=MPX L=20 W=2 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 -300 0 0 {name=MPXA L=20 W=2 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2980 -300 0 0 {name=l140 lab=pref}
 C {lab_pin.sym} 3020 -330 0 1 {name=l141 lab=vddh}
-C {lab_pin.sym} 3020 -270 0 1 {name=l142 lab=vcn}
+C {lab_pin.sym} 3020 -270 0 1 {name=l142 lab=pxm}
 C {lab_pin.sym} 3020 -300 0 1 {name=l143 lab=vddh}
-T {one finger of MP2: 1 uA} 3060 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 -200 0 0 {name=MPXB L=20 W=2 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2980 -200 0 0 {name=l168 lab=pref}
+C {lab_pin.sym} 3020 -230 0 1 {name=l169 lab=pxm}
+C {lab_pin.sym} 3020 -170 0 1 {name=l170 lab=vcn}
+C {lab_pin.sym} 3020 -200 0 1 {name=l171 lab=vddh}
+T {one unit of MP2: 1 uA} 3060 -330 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 -100 0 0 {name=MNX L=16 W=1 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2980 -100 0 0 {name=l144 lab=vcn}
