@@ -6,12 +6,17 @@ Hacor offset
 =========
 
 Hacor is not trimmed. Its offset comes from threshold mismatch in the
-folded cascode ahead of the output stage: the PMOS input pair (four
-20/2 devices in common centroid), the NMOS fold sinks (80/8) and the PMOS
+folded cascode ahead of the output stage: the PMOS input pair (four 20/2
+devices in common centroid), the NMOS fold sinks (80/8) and the PMOS
 mirror load (72/4). A sink or mirror device adds its threshold error in
-the ratio of its gm to the pair's. The closed-loop gain is set by the
-res_high_po divider, so its mismatch sets the gain error. The
-specification reports the offset and sets no limit on it.
+the ratio of its gm to the pair's. The fold sinks and the mirror load
+are each drawn as one row of eight fingers in the order A B B A A B B A,
+with a dummy at each end, so the centroids of each pair coincide as the
+input pair's do, and a linear process gradient across the core adds no
+offset. The kit's mismatch model draws no gradient, so the runs below
+cannot show this. The closed-loop gain is set by the res_high_po
+divider, so its mismatch sets the gain error. The specification reports
+the offset and sets no limit on it.
 
 2. Measurement
 ==============

@@ -10,24 +10,37 @@
 # so a new length of MC1 and MC2 needs only their row here, and their x
 # moved apart above L = 2 um.
 #
-# Matching:
-#   MN1 MN2            side by side in one substrate ring, gates joined
-#   MC1 MC2            side by side, gates joined
-#   MDA M1A .. MDB     one row A B B A, a dummy at each end, in a well ring
-#   MPC1 MPC2, MP1 MP2 side by side, gates joined
-#   MT1 MT2            side by side, t1 on one bar
-#   MX, MB1 .. MB3     clamp and its diode stack in the cascode ring, off the
-#                      matched rows; MQB beside the tail, off MSRC's row
-#   MQ                 one more finger at the end of MSRC's row
-#   MQF, MQS           replica that sets MQC's gate, beside out and the clamp
-#   MCL MCR            the range-5 clamp and its replica in one row, gates
-#                      joined; their reference stack MCD1 .. MCD3 in the ring
-#                      below, between the replica's sink and MCB, MCI
+# MN12 and MP12 are each one row of eight fingers, A B B A A B B A, with A
+# the fingers of MN1 or MP1 and B those of MN2 or MP2. LVS merges the
+# fingers of each device and drops the dummies, whose every terminal is on
+# a rail.
+#
+# Matching, with the distance between each group's centroids in um:
+#   MN1 MN2             0.0  interleaved in MN12, a dummy at each end (MDN1,
+#                            MDN2), in one substrate ring, gates joined
+#   MC1 MC2             6.0  side by side, gates joined
+#   MDA M1A .. MDB      0.0  one row A B B A, a dummy at each end, in a well
+#                            ring
+#   MPC1 MPC2           4.5  side by side, gates joined
+#   MP1 MP2             0.0  interleaved in MP12, a dummy at each end (MDP1,
+#                            MDP2), gates joined
+#   MT1 MT2             8.0  side by side, t1 on one bar
+#   MSRC MQ            68.0  MQ one more finger at the end of MSRC's row
+#   MQC MQF            56.1  MQF and MQS the replica that sets MQC's gate,
+#                            beside out and the clamp
+#   MCL MCR             9.2  the range-5 clamp and its replica in one row,
+#                            gates joined
+#
+# Off the matched rows: the clamp MX and its diode stack MB1 .. MB3 in the
+# cascode ring, MQB beside the tail, and the clamp's reference stack
+# MCD1 .. MCD3 in the ring below MCL, between the replica's sink and MCB,
+# MCI.
 
 #     name  kind     w      l   nf        x       y
 set devices {
-    MN1      n   20.0    8.0    4    20.00   16.00
-    MN2      n   20.0    8.0    4    58.00   16.00
+    MN12     n   20.0    8.0    8    35.95   16.00
+    MDN1     n   20.0    8.0    1    -2.05   16.00
+    MDN2     n   20.0    8.0    1    73.95   16.00
     MC1      n   15.0    1.0    2     8.00   39.20
     MC2      n   15.0    1.0    2    14.00   39.20
     MK2      n   10.0    0.5    1    26.00   36.70
@@ -49,9 +62,10 @@ set devices {
     MK1      p    0.5   20.0    1    62.00   53.95
     MT1      p    6.0    1.0    4     8.00   69.50
     MT2      p    6.0    1.0    4    16.00   69.50
-    MP1      p   18.0    4.0    4    46.00   75.50
-    MP2      p   18.0    4.0    4    65.00   75.50
-    MQB      p    1.2    1.0    4    31.50   68.00
+    MP12     p   18.0    4.0    8    51.45   75.50
+    MDP1     p   18.0    4.0    1    31.45   75.50
+    MDP2     p   18.0    4.0    1    71.45   75.50
+    MQB      p    1.2    1.0    4    24.00   68.00
     MSRC     p    1.2    1.0  100    68.00   88.30
     MQ       p    1.2    1.0    1   136.00   88.30
     MQC      p    1.2    1.0    1   139.50   88.30
@@ -208,9 +222,13 @@ proc bottom {name} { expr {[param $name y] - [param $name w] / 2.0} }
 proc top {name}    { expr {[param $name y] + [param $name w] / 2.0} }
 proc gatey {name}  { expr {[top $name] + [param $name contact]} }
 
-# columns of one parity: even (drains) or odd (sources)
+# columns of one parity, even (drains) or odd (sources), or a list of columns
 proc cols {name parity} {
     set list {}
+    if {$parity != "even" && $parity != "odd"} {
+        foreach k $parity { lappend list [col $name $k] }
+        return $list
+    }
     set start [expr {$parity == "even" ? 0 : 1}]
     for {set k $start} {$k <= [param $name nf]} {incr k 2} {
         lappend list [col $name $k]
@@ -249,6 +267,14 @@ proc colbar {name parity y} {
     foreach x $list { via1 $x $y }
     rect m2 [expr {[lindex $list 0] - 0.13}] [expr {$y - 0.18}] \
         [expr {[lindex $list end] + 0.13}] [expr {$y + 0.18}]
+}
+
+# dummy: sources and drains down to the strip at low, gate up to high
+proc dummy {name low high} {
+    coldown $name even $low
+    coldown $name odd $low
+    gatebar $name
+    vwire m1 [param $name x] [gatey $name] $high 0.23
 }
 
 # diodes in series: the first on a metal4 bus at height bus, the last to
@@ -331,11 +357,13 @@ htap n 71.6 75.3 142.3
 
 # substrate taps: a ring round the fold sinks and one round the cascodes,
 # which share the strip between them
-htap p  5.3  1.5  76.5
-htap p 28.6  1.5  76.5
+htap p  5.3 -8.1  80.0
+htap p 28.6 -8.1  80.0
 htap p 48.5  1.5  76.5
-vtap p  1.5  5.3  48.5
-vtap p 76.5  5.3  48.5
+vtap p -8.1  5.3  28.6
+vtap p 80.0  5.3  28.6
+vtap p  1.5 28.6  48.5
+vtap p 76.5 28.6  48.5
 
 # a ring round the clamp's NMOS, tied to the cascode ring along y = 48.5
 htap p 48.5 76.5  89.0
@@ -379,23 +407,29 @@ hwire m4 $bus(qg)   [col MQS 0] 77.6
 hwire m4 $bus(qgtop) 77.6 [param MQC x]
 
 # ---------------------------------------------------------------------------
-# Fold sinks: MN1 and MN2 side by side in one ring, gates joined
+# Fold sinks: MN1 and MN2 interleaved in MN12, gates joined
 # ---------------------------------------------------------------------------
 
-# MN1
-coldown MN1 odd 5.3
-colbar MN1 even [param MN1 y]
-up3 30.0 [param MN1 y] 2
-stub 30.0 [param MN1 y] $bus(f1)
+coldown MN12 odd 5.3
 
-# MN2
-coldown MN2 odd 5.3
-colbar MN2 even [param MN2 y]
-up3 42.0 [param MN2 y] 2
-stub 42.0 [param MN2 y] $bus(f2)
+# MN1: f1 on drain columns 0, 4 and 8
+set high [expr {[param MN12 y] + 3.0}]
+colbar MN12 {0 4 8} $high
+up3 30.0 $high 2
+stub 30.0 $high $bus(f1)
+
+# MN2: f2 on drain columns 2 and 6
+set low [expr {[param MN12 y] - 3.0}]
+colbar MN12 {2 6} $low
+up3 42.0 $low 2
+stub 42.0 $low $bus(f2)
 
 # vbn
-gatebar MN1 "" [expr {[col MN2 4] - 0.145}]
+gatebar MN12
+
+# dummies on vss
+dummy MDN1 5.3 28.6
+dummy MDN2 5.3 28.6
 
 # ---------------------------------------------------------------------------
 # Cascodes: MC1 and MC2 side by side, gates joined
@@ -526,8 +560,8 @@ up3 [col MPC1 0] $low 2
 stub [col MPC1 0] $low $bus(o1)
 via1 [col MPC1 1] $high
 up3 [col MPC1 1] $high 2
-vwire m3 [col MPC1 1] $high [expr {[param MP1 y] - 3.5}]
-via2 [col MPC1 1] [expr {[param MP1 y] - 3.5}]
+vwire m3 [col MPC1 1] $high [expr {[param MP12 y] - 3.5}]
+via2 [col MPC1 1] [expr {[param MP12 y] - 3.5}]
 
 # MPC2: drains d2 up to the mirror gates, source p2 to the drains of MP2
 colbar MPC2 even $low
@@ -537,8 +571,8 @@ via1 [col MPC2 1] $high
 up3 [col MPC2 1] $high 2
 stub [col MPC2 1] $high $bus(p2)
 hwire m4 $bus(p2) [col MPC2 1] 57.5
-stub 57.5 [expr {[param MP2 y] - 3.5}] $bus(p2)
-via2 57.5 [expr {[param MP2 y] - 3.5}]
+stub 57.5 [expr {[param MP12 y] + 3.5}] $bus(p2)
+via2 57.5 [expr {[param MP12 y] + 3.5}]
 
 # vbpc
 gatebar MPC1 "" [expr {[col MPC2 2] - 0.145}]
@@ -546,16 +580,20 @@ set stack [gatetab MPC1 41.5]
 stub 41.5 $stack $bus(vbpc)
 
 # ---------------------------------------------------------------------------
-# Mirror MP1 and MP2, side by side, gates joined on d2
+# Mirror MP1 and MP2 interleaved in MP12, gates joined on d2
 # ---------------------------------------------------------------------------
 
-foreach name {MP1 MP2} {
-    coldown $name odd 65.8
-    colbar $name even [expr {[param $name y] - 3.5}]
-}
-gatebar MP1 "" [expr {[col MP2 4] - 0.145}]
-set stack [gatetab MP1 [col MPC2 2]]
+# p1 on drain columns 0, 4 and 8, p2 on 2 and 6
+coldown MP12 odd 65.8
+colbar MP12 {0 4 8} [expr {[param MP12 y] - 3.5}]
+colbar MP12 {2 6} [expr {[param MP12 y] + 3.5}]
+gatebar MP12
+set stack [gatetab MP12 [col MPC2 2]]
 vwire m3 [col MPC2 2] $low $stack
+
+# dummies on vddh
+dummy MDP1 65.8 87.0
+dummy MDP2 65.8 87.0
 
 # ---------------------------------------------------------------------------
 # Clamp MX on MC2's drain, with its gate bias MQB and MB1 .. MB3
@@ -644,8 +682,8 @@ coldown MQS odd 28.6
 up3 [col MQS 0] [param MQS y]
 stub [col MQS 0] [param MQS y] $bus(qg)
 gatebar MQS
-via1 30.0 [gatey MN1]
-vwire m2 30.0 [gatey MN1] [gatey MQS] 0.26
+via1 30.0 [gatey MN12]
+vwire m2 30.0 [gatey MN12] [gatey MQS] 0.26
 via1 30.0 [gatey MQS]
 
 # ---------------------------------------------------------------------------
@@ -729,10 +767,10 @@ up3 [col MCB 2] 62.5 2
 stub [col MCB 2] 62.5 $bus(s)
 gatebar MCB 119.8 ""
 
-# vbn to MCRS and MCB, from the end of the fold sinks' gate bar
-rect m1 74.3 [expr {[gatey MN1] - 0.115}] 75.3 [expr {[gatey MN1] + 0.115}]
-via1 75.0 [gatey MN1]
-vwire m2 75.0 [gatey MN1] 58.2 0.26
+# vbn to MCRS and MCB, from the end of the fold sinks' gate bar over MDN2
+via1 64.0 [gatey MN12]
+hwire m2 [gatey MN12] 64.0 75.0 0.26
+vwire m2 75.0 [gatey MN12] 58.2 0.26
 hwire m2 58.2 75.0 120.0 0.26
 foreach {x name} {99.0 MCRS 120.0 MCB} {
     vwire m2 $x 58.2 [gatey $name] 0.26
@@ -778,13 +816,13 @@ pin inm   metal1 [expr {[col M2A 2] + 0.68}] [expr {[gatey M2A] + 0.5}]
 pin out   metal3 $outx 70.0
 pin vbp   metal3 [param MT1 x] 80.0
 pin vbpc  metal3 41.5 70.0
-pin vbn   metal1 39.0 [gatey MN1]
+pin vbn   metal1 39.0 [gatey MN12]
 pin vbnc  metal1 11.0 [gatey MC1]
 pin en    metal1 60.0 [gatey MK1]
 pin enb   metal1 [param MK2 x] [gatey MK2]
 pin iq100 metal1 [col MQC 0] 86.5
 pin vddh  metal1 3.3 53.0
-pin vss   metal1 [col MN1 1] 5.8
+pin vss   metal1 [col MN12 1] 5.8
 pin g5    metal3 94.2 74.0
 pin g5b   metal1 [param MCS x] [gatey MCS]
 
