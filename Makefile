@@ -8,12 +8,14 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG   := signoff/hacor.toml
 CORE     := signoff/hacor_core.toml
 FB       := signoff/hacor_fb.toml
+BIAS     := signoff/hacor_bias.toml
+TSW      := signoff/hacor_tsw.toml
 
 CELLS    := hacor_bias hacor_core hacor_fb hacor_tsw hacor_ls hacor_det
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SUBCKTS  := build/xschem/subckt/hacor_bias.spice build/xschem/subckt/hacor_fb.spice
 
-.PHONY: all netlists layout top flow check test signoff crossings offset linearity noise-record model-sims plots clean
+.PHONY: all netlists layout top flow check test signoff crossings offset readout-compare linearity noise-record model-sims plots clean
 
 # Build everything, then run the whole circuit at the typical corner
 all: netlists logic layout top
@@ -64,6 +66,8 @@ signoff: netlists logic layout
 	status=0; \
 	signoff run $(CORE) || status=$$?; \
 	signoff run $(FB) || status=$$?; \
+	signoff run $(BIAS) || status=$$?; \
+	signoff run $(TSW) || status=$$?; \
 	signoff run $(CONFIG) || status=$$?; \
 	exit $$status
 
@@ -75,7 +79,7 @@ check: test signoff
 
 EXTRA            := extra/hacor_extra.toml
 CROSSING_CORNERS := ss_0c_5v5,ff_85c_4v5,ss_85c,ff_0c,ss_rc_low,ff_rc_high,ff_85c_4v5_rc_high
-CROSSING_BENCHES := gain loop noise noise_r5 clamp power top vddl_off readout_iq
+CROSSING_BENCHES := gain loop noise noise_r5 clamp power top vddl_off readout_iq readout bias_start tsw_route
 JOBS             ?= 2
 
 # shortest bench of each block at the crossings that the corners leave out
@@ -95,6 +99,16 @@ offset: netlists logic layout
 	  END { if (done != 6) { print "offset: rows missing in values.csv"; exit 1 } }' \
 	  build/offset/spec/values.csv
 	signoff sim $(EXTRA) offset offset_share --corner tt,ss_cold,ff_hot --samples 0 --schematic -j $(JOBS) --out build/offset_nominal
+
+# The sampled readout of the copy's own blocks against the whole-top
+# readout through the register: 30 samples and a run without mismatch at
+# each corner
+readout-compare: netlists logic layout
+	rm -rf build/compare
+	signoff sim $(CONFIG) readout --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/compare/block
+	signoff sim $(CONFIG) readout --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out build/compare/block_nominal
+	signoff sim $(CONFIG) readout_top --corner tt,ss_cold,ff_hot --samples 30 -j $(JOBS) --out build/compare/top
+	python3 doc/readout_compare.py build/compare
 
 # The model and its test register, compiled by Icarus
 MODEL_SOURCES := model/hacor_model.sv rtl/hacor_test.sv

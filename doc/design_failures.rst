@@ -414,3 +414,44 @@ settle as the whole top does: its atest current was still moving 20 us
 after the switch closed, while the reference-branch current had
 settled. It was not kept, and the cause was not found. The readout
 samples remain the cost, and the time is listed in signoff/pending.
+
+26. Sampled readout current alternated under the trapezoidal rule
+==================================================================
+
+The sampled readout of the copy's own blocks (note 25) was tried again
+with the reference, one level shifter and the test switches, and its
+atest current again wandered between 0.42 uA and 6.7 uA for 20 us after
+the switch closed, while the switch's channel current (the drain
+current of MRA) stayed at 0.9975 uA (schematic, tt, mismatch sample 1).
+No node moved by more than a few uV over that time. The current of the
+voltage source that holds atest alternated from step to step about the
+channel current, as the trapezoidal rule does with a charge-based device
+on a node held by an ideal source, and the points that the measure read
+fell on that alternation. The deck now integrates with Gear's method,
+under which the atest current equals the channel current from 0.1 us
+after the switch closes. Without mismatch the sampled deck and the
+whole-top readout through the register then agree within 0.0001 % at
+tt, ss_cold and ff_hot (``signoff sim signoff/hacor.toml readout
+readout_top --samples 0``).
+
+27. Reference copy near its 2 % bounds
+======================================
+
+The reference copy's mean - 3 sigma to mean + 3 sigma reached 2.24 % at
+ss_cold in a 100-sample whole-top run, against the design target of
+2 %. Two causes were found in the reference. The copy MR1 sat at 2.28 V
+of Vsd against the 1.82 V of the diode MP2 it copies, which gave
++0.32 % through channel-length modulation, and the copy's cascode MR2
+added about 0.1 % of hole current to the copy (schematic, tt). A single
+W/L = 2/20 finger had 0.54 % sigma of drain current and the ten of MP2
+0.12 % (60 instances of each in one mismatch run, tt). A longer finger
+was tried first, but the kit's pfet_g5v0d10v5 has no model above
+L = 20 um, and ngspice stopped on every run. Raising MR2's gate to put
+MR1 at MP2's Vsd (an ideal source in a test netlist) removed the first
+cause but put 2.1 V across MR2 and raised its hole current to 1.5 %.
+Every unit of the PMOS mirror (MP1, MP2, the copy MR1 and MPX) is now
+two L = 20 um fingers in series: the unit's sigma fell to 0.28 %, the
+systematic error to 0.01 % to 0.26 %, and the sampled readout's bounds
+to -0.73 % to 1.45 % (schematic, 30 samples at each corner). The
+reference still starts within 2.2 us of VDDH reaching 95 %, and the
+copy keeps 0.7 V of Vsd above its saturation voltage at ss_cold.

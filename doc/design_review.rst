@@ -293,7 +293,8 @@ the specification by hand analysis from the schematics. The cases are
 listed in the following table. The figures come from the CI run of
 commit 4d39acb (README, section 2), with the core and the divider
 extracted, unless a line names another run. W1, the interleaving of the
-core's matched pairs, comes with the redrawn core and is not listed here.
+core's matched pairs, came with the redrawn core and is listed in
+section 5, and so is the fix of G2.
 
 .. list-table::
    :header-rows: 1
@@ -331,10 +332,8 @@ core's matched pairs, comes with the redrawn core and is not listed here.
      - Drawing hacor_bias renames the reference-branch transistor
        xbias.xmp2 that the readout and every state check probe.
      - high
-     - The reference is not drawn yet, so the probe still reads the
-       schematic's device. The benches must sum the extracted branch
-       before the reference gets its layout key.
-     - hacor_bias_drawing in signoff/pending.
+     - Fixed with the drawn reference (section 5).
+     - Section 5.
    * - G3
      - Code 1111 for range 5 is what a stuck-high tdi loads, and 0000 to
        1111 flips every bit on one edge.
@@ -374,3 +373,51 @@ core's matched pairs, comes with the redrawn core and is not listed here.
      - logic bench: a missing edge at each of the four places with a
        stale 0 and 1, an extra edge, a load with no shift and 12 edges
        before a load, for every listed code (0 failures); reset test.
+
+5. Drawn reference and test switches
+====================================
+
+The cases that the drawing of the reference, the test switches and the
+redrawn core raised are listed in the following table. The figures come
+from the CI run named in the README (section 2), with the core, the
+divider, the reference and the test switches extracted, unless a line
+names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 35 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - The fold sinks MN1 and MN2 (centres 38 um apart) and the mirror
+       load MP1 and MP2 (19 um apart) were drawn side by side, though
+       they carry about 40 % of the offset variance. The kit's mismatch
+       draws no gradient, so no run shows what a process gradient across
+       them adds.
+     - medium
+     - Each pair is one row of eight fingers in the order A B B A A B B A
+       between two dummies, so each pair's centroid distance is 0 um. The
+       matching header of the core's layout script states the centroid
+       distance of every matched group.
+     - DRC, LVS and every row on the redrawn core; layout picture.
+       The copies MQ (68 um from the output source's centroid) and MQF
+       (56 um from MQC's) are not interleaved, and no run shows a
+       gradient across them either.
+   * - G2
+     - Drawing hacor_bias renames the reference-branch transistor
+       xbias.xmp2 that the readout and every state check probe, so the
+       probe vanishes or reads one finger.
+     - high
+     - Every bench asks a finder (benches/branch.py) for the devices
+       whose gate, body and channel are the branch's in the netlist that
+       the run is given, and sums their drain currents. Where it finds
+       none, it prints an error that voids the run. The output-current
+       readout uses the same finder for the core's output source.
+     - readout, readout_top, readout_iq and the state check of every
+       bench on the extracted reference at every corner; pytest cases of
+       the finder on a schematic and on an extracted netlist.
+
