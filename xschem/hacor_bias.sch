@@ -292,23 +292,3 @@ C {lab_pin.sym} 1680 700 0 0 {name=l124 lab=enb}
 C {lab_pin.sym} 1720 670 0 1 {name=l125 lab=vbnc}
 C {lab_pin.sym} 1720 730 0 1 {name=l126 lab=vss}
 C {lab_pin.sym} 1720 700 0 1 {name=l127 lab=vss}
-
-T {estimated wire loads} 2000 560 0 0 0.35 0.35 {}
-C {capa.sym} 2000 700 0 0 {name=Cw1 value=20f}
-C {lab_pin.sym} 2000 670 0 0 {name=l128 lab=vbp}
-C {lab_pin.sym} 2000 730 0 0 {name=l129 lab=vss}
-C {capa.sym} 2150 700 0 0 {name=Cw2 value=20f}
-C {lab_pin.sym} 2150 670 0 0 {name=l130 lab=vbpc}
-C {lab_pin.sym} 2150 730 0 0 {name=l131 lab=vss}
-C {capa.sym} 2300 700 0 0 {name=Cw3 value=20f}
-C {lab_pin.sym} 2300 670 0 0 {name=l132 lab=vbn}
-C {lab_pin.sym} 2300 730 0 0 {name=l133 lab=vss}
-C {capa.sym} 2450 700 0 0 {name=Cw4 value=20f}
-C {lab_pin.sym} 2450 670 0 0 {name=l134 lab=vbnc}
-C {lab_pin.sym} 2450 730 0 0 {name=l135 lab=vss}
-C {capa.sym} 2600 700 0 0 {name=Cw5 value=10f}
-C {lab_pin.sym} 2600 670 0 0 {name=l136 lab=pref}
-C {lab_pin.sym} 2600 730 0 0 {name=l137 lab=vss}
-C {capa.sym} 2750 700 0 0 {name=Cw6 value=10f}
-C {lab_pin.sym} 2750 670 0 0 {name=l138 lab=nref}
-C {lab_pin.sym} 2750 730 0 0 {name=l139 lab=vss}
