@@ -41,13 +41,15 @@ include logic/logic.mk
 # first and checked afterwards.
 layout:
 	mkdir -p build/layout
-	rm -f build/layout/hacor_core.gds build/layout/hacor_fb.gds build/layout/hacor_tsw.gds
+	rm -f build/layout/hacor_core.gds build/layout/hacor_fb.gds build/layout/hacor_tsw.gds build/layout/hacor_bias.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hacor_core.tcl < /dev/null
 	test -s build/layout/hacor_core.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hacor_fb.tcl < /dev/null
 	test -s build/layout/hacor_fb.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hacor_tsw.tcl < /dev/null
 	test -s build/layout/hacor_tsw.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hacor_bias.tcl < /dev/null
+	test -s build/layout/hacor_bias.gds
 
 top: netlists logic layout
 	signoff sim $(CONFIG) top --corner tt

@@ -414,3 +414,17 @@ settle as the whole top does: its atest current was still moving 20 us
 after the switch closed, while the reference-branch current had
 settled. It was not kept, and the cause was not found. The readout
 samples remain the cost, and the time is listed in signoff/pending.
+
+26. Two reference devices drawn from one generator cell
+=======================================================
+
+The first extraction of hacor_bias (``signoff extract
+signoff/hacor_bias.toml``) did not match its schematic: the layout held
+19 NMOS against 16, with three nets left over around MDC2 and the
+start-up pair MS3 and MS4. The kit's generators name a cell by a 30-bit
+hash of its parameter values and reuse any cell that already has that
+name. MS3 and MS4 (w 1.0, l 1.0, nf 2) and MDC2 (w 5.0, l 1.0, nf 1)
+hashed to the same name, so both places got one cell of mixed sizes.
+The layout script now passes every size with two decimals, which gives
+each set of sizes its own name, and stops with an error when a name
+comes back with other sizes. The next extraction matched.

@@ -1,0 +1,460 @@
+# ---------------------------------------------------------------------------
+# hacor_bias.tcl   Magic layout script of the reference and bias distribution
+# ---------------------------------------------------------------------------
+
+# ---------------------------------------------------------------------------
+# Devices
+# ---------------------------------------------------------------------------
+# Rows are stacked from the bottom, each above its own tap strip, with the
+# devices side by side on one diffusion baseline. Column nets drop to
+# metal2 tracks below the row, and gate nets rise to tracks above it. A
+# track ends on its net's metal3 trunk left of the block, or stays in the
+# row where the net has no trunk. Columns on the row's rail (vddh or vss)
+# run down to the tap strip, and "-" marks a series node inside a device.
+#
+# Matching, in slots of 42.07 um (x) and rows of 7.82 um (y), counted from
+# the centre of the mirror array:
+#   unit             two L = 20 um fingers in series: vddh, mid, drain
+#   MP1 (A)          ten units, centroid (0, 0)
+#   MP2 (B)          ten units, centroid (0, 0)
+#   MR1 (R)          centre column, half a row below the centre (3.91 um)
+#   MPX (X)          centre column, half a row above the centre (3.91 um)
+#   array dummies    one finger at each end of every row, a dummy row
+#                    above and below, two dummy units in the centre column
+#   MN1 MN2          B B A B B B B A B B (A = MN1), both centroids at the
+#                    row centre, a dummy finger at each end
+#   RS               one piece between two dummies, every dummy end on vss
+
+# mirror array, bottom row first
+set mirror {
+    D D D
+    A D B
+    B B A
+    A A B
+    B R A
+    A X B
+    B A A
+    A B B
+    B D A
+    D D D
+}
+
+#     unit  columns              gate
+set units {
+    A       {vddh p1m  nref}     pref
+    B       {vddh p2m  pref}     pref
+    R       {vddh -    rc}       pref
+    X       {vddh -    vcn}      pref
+    D       {vddh vddh vddh}     vddh
+}
+
+#       name   kind  w      l     nf  columns                gates
+set pair {
+    MDL    n    10.0   4.0   1   {vss vss}              vss
+    MN2L   n    10.0   4.0   2   {ns pref ns}           nref
+    MN1L   n    10.0   4.0   1   {nref vss}             nref
+    MN2C   n    10.0   4.0   4   {ns pref ns pref ns}   nref
+    MN1R   n    10.0   4.0   1   {vss nref}             nref
+    MN2R   n    10.0   4.0   2   {ns pref ns}           nref
+    MDR    n    10.0   4.0   1   {vss vss}              vss
+}
+
+set startup_n {
+    MS2    n     4.0   1.0   1   {vss su}               nref
+    MS34   n     1.0   1.0   2   {pref - vss}           {su en}
+    MK25   n     1.0   0.5   2   {nref vss vbn}         enb
+    MK6    n     1.0   0.5   1   {vss vbnc}             enb
+}
+
+set distribution_n {
+    MD1    n    10.0   4.0   1   {vss md1}              nref
+    MDC1   n    10.0   1.0   1   {md1 vbp}              vcn
+    MD2    n     5.0   4.0   1   {vss md2}              nref
+    MDC2   n     5.0   1.0   1   {md2 vbpc}             vcn
+    MNR    n     8.0   8.0   2   {vss nr vss}           vbn
+    MNRC   n    10.0   1.0   1   {nr vbn}               vbnc
+    MNX    n     1.0  16.0   1   {vss vcn}              vcn
+    MND    n     2.0  10.0   1   {vss vbnc}             vbnc
+}
+
+set distribution_p {
+    MR2    p     2.0   2.0   1   {rc iref10}            nref
+    MBP    p     6.0   1.0   2   {vddh - vbp}           {vbp vbpc}
+    MQ1    p     6.0   1.0   2   {vddh - vbn}           {vbp vbpc}
+    MQ2    p     3.0   1.0   2   {vddh - vbnc}          {vbp vbpc}
+    MBD    p     1.0   8.0   1   {vddh vbpc}            vbpc
+}
+
+set startup_p {
+    MS1    p     0.5  20.0   4   {vddh - - - su}        vss
+    MK13   p     1.0   0.5   2   {pref vddh vbp}        en
+    MK4    p     1.0   0.5   1   {vddh vbpc}            en
+}
+
+# metal3 trunks, innermost first, 1 um apart from x = -2
+set trunks {nref pref p1m p2m vbp vbpc vbn vbnc vcn rc iref10 su enb en vss}
+
+set pitch 0.6
+set gap   1.2
+
+# ---------------------------------------------------------------------------
+# Drawing helpers
+# ---------------------------------------------------------------------------
+
+proc grid {v} {
+    return [expr {round($v * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+proc square {x y half} {
+    box values [grid [expr {$x - $half}]]um [grid [expr {$y - $half}]]um \
+        [grid [expr {$x + $half}]]um [grid [expr {$y + $half}]]um
+}
+
+proc via1 {x y} { square $x $y 0.13; sky130::via1_draw }
+proc via2 {x y} { square $x $y 0.14; sky130::via2_draw }
+
+proc vwire {layer x y1 y2 {width 0.4}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+proc hwire {layer y x1 x2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+# tap strip: mvnsd in the well (kind p rows) or mvpsd (kind n rows),
+# strapped in first metal along its whole length
+proc tap {kind x1 y1 x2 y2} {
+    if {$kind == "p"} {
+        set diffusion mvnsd
+        set contact mvnsc
+    } else {
+        set diffusion mvpsd
+        set contact mvpsc
+    }
+    rect $diffusion $x1 $y1 $x2 $y2
+
+    # Contacts stop 0.6 um short of each end, so strips can cross or meet
+    # without their contact rows coming closer than the contact spacing.
+    if {$x2 - $x1 > $y2 - $y1} {
+        set y [expr {($y1 + $y2) / 2.0}]
+        set cx1 [expr {$x1 + 0.6}]
+        set cx2 [expr {$x2 - 0.6}]
+        set cy1 [expr {$y - 0.085}]
+        set cy2 [expr {$y + 0.085}]
+        rect li [expr {$cx1 - 0.08}] $cy1 [expr {$cx2 + 0.08}] $cy2
+        rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
+    } else {
+        set x [expr {($x1 + $x2) / 2.0}]
+        set cx1 [expr {$x - 0.085}]
+        set cx2 [expr {$x + 0.085}]
+        set cy1 [expr {$y1 + 0.6}]
+        set cy2 [expr {$y2 - 0.6}]
+        rect li $cx1 [expr {$cy1 - 0.08}] $cx2 [expr {$cy2 + 0.08}]
+        rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
+    }
+    rect $contact $cx1 $cy1 $cx2 $cy2
+    box values [grid $cx1]um [grid $cy1]um [grid $cx2]um [grid $cy2]um
+    sky130::mcon_draw
+}
+
+proc htap {kind y x1 x2} { tap $kind $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}] }
+proc vtap {kind x y1 y2} { tap $kind [expr {$x - 0.205}] $y1 [expr {$x + 0.205}] $y2 }
+
+# ---------------------------------------------------------------------------
+# Device placement and geometry
+# ---------------------------------------------------------------------------
+# The generators centre the gate at the cell origin in x. In y the
+# diffusion centre sits 0.18 um (pfet) or 0.155 um (nfet) below it when
+# only the top gate contact is drawn.
+
+# one device with its diffusion's lower left corner at (x, base); returns
+# the right edge of the diffusion
+proc place {name kind w l nf x base} {
+    global dev sizes
+    if {$kind == "p"} {
+        set device sky130::sky130_fd_pr__pfet_g5v0d10v5
+        set below 0.18
+        set contact 0.32
+    } else {
+        set device sky130::sky130_fd_pr__nfet_g5v0d10v5
+        set below 0.155
+        set contact 0.275
+    }
+    set width [expr {$nf * $l + ($nf + 1) * 0.29}]
+    set xc [grid [expr {$x + $width / 2.0}]]
+    box values 0 0 0 0
+    magic::gencell $device $name w [format %.2f $w] l [format %.2f $l] nf $nf guard 0 botc 0
+    set def [instance list celldef $name]
+
+    # The generator names a cell by a 30-bit hash of its parameters and
+    # reuses any cell of that name. A collision would draw one device with
+    # another's sizes, so the script stops on one.
+    if {[info exists sizes($def)] && $sizes($def) != [list $w $l $nf]} {
+        error "$name: generator cell $def already holds $sizes($def)"
+    }
+    set sizes($def) [list $w $l $nf]
+
+    select cell $name
+    delete
+    getcell $def child 0 0 parent ${xc}um [grid [expr {$base + $w / 2.0 + $below}]]um
+    identify $name
+    select clear
+    set dev($name) [dict create l $l nf $nf x $xc top [expr {$base + $w}] \
+        gate [expr {$base + $w + $contact}]]
+    return [expr {$x + $width}]
+}
+
+proc param {name key} {
+    global dev
+    return [dict get $dev($name) $key]
+}
+
+# centre of source/drain column k
+proc col {name k} {
+    set step [expr {[param $name l] + 0.29}]
+    return [expr {[param $name x] + ($k - [param $name nf] / 2.0) * $step}]
+}
+
+# ---------------------------------------------------------------------------
+# Rows
+# ---------------------------------------------------------------------------
+# A row is drawn above its tap strip at height tapy and returns the height
+# of the next strip. Each track's extent is kept in span(row,y,net) and
+# drawn once every row is in place.
+
+proc row {name kind lower upper devices tapy} {
+    global pitch gap span taps rowend
+    set rail [expr {$kind == "p" ? "vddh" : "vss"}]
+    set base [expr {$tapy + 1.0 + $pitch * [llength $lower]}]
+    lappend taps($kind) $tapy
+
+    set x 1.2
+    set gatemax $base
+    foreach {device type w l nf columns gates} $devices {
+        set x [expr {[place $device $type $w $l $nf $x $base] + $gap}]
+        set gatemax [expr {max($gatemax, [param $device gate])}]
+    }
+    set rowend($name) [expr {$x - $gap}]
+
+    # columns: rail down to the tap strip, other nets to their track
+    foreach {device type w l nf columns gates} $devices {
+        for {set k 0} {$k <= $nf} {incr k} {
+            set net [lindex $columns $k]
+            set x [col $device $k]
+            if {$net == "-"} {
+                continue
+            } elseif {$net == $rail} {
+                vwire m1 $x $tapy [expr {$base + 0.1}] 0.23
+            } else {
+                set y [expr {$base - 0.7 - $pitch * [lsearch -exact $lower $net]}]
+                vwire m1 $x [expr {$y - 0.1}] [expr {$base + 0.1}] 0.23
+                via1 $x $y
+                lappend span($name,$y,$net) $x
+            }
+        }
+    }
+
+    # gates: one bar over each run of fingers on the same net
+    foreach {device type w l nf columns gates} $devices {
+        set gatey [param $device gate]
+        set first 0
+        for {set f 0} {$f < $nf} {incr f} {
+            set net [lindex $gates [expr {[llength $gates] == 1 ? 0 : $f}]]
+            set next [lindex $gates [expr {[llength $gates] == 1 ? 0 : $f + 1}]]
+            if {$f < $nf - 1 && $next == $net} continue
+            set x1 [expr {[col $device $first] + 0.145}]
+            set x2 [expr {[col $device [expr {$f + 1}]] - 0.145}]
+            if {$net == $rail} {
+                # dummy: the bar runs over to the first column and down it
+                set x1 [expr {[col $device 0] - 0.115}]
+                vwire m1 [col $device 0] [param $device top] $gatey 0.23
+            } else {
+                set x [expr {($x1 + $x2) / 2.0}]
+                set y [expr {$gatemax + 0.7 + $pitch * [lsearch -exact $upper $net]}]
+                vwire m1 $x $gatey [expr {$y + 0.1}] 0.26
+                via1 $x $y
+                lappend span($name,$y,$net) $x
+            }
+            rect m1 $x1 [expr {$gatey - 0.115}] $x2 [expr {$gatey + 0.115}]
+            set first [expr {$f + 1}]
+        }
+    }
+    return [expr {$gatemax + 0.9 + $pitch * [llength $upper]}]
+}
+
+# ---------------------------------------------------------------------------
+# Cell
+# ---------------------------------------------------------------------------
+
+drc off
+snap internal
+cellname create hacor_bias
+load hacor_bias
+
+# ---------------------------------------------------------------------------
+# NMOS rows: matched pair, start-up and clamps, distribution
+# ---------------------------------------------------------------------------
+
+set bottom 0.0
+set y [row pair n {ns pref nref} {nref} $pair $bottom]
+set y [row startup_n n {su pref nref vbn vbnc} {nref su en enb} $startup_n $y]
+set y [row distribution_n n {md1 md2 nr vbp vbpc vbn vcn vbnc} \
+    {nref vcn vbnc vbn} $distribution_n $y]
+set ntop $y
+
+# RS room right of the rows, behind its own strip
+set middle [expr {max($rowend(pair), $rowend(distribution_n), $rowend(startup_n)) + 1.2}]
+set rsx    [expr {$middle + 4.0}]
+set right  [expr {$rsx + 4.0}]
+set rsy    [expr {$bottom + 21.0}]
+
+foreach tapy $taps(n) {
+    htap n $tapy 0.0 [expr {$tapy == $bottom ? $right : $middle}]
+}
+htap n $ntop 0.0 $right
+foreach x [list 0.0 $middle $right] {
+    vtap n $x $bottom $ntop
+}
+
+# ---------------------------------------------------------------------------
+# RS and its dummies: one generator row of three, ns at the bottom of RS
+# ---------------------------------------------------------------------------
+
+box values 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 RS w 1.41 l 35.0 nx 3 guard 0
+set def [instance list celldef RS]
+select cell RS
+delete
+getcell $def child 0 0 parent [grid $rsx]um [grid $rsy]um
+identify RS
+select clear
+
+set pad [expr {35.0 / 2.0 + 1.0}]
+foreach offset {-1.89 0.0 1.89} {
+    set x [expr {$rsx + $offset}]
+    vwire m1 $x [expr {$rsy + $pad}] $ntop 0.4
+    if {$offset != 0.0} {
+        vwire m1 $x [expr {$rsy - $pad}] $bottom 0.4
+    }
+}
+# ns comes over from the pair row's first column track
+via1 $rsx [expr {$rsy - $pad}]
+set nsy [expr {$bottom + 1.0 + $pitch * 3 - 0.7}]
+vwire m2 $rsx $nsy [expr {$rsy - $pad}] 0.3
+lappend span(pair,$nsy,ns) $rsx
+
+# ---------------------------------------------------------------------------
+# PMOS rows: distribution, start-up and clamps, then the mirror array
+# ---------------------------------------------------------------------------
+
+set pbottom [expr {$ntop + 4.0}]
+set y [row distribution_p p {rc iref10 vbp vbn vbnc vbpc} {nref vbp vbpc} \
+    $distribution_p $pbottom]
+set y [row startup_p p {su pref vbp vbpc} {vss en} $startup_p $y]
+
+foreach {letter columns gate} $units {
+    set unit($letter) [list $columns $gate]
+}
+
+# Every unit row keeps five column tracks, so the rows share one pitch.
+set index 0
+foreach {left centre right} $mirror {
+    set letters [list $left $centre $right]
+    set devices [list ME${index}L p 2.0 20.0 1 {vddh vddh} vddh]
+    foreach letter $letters slot {L C R} {
+        lappend devices MU$index$slot p 2.0 20.0 2 {*}$unit($letter)
+    }
+    lappend devices ME${index}R p 2.0 20.0 1 {vddh vddh} vddh
+
+    if {$letters == {D D D}} {
+        set lower {}
+        set upper {}
+    } else {
+        set copy [expr {"R" in $letters ? "rc" : "X" in $letters ? "vcn" : "-"}]
+        set lower [list p1m nref p2m pref $copy]
+        set upper {pref}
+    }
+    set y [row mirror$index p $lower $upper $devices $y]
+    incr index
+}
+set ptop $y
+
+set pright 0.0
+foreach name [array names rowend] {
+    set pright [expr {max($pright, $rowend($name))}]
+}
+set pright [expr {$pright + 1.2}]
+
+foreach tapy $taps(p) {
+    htap p $tapy 0.0 $pright
+}
+htap p $ptop 0.0 $pright
+vtap p 0.0 $pbottom $ptop
+vtap p $pright $pbottom $ptop
+rect nwell -1.0 [expr {$pbottom - 1.0}] [expr {$pright + 1.0}] [expr {$ptop + 1.0}]
+
+# ---------------------------------------------------------------------------
+# Tracks and trunks
+# ---------------------------------------------------------------------------
+
+set index 0
+foreach net $trunks {
+    set trunkx($net) [expr {-2.0 - $index}]
+    incr index
+}
+
+# vss reaches its trunk from the top strip of the NMOS rows
+hwire m1 $ntop $trunkx(vss) 0.0 0.23
+via1 $trunkx(vss) $ntop
+via2 $trunkx(vss) $ntop
+lappend trunky(vss) $ntop
+
+foreach key [array names span] {
+    lassign [split $key ,] name y net
+    set xs $span($key)
+    if {[info exists trunkx($net)]} {
+        lappend xs $trunkx($net)
+        via2 $trunkx($net) $y
+        lappend trunky($net) $y
+    }
+    set xs [lsort -real $xs]
+    hwire m2 $y [expr {[lindex $xs 0] - 0.1}] [expr {[lindex $xs end] + 0.1}]
+}
+
+foreach net [array names trunky] {
+    set ys [lsort -real $trunky($net)]
+    vwire m3 $trunkx($net) [expr {[lindex $ys 0] - 1.0}] [expr {[lindex $ys end] + 0.1}]
+}
+
+# ---------------------------------------------------------------------------
+# Ports
+# ---------------------------------------------------------------------------
+
+proc pin {name layer x y} {
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    label $name c $layer
+}
+
+foreach net {vbp vbpc vbn vbnc en enb iref10} {
+    set ys [lsort -real $trunky($net)]
+    pin $net metal3 $trunkx($net) [expr {[lindex $ys 0] - 0.8}]
+}
+pin vddh metal1 0.3 $pbottom
+pin vss  metal1 0.3 $bottom
+
+# ---------------------------------------------------------------------------
+# Output
+# ---------------------------------------------------------------------------
+
+file mkdir build/layout
+gds write build/layout/hacor_bias.gds
+quit -noprompt
