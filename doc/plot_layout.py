@@ -1,9 +1,9 @@
 # ---------------------------------------------------------------------------
 # plot_layout.py   PNGs of the drawn blocks from their GDS
 # ---------------------------------------------------------------------------
-# Generates doc/hacor_core_layout.png, doc/hacor_fb_layout.png and
-# doc/hacor_tsw_layout.png. Run from the project's root with
-# $PYTHON_EXE doc/plot_layout.py after make layout.
+# Generates doc/hacor_core_layout.png, doc/hacor_fb_layout.png,
+# doc/hacor_tsw_layout.png and doc/hacor_bias_layout.png. Run from the
+# project's root with $PYTHON_EXE doc/plot_layout.py after make layout.
 
 import os
 import sys
@@ -15,6 +15,7 @@ LAYOUTS = [
     ("build/layout/hacor_core.gds", "doc/hacor_core_layout.png", 1000, 720),
     ("build/layout/hacor_fb.gds",   "doc/hacor_fb_layout.png",    400, 800),
     ("build/layout/hacor_tsw.gds",  "doc/hacor_tsw_layout.png",   720, 240),
+    ("build/layout/hacor_bias.gds", "doc/hacor_bias_layout.png",  960, 720),
 ]
 
 
