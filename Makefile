@@ -12,6 +12,7 @@ BIAS     := signoff/hacor_bias.toml
 TSW      := signoff/hacor_tsw.toml
 
 CELLS    := hacor_bias hacor_core hacor_fb hacor_tsw hacor_ls hacor_det
+DRAWN    := hacor_core hacor_fb hacor_tsw hacor_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SUBCKTS  := build/xschem/subckt/hacor_bias.spice build/xschem/subckt/hacor_fb.spice
 
@@ -43,15 +44,11 @@ include logic/logic.mk
 # first and checked afterwards.
 layout:
 	mkdir -p build/layout
-	rm -f build/layout/hacor_core.gds build/layout/hacor_fb.gds build/layout/hacor_tsw.gds build/layout/hacor_bias.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hacor_core.tcl < /dev/null
-	test -s build/layout/hacor_core.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hacor_fb.tcl < /dev/null
-	test -s build/layout/hacor_fb.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hacor_tsw.tcl < /dev/null
-	test -s build/layout/hacor_tsw.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hacor_bias.tcl < /dev/null
-	test -s build/layout/hacor_bias.gds
+	for cell in $(DRAWN); do \
+	  rm -f build/layout/$$cell.gds; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null || exit 1; \
+	  test -s build/layout/$$cell.gds || exit 1; \
+	done
 
 top: netlists logic layout
 	signoff sim $(CONFIG) top --corner tt

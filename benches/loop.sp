@@ -3,7 +3,7 @@
 * The loop is broken at the core's output: x is the driver side, y the
 * divider and load side. Run 1 injects a voltage, run 2 a current; Tian's
 * combination gives the loop gain t. Run 3 closes the loop for the
-* closed-loop response acl, and a pole-zero run maps the closed-loop poles.
+* closed-loop response acl.
 * ---------------------------------------------------------------------------
 .include ../spice/hacor.spice
 .param vddl=1.8
@@ -74,10 +74,6 @@ let ti = -(1+ac2.i(vinj))/ac2.i(vinj)
 let t = (tv*ti-1)/(tv+ti+2)
 let acl = v(y)/v(dac)
 wrdata loop.dat t acl
-
-* closed-loop poles, printed for the record
-pz dac 0 y 0 vol pol
-print all
 
 if $?state_bad
   echo "state_ok = 0"

@@ -469,3 +469,16 @@ hashed to the same name, so both places got one cell of mixed sizes.
 The layout script now passes every size with two decimals, which gives
 each set of sizes its own name, and stops with an error when a name
 comes back with other sizes. The next extraction matched.
+
+29. Pole-zero run too slow on the drawn reference
+=================================================
+
+With the reference extracted, the loop bench took 9 minutes 44 seconds
+at tt (``signoff sim signoff/hacor.toml loop --corner tt``), against
+seconds before. Almost all of it went into the .pz run, which found 1684
+poles: the extracted reference brings every finger in as a device with
+its own body nodes, and the pole-zero solver's work grows steeply with
+the node count. Its poles were printed for the record only, and no row
+reads them. The .pz run was taken out, and the same run took 11 seconds
+with the same phase margin, gain margin and bandwidth.
+

@@ -123,8 +123,9 @@ The cases are listed in the following table.
      - medium
      - Cc of 6.1 pF returns to the output-side cascode source. gmc is 260,
        216 and 314 uS against gm1 of 112, 98 and 132 uS (tt, ss_cold,
-       ff_hot). The loop bench prints the gain margin and the closed-loop
-       poles from a .pz run.
+       ff_hot). The loop bench prints the gain margin. Its .pz run of the
+       closed-loop poles was dropped once the reference was drawn
+       (design failure note 29).
      - loop bench at every corner: phase margin 88.9 to 90.5 degrees, gain
        margin 15.6 dB (ss_cold) to 21.0 dB (ff_hot).
    * - R9
