@@ -40,64 +40,69 @@ configuration and is kept out of ``signoff/``, so CI does not run it.
 2. Benches
 ==========
 
-Each block was run once at each case on its shortest bench of the sign-off
-configuration, as listed in the following table, together with both
-noise benches and the range-5 clamp. The times are the wall times of
-``signoff sim signoff/hacor.toml BENCH --corner tt -j 1`` on 2026-12-24,
-on a machine shared with other runs, for the benches that existed then.
+Each block was run once at each case on its shortest bench, as listed in
+the following table, together with both noise benches, the range-5 clamp
+and the sampled reference copy. The drawn reference and test switches
+have their own benches, which ``extra/hacor_extra.toml`` also lists.
 
-==============  ============  ========  ==============================================================
-Block           Bench         Time (s)  What the bench shows for the block
-==============  ============  ========  ==============================================================
-hacor_bias      power         7         reference starts from its clamped state at pd release
-hacor_core      gain          2         loaded DC gain at out = 0.5 V, 2.25 V and 4.0 V
-hacor_core      clamp                   range-5 clamp level and release
-hacor_fb        loop          2         phase margin in both ranges, with the divider's pole against Cf
-hacor_tsw       readout_iq    44        output-current copy routed to atest in code 0110
-hacor_ls        top           10        en rises at pd release, the output falls at pd entry
-hacor_det       vddl_off      9         output held low with VDDL absent and after VDDL is lost
-==============  ============  ========  ==============================================================
+==============  ============  ==============================================================
+Block           Bench         What the bench shows for the block
+==============  ============  ==============================================================
+hacor_bias      bias_start    start-up under a 1 us and a 1 ms VDDH ramp
+hacor_bias      power         reference current after start-up, whole circuit
+hacor_bias      readout       reference copy over 30 mismatch samples
+hacor_core      gain          loaded DC gain at out = 0.5 V, 2.25 V and 4.0 V
+hacor_core      clamp         range-5 clamp level and release
+hacor_fb        loop          phase margin in both ranges, with the divider's pole against Cf
+hacor_tsw       tsw_route     atest current against 1 uA driven into the switches alone
+hacor_tsw       readout_iq    output-current copy routed to atest in code 0110
+hacor_ls        top           en rises at pd release, the output falls at pd entry
+hacor_det       vddl_off      output held low with VDDL absent and after VDDL is lost
+==============  ============  ==============================================================
 
-The gain and loop benches take about 2 s each, so the core is given the
-gain bench that R1 names and the divider the loop bench, which runs in
-both ranges. Only the readout benches close a test switch, and
-readout_iq is the shorter of the two. The power bench flips en at the
-same time as the top bench, but only the top bench also enters
-power-down, and R6 names it. Every whole-circuit bench needs por_n from
-the detector, and vddl_off is the shortest one that judges lost; it now
-also loads 1110 through the register and takes about 75 s. The top bench
-also reruns the core (R1), and readout_iq flips the level shifter of
-sel_iq. The noise benches (noise and noise_r5) run for case W2.
+The gain and loop benches take seconds, so the core is given the gain
+bench that R1 names and the divider the loop bench, which runs in both
+ranges. The power bench flips en at the same time as the top bench, but
+only the top bench also enters power-down, and R6 names it. Every
+whole-circuit bench needs por_n from the detector, and vddl_off is the
+shortest one that judges lost. The top bench also reruns the core (R1),
+and readout_iq flips the level shifter of sel_iq. The noise benches
+(noise and noise_r5) run for case W2.
 
 3. Results
 ==========
 
-The figures are listed in the following tables. They come from ``make
-crossings JOBS=7``, run once on 2026-12-25 on the sources of commit
-4d39acb with the clamp bench added to the crossing list. Every figure is
-from the extracted core and divider between the schematics of the other
-blocks and the synthesised register as transistors. The power bench's
-figure is the reference current after start-up, which its state check
-holds between 4 uA and 25 uA. The output of the vddl_off bench stayed
-below 0.001 mV in every case. The run exited with an error, because the
-clamp row missed at two of the cases (table 2).
+The figures are listed in the following tables. They come from the
+crossing benches (``make crossings JOBS=N``, run as its ``signoff sim``
+command with ``-j 4``) once on 2026-12-25 on the sources of commit
+fe97c9e, whose CI run is the README's. Every figure is from the
+extracted core, divider, reference and test switches between the
+schematics of the level shifters and the detector and the synthesised
+register as transistors. The reference current is the power bench's
+after start-up, which its state check holds between 4 uA and 25 uA. The
+output of the vddl_off bench stayed below 0.001 mV in every case, and
+the test switches' route error was -0.0005 % to -0.0004 % (tsw_route,
+limit within 0.5 %). The run exited with an error, because the clamp row
+missed at one of the cases (table 2).
 
-===================  ===============  =========  =============  ===========  ================  =======
-Case                 Reference (uA)   Gain (dB)  Phase margin   Copy (%)     Track error (mV)  Verdict
-                                                 (deg)
-===================  ===============  =========  =============  ===========  ================  =======
-Limit                4 to 25          90 min     55 min         within 10    50 max
-ss_0c_5v5            7.88             101.7      88.4           -0.12        0.53              met
-ff_85c_4v5           15.24            99.8       86.5           0.67         1.13              met
-ss_85c               10.04            102.5      88.4           0.20         0.45              met
-ff_0c                11.72            104.5      86.7           -0.02        0.48              met
-ss_rc_low            11.80            107.0      86.7           0.12         0.36              met
-ff_rc_high           9.98             101.5      88.4           0.00         0.60              met
-ff_85c_4v5_rc_high   9.68             102.7      88.5           0.25         0.47              met
-===================  ===============  =========  =============  ===========  ================  =======
+==================  =========  ======  =====  ======  =====  ======  =============  =======
+Case                Reference  Start-  Gain   Phase   Copy   Track   Reference      Verdict
+                    (uA)       up      (dB)   margin  (%)    error   copy, 3 sigma
+                               (us)           (deg)          (mV)    bounds (%)
+==================  =========  ======  =====  ======  =====  ======  =============  =======
+Limit               4 to 25    20 max  90     55 min  10     50 max  within 3
+                                       min            max
+ss_0c_5v5           7.64       2.20    101.3  88.5    -0.12  0.55    -0.39, 1.44    met
+ff_85c_4v5          15.10      1.63    100.0  86.6    0.63   1.07    -0.67, 0.46    met
+ss_85c              9.89       1.59    102.4  88.4    0.20   0.45    -0.74, 0.59    met
+ff_0c               11.44      1.60    104.4  86.9    -0.03  0.48    -0.12, 1.46    met
+ss_rc_low           11.61      1.62    107.0  86.7    0.12   0.37    -0.82, 0.66    met
+ff_rc_high          9.73       2.06    101.5  88.5    -0.01  0.59    -0.35, 1.05    met
+ff_85c_4v5_rc_high  9.58       2.06    102.9  88.6    0.22   0.47    -0.68, 0.72    met
+==================  =========  ======  =====  ======  =====  ======  =============  =======
 
-The noise and range-5 figures of the same run are listed in the
-following table.
+The copy column is the output-current copy of readout_iq. The noise and
+range-5 figures of the same run are listed in the following table.
 
 ===================  ============  ============  =============  ==========  =============  ==============
 Case                 Noise,        Noise,        Phase margin,  Clamp (V)   Clamp release  Return after
@@ -105,34 +110,37 @@ Case                 Noise,        Noise,        Phase margin,  Clamp (V)   Clam
                      (uVrms)       (uVrms)
 ===================  ============  ============  =============  ==========  =============  ==============
 Limit                120 max       120 max       55 min         4.4 max     10 max         50 max
-ss_0c_5v5            52.5          83.4          90.9           4.409       1.55           0.53
-ff_85c_4v5           57.1          90.8          89.9           4.278       0.87           1.13
-ss_85c               61.1          96.7          90.9           4.264       1.38           0.45
-ff_0c                49.7          79.1          89.9           4.348       0.95           0.47
-ss_rc_low            48.7          78.0          89.9           4.442       1.09           0.35
-ff_rc_high           62.0          97.6          91.0           3.993       0.42           0.59
-ff_85c_4v5_rc_high   62.2          97.9          91.0           3.942       0.36           0.47
+ss_0c_5v5            52.8          83.9          90.9           4.388       1.57           0.55
+ff_85c_4v5           57.1          90.8          89.9           4.263       0.86           1.06
+ss_85c               61.3          97.1          90.9           4.250       1.37           0.45
+ff_0c                49.8          79.3          90.0           4.323       0.95           0.47
+ss_rc_low            48.8          78.3          89.9           4.441       1.10           0.36
+ff_rc_high           62.2          97.9          91.0           3.968       0.39           0.57
+ff_85c_4v5_rc_high   62.3          98.0          91.0           3.929       0.35           0.46
 ===================  ============  ============  =============  ==========  =============  ==============
 
-The worst noise is 62.2 uVrms in range 3 and 97.9 uVrms in range 5, both
-at ff_85c_4v5_rc_high (W2), against 57.2 uVrms and 90.9 uVrms at the
+The worst noise is 62.3 uVrms in range 3 and 98.0 uVrms in range 5, both
+at ff_85c_4v5_rc_high (W2), against 57.2 uVrms and 91.0 uVrms at the
 three corners. Both stay below the limit of 120 uVrms, and the range-3
 figure below the 70 uVrms stretch. At ss_0c_5v5 the level shifters
 powered up in their normal states, en rose at pd release, the output
 fell to 0 V at pd entry, and readout_iq set sel_iq. At ff_85c_4v5 the
-gain bench gave its worst figure (99.8 dB). The power bench printed
-1.18 mW to 1.90 mW, which the specification bounds only at the typical
-corner.
+gain bench gave its worst figure (100.0 dB). The power bench printed
+1.16 mW to 1.84 mW, which the specification bounds only at the typical
+corner. The reference copy stayed within -0.82 % to 1.46 % over 30
+samples at every case.
 
-The clamp missed its 4.4 V at ss_0c_5v5 (4.409 V) and ss_rc_low
-(4.442 V), and clamps at 3.99 V at ff_rc_high and 3.94 V at
-ff_85c_4v5_rc_high, below the range-5 output of 4.0 V. Its reference
-is a stack of three NMOS diodes fed from the bias current, whose
-overdrive goes as 1 / (mu R), so a resistor corner against the
+The clamp missed its 4.4 V at ss_rc_low (4.441 V), and clamps at
+3.97 V at ff_rc_high and 3.93 V at ff_85c_4v5_rc_high, below the
+range-5 output of 4.0 V. At ss_0c_5v5 it held 4.388 V, against 4.409 V
+in the run of commit 4d39acb, before the reference was redrawn. Its
+reference is a stack of three NMOS diodes fed from the bias current,
+whose overdrive goes as 1 / (mu R), so a resistor corner against the
 transistor corner moves the level by some 0.2 V. ``signoff sim
-extra/hacor_extra.toml clamp --corner sf_0c,sf_85c,fs_0c`` on the same
-sources gave 4.080 V, 4.267 V and 4.444 V at the kit's skewed corners.
-The case is listed in signoff/pending (clamp_crossings) and not mended.
+extra/hacor_extra.toml clamp --corner sf_0c,sf_85c,fs_0c`` on the
+sources of commit 4d39acb gave 4.080 V, 4.267 V and 4.444 V at the kit's
+skewed corners, and was not rerun. The case is listed in
+signoff/pending (clamp_crossings) and not mended.
 
 4. Output-current copy
 ======================

@@ -113,42 +113,52 @@ ff_hot    fast               5.5 V   1.98 V  85 C, low
 
 The characteristics in range 3 at each corner are listed in the
 following table. Every figure comes from the CI run of section 8. The
-source column says what was simulated: "extracted" is the core and the
-divider as netlists extracted from their layouts, between the schematics
-of the other blocks and the synthesised register as the kit's
-transistors, and "model" is the real-number model against that circuit.
+source column says what was simulated: "extracted" is the core, the
+divider, the reference and the test switches as netlists extracted from
+their layouts, between the schematics of the level shifters and the
+detector and the synthesised register as the kit's transistors, and
+"model" is the real-number model against that circuit.
 
 ========================================  ==============  ========  ========  ========  ==========
 Parameter                                 Limit           tt        ss_cold   ff_hot    Source
 ========================================  ==============  ========  ========  ========  ==========
-Phase margin, gain-of-3 loop (deg)        at least 55     87.7      88.5      86.5      extracted
-Gain margin (dB)                          reported        22.1      20.2      24.6      extracted
-Output noise, 100 Hz to 100 kHz (uVrms)   at most 120     54.7      53.1      57.2      extracted
-Settling, 0.5 V to 4.0 V step, 4 mV (us)  at most 10      1.79      2.39      1.16      extracted
-Closed-loop bandwidth (kHz)               at least 500    954       768       1291      extracted
-THD, 1 kHz, 3.5 Vpp (dB)                  at most -60     -119.2    -94.4     -112.6    extracted
-Loaded DC open-loop gain (dB)             at least 90     108.7     107.8     101.1     extracted
-Reference copy, 3 sigma (%)               within 3        2.01      2.40      1.43      extracted
+Phase margin, gain-of-3 loop (deg)        at least 55     87.8      88.5      86.6      extracted
+Gain margin (dB)                          reported        22.3      20.4      24.4      extracted
+Output noise, 100 Hz to 100 kHz (uVrms)   at most 120     54.9      53.3      57.2      extracted
+Settling, 0.5 V to 4.0 V step, 4 mV (us)  at most 10      1.84      2.44      1.19      extracted
+Closed-loop bandwidth (kHz)               at least 500    935       755       1264      extracted
+THD, 1 kHz, 3.5 Vpp (dB)                  at most -60     -120.4    -94.3     -112.7    extracted
+Loaded DC open-loop gain (dB)             at least 90     108.7     107.7     101.3     extracted
+Reference copy, 3 sigma (%)               within 3        0.95      0.92      0.78      extracted
+Reference copy, through register (%)      within 3        0.15      -0.03     0.19      extracted
 Feedback factor against 1/3, 3 sigma (%)  within 0.5      0.23      0.23      0.23      extracted
-Output-current copy at 4.0 V (%)          within 10       -0.02     -0.13     0.10      extracted
-Total power, mid-scale (mW)               at most 2.0     1.43                          extracted
-Three DAC codes, tracking error (mV)      at most 50      0.40      0.36      1.30      extracted
-Start-up, either supply order (mV)        at most 50      0.40      0.35      1.30      extracted
+Output-current copy at 4.0 V (%)          within 10       -0.02     -0.13     0.09      extracted
+Total power, mid-scale (mW)               at most 2.0     1.40                          extracted
+Three DAC codes, tracking error (mV)      at most 50      0.41      0.36      1.19      extracted
+Start-up, either supply order (mV)        at most 50      0.40      0.36      1.18      extracted
 Output with VDDL absent (mV)              at most 50      0.00      0.00      0.00      extracted
-Output shift per volt of VDDH (mV/V)      at most 1       0.12      0.17      0.17      extracted
-Supply rejection at 1 kHz (dB)            reported        77        77        71        extracted
-Overshoot on 1 ms supply ramps (mV)       at most 50      7.3       6.7       8.2       extracted
-Model settling against transistors (%)    within 20       -1.85     2.33      -0.11     model
+Output shift per volt of VDDH (mV/V)      at most 1       0.12      0.19      0.12      extracted
+Supply rejection at 1 kHz (dB)            reported        77        77        74        extracted
+Overshoot on 1 ms supply ramps (mV)       at most 50      7.7       6.9       8.3       extracted
+Reference start-up (us)                   at most 20      1.89      2.27      1.06      extracted
+Test switch route error (%)               within 0.5      -0.0004   -0.0004   -0.0005   extracted
+Model settling against transistors (%)    within 20       -1.74     2.12      -0.31     model
 ========================================  ==============  ========  ========  ========  ==========
 
 The power limit holds at tt alone. The model row compares the model's
-settling time with the transistors' (1.76 us against 1.79 us at tt,
-2.45 us against 2.39 us at ss_cold and 1.16 us against 1.16 us at
+settling time with the transistors' (1.81 us against 1.84 us at tt,
+2.49 us against 2.44 us at ss_cold and 1.19 us against 1.19 us at
 ff_hot). The reference copy row gives the larger of the two bounds
-(mean minus and plus 3 sigma) of 30 fixed-seed mismatch samples. Its
-bounds are -1.43 % to 2.01 % at tt, -1.73 % to 2.40 % at ss_cold and
--1.11 % to 1.43 % at ff_hot. The feedback factor's bounds are -0.23 %
-to 0.21 % at every corner.
+(mean minus and plus 3 sigma) of 30 fixed-seed mismatch samples of the
+reference, one level shifter and the test switches. Its bounds are
+-0.57 % to 0.95 % at tt, -0.90 % to 0.92 % at ss_cold and -0.35 % to
+0.78 % at ff_hot. The row below it loads 0101 through the register in
+the whole circuit, without mismatch. The reference start-up is the time
+from VDDH at 95 % until the reference current stays within 2 % of its
+final value, the worse of a 1 us and a 1 ms VDDH ramp. The test switch
+row compares the atest current with 1 uA driven into the switches
+alone. The feedback factor's bounds are -0.23 % to 0.21 % at every
+corner.
 
 4.1 Range 5
 -----------
@@ -167,23 +177,24 @@ Parameter                                      Limit           tt        ss_cold
 =============================================  ==============  ========  ========  ========  ==========
 Phase margin, gain-of-5 loop, out 2.425 V      at least 55     90.4      90.9      89.9      extracted
 (deg)
-Gain margin (dB)                               reported        21.8      20.0      24.5      extracted
-Closed-loop bandwidth (kHz)                    reported        543       435       725       extracted
-Output noise, 100 Hz to 100 kHz (uVrms)        at most 120     86.6      84.3      90.9      extracted
-Settling, 0.85 V to 4.0 V step, 4 mV (us)      at most 10      2.36      3.08      1.64      extracted
-THD, 1 kHz, 3.0 Vpp (dB)                       at most -60     -117.8    -96.5     -112.6    extracted
+Gain margin (dB)                               reported        22.0      20.2      24.3      extracted
+Closed-loop bandwidth (kHz)                    reported        533       428       711       extracted
+Output noise, 100 Hz to 100 kHz (uVrms)        at most 120     86.9      84.7      91.0      extracted
+Settling, 0.85 V to 4.0 V step, 4 mV (us)      at most 10      2.41      3.14      1.68      extracted
+THD, 1 kHz, 3.0 Vpp (dB)                       at most -60     -118.4    -96.4     -112.7    extracted
 Feedback factor against 1/5, 3 sigma (%)       within 0.5      0.36      0.36      0.36      extracted
-Three DAC codes, tracking error (mV)           at most 50      0.68      0.60      2.19      extracted
-Range change at DAC 0.5 V, settling (us)       at most 10      1.67      2.11      1.24      extracted
-Output with the DAC at 1.33 V (V)              at most 4.4     4.31      4.36      4.34      extracted
-Clamp release to 4 mV, DAC back to 0.8 V (us)  at most 10      1.21      1.57      0.92      extracted
-Return in range 3 after VDDL loss (mV)         at most 50      0.40      0.35      1.30      extracted
-Model settling against transistors (%)         within 20       -4.02     -1.09     -2.02     model
+Three DAC codes, tracking error (mV)           at most 50      0.68      0.61      2.00      extracted
+Range change at DAC 0.5 V, settling (us)       at most 10      1.71      2.15      1.27      extracted
+Output with the DAC at 1.33 V (V)              at most 4.4     4.30      4.35      4.31      extracted
+Clamp release to 4 mV, DAC back to 0.8 V (us)  at most 10      1.21      1.58      0.91      extracted
+Return in range 3 after VDDL loss (mV)         at most 50      0.40      0.36      1.18      extracted
+Model settling against transistors (%)         within 20       -4.54     -0.86     -2.76     model
 =============================================  ==============  ========  ========  ========  ==========
 
 The range change is loaded at a fixed DAC input in both directions
 (range 5 to 3 and back), and the figure is the worse of the two. The
-70 uVrms noise stretch is out of reach in range 5: the divider gives
+70 uVrms noise stretch is out of reach in range 5: by the device shares
+of the noise_r5 runs in the CI run of commit 4d39acb, the divider gives
 44 uVrms to 46 uVrms and the 10 kOhm source 19 uVrms to 22 uVrms, and
 the amplifier's own noise at the gain of 5 is 72 uVrms to 75 uVrms.
 
@@ -230,7 +241,7 @@ VSS, are listed in the following table.
 ==============================  ========  ========  ========  ==========
 Parameter                       tt        ss_cold   ff_hot    Source
 ==============================  ========  ========  ========  ==========
-VDDH current (uA)               1.02      0.79      1.18      extracted
+VDDH current (uA)               1.02      0.80      1.18      extracted
 VDDL current (uA)               1.36      1.12      1.64      extracted
 Output (mV)                     0.00      0.00      0.00      extracted
 ==============================  ========  ========  ========  ==========
@@ -347,19 +358,18 @@ expected readout currents are the reference and output-stage currents
 of the three corners at the copy ratio, widened by the copy limits,
 because a tester cannot see the internal current that the copy is
 compared with in simulation. The typical and corner currents come from
-``signoff sim signoff/hacor.toml readout readout_iq --corner
-tt,ss_cold,ff_hot --samples 0`` on the sources of commit ffd6c50
-(extracted core, no mismatch). Code 0110 is read with the output at
-4.0 V, where the readout_iq bench compares the copy with the output
-source's own current.
+readout_top and readout_iq benches of the CI run of section 8, which
+load the codes through the register without mismatch. Code 0110 is read
+with the output at 4.0 V, where the readout_iq bench compares the copy
+with the output source's own current.
 
 ======  =====  ============================  ====================  ==============================
 Code    Wait   Tester applies                Tester measures       Expected
 ======  =====  ============================  ====================  ==============================
 0000    10 us  in at 0.17 V, 0.75 V, 1.33 V  out at each level     3 x in within 35 mV
 1110    10 us  in at 0.17 V, 0.5 V, 0.8 V    out at each level     5 x in within 60 mV
-0101    5 us   in at 0.75 V, atest at 1.0 V  current out of atest  0.74 uA to 1.60 uA (1.02 typ.)
-0110    5 us   in at 1.33 V, atest at 1.0 V  current out of atest  1.13 uA to 2.66 uA (1.68 typ.)
+0101    5 us   in at 0.75 V, atest at 1.0 V  current out of atest  0.73 uA to 1.58 uA (1.00 typ.)
+0110    5 us   in at 1.33 V, atest at 1.0 V  current out of atest  1.11 uA to 2.59 uA (1.64 typ.)
 1001    10 us  in at 0.75 V                  out                   below 50 mV
 pd = 1  10 us  in at 0.75 V, any code        out                   below 50 mV
 ======  =====  ============================  ====================  ==============================
@@ -398,14 +408,31 @@ corner and its long DC and noise records.
 ========================
 
 The figures of section 4 come from ``.ci/run`` in a fresh clone of
-commit 4d39acb with an empty HOME on 2026-12-25, which ran ``signoff
-run`` of the drawn core's configuration, the drawn divider's and
-Hacor's. All three ended SIGNOFF PASS. The register's flow rows of the
-same run (worst slack 0.772 ns at the slow corner and 0.099 ns at the
-fast corner, no detailed-router violation) bound the timing of section
-5.2. The drawn core is 158.8 um by 90.7 um and the drawn divider 49.0 um
-by 102.0 um. Their layouts are shown below.
+commit fe97c9e with an empty HOME on 2026-12-25, which ran ``signoff
+run`` of the configurations of the four drawn blocks (core, divider,
+reference and test switches) and of Hacor. All five ended SIGNOFF PASS.
+The register's flow rows of the same run (worst slack 0.772 ns at the
+slow corner and 0.099 ns at the fast corner, no detailed-router
+violation) bound the timing of section 5.2. The drawn blocks are listed
+in the following table, with the figures of that run.
+
+==========  =============  ===========  ==========================
+Block       Size (um)      Area (um2)   Wiring capacitance (fF)
+==========  =============  ===========  ==========================
+hacor_core  167.9 x 90.7   15229        1417
+hacor_fb    49.0 x 102.0   5001         58.5
+hacor_bias  188.2 x 142.4  26794        2886
+hacor_tsw   17.8 x 5.8     103          6.6
+==========  =============  ===========  ==========================
+
+The level shifters and the detector are not drawn yet. The layouts are
+shown below: the core, the divider, the reference and the test
+switches.
 
 .. image:: hacor_core_layout.png
 
 .. image:: hacor_fb_layout.png
+
+.. image:: hacor_bias_layout.png
+
+.. image:: hacor_tsw_layout.png

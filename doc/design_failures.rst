@@ -432,7 +432,9 @@ under which the atest current equals the channel current from 0.1 us
 after the switch closes. Without mismatch the sampled deck and the
 whole-top readout through the register then agree within 0.0001 % at
 tt, ss_cold and ff_hot (``signoff sim signoff/hacor.toml readout
-readout_top --samples 0``).
+readout_top --samples 0``). The sampled readout is now this deck, and its 90
+samples take seconds. The whole CI on commit fe97c9e, with the reference
+and the test switches drawn, took 14.5 minutes on 8 cores.
 
 27. Reference copy near its 2 % bounds
 ======================================
@@ -452,9 +454,12 @@ cause but put 2.1 V across MR2 and raised its hole current to 1.5 %.
 Every unit of the PMOS mirror (MP1, MP2, the copy MR1 and MPX) is now
 two L = 20 um fingers in series: the unit's sigma fell to 0.28 %, the
 systematic error to 0.01 % to 0.26 %, and the sampled readout's bounds
-to -0.73 % to 1.45 % (schematic, 30 samples at each corner). The
-reference still starts within 2.2 us of VDDH reaching 95 %, and the
-copy keeps 0.7 V of Vsd above its saturation voltage at ss_cold.
+to -0.73 % to 1.45 % (schematic, 30 samples at each corner), and to
+-0.90 % to 0.95 % with the drawn reference extracted (CI run of commit
+fe97c9e). The
+reference still starts within 2.3 us of VDDH reaching 95 % (bias_startup
+in the same run), and the copy keeps 0.7 V of Vsd above its saturation
+voltage at ss_cold (schematic).
 
 28. Two reference devices drawn from one generator cell
 =======================================================

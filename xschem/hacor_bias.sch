@@ -78,9 +78,9 @@ C {lab_pin.sym} 20 240 0 1 {name=l165 lab=r1m}
 C {lab_pin.sym} 20 300 0 1 {name=l166 lab=rc}
 C {lab_pin.sym} 20 270 0 1 {name=l167 lab=vddh}
 T {one unit of MP2, so I_REF / 10. Copy error: about
-0.28 % sigma from this unit against 0.09 % from MP2's ten,
-plus 0.1 % to 0.3 % from the 0.1 V to 0.3 V more Vsd than MP2,
-less at ff_hot, and about 0.1 % of MR2's hole current} 60 170 0 0 0.2 0.2 {}
+0.28 % sigma from this unit against 0.09 % from MP2's ten;
+its Vsd, 0.1 V to 0.3 V above MP2's, and about 0.1 % of
+MR2's hole current set the mean, -0.03 % to 0.19 % as drawn} 60 170 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 350 0 0 {name=MR2 L=2 W=2 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -20 350 0 0 {name=l24 lab=nref}

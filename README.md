@@ -54,47 +54,46 @@ at each corner and the tester procedure for each test code.
 ## 2 Results
 
 The figures below come from `.ci/run` (`make check`, which runs `signoff
-run` on `signoff/hacor_core.toml`, `signoff/hacor_fb.toml` and
-`signoff/hacor.toml`) in a fresh clone of commit 4d39acb with an empty
-HOME on 2026-12-25. It took 26.2 minutes on 8 cores and passed 158
-pytest tests. All three configurations ended `SIGNOFF PASS`, and the five
-planted faults were caught (section 2.4). A second whole run, on commit
-cca57d8 after two procedures of the core's layout script were shared
-(the GDS came out identical) and the documents were written, gave the
-same figure in every row and caught the same faults, but took 34.6
-minutes, over the 30 minutes that CI aims at (signoff/pending, ci_time). The core and the feedback
-divider are drawn, and every analog bench simulates their netlists
-extracted from the layouts. The reference, the test switches, the level
+run` on `signoff/hacor_core.toml`, `signoff/hacor_fb.toml`,
+`signoff/hacor_bias.toml`, `signoff/hacor_tsw.toml` and
+`signoff/hacor.toml`) in a fresh clone of commit fe97c9e with an empty
+HOME on 2026-12-25. It took 14.5 minutes on 8 cores and passed 161
+pytest tests. All five configurations ended `SIGNOFF PASS`, and the five
+planted faults were caught (section 2.4). The core, the feedback
+divider, the reference and the test switches are drawn, and every analog
+bench simulates their netlists extracted from the layouts. The level
 shifters and the detector are still their schematics, and the register
 is the synthesised netlist as the kit's transistors, so signoff's table
-marks the whole-circuit rows "on the schematic". The corners are tt
-(5.0 V, 27 C, VDDL 1.8 V), ss_cold (4.5 V, 0 C, VDDL 1.62 V, resistors
-and capacitors high) and ff_hot (5.5 V, 85 C, VDDL 1.98 V, resistors and
-capacitors low).
+marks the whole-circuit rows "on the schematic". In the tables below,
+"extracted" means the four drawn blocks extracted between those
+schematics. The corners are tt (5.0 V, 27 C, VDDL 1.8 V), ss_cold
+(4.5 V, 0 C, VDDL 1.62 V, resistors and capacitors high) and ff_hot
+(5.5 V, 85 C, VDDL 1.98 V, resistors and capacitors low).
 
 The rows of range 3 are listed in the following table.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Phase margin (deg) | at least 55 | 87.7 | 88.5 | 86.5 | extracted core and divider | met |
-| Phase margin, core configuration (deg) | at least 55 | 87.8 | 88.6 | 86.6 | extracted core | met |
-| Gain margin (dB) | reported | 22.1 | 20.2 | 24.6 | extracted core and divider | reported |
-| Output noise, 100 Hz to 100 kHz (uVrms) | at most 120 | 54.7 | 53.1 | 57.2 | extracted core and divider | met |
-| Output noise, stretch (uVrms) | at most 70 | 54.7 | 53.1 | 57.2 | extracted core and divider | met |
-| Settling of the 0.5 V to 4.0 V step to 4 mV (us) | at most 10 | 1.79 | 2.39 | 1.16 | extracted core and divider | met |
-| THD at 1 kHz, 3.5 Vpp (dB) | at most -60 | -119.2 | -94.4 | -112.6 | extracted core and divider | met |
-| Loaded DC open-loop gain, worst of three levels (dB) | at least 90 | 108.7 | 107.8 | 101.1 | extracted core and divider | met |
-| Reference copy, mean - 3 sigma to mean + 3 sigma of 30 samples (%) | within 3 | -1.43 to 2.01 | -1.73 to 2.40 | -1.11 to 1.43 | extracted core and divider | met |
+| Phase margin (deg) | at least 55 | 87.8 | 88.5 | 86.6 | extracted | met |
+| Phase margin, core configuration (deg) | at least 55 | 87.9 | 88.7 | 86.7 | extracted core, schematic reference and divider | met |
+| Gain margin (dB) | reported | 22.3 | 20.4 | 24.4 | extracted | reported |
+| Output noise, 100 Hz to 100 kHz (uVrms) | at most 120 | 54.9 | 53.3 | 57.2 | extracted | met |
+| Output noise, stretch (uVrms) | at most 70 | 54.9 | 53.3 | 57.2 | extracted | met |
+| Settling of the 0.5 V to 4.0 V step to 4 mV (us) | at most 10 | 1.84 | 2.44 | 1.19 | extracted | met |
+| THD at 1 kHz, 3.5 Vpp (dB) | at most -60 | -120.4 | -94.3 | -112.7 | extracted | met |
+| Loaded DC open-loop gain, worst of three levels (dB) | at least 90 | 108.7 | 107.7 | 101.3 | extracted | met |
+| Reference copy, mean - 3 sigma to mean + 3 sigma of 30 samples (%) | within 3 | -0.57 to 0.95 | -0.90 to 0.92 | -0.35 to 0.78 | extracted reference and switches, schematic level shifter | met |
+| Reference copy through the register, without mismatch (%) | within 3 | 0.15 | -0.03 | 0.19 | extracted | met |
 | Feedback factor against 1/3, mean - 3 sigma to mean + 3 sigma of 30 samples (%) | within 0.5 | -0.23 to 0.21 | -0.23 to 0.21 | -0.23 to 0.21 | extracted divider | met |
-| Output-current copy, code 0110 at out = 4.0 V (%) | within 10 | -0.02 | -0.13 | 0.10 | extracted core and divider | met |
-| Total power at mid-scale (mW) | at most 2.0 (tt) | 1.43 | | | extracted core and divider | met |
-| Closed-loop bandwidth, stretch (kHz) | at least 500 | 954 | 768 | 1291 | extracted core and divider | met |
-| Whole circuit, three DAC codes (mV) | at most 50 | 0.40 | 0.36 | 1.30 | extracted core and divider | met |
-| Start-up under either supply order (mV) | at most 50 | 0.40 | 0.35 | 1.30 | extracted core and divider | met |
-| Output while VDDL is absent (mV) | at most 50 | 0.00 | 0.00 | 0.00 | extracted core and divider | met |
-| Output shift per volt of VDDH, mid-scale (mV/V) | at most 1 | 0.12 | 0.17 | 0.17 | extracted core and divider | met |
-| Overshoot on 1 ms supply ramps (mV) | at most 50 | 7.3 | 6.7 | 8.2 | extracted core and divider | met |
-| Model settling against the transistors (%) | within 20 | -1.85 | 2.33 | -0.11 | model and extracted core | met |
+| Output-current copy, code 0110 at out = 4.0 V (%) | within 10 | -0.02 | -0.13 | 0.09 | extracted | met |
+| Total power at mid-scale (mW) | at most 2.0 (tt) | 1.40 | | | extracted | met |
+| Closed-loop bandwidth, stretch (kHz) | at least 500 | 935 | 755 | 1264 | extracted | met |
+| Whole circuit, three DAC codes (mV) | at most 50 | 0.41 | 0.36 | 1.19 | extracted | met |
+| Start-up under either supply order (mV) | at most 50 | 0.40 | 0.36 | 1.18 | extracted | met |
+| Output while VDDL is absent (mV) | at most 50 | 0.00 | 0.00 | 0.00 | extracted | met |
+| Output shift per volt of VDDH, mid-scale (mV/V) | at most 1 | 0.12 | 0.19 | 0.12 | extracted | met |
+| Overshoot on 1 ms supply ramps (mV) | at most 50 | 7.7 | 6.9 | 8.3 | extracted | met |
+| Model settling against the transistors (%) | within 20 | -1.74 | 2.12 | -0.31 | model and extracted | met |
 | Failures of the logic bench (count) | at most 0 | 0 | | | model and RTL | met |
 | Unknown outputs after reset (count) | at most 0 | 0 | | | RTL | met |
 | Worst slack, slow corner (ns) | at least 0 | 0.772 | | | routed register | met |
@@ -107,54 +106,70 @@ one. They are listed in the following table.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Phase margin, output at 2.425 V (deg) | at least 55 | 90.4 | 90.9 | 89.9 | extracted core and divider | met |
-| Gain margin (dB) | reported | 21.8 | 20.0 | 24.5 | extracted core and divider | reported |
-| Closed-loop bandwidth (kHz) | reported | 543 | 435 | 725 | extracted core and divider | reported |
-| Output noise, 100 Hz to 100 kHz (uVrms) | at most 120 | 86.6 | 84.3 | 90.9 | extracted core and divider | met |
-| Settling of the 0.85 V to 4.0 V step to 4 mV (us) | at most 10 | 2.36 | 3.08 | 1.64 | extracted core and divider | met |
-| THD at 1 kHz, 3.0 Vpp (dB) | at most -60 | -117.8 | -96.5 | -112.6 | extracted core and divider | met |
+| Phase margin, output at 2.425 V (deg) | at least 55 | 90.4 | 90.9 | 89.9 | extracted | met |
+| Gain margin (dB) | reported | 22.0 | 20.2 | 24.3 | extracted | reported |
+| Closed-loop bandwidth (kHz) | reported | 533 | 428 | 711 | extracted | reported |
+| Output noise, 100 Hz to 100 kHz (uVrms) | at most 120 | 86.9 | 84.7 | 91.0 | extracted | met |
+| Settling of the 0.85 V to 4.0 V step to 4 mV (us) | at most 10 | 2.41 | 3.14 | 1.68 | extracted | met |
+| THD at 1 kHz, 3.0 Vpp (dB) | at most -60 | -118.4 | -96.4 | -112.7 | extracted | met |
 | Feedback factor against 1/5, mean - 3 sigma to mean + 3 sigma of 30 samples (%) | within 0.5 | -0.36 to 0.34 | -0.36 to 0.34 | -0.36 to 0.34 | extracted divider | met |
-| Whole circuit with 1110 loaded, three DAC codes (mV) | at most 50 | 0.68 | 0.60 | 2.19 | extracted core and divider | met |
-| Range change 5 to 3 and 3 to 5 at DAC 0.5 V, settled to 4 mV (us) | at most 10 | 1.67 | 2.11 | 1.24 | extracted core and divider | met |
-| Clamp, output with the DAC at 1.33 V (V) | at most 4.4 | 4.31 | 4.36 | 4.34 | extracted core and divider | met |
-| Clamp release, settled to 4 mV after the DAC returns to 0.8 V (us) | at most 10 | 1.21 | 1.57 | 0.92 | extracted core and divider | met |
-| VDDL lost and restored in range 5, out against 3 x in (mV) | at most 50 | 0.40 | 0.35 | 1.30 | extracted core and divider | met |
-| Model settling against the transistors (%) | within 20 | -4.02 | -1.09 | -2.02 | model and extracted core | met |
+| Whole circuit with 1110 loaded, three DAC codes (mV) | at most 50 | 0.68 | 0.61 | 2.00 | extracted | met |
+| Range change 5 to 3 and 3 to 5 at DAC 0.5 V, settled to 4 mV (us) | at most 10 | 1.71 | 2.15 | 1.27 | extracted | met |
+| Clamp, output with the DAC at 1.33 V (V) | at most 4.4 | 4.30 | 4.35 | 4.31 | extracted | met |
+| Clamp release, settled to 4 mV after the DAC returns to 0.8 V (us) | at most 10 | 1.21 | 1.58 | 0.91 | extracted | met |
+| VDDL lost and restored in range 5, out against 3 x in (mV) | at most 50 | 0.40 | 0.36 | 1.18 | extracted | met |
+| Model settling against the transistors (%) | within 20 | -4.54 | -0.86 | -2.76 | model and extracted | met |
 
 The power row holds at tt alone, as the specification bounds it there.
 The logic and flow rows take no process corner and are shown under tt.
 The gain margin and the range-5 bandwidth are printed by the loop bench
 and bound by no row. The noise stretch of 70 uVrms is out of reach in
 range 5, so no row is kept for it: by the device shares of the noise_r5
-runs, the divider gives 44 uVrms to 46 uVrms and the 10 kOhm source
-19 uVrms to 22 uVrms, and the amplifier's own noise at the gain of 5 is
-72 uVrms to 75 uVrms by itself. The noise runs
-also compare the sum of the finite device shares with ngspice's total,
-which agreed in every run. The datasheet (section 4) repeats these
-tables with the power-down currents.
+runs of commit 4d39acb, the divider gives 44 uVrms to 46 uVrms and the
+10 kOhm source 19 uVrms to 22 uVrms, and the amplifier's own noise at
+the gain of 5 is 72 uVrms to 75 uVrms by itself. The noise runs also
+compare the sum of the finite device shares with ngspice's total, which
+agreed in every run. The sampled reference copy runs the reference, one
+level shifter and the test switches alone, and a run through the
+register without mismatch stands beside it (the note Hacor reference
+readout). The datasheet (section 4) repeats these tables with the
+power-down currents.
 
 ### 2.1 Drawn blocks
 
-The core and the feedback divider are drawn in Magic with the kit's
-device generators (`layout/hacor_core.tcl` and `layout/hacor_fb.tcl`,
-run by `make layout`) and shown in `doc/hacor_core_layout.png` and
-`doc/hacor_fb_layout.png`, which `doc/plot_layout.py` writes from the
-GDS. The CI run above found no DRC error in KLayout's deck or in Magic's
-full rules and an LVS match for both. The blocks are listed in the
-following table, with the figures of that run.
+Four blocks are drawn in Magic with the kit's device generators, each by
+its own script in `layout/` (run by `make layout`), and shown in
+`doc/hacor_core_layout.png`, `doc/hacor_fb_layout.png`,
+`doc/hacor_bias_layout.png` and `doc/hacor_tsw_layout.png`, which
+`doc/plot_layout.py` writes from the GDS. Each has its own configuration
+of kind analog with its locked row. The CI run above found no DRC error
+in KLayout's deck or in Magic's full rules and an LVS match for each.
+The blocks are listed in the following table, with the figures of that
+run.
 
-| Block | Drawn | Size (um) | Area (um2) | Wiring capacitance (fF) | Own row |
+| Block | Drawn and extracted | Size (um) | Area (um2) | Wiring capacitance (fF) | Own row |
 |---|---|---|---|---|---|
-| hacor_core | yes | 158.8 x 90.7 | 14401 | 1416 | core_phase_margin, 86.6 deg worst |
-| hacor_fb | yes | 49.0 x 102.0 | 5001 | 58.5 | fb_ratio, -0.23 % to 0.21 % |
-| hacor_bias | no, schematic | | | | |
-| hacor_tsw | no, schematic | | | | |
+| hacor_core | yes | 167.9 x 90.7 | 15229 | 1417 | core_phase_margin, 86.7 deg worst (at least 55) |
+| hacor_fb | yes | 49.0 x 102.0 | 5001 | 58.5 | fb_ratio, -0.23 % to 0.21 % (within 0.5) |
+| hacor_bias | yes | 188.2 x 142.4 | 26794 | 2886 | bias_startup, 1.89 us, 2.27 us and 1.06 us at tt, ss_cold and ff_hot (at most 20) |
+| hacor_tsw | yes | 17.8 x 5.8 | 103 | 6.6 | tsw_route, -0.0004 % at every corner (within 0.5) |
 | hacor_ls | no, schematic | | | | |
 | hacor_det | no, schematic | | | | |
 
 The divider's fifteen 20 kOhm units lie in one row in common centroid,
-so the three segments share one centroid, with a dummy at each end. The
-core gained the range-5 clamp beside its output stage.
+so the three segments share one centroid, with a dummy at each end. In
+the core, the fold sinks MN1 and MN2 and the mirror load MP1 and MP2
+each lie in one row of eight fingers in the order A B B A A B B A
+between dummies, so each pair's centroids coincide, as the input
+pair's do. The reference's PMOS mirror is a common-centroid array of
+two-finger units (two L = 20 um fingers in series, which halves the
+copy's mismatch against one finger), with the copy MR1 at its centre
+among the units of the branch it copies, and its NMOS pair is one row in
+the order B B A B B B B A B B between dummies. The test switches that
+carry the readout currents sit in their own substrate ring, apart from
+the dump. Each script's matching header gives every matched group's
+centroid distance. The reference has about 95 um by 47 um of unused room
+beside its NMOS rows, which a later drawing can reclaim.
 
 ### 2.2 Offset, supply and crossings
 
@@ -170,18 +185,21 @@ fixed-seed mismatch samples at each corner. The note Hacor offset
 | ss_cold | 0.16 | 8.49 | 0.005 | 0.161 |
 | ff_hot | -0.16 | 8.39 | 0.006 | 0.156 |
 
-The supply rejection at 1 kHz is 77 dB, 77 dB and 71 dB at tt, ss_cold
-and ff_hot (supply bench of the CI run). `make crossings JOBS=7`, run
-outside CI on 2026-12-25 on the sources of the CI run, ran the shortest
-bench of each block, both noise benches and the range-5 clamp at seven
+The supply rejection at 1 kHz is 77 dB, 77 dB and 74 dB at tt, ss_cold
+and ff_hot (supply bench of the CI run).
+
+The crossing benches (`make crossings`), run outside CI on 2026-12-25
+on the sources of the CI run, ran the shortest bench of each block, both
+noise benches, the range-5 clamp and the sampled reference copy at seven
 crossings of process, supply, temperature and passives. The worst noise
-is 62.2 uVrms in range 3 and 97.9 uVrms in range 5, both at ff, 85 C,
-VDDH 4.5 V with resistors high, against 57.2 uVrms and 90.9 uVrms at the
-corners above. Every row was met there except the clamp, which held
-4.41 V and 4.44 V at two crossings and clamps at 3.94 V to 3.99 V at two
-others, as signoff/pending lists. The note Hacor crossing runs gives the
-tables, and the detector's release of por_n at the kit's skewed corners
-sf and fs (VDDL = 1.05 V to 1.51 V).
+is 62.3 uVrms in range 3 and 98.0 uVrms in range 5, both at ff, 85 C,
+VDDH 4.5 V with resistors high, against 57.2 uVrms and 91.0 uVrms at the
+corners above. The reference copy stayed within -0.82 % to 1.46 %, and
+the reference started within 2.2 us. Every row was met there except the
+clamp, which held 4.44 V at one crossing and clamps at 3.93 V to 3.97 V
+at two others, as signoff/pending lists. The note Hacor crossing runs
+gives the tables, and the detector's release of por_n at the kit's
+skewed corners sf and fs (VDDL = 1.05 V to 1.51 V).
 
 ### 2.3 Test register flow and clock buffer
 
