@@ -96,34 +96,12 @@ set clampcaps {
 # Drawing helpers
 # ---------------------------------------------------------------------------
 
-proc grid {v} {
-    return [expr {round($v * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-proc square {x y half} {
-    box values [grid [expr {$x - $half}]]um [grid [expr {$y - $half}]]um \
-        [grid [expr {$x + $half}]]um [grid [expr {$y + $half}]]um
-}
-
-proc via1 {x y} { square $x $y 0.13; sky130::via1_draw }
-proc via2 {x y} { square $x $y 0.14; sky130::via2_draw }
-proc via3 {x y} { square $x $y 0.16; sky130::via3_draw }
+source [file join [file dirname [info script]] primitives.tcl]
 
 # from first metal up to metal3, or from metal2 with from = 2
 proc up3 {x y {from 1}} {
     if {$from == 1} { via1 $x $y }
     via2 $x $y
-}
-
-proc vwire {layer x y1 y2 {width 0.4}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] \
-        [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
 }
 
 proc hwire {layer y x1 x2 {width 0.5}} {
@@ -805,11 +783,6 @@ hwire m3 71.6 142.0 [expr {[dict get $mim(CVG) x] - 5.5}]
 # ---------------------------------------------------------------------------
 # Ports
 # ---------------------------------------------------------------------------
-
-proc pin {name layer x y} {
-    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    label $name c $layer
-}
 
 pin inp   metal3 [param M1A x] [expr {$bus(inp) - 1.0}]
 pin inm   metal1 [expr {[col M2A 2] + 0.68}] [expr {[gatey M2A] + 0.5}]
