@@ -216,18 +216,19 @@ The host must load 1110 again after it.
 
 The offset is not trimmed and has no limit. Its figures over 30
 fixed-seed mismatch samples at each corner are listed in the following
-table, referred to the input. They come from ``make offset JOBS=7``,
-run outside CI on 2026-12-25 on the sources of the CI run of section 8
-(extracted core and divider, range 3), and are recorded with their split
-among the devices in the note Hacor offset, section 3. The output offset
+table, referred to the input. They come from the commands of ``make
+offset``, run outside CI on 2026-12-25 on the sources of the CI run of
+section 8 (extracted core, divider, reference and switches, range 3),
+and are recorded with their split among the devices in the note Hacor
+offset, section 3. The output offset
 is three times the input figure in range 3 and five times in range 5.
 
 =======  ================  ===================  ===================  ======================
 Corner   Offset mean (mV)  Offset 3 sigma (mV)  Gain error mean (%)  Gain error 3 sigma (%)
 =======  ================  ===================  ===================  ======================
-tt       0.15              8.46                 0.006                0.156
-ss_cold  0.16              8.49                 0.005                0.161
-ff_hot   -0.16             8.39                 0.006                0.156
+tt       -0.15             7.18                 -0.008               0.252
+ss_cold  -0.14             7.16                 -0.007               0.259
+ff_hot   -0.42             7.22                 -0.008               0.253
 =======  ================  ===================  ===================  ======================
 
 4.3 Power-down
@@ -375,8 +376,8 @@ pd = 1  10 us  in at 0.75 V, any code        out                   below 50 mV
 ======  =====  ============================  ====================  ==============================
 
 In range 3 the output band is three times the input offset's 3 sigma
-(about 25 mV) with the gain error's 3 sigma at 4.0 V (about 7 mV). In
-range 5 it is five times the input offset's 3 sigma (about 42 mV) with
+(about 22 mV) with the gain error's 3 sigma at 4.0 V (about 10 mV). In
+range 5 it is five times the input offset's 3 sigma (about 36 mV) with
 the divider's 3 sigma of 0.36 % at 4.0 V (about 14 mV). The offset was
 recorded in range 3 only, and the range-5 band assumes the same input
 offset, since the divider's switches carry no current. In power-down

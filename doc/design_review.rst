@@ -73,7 +73,7 @@ The cases are listed in the following table.
      - Every transient ramps VDDH and VDDL so that por_n resets the
        register. The noise bench steers the register, level shifters and
        reference with .nodeset. Every bench checks en, sel_iref, sel_iq and
-       the reference current (xbias.xmp2) and prints its figure as nan, or
+       the reference-branch current and prints its figure as nan, or
        removes the data file its measurement reads, when the check fails.
      - State check in every bench. A copy of the noise run at tt with the
        register set to 1001 by .nodeset gave a reference current of 2e-22 A
@@ -82,8 +82,8 @@ The cases are listed in the following table.
      - A readout compared with a fixed 1 uA is off by -28 % to +54 % for a
        perfect copy, because the reference moves with corner and sample.
      - medium
-     - The readout bench takes the drain current of xbias.xmp2 in the same
-       run and sample and compares atest with a tenth of it.
+     - The readout bench takes the reference branch's drain current in
+       the same run and sample and compares atest with a tenth of it.
      - readout bench, 30 mismatch samples at each corner (reference_copy).
    * - R5
      - Codes that are bit reversals or one-place shifts of each other let

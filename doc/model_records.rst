@@ -71,7 +71,7 @@ VOUT_CLAMP      V         4.3, a design value inside the clamp's 4.1 V to 4.4 V,
 SLEW_CURRENT    A         tail current, the sum of the input devices' drain currents
 NOISE_WHITE     V/rtHz    fit of density^2 = W^2 (1 + fc / f) to the .noise density, 100 Hz to 100 kHz
 NOISE_CORNER    Hz        fc of the same fit
-IREF            A         drain current of the reference branch (hacor_bias xmp2)
+IREF            A         drain current of the reference branch, summed over its devices
 IQ              A         sum of drain currents of the output source devices
 SEED            integer   1
 ==============  ========  ===============================================================

@@ -39,30 +39,36 @@ They are printed and gate nothing.
 ==========
 
 The mean and 3 sigma of each corner's 30 samples are listed in the
-following table, beside the run without mismatch. They come from
-``make offset JOBS=7`` run on 2026-12-25 on the sources of the CI run of
-commit 4d39acb (range 3). The mismatch runs simulate the extracted core
-and divider between the schematics of the other blocks and the
-synthesised register as transistors. The runs without mismatch are those of the
-offset_share bench's pass (section 4) and use the schematic of every
-block. Every sample passed its state check.
+following table, beside the run without mismatch. They come from the
+commands of ``make offset`` with ``-j 4``, run on 2026-12-25 on the
+sources of the CI run of commit fe97c9e (range 3). The mismatch runs
+simulate the extracted core, divider, reference and test switches
+between the schematics of the other blocks and the synthesised register
+as transistors. The runs without mismatch are those of the offset_share
+bench's pass (section 4) and use the schematic of every block. Every
+sample passed its state check.
 
 ========  ==============  ===============  ===============  ================  =================
 Corner    Offset mean     Offset 3 sigma   Offset without   Gain error mean   Gain error
           (mV, input)     (mV, input)      mismatch (mV)    (%)               3 sigma (%)
 ========  ==============  ===============  ===============  ================  =================
-tt        0.15            8.46             -0.13            0.006             0.156
-ss_cold   0.16            8.49             -0.12            0.005             0.161
-ff_hot    -0.16           8.39             -0.44            0.006             0.156
+tt        -0.15           7.18             -0.13            -0.008            0.252
+ss_cold   -0.14           7.16             -0.12            -0.007            0.259
+ff_hot    -0.42           7.22             -0.40            -0.008            0.253
 ========  ==============  ===============  ===============  ================  =================
 
-The sigma of the offset is 2.80 mV to 2.83 mV, or about 8.5 mV at the
-output. The same bench gave 2.65 mV on the sources before the range-5
-clamp and the new divider. ngspice draws the samples in device order,
-so a new device list draws every sample anew, and a change of 6 % is
-within the spread of a sigma taken from 30 samples (about 13 %). Before the clamp MX was added, the same bench gave a mean of
--1.32 mV at ff_hot, where MC2's impact-ionisation current added a
-systematic part.
+The sigma of the offset is 2.39 mV to 2.41 mV, or about 7.2 mV at the
+output. The same bench gave 2.80 mV to 2.83 mV on the sources of commit
+4d39acb, before the reference was drawn and the core's pairs were
+interleaved. ngspice draws the samples in device order, so a new device
+list draws every sample anew, and a change of 15 % is within about one
+standard error of two sigmas taken from 30 samples each (about 19 %).
+The kit's mismatch draws no gradient, so the interleaving cannot show in
+these runs. The gain error's 3 sigma rose from 0.156 % to 0.25 % in the
+same way, and agrees with the divider's own 3 sigma bounds of -0.23 % to
+0.21 % (fb_ratio). Before the clamp MX was added, the same bench gave a
+mean of -1.32 mV at ff_hot, where MC2's impact-ionisation current added
+a systematic part.
 
 4. Contributors
 ===============
@@ -88,7 +94,7 @@ output stage (2)    1.16, 1.10                      below 0.001   below 0.001
 ==================  ==============  ==============  ============  ==============
 
 The shares add up to 2.50 mV (2.46 mV at ss_cold, 2.49 mV at ff_hot),
-against the 2.80 mV to 2.83 mV of the 30 samples. The input pair leads with about 60 %
+against the 2.39 mV to 2.41 mV of the 30 samples. The input pair leads with about 60 %
 of the variance, then the mirror load (27 %) and the fold sinks (12 %).
 Lower offset would need a larger pair first, then a longer mirror load.
 

@@ -66,3 +66,34 @@ mismatch and over 30 fixed-seed samples, and ``doc/readout_compare.py``
 sets the figures side by side. The two benches draw different samples,
 because their device lists differ, so their means and sigmas can agree
 only within the sampling spread.
+
+The run on the sources of commit fe97c9e, with the reference and the
+test switches drawn (``make readout-compare JOBS=4``, 2026-12-25), gave
+the figures in the following table, in %.
+
+=======  =========  =========  =======  =======  =====  =====  ==========  ========
+Corner   Without    Without    Sampled  Sampled  Top    Top    Difference  Its
+         mismatch,  mismatch,  mean     sigma    mean   sigma  of means    standard
+         sampled    top                                                    error
+=======  =========  =========  =======  =======  =====  =====  ==========  ========
+tt       0.1532     0.1531     0.191    0.255    0.185  0.270  0.005       0.068
+ss_cold  -0.0343    -0.0344    0.010    0.304    0.004  0.325  0.005       0.081
+ff_hot   0.1889     0.1889     0.217    0.189    0.212  0.199  0.005       0.050
+=======  =========  =========  =======  =======  =====  =====  ==========  ========
+
+Without mismatch the two benches agree within 0.0001 %, well inside
+0.05 %. Over 30 samples the means differ by 0.005 %, inside their
+standard error of 0.05 % to 0.08 %, and the sigmas agree within 6 %,
+inside the standard error of about 19 % of the ratio of two sigmas taken
+from 30 samples each. The two benches' samples correlate by 0.13, so
+they are nearly independent draws. The sampled bench therefore signs off
+the copy's mismatch in CI, and readout_top keeps the path through the
+register at every corner.
+
+An earlier run of the same comparison, with the reference still its
+schematic (and the core not yet redrawn), gave means 0.11 % to 0.18 %
+apart, 1.95 to 1.97 standard errors, with the sigmas within 5 %. There a
+100-sample run of the sampled bench gave means of 0.165 %, 0.269 % and
+0.020 %, within 0.03 % of its runs without mismatch (0.153 %, 0.254 %
+and 0.011 %), so the sampled bench showed no bias of its own.
+

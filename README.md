@@ -173,17 +173,18 @@ beside its NMOS rows, which a later drawing can reclaim.
 
 ### 2.2 Offset, supply and crossings
 
-The offset is untrimmed and bound by no row. `make offset JOBS=7`, run
-outside CI on 2026-12-25 on the sources of the CI run (extracted core
-and divider, range 3), gave the figures in the following table over 30
-fixed-seed mismatch samples at each corner. The note Hacor offset
-(section 3) splits it among the devices.
+The offset is untrimmed and bound by no row. The commands of `make
+offset`, run outside CI on 2026-12-25 on the sources of the CI run
+(extracted core, divider, reference and switches, range 3), gave the
+figures in the following table over 30 fixed-seed mismatch samples at
+each corner. The note Hacor offset (section 3) splits it among the
+devices.
 
 | Corner | Offset mean (mV, input) | Offset 3 sigma (mV, input) | Gain error mean (%) | Gain error 3 sigma (%) |
 |---|---|---|---|---|
-| tt | 0.15 | 8.46 | 0.006 | 0.156 |
-| ss_cold | 0.16 | 8.49 | 0.005 | 0.161 |
-| ff_hot | -0.16 | 8.39 | 0.006 | 0.156 |
+| tt | -0.15 | 7.18 | -0.008 | 0.252 |
+| ss_cold | -0.14 | 7.16 | -0.007 | 0.259 |
+| ff_hot | -0.42 | 7.22 | -0.008 | 0.253 |
 
 The supply rejection at 1 kHz is 77 dB, 77 dB and 74 dB at tt, ss_cold
 and ff_hot (supply bench of the CI run).
@@ -284,7 +285,7 @@ The project is laid out as in the following table.
 | `xschem/` | leaf cells hacor_bias, hacor_core, hacor_fb, hacor_tsw, hacor_ls, hacor_det |
 | `rtl/`, `logic/` | test register, its Yosys script and the SPICE netlist writer |
 | `model/` | real-number model of the driver and its testbenches |
-| `layout/` | Magic scripts of the drawn core, divider, reference and test switches |
+| `layout/` | Magic scripts of the drawn core, divider, reference and test switches, and the boxes, vias and labels they share |
 | `flow/` | stock OpenROAD flow settings, SDC and report reader of the test register |
 | `spice/` | top level hacor |
 | `benches/` | ngspice decks, one for each bench of the configurations in `signoff/`, the finder of the current branches that the decks probe, the model bench's runner, the model's noise comparison, and the test register's testbenches with their runner |

@@ -37,3 +37,14 @@ The files are described in the following table.
 |---|---|
 | model_core.spice | a core split into fingers as an extraction writes it, with one card in xschem's form (quoted parameters and a continuation) and a divider subcircuit whose device must be ignored |
 | model_blocks.log | the lines that the model bench's block deck prints, between ngspice's own messages |
+
+## 4 Branch finder inputs written by hand
+
+The netlists of the branch finder's tests are written by hand in the form that Magic's extraction writes, with device names as it numbers them. Each holds the devices that the finder must take and others that it must pass over.
+
+The files are described in the following table.
+
+| file | contents |
+|---|---|
+| core_source.spice | a core whose output source is split into two devices, one of them on a continuation card, beside a device with other terminals, an NMOS on the same nets and a second cell's device that must be ignored |
+| bias_branch.spice | a reference whose branch MP2B is split into three fingers, one of them with drain and source swapped and on a continuation card, beside the other half of each mirror unit, the copy, the power-down clamp, an NMOS on the branch's nets, and a second definition of the cell that must be ignored |
