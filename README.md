@@ -234,7 +234,7 @@ in the following table.
 |---|---|---|
 | cc_bottom_plate (Cc's bottom plate on the wrong net in the layout script) | lvs of hacor_core | out lacks the MIM bottom plate |
 | fb_taps_swapped (range switches on the wrong taps in the schematic and the layout script) | fb_ratio of hacor_fb | -40.2 % to -39.8 % at the three corners |
-| cc_mirror_side (Cc returned to the mirror-side cascode source) | model_settling | -87.8 % to -94.2 % at the three corners |
+| cc_mirror_side (Cc returned to the mirror-side cascode source) | model_settling | -87.5 % to -94.1 % at the three corners |
 | ls_forced_low (level shifter without its forced-low device) | vddl_absent | 2249 mV to 3752 mV at the three corners |
 | code_swap (power-down and reference-readout codes swapped in the RTL) | logic_bench | 20 failures |
 
