@@ -109,44 +109,6 @@ proc hwire {layer y x1 x2 {width 0.3}} {
         [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
 }
 
-# tap strip: mvnsd in the well (kind p rows) or mvpsd (kind n rows),
-# strapped in first metal along its whole length
-proc tap {kind x1 y1 x2 y2} {
-    if {$kind == "p"} {
-        set diffusion mvnsd
-        set contact mvnsc
-    } else {
-        set diffusion mvpsd
-        set contact mvpsc
-    }
-    rect $diffusion $x1 $y1 $x2 $y2
-
-    # Contacts stop 0.6 um short of each end, so strips can cross or meet
-    # without their contact rows coming closer than the contact spacing.
-    if {$x2 - $x1 > $y2 - $y1} {
-        set y [expr {($y1 + $y2) / 2.0}]
-        set cx1 [expr {$x1 + 0.6}]
-        set cx2 [expr {$x2 - 0.6}]
-        set cy1 [expr {$y - 0.085}]
-        set cy2 [expr {$y + 0.085}]
-        rect li [expr {$cx1 - 0.08}] $cy1 [expr {$cx2 + 0.08}] $cy2
-        rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
-    } else {
-        set x [expr {($x1 + $x2) / 2.0}]
-        set cx1 [expr {$x - 0.085}]
-        set cx2 [expr {$x + 0.085}]
-        set cy1 [expr {$y1 + 0.6}]
-        set cy2 [expr {$y2 - 0.6}]
-        rect li $cx1 [expr {$cy1 - 0.08}] $cx2 [expr {$cy2 + 0.08}]
-        rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
-    }
-    rect $contact $cx1 $cy1 $cx2 $cy2
-    box values [grid $cx1]um [grid $cy1]um [grid $cx2]um [grid $cy2]um
-    sky130::mcon_draw
-}
-
-proc htap {kind y x1 x2} { tap $kind $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}] }
-proc vtap {kind x y1 y2} { tap $kind [expr {$x - 0.205}] $y1 [expr {$x + 0.205}] $y2 }
 
 # ---------------------------------------------------------------------------
 # Device placement and geometry
@@ -190,17 +152,6 @@ proc place {name kind w l nf x base} {
     set dev($name) [dict create l $l nf $nf x $xc top [expr {$base + $w}] \
         gate [expr {$base + $w + $contact}]]
     return [expr {$x + $width}]
-}
-
-proc param {name key} {
-    global dev
-    return [dict get $dev($name) $key]
-}
-
-# centre of source/drain column k
-proc col {name k} {
-    set step [expr {[param $name l] + 0.29}]
-    return [expr {[param $name x] + ($k - [param $name nf] / 2.0) * $step}]
 }
 
 # ---------------------------------------------------------------------------
@@ -297,11 +248,11 @@ set right  [expr {$rsx + 4.0}]
 set rsy    [expr {$bottom + 21.0}]
 
 foreach tapy $taps(n) {
-    htap n $tapy 0.0 [expr {$tapy == $bottom ? $right : $middle}]
+    htap p $tapy 0.0 [expr {$tapy == $bottom ? $right : $middle}]
 }
-htap n $ntop 0.0 $right
+htap p $ntop 0.0 $right
 foreach x [list 0.0 $middle $right] {
-    vtap n $x $bottom $ntop
+    vtap p $x $bottom $ntop
 }
 
 # ---------------------------------------------------------------------------
@@ -374,11 +325,11 @@ foreach name [array names rowend] {
 set pright [expr {$pright + 1.2}]
 
 foreach tapy $taps(p) {
-    htap p $tapy 0.0 $pright
+    htap n $tapy 0.0 $pright
 }
-htap p $ptop 0.0 $pright
-vtap p 0.0 $pbottom $ptop
-vtap p $pright $pbottom $ptop
+htap n $ptop 0.0 $pright
+vtap n 0.0 $pbottom $ptop
+vtap n $pright $pbottom $ptop
 rect nwell -1.0 [expr {$pbottom - 1.0}] [expr {$pright + 1.0}] [expr {$ptop + 1.0}]
 
 # ---------------------------------------------------------------------------

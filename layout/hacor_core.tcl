@@ -116,45 +116,6 @@ proc stub {x y bus} {
     via3 $x $bus
 }
 
-# tap strip: mvnsd in the well (kind n) or mvpsd in the substrate (kind p),
-# strapped in first metal along its whole length
-proc tap {kind x1 y1 x2 y2} {
-    if {$kind == "n"} {
-        set diffusion mvnsd
-        set contact mvnsc
-    } else {
-        set diffusion mvpsd
-        set contact mvpsc
-    }
-    rect $diffusion $x1 $y1 $x2 $y2
-
-    # Contacts stop 0.6 um short of each end, so strips can cross or meet
-    # without their contact rows coming closer than the contact spacing.
-    if {$x2 - $x1 > $y2 - $y1} {
-        set y [expr {($y1 + $y2) / 2.0}]
-        set cx1 [expr {$x1 + 0.6}]
-        set cx2 [expr {$x2 - 0.6}]
-        set cy1 [expr {$y - 0.085}]
-        set cy2 [expr {$y + 0.085}]
-        rect li [expr {$cx1 - 0.08}] $cy1 [expr {$cx2 + 0.08}] $cy2
-        rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
-    } else {
-        set x [expr {($x1 + $x2) / 2.0}]
-        set cx1 [expr {$x - 0.085}]
-        set cx2 [expr {$x + 0.085}]
-        set cy1 [expr {$y1 + 0.6}]
-        set cy2 [expr {$y2 - 0.6}]
-        rect li $cx1 [expr {$cy1 - 0.08}] $cx2 [expr {$cy2 + 0.08}]
-        rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
-    }
-    rect $contact $cx1 $cy1 $cx2 $cy2
-    box values [grid $cx1]um [grid $cy1]um [grid $cx2]um [grid $cy2]um
-    sky130::mcon_draw
-}
-
-# horizontal and vertical strips of 0.41 um centred on a line
-proc htap {kind y x1 x2} { tap $kind $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}] }
-proc vtap {kind x y1 y2} { tap $kind [expr {$x - 0.205}] $y1 [expr {$x + 0.205}] $y2 }
 
 # ---------------------------------------------------------------------------
 # Device placement and geometry
@@ -183,17 +144,6 @@ proc place {name kind w l nf x y} {
     identify $name
     select clear
     set dev($name) [dict create w $w l $l nf $nf x $x y $y contact $contact]
-}
-
-proc param {name key} {
-    global dev
-    return [dict get $dev($name) $key]
-}
-
-# centre of source/drain column k (k = 0 .. nf, drains on even k)
-proc col {name k} {
-    set pitch [expr {[param $name l] + 0.29}]
-    return [expr {[param $name x] + ($k - [param $name nf] / 2.0) * $pitch}]
 }
 
 proc bottom {name} { expr {[param $name y] - [param $name w] / 2.0} }

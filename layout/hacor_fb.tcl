@@ -92,36 +92,6 @@ proc hwire {layer y x1 x2 {width 0.4}} {
         [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
 }
 
-# substrate tap strip in mvpsd, strapped in first metal along its length
-proc tap {x1 y1 x2 y2} {
-    rect mvpsd $x1 $y1 $x2 $y2
-
-    # Contacts stop 0.6 um short of each end, so strips can meet at the
-    # ring's corners without their contact rows coming too close.
-    if {$x2 - $x1 > $y2 - $y1} {
-        set y [expr {($y1 + $y2) / 2.0}]
-        set cx1 [expr {$x1 + 0.6}]
-        set cx2 [expr {$x2 - 0.6}]
-        set cy1 [expr {$y - 0.085}]
-        set cy2 [expr {$y + 0.085}]
-        rect li [expr {$cx1 - 0.08}] $cy1 [expr {$cx2 + 0.08}] $cy2
-        rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
-    } else {
-        set x [expr {($x1 + $x2) / 2.0}]
-        set cx1 [expr {$x - 0.085}]
-        set cx2 [expr {$x + 0.085}]
-        set cy1 [expr {$y1 + 0.6}]
-        set cy2 [expr {$y2 - 0.6}]
-        rect li $cx1 [expr {$cy1 - 0.08}] $cx2 [expr {$cy2 + 0.08}]
-        rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
-    }
-    rect mvpsc $cx1 $cy1 $cx2 $cy2
-    box values [grid $cx1]um [grid $cy1]um [grid $cx2]um [grid $cy2]um
-    sky130::mcon_draw
-}
-
-proc htap {y x1 x2} { tap $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}] }
-proc vtap {x y1 y2} { tap [expr {$x - 0.205}] $y1 [expr {$x + 0.205}] $y2 }
 
 # one generator cell with its origin at (x, y)
 proc place {name device x y args} {
@@ -189,10 +159,10 @@ place $name sky130::sky130_fd_pr__cap_mim_m3_1 $capx $capy w $w l $l
 # Guard ring round the row and the switches
 # ---------------------------------------------------------------------------
 
-htap $vss(top)    $ringleft $ringright
-htap $vss(bottom) $ringleft $ringright
-vtap $ringleft  $vss(bottom) $vss(top)
-vtap $ringright $vss(bottom) $vss(top)
+htap p $vss(top)    $ringleft $ringright
+htap p $vss(bottom) $ringleft $ringright
+vtap p $ringleft  $vss(bottom) $vss(top)
+vtap p $ringright $vss(bottom) $vss(top)
 
 # ---------------------------------------------------------------------------
 # Series chain

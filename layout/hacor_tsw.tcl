@@ -45,37 +45,6 @@ proc hwire {layer y x1 x2 {width 0.4}} {
         [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
 }
 
-# substrate tap strip in mvpsd, strapped in first metal along its length
-proc tap {x1 y1 x2 y2} {
-    rect mvpsd $x1 $y1 $x2 $y2
-
-    # Contacts stop 0.6 um short of each end, so strips can meet at the
-    # ring's corners and at the middle strip without their contact rows
-    # coming too close.
-    if {$x2 - $x1 > $y2 - $y1} {
-        set y [expr {($y1 + $y2) / 2.0}]
-        set cx1 [expr {$x1 + 0.6}]
-        set cx2 [expr {$x2 - 0.6}]
-        set cy1 [expr {$y - 0.085}]
-        set cy2 [expr {$y + 0.085}]
-        rect li [expr {$cx1 - 0.08}] $cy1 [expr {$cx2 + 0.08}] $cy2
-        rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
-    } else {
-        set x [expr {($x1 + $x2) / 2.0}]
-        set cx1 [expr {$x - 0.085}]
-        set cx2 [expr {$x + 0.085}]
-        set cy1 [expr {$y1 + 0.6}]
-        set cy2 [expr {$y2 - 0.6}]
-        rect li $cx1 [expr {$cy1 - 0.08}] $cx2 [expr {$cy2 + 0.08}]
-        rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
-    }
-    rect mvpsc $cx1 $cy1 $cx2 $cy2
-    box values [grid $cx1]um [grid $cy1]um [grid $cx2]um [grid $cy2]um
-    sky130::mcon_draw
-}
-
-proc htap {y x1 x2} { tap $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}] }
-proc vtap {x y1 y2} { tap [expr {$x - 0.205}] $y1 [expr {$x + 0.205}] $y2 }
 
 # The generator centres the gate at the cell origin in x and puts the
 # diffusion centre 0.155 um below it when only the top gate contact is drawn.
@@ -91,17 +60,6 @@ proc place {name w l nf x} {
     identify $name
     select clear
     set dev($name) [dict create w $w l $l nf $nf x $x]
-}
-
-proc param {name key} {
-    global dev
-    return [dict get $dev($name) $key]
-}
-
-# centre of source/drain column k
-proc col {name k} {
-    set pitch [expr {[param $name l] + 0.29}]
-    return [expr {[param $name x] + ($k - [param $name nf] / 2.0) * $pitch}]
 }
 
 proc top {name}   { expr {[param $name w] / 2.0} }
@@ -136,11 +94,11 @@ foreach {name w l nf x} $devices {
 # Guard ring: readout room and dump room
 # ---------------------------------------------------------------------------
 
-htap $ring(bottom) $ring(left) $ring(right)
-htap $ring(top)    $ring(left) $ring(right)
-vtap $ring(left)   $ring(bottom) $ring(top)
-vtap $ring(middle) $ring(bottom) $ring(top)
-vtap $ring(right)  $ring(bottom) $ring(top)
+htap p $ring(bottom) $ring(left) $ring(right)
+htap p $ring(top)    $ring(left) $ring(right)
+vtap p $ring(left)   $ring(bottom) $ring(top)
+vtap p $ring(middle) $ring(bottom) $ring(top)
+vtap p $ring(right)  $ring(bottom) $ring(top)
 
 # ---------------------------------------------------------------------------
 # Readout room

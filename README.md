@@ -60,8 +60,8 @@ run` on `signoff/hacor_core.toml`, `signoff/hacor_fb.toml`,
 HOME on 2026-12-25. It took 14.5 minutes on 8 cores and passed 161
 pytest tests. All five configurations ended `SIGNOFF PASS`, and the five
 planted faults were caught (section 2.4). A second whole run, on commit 5c6b1fe
-after the layout scripts came to share their drawing procedures (KLayout
-found every GDS identical) and the documents were written, gave the same
+after the layout scripts came to share their boxes, vias, wires and
+labels (KLayout found every GDS identical) and the documents were written, gave the same
 figure in every row and caught the same faults in 18.1 minutes. The core, the feedback
 divider, the reference and the test switches are drawn, and every analog
 bench simulates their netlists extracted from the layouts. The level
@@ -288,7 +288,7 @@ The project is laid out as in the following table.
 | `xschem/` | leaf cells hacor_bias, hacor_core, hacor_fb, hacor_tsw, hacor_ls, hacor_det |
 | `rtl/`, `logic/` | test register, its Yosys script and the SPICE netlist writer |
 | `model/` | real-number model of the driver and its testbenches |
-| `layout/` | Magic scripts of the drawn core, divider, reference and test switches, and the boxes, vias and labels they share |
+| `layout/` | Magic scripts of the drawn core, divider, reference and test switches, and the boxes, vias, wires, taps and labels they share |
 | `flow/` | stock OpenROAD flow settings, SDC and report reader of the test register |
 | `spice/` | top level hacor |
 | `benches/` | ngspice decks, one for each bench of the configurations in `signoff/`, the finder of the current branches that the decks probe, the model bench's runner, the model's noise comparison, and the test register's testbenches with their runner |
