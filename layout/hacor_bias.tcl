@@ -103,12 +103,6 @@ set gap   1.2
 
 source [file join [file dirname [info script]] primitives.tcl]
 
-proc hwire {layer y x1 x2 {width 0.3}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
-}
-
 
 # ---------------------------------------------------------------------------
 # Device placement and geometry
@@ -357,7 +351,7 @@ foreach key [array names span] {
         lappend trunky($net) $y
     }
     set xs [lsort -real $xs]
-    hwire m2 $y [expr {[lindex $xs 0] - 0.1}] [expr {[lindex $xs end] + 0.1}]
+    hwire m2 $y [expr {[lindex $xs 0] - 0.1}] [expr {[lindex $xs end] + 0.1}] 0.3
 }
 
 foreach net [array names trunky] {

@@ -104,12 +104,6 @@ proc up3 {x y {from 1}} {
     via2 $x $y
 }
 
-proc hwire {layer y x1 x2 {width 0.5}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
-}
-
 # metal3 stub from a terminal at (x, y) to a metal4 bus at height bus
 proc stub {x y bus} {
     vwire m3 $x $y $bus
@@ -323,16 +317,16 @@ set bus(s)    70.3
 set bus(vg)   71.5
 set bus(vr)   73.5
 
-hwire m4 $bus(f1)   [col MC1 1] [expr {$capleft - 1.0}]
-hwire m4 $bus(f2)   [col MC2 1] 42.0
-hwire m4 $bus(o1)   [col MC1 2] [param MDR x]
-hwire m4 $bus(vls)  35.0 [col MB3 0]
-hwire m4 $bus(d3)   [col MC2 2] [col MX 1]
-hwire m4 $bus(d2)   [col MX 0] [col MK3 0]
-hwire m4 $bus(inp)  [param M1A x] [param M1B x]
-hwire m4 $bus(vbpc) [param MT2 x] 41.5
-hwire m4 $bus(qg)   [col MQS 0] 77.6
-hwire m4 $bus(qgtop) 77.6 [param MQC x]
+hwire m4 $bus(f1)   [col MC1 1] [expr {$capleft - 1.0}] 0.5
+hwire m4 $bus(f2)   [col MC2 1] 42.0 0.5
+hwire m4 $bus(o1)   [col MC1 2] [param MDR x] 0.5
+hwire m4 $bus(vls)  35.0 [col MB3 0] 0.5
+hwire m4 $bus(d3)   [col MC2 2] [col MX 1] 0.5
+hwire m4 $bus(d2)   [col MX 0] [col MK3 0] 0.5
+hwire m4 $bus(inp)  [param M1A x] [param M1B x] 0.5
+hwire m4 $bus(vbpc) [param MT2 x] 41.5 0.5
+hwire m4 $bus(qg)   [col MQS 0] 77.6 0.5
+hwire m4 $bus(qgtop) 77.6 [param MQC x] 0.5
 
 # ---------------------------------------------------------------------------
 # Fold sinks: MN1 and MN2 interleaved in MN12, gates joined
@@ -406,7 +400,7 @@ stub [param MDR x] $stack $bus(o1)
 
 # The bottom plate's own capacitance to the substrate then loads out,
 # which already carries 10 pF, and not the fold node.
-hwire m4 $bus(f1) [expr {$capleft - 1.0}] [expr {$capleft + 2.0}]
+hwire m4 $bus(f1) [expr {$capleft - 1.0}] [expr {$capleft + 2.0}] 0.5
 hwire m3 [param MDR y] $outx [expr {$capleft + 1.0}] 1.0
 
 # ---------------------------------------------------------------------------
@@ -498,7 +492,7 @@ stub [col MPC2 2] $low $bus(d2)
 via1 [col MPC2 1] $high
 up3 [col MPC2 1] $high 2
 stub [col MPC2 1] $high $bus(p2)
-hwire m4 $bus(p2) [col MPC2 1] 57.5
+hwire m4 $bus(p2) [col MPC2 1] 57.5 0.5
 stub 57.5 [expr {[param MP12 y] + 3.5}] $bus(p2)
 via2 57.5 [expr {[param MP12 y] + 3.5}]
 
@@ -625,7 +619,7 @@ via2 $outx 77.8
 colbar MCL even 80.2
 up3 [col MCL 10] 80.2 2
 stub [col MCL 10] 80.2 $bus(s)
-hwire m4 $bus(s) [col MCL 10] [dict get $mim(CSS) x]
+hwire m4 $bus(s) [col MCL 10] [dict get $mim(CSS) x] 0.5
 
 # MCL and MCR gates on vg, with the drain of MCR
 gatebar MCL "" [expr {[col MCR 1] - 0.145}]
@@ -639,7 +633,7 @@ via1 [col MCS 0] 77.8
 hwire m2 77.8 [col MCR 1] [col MCS 0] 0.36
 up3 [col MCS 0] 77.8 2
 stub [col MCS 0] 77.8 $bus(vr)
-hwire m4 $bus(vr) [col MCD1 0] [col MCS 0]
+hwire m4 $bus(vr) [col MCD1 0] [col MCS 0] 0.5
 
 # MCS: source on the drains of MCF, gate g5b
 colbar MCF even 80.0
@@ -660,7 +654,7 @@ foreach name {MCU1 MCU2} {
     up3 [col $name 0] [param $name y]
     stub [col $name 0] [param $name y] $bus(vg)
 }
-hwire m4 $bus(vg) [col MCU2 0] [expr {[dict get $mim(CVG) x] - 5.5}]
+hwire m4 $bus(vg) [col MCU2 0] [expr {[dict get $mim(CVG) x] - 5.5}] 0.5
 
 # g5: MCU1 and MCRW
 gatebar MCU1 "" 94.4
@@ -676,7 +670,7 @@ vwire m3 88.6 $bus(en) [gatey MCU2]
 via3 88.6 $bus(en)
 set stack [gatetab MK1 66.0]
 stub 66.0 $stack $bus(en)
-hwire m4 $bus(en) 66.0 88.6
+hwire m4 $bus(en) 66.0 88.6 0.5
 
 # MCRW and MCRS: the replica's sink, rs between them
 up3 [col MCRW 0] [param MCRW y]
@@ -714,21 +708,21 @@ up3 [col MCI 1] [param MCI y]
 stub [col MCI 1] [param MCI y] $bus(o1x)
 
 # o1 from the end of its bus, up the side of the wells
-hwire m4 $bus(o1) [param MDR x] 73.5
+hwire m4 $bus(o1) [param MDR x] 73.5 0.5
 via3 73.5 $bus(o1)
 vwire m3 73.5 $bus(o1) $bus(o1x)
 via3 73.5 $bus(o1x)
-hwire m4 $bus(o1x) 73.5 [col MCI 1]
+hwire m4 $bus(o1x) 73.5 [col MCI 1] 0.5
 
 # CSS: top plate (metal4) on s, bottom plate (metal3) on the ring
 set cssx [dict get $mim(CSS) x]
 vwire m4 $cssx $bus(s) [expr {[dict get $mim(CSS) y] + 4.0}]
 up3 132.1 59.3
-hwire m3 59.3 132.1 133.6
+hwire m3 59.3 132.1 133.6 0.5
 
 # CVG: top plate (metal4) on vg, bottom plate (metal3) on the well strip
 up3 142.0 71.6
-hwire m3 71.6 142.0 [expr {[dict get $mim(CVG) x] - 5.5}]
+hwire m3 71.6 142.0 [expr {[dict get $mim(CVG) x] - 5.5}] 0.5
 
 # ---------------------------------------------------------------------------
 # Ports

@@ -86,12 +86,6 @@ set ringright   49.8
 
 source [file join [file dirname [info script]] primitives.tcl]
 
-proc hwire {layer y x1 x2 {width 0.4}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
-}
-
 
 # one generator cell with its origin at (x, y)
 proc place {name device x y args} {

@@ -39,13 +39,6 @@ set track        2.0
 
 source [file join [file dirname [info script]] primitives.tcl]
 
-proc hwire {layer y x1 x2 {width 0.4}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
-}
-
-
 # The generator centres the gate at the cell origin in x and puts the
 # diffusion centre 0.155 um below it when only the top gate contact is drawn.
 proc place {name w l nf x} {

@@ -28,6 +28,12 @@ proc vwire {layer x y1 y2 {width 0.4}} {
         [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
 }
 
+proc hwire {layer y x1 x2 {width 0.4}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
 # tap strip: mvnsd in the well (kind n) or mvpsd in the substrate (kind p),
 # strapped in first metal along its whole length
 proc tap {kind x1 y1 x2 y2} {
