@@ -103,7 +103,6 @@ set gap   1.2
 
 source [file join [file dirname [info script]] primitives.tcl]
 
-
 # ---------------------------------------------------------------------------
 # Device placement and geometry
 # ---------------------------------------------------------------------------

@@ -86,7 +86,6 @@ set ringright   49.8
 
 source [file join [file dirname [info script]] primitives.tcl]
 
-
 # one generator cell with its origin at (x, y)
 proc place {name device x y args} {
     box values 0 0 0 0
