@@ -59,12 +59,13 @@ run` on `signoff/hacor_core.toml`, `signoff/hacor_fb.toml`,
 `signoff/hacor.toml`) in a fresh clone of commit fe97c9e with an empty
 HOME on 2026-12-25. It took 14.5 minutes on 8 cores and passed 161
 pytest tests. All five configurations ended `SIGNOFF PASS`, and the five
-planted faults were caught (section 2.4). Two more whole runs, on commit 5c6b1fe
-after the layout scripts came to share their boxes, vias, wires and
-labels and the documents were written, and on commit 2b9c88a after they
-came to share their tap strips too (KLayout found every GDS identical
-both times), gave the same figure in every row and caught the same
-faults, in 18.1 and 14.5 minutes. The core, the feedback
+planted faults were caught (section 2.4). Three more whole runs, on
+commit 5c6b1fe after the layout scripts came to share their boxes,
+vias, wires and labels and the documents were written, on commit
+2b9c88a after they came to share their tap strips, and on commit
+0808943 after they came to share their horizontal wire (KLayout found
+every GDS identical each time), gave the same figure in every row and
+caught the same faults, in 18.1, 14.5 and 14.2 minutes. The core, the feedback
 divider, the reference and the test switches are drawn, and every analog
 bench simulates their netlists extracted from the layouts. The level
 shifters and the detector are still their schematics, and the register
