@@ -20,9 +20,12 @@ rdac   dac in 10k
 
 * analog path
 xbias  vddh 0 en enb vbp vbpc vbn vbnc iref10 hacor_bias
-xcore  in fb out vbp vbpc vbn vbnc en enb g5 g5b iq100 vddh 0 hacor_core
-xfb    out fb 0 g5 g5b hacor_fb
+xbg    vddh 0 en enb vbg hacor_bg
+xcore  in fb out vbp vbpc vbn vbnc en enb g5 g5b fb3 vbg iq100 vddh 0 hacor_core
+xfb    out fb fb3 0 g5 g5b hacor_fb
 cwfb   fb 0 20f
+cwfb3  fb3 0 20f
+cwvbg  vbg 0 30f
 cwout  out 0 100f
 vref   iref10 0 0.1
 viq    iq100  0 0.1
@@ -68,18 +71,24 @@ if iref_max > 25e-6
   set state_bad
 end
 
-* highest output while the DAC is at 1.33 V
+* output at DAC 0.8 V, highest output and held level at 1.33 V
+meas tran out_low avg v(out) from=1u to=2u
 meas tran out_max max v(out) from=2u to=6.02u
+meas tran out_held avg v(out) from=5u to=6u
 
 let out = v(out)
 wrdata clamp.dat out
 if $?state_bad
   echo "state_ok = 0"
   echo "clamp_v = nan"
+  echo "held_v = nan"
+  echo "low_v = nan"
   shell rm -f clamp.dat
 else
   echo "state_ok = 1"
   echo "clamp_v = $&out_max"
+  echo "held_v = $&out_held"
+  echo "low_v = $&out_low"
 end
 .endc
 .end

@@ -13,7 +13,7 @@ rg5    g5_s  g5  1k
 rg5b   g5b_s g5b 1k
 
 * divider, loaded by the core's input gates
-xfb    out fb 0 g5 g5b hacor_fb
+xfb    out fb fb3 0 g5 g5b hacor_fb
 cin    fb  0 0.2p
 
 .control

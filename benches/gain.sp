@@ -24,9 +24,12 @@ rdac   dac in 10k
 
 * analog path
 xbias  vddh 0 en enb vbp vbpc vbn vbnc iref10 hacor_bias
-xcore  in inm out vbp vbpc vbn vbnc en enb g5 g5b iq100 vddh 0 hacor_core
-xfb    out fb 0 g5 g5b hacor_fb
+xbg    vddh 0 en enb vbg hacor_bg
+xcore  in inm out vbp vbpc vbn vbnc en enb g5 g5b fb3 vbg iq100 vddh 0 hacor_core
+xfb    out fb fb3 0 g5 g5b hacor_fb
 cwfb   fb 0 20f
+cwfb3  fb3 0 20f
+cwvbg  vbg 0 30f
 cwout  out 0 100f
 
 * test-switch copies parked at the dump level

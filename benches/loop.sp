@@ -26,9 +26,12 @@ rdac   dac in 10k
 
 * analog path
 xbias  vddh 0 en enb vbp vbpc vbn vbnc iref10 hacor_bias
-xcore  in fb x vbp vbpc vbn vbnc en enb g5 g5b iq100 vddh 0 hacor_core
-xfb    y fb 0 g5 g5b hacor_fb
+xbg    vddh 0 en enb vbg hacor_bg
+xcore  in fb x vbp vbpc vbn vbnc en enb g5 g5b fb3 vbg iq100 vddh 0 hacor_core
+xfb    y fb fb3 0 g5 g5b hacor_fb
 cwfb   fb 0 20f
+cwfb3  fb3 0 20f
+cwvbg  vbg 0 30f
 cwout  y 0 100f
 vref   iref10 0 0.1
 viq    iq100  0 0.1

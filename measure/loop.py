@@ -34,7 +34,15 @@ def _level_point(x0, x1, y0, y1, level):
     return x0 + (x1 - x0) * (level - y0) / (y1 - y0)
 
 
-def measure(path, loop_name="t", closed_name="acl"):
+def measure(path, loop_name="t", closed_name="acl", integrator=False):
+    """Margins, crossover and bandwidth of a loop gain table.
+
+    With integrator set, the loop holds an integrator whose pole may sit
+    just either side of zero, so its phase at the lowest frequency can read
+    0 or -180 deg. The phase at the crossover is then taken on its principal
+    branch, which must lag by less than 180 deg, and unwrapped upwards from
+    there for the gain margin.
+    """
     data = wrdata.read(path)
     frequency = wrdata.scale(data, "frequency", path, minimum_points=3)
     loop = wrdata.vector(data, loop_name, path, complex_expected=True)
@@ -48,8 +56,8 @@ def measure(path, loop_name="t", closed_name="acl"):
     loop_db = 20 * np.log10(np.abs(loop))
     phase = np.degrees(np.unwrap(np.angle(loop)))
 
-    # sign check
-    if loop.real[0] <= 0:
+    # sign check, which an integrator's pole near zero can turn either way
+    if not integrator and loop.real[0] <= 0:
         raise MeasureError(
             f"{path}: {loop_name} has a phase of {phase[0]:.1f} deg at "
             f"{frequency[0]:g} Hz, a negative-feedback return ratio must start "
@@ -63,6 +71,13 @@ def measure(path, loop_name="t", closed_name="acl"):
     if k is None:
         raise MeasureError(f"{path}: |{loop_name}| never falls through 1")
     log_fc = _level_point(log_f[k], log_f[k + 1], loop_db[k], loop_db[k + 1], 0.0)
+    if integrator:
+        # principal branch at the crossover: a lag between 0 and -180 deg
+        phase = phase - 360.0 * np.round((phase[k] + 90.0) / 360.0)
+        if not -180.0 < phase[k] < 0.0:
+            raise MeasureError(
+                f"{path}: {loop_name} has a phase of {phase[k]:.1f} deg just below "
+                "its crossover, an integrating loop must lag there by 0 to 180 deg")
     phase_c = _at(log_f[k], log_f[k + 1], phase[k], phase[k + 1], log_fc)
     if phase_c > 0:
         raise MeasureError(
@@ -119,9 +134,12 @@ def main(argv=None):
                         help="complex return ratio from Tian's method (default t)")
     parser.add_argument("--acl", dest="closed", default="acl",
                         help="complex closed-loop gain (default acl)")
+    parser.add_argument("--integrator", action="store_true",
+                        help="the loop holds an integrator whose pole may lie either side of zero: "
+                             "read the phase at the crossover on its principal branch")
     args = parser.parse_args(argv)
     return run(parser.prog,
-               lambda: measure(data_path(args.file), args.loop, args.closed))
+               lambda: measure(data_path(args.file), args.loop, args.closed, args.integrator))
 
 
 if __name__ == "__main__":

@@ -18,8 +18,9 @@ xls_g5   g5_l g5b_l g5 g5b lost vddh vss hacor_ls
 
 * amplifier
 xbias    vddh vss en enb vbp vbpc vbn vbnc iref10 hacor_bias
-xcore    in fb out vbp vbpc vbn vbnc en enb g5 g5b iq100 vddh vss hacor_core
-xfb      out fb vss g5 g5b hacor_fb
+xbg      vddh vss en enb vbg hacor_bg
+xcore    in fb out vbp vbpc vbn vbnc en enb g5 g5b fb3 vbg iq100 vddh vss hacor_core
+xfb      out fb fb3 vss g5 g5b hacor_fb
 
 * test switches
 xtsw     iref10 iq100 atest sel_iref sel_irefb sel_iq sel_iqb vss hacor_tsw
@@ -34,6 +35,8 @@ cw_enb    enb    vss 40f
 cw_g5     g5     vss 40f
 cw_g5b    g5b    vss 40f
 cw_fb     fb     vss 20f
+cw_fb3    fb3    vss 20f
+cw_vbg    vbg    vss 30f
 cw_out    out    vss 100f
 cw_iref10 iref10 vss 30f
 cw_iq100  iq100  vss 30f

@@ -139,6 +139,46 @@ def test_first_crossover_is_taken(table, cli):
 
 
 # ---------------------------------------------------------------------------
+# Integrating loop whose pole lies just right of zero
+# ---------------------------------------------------------------------------
+
+def integrator_loop(frequency, gain, pole, second):
+    # a real pole at +pole: -gain at DC, as a plain integrator far above it
+    s = 1j * np.asarray(frequency, dtype=float)
+    return gain / (s / pole - 1) / (1 + s / second)
+
+
+def test_integrator_right_pole(table, cli):
+    gain, pole, second = 4e3, 20.0, 150e3
+    loop = integrator_loop(SWEEP, gain, pole, second)
+    path = table("loop.dat", "frequency", SWEEP, t=loop, acl=closed_loop(loop))
+    cli("loop", path).assert_failed("negative-feedback")
+
+    result = cli("loop", path, "--integrator")
+    assert result.code == 0, result.stderr
+    crossover = bisect(lambda f: abs(complex(integrator_loop(f, gain, pole, second))) - 1, 1e2, 1e12)
+    phase = -180 + math.degrees(math.atan(crossover / pole) - math.atan(crossover / second))
+    assert 60 < 180 + phase < 80
+    assert result.figures["pm_deg"] == pytest.approx(180 + phase, abs=0.05)
+    assert result.figures["ugf_hz"] == pytest.approx(crossover, rel=1e-3)
+
+
+def test_integrator_left_pole_unchanged(table, cli):
+    # with the pole left of zero the option must give the plain figures
+    loop = pole_loop(SWEEP, 4e3, [20.0, 6e6])
+    path = table("loop.dat", "frequency", SWEEP, t=loop, acl=closed_loop(loop))
+    plain = cli("loop", path)
+    assert plain.code == 0, plain.stderr
+    assert cli("loop", path, "--integrator").figures == plain.figures
+
+
+def test_integrator_inverted_loop_fails(table, cli):
+    loop = pole_loop(SWEEP, 4e3, [20.0, 6e6])
+    path = table("loop.dat", "frequency", SWEEP, t=-loop, acl=closed_loop(loop))
+    cli("loop", path, "--integrator").assert_failed("integrating loop must lag")
+
+
+# ---------------------------------------------------------------------------
 # Sign, names and failures
 # ---------------------------------------------------------------------------
 

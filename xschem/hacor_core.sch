@@ -21,6 +21,8 @@ C {ipin.sym} -400 -290 0 0 {name=p8 lab=en}
 C {ipin.sym} -400 -260 0 0 {name=p9 lab=enb}
 C {ipin.sym} -400 -230 0 0 {name=p13 lab=g5}
 C {ipin.sym} -400 -215 0 0 {name=p14 lab=g5b}
+C {ipin.sym} -400 -212 0 0 {name=p15 lab=fb3}
+C {ipin.sym} -400 -209 0 0 {name=p16 lab=vbg}
 C {opin.sym} -400 -200 0 0 {name=p10 lab=iq100}
 C {iopin.sym} -400 -170 0 0 {name=p11 lab=vddh}
 C {iopin.sym} -400 -140 0 0 {name=p12 lab=vss}
@@ -250,116 +252,157 @@ C {lab_pin.sym} 3220 500 0 1 {name=l106 lab=vddh}
 T {turns the mirror load off at once, so only
 MK1 lifts the driver gate} 3260 470 0 0 0.2 0.2 {}
 
-T {range-5 output clamp} 3600 -540 0 0 0.35 0.35 {}
+T {range-5 output clamp: referred to vbg through the 1/3 tap} 3600 -540 0 0 0.35 0.35 {}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3700 -450 0 0 {name=MCF L=4 W=28.8 nf=4 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 3680 -450 0 0 {name=l201 lab=vbp}
-C {lab_pin.sym} 3720 -480 0 1 {name=l202 lab=vddh}
-C {lab_pin.sym} 3720 -420 0 1 {name=l203 lab=cf}
-C {lab_pin.sym} 3720 -450 0 1 {name=l204 lab=vddh}
-T {about 4 uA from vbp into the stack, in range 5 only} 3760 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3700 -450 0 0 {name=MCT L=8 W=32 nf=4 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3680 -450 0 0 {name=l301 lab=vbn}
+C {lab_pin.sym} 3720 -480 0 1 {name=l302 lab=ct}
+C {lab_pin.sym} 3720 -420 0 1 {name=l303 lab=z}
+C {lab_pin.sym} 3720 -450 0 1 {name=l304 lab=vss}
+T {tail, 10 uA from vbn (fold-sink density)} 3760 -480 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3700 -350 0 0 {name=MCS L=0.5 W=4 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 3680 -350 0 0 {name=l205 lab=g5b}
-C {lab_pin.sym} 3720 -380 0 1 {name=l206 lab=cf}
-C {lab_pin.sym} 3720 -320 0 1 {name=l207 lab=vr}
-C {lab_pin.sym} 3720 -350 0 1 {name=l208 lab=vddh}
-T {switch on the drain side, so its drop takes
-headroom at VDDH = 4.5 V, not current} 3760 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3700 -350 0 0 {name=MCA1 L=4 W=12 nf=2 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3680 -350 0 0 {name=l305 lab=vbg}
+C {lab_pin.sym} 3720 -380 0 1 {name=l306 lab=cm}
+C {lab_pin.sym} 3720 -320 0 1 {name=l307 lab=ct}
+C {lab_pin.sym} 3720 -350 0 1 {name=l308 lab=vss}
+T {pair: 48 um2 a side, about 2 mV of offset
+(1 sigma) at fb3, 0.15 % of the level} 3760 -380 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3700 -250 0 0 {name=MCD1 L=3 W=3 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 3680 -250 0 0 {name=l209 lab=vr}
-C {lab_pin.sym} 3720 -280 0 1 {name=l210 lab=vr}
-C {lab_pin.sym} 3720 -220 0 1 {name=l211 lab=r1}
-C {lab_pin.sym} 3720 -250 0 1 {name=l212 lab=vss}
-T {three diodes hold vr near 4.17 V from VSS.
-At this density the bias current's 1 / (mu R)
-offsets Vt, so vr moves about 0.1 V over the
-corners and 0.05 V per volt of VDDH} 3760 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3700 -250 0 0 {name=MCA2 L=4 W=12 nf=2 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3680 -250 0 0 {name=l309 lab=fb3}
+C {lab_pin.sym} 3720 -280 0 1 {name=l310 lab=x}
+C {lab_pin.sym} 3720 -220 0 1 {name=l311 lab=ct}
+C {lab_pin.sym} 3720 -250 0 1 {name=l312 lab=vss}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3700 -150 0 0 {name=MCD2 L=3 W=3 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 3680 -150 0 0 {name=l213 lab=r1}
-C {lab_pin.sym} 3720 -180 0 1 {name=l214 lab=r1}
-C {lab_pin.sym} 3720 -120 0 1 {name=l215 lab=r2}
-C {lab_pin.sym} 3720 -150 0 1 {name=l216 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3700 -150 0 0 {name=MCM1 L=8 W=2 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3680 -150 0 0 {name=l313 lab=cm}
+C {lab_pin.sym} 3720 -180 0 1 {name=l314 lab=vddh}
+C {lab_pin.sym} 3720 -120 0 1 {name=l315 lab=cm}
+C {lab_pin.sym} 3720 -150 0 1 {name=l316 lab=vddh}
+T {mirror load, long and narrow: low gm,
+so its share of the offset stays small} 3760 -180 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3700 -50 0 0 {name=MCD3 L=3 W=3 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 3680 -50 0 0 {name=l217 lab=r2}
-C {lab_pin.sym} 3720 -80 0 1 {name=l218 lab=r2}
-C {lab_pin.sym} 3720 -20 0 1 {name=l219 lab=vss}
-C {lab_pin.sym} 3720 -50 0 1 {name=l220 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3700 -50 0 0 {name=MCM2 L=8 W=2 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3680 -50 0 0 {name=l317 lab=cm}
+C {lab_pin.sym} 3720 -80 0 1 {name=l318 lab=vddh}
+C {lab_pin.sym} 3720 -20 0 1 {name=l319 lab=x}
+C {lab_pin.sym} 3720 -50 0 1 {name=l320 lab=vddh}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4100 -450 0 0 {name=MCR L=1 W=4 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 4080 -450 0 0 {name=l221 lab=vg}
-C {lab_pin.sym} 4120 -480 0 1 {name=l222 lab=vr}
-C {lab_pin.sym} 4120 -420 0 1 {name=l223 lab=vg}
-C {lab_pin.sym} 4120 -450 0 1 {name=l224 lab=vddh}
-T {replica: one finger of MCL, with its body on
-VDDH as well, so vg sits one MCL gate voltage
-below vr and the PMOS threshold cancels} 4160 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4100 -450 0 0 {name=RX W=0.69 L=126 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4100 -480 0 0 {name=l321 lab=x}
+C {lab_pin.sym} 4100 -420 0 0 {name=l322 lab=xr}
+C {lab_pin.sym} 4080 -450 0 0 {name=l323 lab=vss}
+T {60 kOhm sets the loop transconductance
+at crossover} 4160 -480 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4100 -350 0 0 {name=MCRW L=0.5 W=1 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 4080 -350 0 0 {name=l225 lab=g5}
-C {lab_pin.sym} 4120 -380 0 1 {name=l226 lab=vg}
-C {lab_pin.sym} 4120 -320 0 1 {name=l227 lab=rs}
-C {lab_pin.sym} 4120 -350 0 1 {name=l228 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4100 -350 0 0 {name=CX model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4100 -380 0 0 {name=l324 lab=xr}
+C {lab_pin.sym} 4100 -320 0 0 {name=l325 lab=vddh}
+T {about 7 pF: the lag zero near 0.4 MHz, a decade
+below crossover. Returned to VDDH like the gate
+it drives, so a VDDH step does not move MCO} 4160 -380 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4100 -250 0 0 {name=MCRS L=8 W=1.6 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 4080 -250 0 0 {name=l229 lab=vbn}
-C {lab_pin.sym} 4120 -280 0 1 {name=l230 lab=rs}
-C {lab_pin.sym} 4120 -220 0 1 {name=l231 lab=vss}
-C {lab_pin.sym} 4120 -250 0 1 {name=l232 lab=vss}
-T {0.45 uA through the replica, from vbn} 4160 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4100 -250 0 0 {name=CXP model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4100 -280 0 0 {name=l326 lab=x}
+C {lab_pin.sym} 4100 -220 0 0 {name=l327 lab=vddh}
+T {about 0.4 pF: rolls the loop off above 10 MHz,
+where the lead at fb3 would leave too little
+gain margin} 4160 -280 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4100 -150 0 0 {name=MCU1 L=0.5 W=1 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 4080 -150 0 0 {name=l233 lab=g5}
-C {lab_pin.sym} 4120 -180 0 1 {name=l234 lab=vddh}
-C {lab_pin.sym} 4120 -120 0 1 {name=l235 lab=vg}
-C {lab_pin.sym} 4120 -150 0 1 {name=l236 lab=vddh}
-T {vg at VDDH unless g5 and en are both high} 4160 -180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4100 -150 0 0 {name=MCO L=1 W=32 nf=32 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4080 -150 0 0 {name=l328 lab=x}
+C {lab_pin.sym} 4120 -180 0 1 {name=l329 lab=vddh}
+C {lab_pin.sym} 4120 -120 0 1 {name=l330 lab=sc}
+C {lab_pin.sym} 4120 -150 0 1 {name=l331 lab=vddh}
+T {output device: 6 uA idle, up to 50 uA clamping} 4160 -180 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4100 -50 0 0 {name=MCU2 L=0.5 W=1 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 4080 -50 0 0 {name=l237 lab=en}
-C {lab_pin.sym} 4120 -80 0 1 {name=l238 lab=vddh}
-C {lab_pin.sym} 4120 -20 0 1 {name=l239 lab=vg}
-C {lab_pin.sym} 4120 -50 0 1 {name=l240 lab=vddh}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4100 -50 0 0 {name=MCC L=0.5 W=32 nf=32 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4080 -50 0 0 {name=l332 lab=vbpc}
+C {lab_pin.sym} 4120 -80 0 1 {name=l333 lab=sc}
+C {lab_pin.sym} 4120 -20 0 1 {name=l334 lab=s}
+C {lab_pin.sym} 4120 -50 0 1 {name=l335 lab=vddh}
+T {cascode: keeps the 2 V swing of s off x,
+whose Miller load had delayed the clamp by 30 ns} 4160 -80 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4100 60 0 0 {name=CVG model=cap_mim_m3_1 W=12 L=40 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4100 30 0 0 {name=l241 lab=vg}
-C {lab_pin.sym} 4100 90 0 0 {name=l242 lab=vddh}
-T {about 1 pF holds vg while out slews. Without it
-MCL's Cgs lifts vg and out overshoots by 90 mV.
-Returned to VDDH, so it never sees 5.5 V} 4160 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4500 -450 0 0 {name=MXR L=1 W=8 nf=8 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4480 -450 0 0 {name=l336 lab=r1}
+C {lab_pin.sym} 4520 -480 0 1 {name=l337 lab=vddh}
+C {lab_pin.sym} 4520 -420 0 1 {name=l338 lab=r1}
+C {lab_pin.sym} 4520 -450 0 1 {name=l339 lab=vddh}
+T {replica of MCO at a quarter of its width:
+r1 is x where MCO idles at 6 uA} 4560 -480 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4500 -450 0 0 {name=MCL L=1 W=40 nf=10 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 4480 -450 0 0 {name=l243 lab=vg}
-C {lab_pin.sym} 4520 -480 0 1 {name=l244 lab=out}
-C {lab_pin.sym} 4520 -420 0 1 {name=l245 lab=s}
-C {lab_pin.sym} 4520 -450 0 1 {name=l246 lab=vddh}
-T {clamp, ten replica fingers: it matches MCB's
-current near out = vr + 40 mV} 4560 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4500 -350 0 0 {name=MXS L=8 W=4.8 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4480 -350 0 0 {name=l340 lab=vbn}
+C {lab_pin.sym} 4520 -380 0 1 {name=l341 lab=r1}
+C {lab_pin.sym} 4520 -320 0 1 {name=l342 lab=z}
+C {lab_pin.sym} 4520 -350 0 1 {name=l343 lab=vss}
+T {1.5 uA} 4560 -380 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4500 -350 0 0 {name=MCB L=2 W=8 nf=2 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 4480 -350 0 0 {name=l247 lab=vbn}
-C {lab_pin.sym} 4520 -380 0 1 {name=l248 lab=s}
-C {lab_pin.sym} 4520 -320 0 1 {name=l249 lab=vss}
-C {lab_pin.sym} 4520 -350 0 1 {name=l250 lab=vss}
-T {about 10 uA: o1 gets nothing until MCL passes
-more than this, so the current into o1 stays at
-pA up to out = 4.1 V. No switch is needed,
-because MCL is off wherever vg is at VDDH} 4560 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4500 -250 0 0 {name=MXD L=1 W=1 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4480 -250 0 0 {name=l344 lab=r2}
+C {lab_pin.sym} 4520 -280 0 1 {name=l345 lab=r1}
+C {lab_pin.sym} 4520 -220 0 1 {name=l346 lab=r2}
+C {lab_pin.sym} 4520 -250 0 1 {name=l347 lab=vddh}
+T {idle clamp: MXC holds x near r1 while fb3 is
+below vbg, so x needs about 0.1 V to engage.
+Both bodies on VDDH and both sources near r1,
+so the threshold cancels. No loop of its own,
+so it lets go of x at once} 4560 -280 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4500 -250 0 0 {name=MCI L=2 W=1 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 4480 -250 0 0 {name=l251 lab=s}
-C {lab_pin.sym} 4520 -280 0 1 {name=l252 lab=s}
-C {lab_pin.sym} 4520 -220 0 1 {name=l253 lab=o1}
-C {lab_pin.sym} 4520 -250 0 1 {name=l254 lab=vss}
-T {passes MCL's excess into o1 and blocks o1 below
-its threshold. Weak, so that with CSS it damps
-the output stage's 60 MHz peak while clamping} 4560 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4500 -150 0 0 {name=MXS2 L=8 W=1.6 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4480 -150 0 0 {name=l348 lab=vbn}
+C {lab_pin.sym} 4520 -180 0 1 {name=l349 lab=r2}
+C {lab_pin.sym} 4520 -120 0 1 {name=l350 lab=z}
+C {lab_pin.sym} 4520 -150 0 1 {name=l351 lab=vss}
+T {0.5 uA} 4560 -180 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4500 -150 0 0 {name=CSS model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4500 -180 0 0 {name=l255 lab=s}
-C {lab_pin.sym} 4500 -120 0 0 {name=l256 lab=vss}
-T {about 0.2 pF: damps enough, and adds little
-enough charge that out overshoots by 40 mV} 4560 -180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4500 -50 0 0 {name=MXC L=1 W=4 nf=4 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4480 -50 0 0 {name=l352 lab=r2}
+C {lab_pin.sym} 4520 -80 0 1 {name=l353 lab=x}
+C {lab_pin.sym} 4520 -20 0 1 {name=l354 lab=z}
+C {lab_pin.sym} 4520 -50 0 1 {name=l355 lab=vddh}
+
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4900 -450 0 0 {name=MCB L=8 W=32 nf=4 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4880 -450 0 0 {name=l356 lab=vbn}
+C {lab_pin.sym} 4920 -480 0 1 {name=l357 lab=s}
+C {lab_pin.sym} 4920 -420 0 1 {name=l358 lab=z}
+C {lab_pin.sym} 4920 -450 0 1 {name=l359 lab=vss}
+T {threshold sink, 10 uA: o1 gets no clamp current
+until MCO passes more than this} 4960 -480 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4900 -350 0 0 {name=MCI L=1 W=2 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4880 -350 0 0 {name=l360 lab=s}
+C {lab_pin.sym} 4920 -380 0 1 {name=l361 lab=s}
+C {lab_pin.sym} 4920 -320 0 1 {name=l362 lab=o1}
+C {lab_pin.sym} 4920 -350 0 1 {name=l363 lab=vss}
+T {blocking device into o1} 4960 -380 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4900 -250 0 0 {name=MCE1 L=0.5 W=4 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4880 -250 0 0 {name=l364 lab=g5}
+C {lab_pin.sym} 4920 -280 0 1 {name=l365 lab=z}
+C {lab_pin.sym} 4920 -220 0 1 {name=l366 lab=z2}
+C {lab_pin.sym} 4920 -250 0 1 {name=l367 lab=vss}
+T {every clamp current returns through z:
+range 5 only, and none in power-down} 4960 -280 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4900 -150 0 0 {name=MCE2 L=0.5 W=4 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4880 -150 0 0 {name=l368 lab=en}
+C {lab_pin.sym} 4920 -180 0 1 {name=l369 lab=z2}
+C {lab_pin.sym} 4920 -120 0 1 {name=l370 lab=vss}
+C {lab_pin.sym} 4920 -150 0 1 {name=l371 lab=vss}
+
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4900 -50 0 0 {name=MCU1 L=0.5 W=1 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4880 -50 0 0 {name=l372 lab=g5}
+C {lab_pin.sym} 4920 -80 0 1 {name=l373 lab=vddh}
+C {lab_pin.sym} 4920 -20 0 1 {name=l374 lab=x}
+C {lab_pin.sym} 4920 -50 0 1 {name=l375 lab=vddh}
+T {x at VDDH unless g5 and en are both high} 4960 -80 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4900 50 0 0 {name=MCU2 L=0.5 W=1 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4880 50 0 0 {name=l376 lab=en}
+C {lab_pin.sym} 4920 20 0 1 {name=l377 lab=vddh}
+C {lab_pin.sym} 4920 80 0 1 {name=l378 lab=x}
+C {lab_pin.sym} 4920 50 0 1 {name=l379 lab=vddh}
+
