@@ -38,7 +38,7 @@ rload  out 0 200k
 set iref_devices = ( `python3 $ROOT/benches/branch.py reference xbias cells.spice` )
 set wr_singlescale
 set wr_vecnames
-save v(out) v(vddh) v(en) v(g5) v(g5b) $iref_devices
+save v(out) v(vddh) v(vbg) v(en) v(g5) v(g5b) $iref_devices
 
 * The second segment runs 12 us, so that a release of up to 10 us still
 * leaves the measurement its 2 us final window.
@@ -55,6 +55,8 @@ meas tran g5_min min v(g5) from=0 to=18u
 meas tran g5b_max max v(g5b) from=0 to=18u
 meas tran iref_min min iref from=0 to=18u
 meas tran iref_max max iref from=0 to=18u
+meas tran vbg_min min v(vbg) from=0.5u to=18u
+meas tran vbg_max max v(vbg) from=0.5u to=18u
 if en_min < 0.9*vh
   set state_bad
 end
@@ -78,6 +80,13 @@ meas tran out_held avg v(out) from=5u to=6u
 
 let out = v(out)
 wrdata clamp.dat out
+if vbg_min < 1.3
+  set state_bad
+end
+if vbg_max > 1.55
+  set state_bad
+end
+
 if $?state_bad
   echo "state_ok = 0"
   echo "clamp_v = nan"

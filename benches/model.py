@@ -22,6 +22,7 @@ from branch import cards  # noqa: E402
 
 BLOCKS = Path("benches/model_blocks.sp")
 STEP = Path("benches/step.sp")
+CLAMP = Path("benches/clamp.sp")
 TESTBENCH = "hacor_model_step"
 SOURCES = [Path("model/hacor_model_step.sv"), Path("model/hacor_model.sv"), Path("rtl/hacor_test.sv")]
 
@@ -308,6 +309,16 @@ def parameters_from_blocks(folder, header, netlist):
     return parameters, checks
 
 
+def clamp_level(folder, header, netlist):
+    """Held level of the range-5 clamp from the clamp bench at this corner."""
+    deck = deck_for((ROOT / CLAMP).read_text(), header, netlist, ROOT)
+    log = ngspice(deck, folder, "clamp")
+    found = values(log, ["state_ok", "held_v"])
+    if found["state_ok"] != 1:
+        raise BenchError("the clamp run is not in its running state (en, g5, vbg or the reference current)")
+    return found["held_v"]
+
+
 def verilog_number(value):
     """A parameter value as iverilog's -P reads it: an integer, or a real with an exponent."""
     if isinstance(value, int):
@@ -399,6 +410,7 @@ def main():
 
     try:
         parameters, checks = parameters_from_blocks(folder, header, netlist)
+        parameters["VOUT_CLAMP"] = clamp_level(folder, header, netlist)
         if not all(math.isfinite(value) for value in parameters.values()):
             raise BenchError(f"a model parameter is not finite: {parameters}")
         model = model_steps(folder, parameters)

@@ -47,7 +47,7 @@ let iref_op = 0
 foreach device $iref_devices
   let iref_op = iref_op + abs($device)
 end
-print iref_op v(out) v(en) v(g5)
+print iref_op v(out) v(en) v(g5) v(vbg)
 if iref_op < 4e-6
   set state_bad
 end
@@ -61,6 +61,12 @@ if v(g5) < 0.9*v(vddh)
   set state_bad
 end
 if abs(v(out) - 5*v(dac)) > 0.05
+  set state_bad
+end
+if v(vbg) < 1.3
+  set state_bad
+end
+if v(vbg) > 1.55
   set state_bad
 end
 

@@ -42,7 +42,7 @@ rload  out 0 200k
 set iref_devices = ( `python3 $ROOT/benches/branch.py reference xbias cells.spice` )
 set wr_singlescale
 set wr_vecnames
-save v(out) v(vddh) v(en) v(g5) $iref_devices
+save v(out) v(vddh) v(vbg) v(en) v(g5) $iref_devices
 tran 10n 50u 0 20n
 let iref = 0*time
 foreach device $iref_devices
@@ -53,6 +53,8 @@ meas tran en_min min v(en) from=0 to=50u
 meas tran g5_min min v(g5) from=0 to=50u
 meas tran iref_min min iref from=0 to=50u
 meas tran iref_max max iref from=0 to=50u
+meas tran vbg_min min v(vbg) from=0.5u to=50u
+meas tran vbg_max max v(vbg) from=0.5u to=50u
 meas tran out_low find v(out) at=9.9u
 if en_min < 0.9*vh
   set state_bad
@@ -71,6 +73,13 @@ if abs(out_low - 0.85) > 0.05
 end
 let out = v(out)
 wrdata step.dat out
+if vbg_min < 1.3
+  set state_bad
+end
+if vbg_max > 1.55
+  set state_bad
+end
+
 if $?state_bad
   echo "state_ok = 0"
   shell rm -f step.dat

@@ -2,7 +2,8 @@
 * ---------------------------------------------------------------------------
 * Supplies ramp so that por_n resets the test register, and pd stays low.
 * Code 1110 is shifted in and loaded at 5.6 us. The DAC then steps through
-* 0.25 V, 0.75 V and 0.5 V, and each settled output is compared with five
+* 0.25 V, 0.75 V, 0.8 V (out = 4.0 V, where a clamp that conducts early
+* pulls the output low) and 0.5 V, and each settled output is compared with five
 * times the DAC. With the DAC held at 0.5 V, code 0000 is loaded at 31.6 us
 * (range 5 to 3) and code 1110 again at 45.6 us (range 3 to 5); the post
 * step measures settling from each of these two load edges.
@@ -27,7 +28,7 @@ rtdi   tdi_s tdi 1k
 rtle   tle_s tle 1k
 
 * DAC through 10 kOhm with 20 ns edges
-vdac   dac 0 pwl(0 0.5 7u 0.5 7.02u 0.25 15u 0.25 15.02u 0.75 23u 0.75 23.02u 0.5)
+vdac   dac 0 pwl(0 0.5 7u 0.5 7.02u 0.25 13u 0.25 13.02u 0.75 19u 0.75 19.02u 0.8 25u 0.8 25.02u 0.5)
 rdac   dac in 10k
 
 * tester holds atest
@@ -46,7 +47,7 @@ xdut   in out atest pd tck tdi tle vddh vddl 0 hacor
 set iref_devices = ( `python3 $ROOT/benches/branch.py reference xdut.xbias cells.spice` )
 set wr_singlescale
 set wr_vecnames
-save v(out) v(dac) v(vddh) v(xdut.en) v(xdut.g5) v(xdut.sel_iref) v(xdut.sel_iq) $iref_devices
+save v(out) v(dac) v(vddh) v(xdut.vbg) v(xdut.en) v(xdut.g5) v(xdut.sel_iref) v(xdut.sel_iq) $iref_devices
 tran 1n 59.6u 0 10n
 let iref = 0*time
 foreach device $iref_devices
@@ -54,10 +55,13 @@ foreach device $iref_devices
 end
 let error = abs(v(out) - 5*v(dac))
 
-meas tran err1 find error at=14.9u
-meas tran err2 find error at=22.9u
+meas tran err1 find error at=12.9u
+meas tran err2 find error at=18.9u
+meas tran err4 find error at=24.9u
 meas tran err3 find error at=29.9u
-meas tran vh find v(vddh) at=14.9u
+meas tran vh find v(vddh) at=12.9u
+meas tran vbg_min min v(xdut.vbg) from=6u to=59.6u
+meas tran vbg_max max v(xdut.vbg) from=6u to=59.6u
 meas tran en_min min v(xdut.en) from=6u to=59.6u
 meas tran g5_first min v(xdut.g5) from=6u to=31.6u
 meas tran g5_low max v(xdut.g5) from=32u to=45.6u
@@ -95,6 +99,12 @@ end
 if abs(out_r3 - 1.5) > 0.05
   set state_bad
 end
+if vbg_min < 1.3
+  set state_bad
+end
+if vbg_max > 1.55
+  set state_bad
+end
 
 let worst = err1
 if err2 > worst
@@ -102,6 +112,9 @@ if err2 > worst
 end
 if err3 > worst
   let worst = err3
+end
+if err4 > worst
+  let worst = err4
 end
 let track_error_mv = worst*1000
 let out = v(out)
@@ -112,7 +125,7 @@ if $?state_bad
   shell rm -f top_r5.dat
 else
   echo "state_ok = 1"
-  print track_error_mv out_r3
+  print track_error_mv out_r3 err4
 end
 .endc
 .end

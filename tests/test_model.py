@@ -101,7 +101,7 @@ def test_block_deck_drives_the_range_switches_through_1k():
     cards = [line.split() for line in (ROOT / model.BLOCKS).read_text().splitlines()]
     assert ["rg5", "g5_s", "g5", "1k"] in cards
     assert ["rg5b", "g5b_s", "g5b", "1k"] in cards
-    assert ["xfb", "y", "fb", "0", "g5", "g5b", "hacor_fb"] in cards
+    assert ["xfb", "y", "fb", "fb3", "0", "g5", "g5b", "hacor_fb"] in cards
 
 
 @pytest.mark.parametrize("change, fragment", [
