@@ -16,7 +16,7 @@ DRAWN    := hacor_core hacor_fb hacor_tsw hacor_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SUBCKTS  := build/xschem/subckt/hacor_bias.spice build/xschem/subckt/hacor_fb.spice
 
-.PHONY: all netlists layout top flow check test signoff crossings offset readout-compare linearity noise-record model-sims plots clean
+.PHONY: all netlists layout top flow check test signoff crossings clamp-crossings offset readout-compare linearity noise-record model-sims plots clean
 
 # Build everything, then run the whole circuit at the typical corner
 all: netlists logic layout top
@@ -84,6 +84,20 @@ JOBS             ?= 2
 # shortest bench of each block at the crossings that the corners leave out
 crossings: netlists logic layout
 	signoff sim $(EXTRA) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings
+
+# The range-5 clamp over its 40-corner grid (process, VDDH, temperature and
+# passives), then its held level over 30 mismatch samples at tt; the table
+# script fails where a run has no figures.
+CLAMP_GRID := build/extra/clamp_grid.toml
+
+clamp-crossings: netlists logic layout
+	mkdir -p build/extra
+	python3 extra/clamp_grid.py > $(CLAMP_GRID)
+	rm -rf build/clamp_grid build/clamp_mismatch
+	signoff sim $(CLAMP_GRID) clamp --corner $$(sed -n '1s/.*corners: //p' $(CLAMP_GRID)) -j $(JOBS) --out build/clamp_grid
+	python3 extra/clamp_table.py build/clamp_grid
+	signoff sim $(EXTRA) clamp --corner tt --samples 30 -j $(JOBS) --out build/clamp_mismatch
+	grep '^clamp_level_mismatch' build/clamp_mismatch/spec/values.csv
 
 # Offset and gain error over 30 mismatch samples. values.csv holds mean - 3
 # sigma and mean + 3 sigma of each row, which awk turns into mean and 3 sigma.
