@@ -14,7 +14,7 @@ TSW      := signoff/hacor_tsw.toml
 CELLS    := hacor_bias hacor_core hacor_fb hacor_tsw hacor_ls hacor_det
 DRAWN    := hacor_core hacor_fb hacor_tsw hacor_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-SUBCKTS  := build/xschem/subckt/hacor_bias.spice build/xschem/subckt/hacor_fb.spice
+SUBCKTS  := build/xschem/subckt/hacor_bias.spice build/xschem/subckt/hacor_fb.spice build/xschem/subckt/hacor_bg.spice
 
 .PHONY: all netlists layout top flow check test signoff crossings clamp-crossings offset readout-compare linearity noise-record model-sims plots clean
 
@@ -31,8 +31,9 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) $<
 	grep -q '^\*\*\.subckt $* ' $@
 
-# The core's configuration does not list the bias and the divider, so its
-# loop bench includes them as plain subcircuits, uncommented from xschem's.
+# The core's configuration does not list the bias, the divider and the
+# bandgap, so its loop bench includes them as plain subcircuits,
+# uncommented from xschem's.
 build/xschem/subckt/%.spice: build/xschem/%.spice
 	mkdir -p $(@D)
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $< > $@

@@ -7,6 +7,7 @@
 * ---------------------------------------------------------------------------
 .include ../build/xschem/subckt/hacor_bias.spice
 .include ../build/xschem/subckt/hacor_fb.spice
+.include ../build/xschem/subckt/hacor_bg.spice
 .param vddl=1.8
 
 * supplies and controls

@@ -41,7 +41,7 @@ xdut   in out atest pd tck tdi tle vddh vddl 0 hacor
 
 .control
 set iref_devices = ( `python3 $ROOT/benches/branch.py reference xdut.xbias cells.spice` )
-save v(out) v(vddh) v(xdut.en) v(xdut.g5) v(xdut.lost) v(xdut.sel_iref) v(xdut.sel_iq) $iref_devices
+save v(out) v(vddh) v(xdut.vbg) v(xdut.en) v(xdut.g5) v(xdut.lost) v(xdut.sel_iref) v(xdut.sel_iq) $iref_devices
 tran 1n 105u 0 10n
 meas tran vh find v(vddh) at=20u
 meas tran out_off find v(out) at=20u
@@ -59,6 +59,7 @@ meas tran out_lost find v(out) at=61u
 meas tran en_lost find v(xdut.en) at=61u
 meas tran out_r5 find v(out) at=80u
 meas tran g5_r5 find v(xdut.g5) at=80u
+meas tran vbg_r5 find v(xdut.vbg) at=80u
 meas tran en_back find v(xdut.en) at=105u
 meas tran g5_back find v(xdut.g5) at=105u
 meas tran out_back find v(out) at=105u
@@ -82,6 +83,12 @@ if abs(out_run - 2.25) > 0.05
   set state_bad
 end
 if g5_r5 < 0.9*vh
+  set state_bad
+end
+if vbg_r5 < 1.3
+  set state_bad
+end
+if vbg_r5 > 1.55
   set state_bad
 end
 if abs(out_r5 - 3.75) > 0.05
