@@ -487,3 +487,87 @@ the node count. Its poles were printed for the record only, and no row
 reads them. The .pz run was taken out, and the same run took 11 seconds
 with the same phase margin, gain margin and bandwidth.
 
+
+30. Clamp loop held to the input pair's transconductance
+=========================================================
+
+The first cut of the bandgap-referred clamp was sized as planned: a
+mirror-loaded NMOS pair at 2 uA into a series 60 kOhm and 2.6 pF to
+VDDH at its output x, and an 8 um output PMOS, so that the clamp loop's
+transconductance from fb3 to o1 stayed near gm1. In the clamp bench at tt
+(schematic, with an ideal 1.4167 V standing in for vbg in a scratch
+configuration) the output held 4.249 V but peaked at 4.956 V after the
+DAC step. The main pair pulls o1 down with its whole tail current
+(about 20 uA at tt) while out rises at about 3.2 V/us, and a loop whose
+transconductance is G can only catch that current after an error of
+about I/G at fb3; with G near gm1 that is an overshoot of about 0.4 V at
+out even with no slewing inside the clamp. The clamp now crosses over
+near 5 MHz to 7 MHz (G about four to five times gm1), with at least 55
+degrees of phase margin left because the main loop's own non-dominant
+poles sit above 30 MHz (notes 31 to 35 give the other steps). The plan's
+aim of a crossover transconductance at or below gm1 is not met, and
+the clamp's own loop bench is what holds it stable.
+
+31. Clamp output's drain swing loading x
+========================================
+
+With the output PMOS MCO widened to 32 um, x still moved only 40 mV in
+the first 40 ns after fb3 crossed vbg (clamp bench at tt, schematic),
+and the peak stayed near 4.42 V. MCO's drain s swings by about 2 V as
+the threshold sink lets go, and MCO's gate-drain capacitance, multiplied
+by that swing, loaded x like a Miller capacitor. A cascode MCC on vbpc
+between MCO and s now holds MCO's drain still.
+
+32. Idle clamp of x released too late
+=====================================
+
+The first idle clamp held x near MCO's turn-on through a loop of its
+own: a replica of MCO into a node y that drove a PMOS from x. Before x
+could fall, y had to rise by about 1.5 V from the replica's small
+current, which took about 60 ns, and the peak stayed at 4.42 V (clamp
+bench at tt, schematic). The idle clamp is now static: MXR and MXD, two
+diode-connected replicas on fixed currents, give MXC a gate 1 Vsg below
+x's idle level, so MXC lets go of x as soon as x falls. The peak fell to
+4.385 V.
+
+33. Replica and output device of unequal finger width
+=====================================================
+
+With MCO drawn as 32 fingers of 1 um and its replica MXR as one finger
+of 4 um, MCO idled above the 10 uA of the threshold sink, s sat at
+2.07 V and the clamp fed o1 while out was at 4.0 V (out 3.9908 V instead
+of 3.9993 V at DAC 0.8 V, clamp bench at tt, schematic). The narrow
+fingers carry a different current density at the same gate voltage. The
+replica now has the same 1 um fingers. At ff_hot the same leak came
+back (3.986 V) while the threshold sink had L = 2 um against the L = 8 um
+of the vbn master; the sink now has L = 8 um, and MCO idles at 6 uA
+against 10 uA.
+
+34. Lead at fb3 and the gain margin
+===================================
+
+A lead network at the clamp's input (100 kOhm in series from the 1/3
+tap, 0.2 pF from out) made the clamp see out about 20 ns early and cut
+the peak to 4.335 V, but the clamp loop's gain margin fell to 3.4 dB to
+7.5 dB (clamp loop bench at the three corners, schematic): above a few
+MHz the capacitor feeds out to the pair's gate with a ratio near 0.5
+against the divider's 1/3. A first attempt put the lead inside the core,
+where the loop bench, broken at fb3, could not see the capacitor's path
+at all. The lead is now in hacor_fb, ahead of the break, with 0.2 pF,
+and CXP (0.4 pF from x to VDDH) rolls the clamp's gain off above 10 MHz.
+The gain margin is back to 15.7 dB to 17.0 dB.
+
+35. Loop gain of the clamp reading inverted at ss_cold
+======================================================
+
+The clamp loop bench at ss_cold returned a loop gain of -4457 at low
+frequency, which the loop measurement refused as positive feedback,
+while the clamp held its output steadily in the transient. The clamp's
+integrating node x has a DC conductance near zero, which at ss_cold is
+slightly negative, so the integrator's pole lies just right of zero and
+the low-frequency phase reads -180 degrees; far above that pole the loop
+is the same as at the other corners. The loop measurement gained an
+integrator mode, which reads the phase at the crossover on its
+principal branch and fails unless the loop lags there by 0 to 180
+degrees (pytest cases with the pole either side of zero and an inverted
+loop).

@@ -422,3 +422,95 @@ names another run.
        bench on the extracted reference at every corner; pytest cases of
        the finder on a schematic and on an extracted netlist.
 
+
+6. Clamp reference, level shifter, detector and macro
+=====================================================
+
+The cases of the review of range 5, the drawn reference and the plan for
+the clamp reference and the macro are listed in the following table.
+G7 was found at the crossings and X6 and X7 by runs at further crossings
+on the extracted blocks; X1 to X5 come from the reading of the plan.
+Figures name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 35 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G7
+     - The range-5 clamp took its level from three stacked NMOS
+       gate-source voltages: 3.93 V at ff, 85 C, 4.5 V with passives
+       high, 4.44 V at ss with passives low, so range 5 could not reach
+       4.0 V on such a die.
+     - high
+     - The clamp compares the divider's 1/3 tap with the output of a
+       bandgap, hacor_bg, drawn as its own leaf.
+     - clamp_r5 and clamp_level_r5 at every corner; the clamp's 40-corner
+       grid and its 30-sample mismatch run (``make clamp-crossings``,
+       the note Hacor crossing runs).
+   * - X1
+     - A clamp pair whose transconductance is capped at gm1 cannot span
+       its window, and the plan had the clamp's current in the wrong
+       direction.
+     - high
+     - The clamp sources current into o1 through a threshold sink and a
+       blocking device, with a mirror-loaded pair ahead of its output
+       device and a series R and C at that node. Its transconductance at
+       crossover had to rise to about four to five times gm1 to keep the
+       peak below 4.4 V (design failure note 30), and its own loop
+       bench holds it stable.
+     - clamp_phase_margin_r5 at every corner, with the gain margin
+       printed beside it; clamp_r5, clamp_level_r5, function_r5 (with
+       DAC 0.8 V) and thd_r5.
+   * - X2
+     - The drawn macro cannot pass LVS while the flow re-synthesises the
+       register, the top level holds ideal wire loads, and the register's
+       pins move.
+     - high
+     - Open: the register netlist and the wire loads are the next
+       drawing step.
+     - signoff/pending (hacor_macro).
+   * - X3
+     - The macro's bench would probe hierarchical names that a flat
+       extraction renames.
+     - medium
+     - Open, with X2.
+     - signoff/pending (hacor_macro).
+   * - X4
+     - A lower clamp bound judged on the peak passes a low held level,
+       and no row runs range 5 at DAC 0.8 V.
+     - medium
+     - The clamp bench prints its held level (the mean of the last
+       microsecond at 1.33 V) for clamp_level_r5, its peak for clamp_r5
+       and its output at DAC 0.8 V; function_r5 adds a code of 0.8 V.
+     - clamp_level_r5 and function_r5 at every corner, the grid and the
+       mismatch run.
+   * - X5
+     - A bandgap start-up released by the beta multiplier's current lets
+       go before the bandgap's amplifier can hold, and under a slow ramp
+       vbg can stay at 0 V.
+     - medium
+     - The start-up senses a copy of the bandgap's own current, fires
+       again whenever it is lost, and is off once it flows. Every range-5
+       bench's state check includes vbg.
+     - bg_startup of hacor_bg (1 us and 1 ms ramps, en before and after
+       VDDH) at every corner; the state checks of the range-5 benches.
+   * - X6
+     - At sf, 85 C, VDDH 5.5 V with passives low, the PMOS cascodes MPC2
+       (core) and MBPC (reference) keep less Vsd than their saturation
+       voltage.
+     - medium
+     - Open: vbpc is re-derived with the drawing of the level shifter
+       and the detector.
+     - Not yet covered; the gain bench at the skewed corners comes with
+       the fix.
+   * - X7
+     - On pd entry the fold node f1 falls to -0.12 V to -0.145 V.
+     - low
+     - Open, with X6.
+     - Not yet covered; the top bench will record the lowest f1 at pd
+       entry.
