@@ -15,6 +15,10 @@
 #   RC1 .. RC3    positions 1 8 15                    centroid 8
 #   RDA RDB       positions 0 16, every terminal on vss
 #   MS3 MS5       side by side right of the row, sources joined on fb
+#
+# The lead network sits right of the switches: RL stands beside the row
+# from the tap3 track down to the bottom of the ring, and CL below Cf
+# takes fb3 on its top plate.
 
 #     position  unit   top   bottom
 set units {
@@ -30,9 +34,9 @@ set units {
     9           RA6    a6    a5
     10          RA7    a6    a7
     11          RA8    a8    a7
-    12          RB1    fb3   b1
+    12          RB1    tap3  b1
     13          RA9    a8    a9
-    14          RA10   fb3   a9
+    14          RA10   tap3  a9
     15          RC3    c2    vss
     16          RDB    vss   vss
 }
@@ -53,32 +57,37 @@ set tracks {
     a8     1
     fb5    2
     c2     3
-    fb3    4
+    tap3   4
     out    5
 }
 
-#      unit  w     l      x      y
+#      unit  w     l       x      y
 set resistor {
-    row      1.41  86.0   19.12  0.0
+    row      1.41  86.0    19.12  0.0
+}
+set lead {
+    RL       0.35  106.0   52.0   0.0
 }
 
 #      name  w     l     x      y      tap
 set switches {
     MS5      10.0  2.0   40.0   40.0   fb5
-    MS3      10.0  2.0   45.0   40.0   fb3
+    MS3      10.0  2.0   45.0   40.0   tap3
 }
 
-# Cf: one MIM, w, l and centre
-set cap {CF 7.0 7.0 44.0 22.0}
+# MIMs: w, l and centre
+set cap  {CF 7.0  7.0  44.0  22.0}
+set lcap {CL 10.0 10.0 43.5 -44.0}
 
-# unit pitch, terminal pads at +-pad, first track, ring
+# unit pitch, terminal pads at +-pad (RL's at +-leadpad), first track, ring
 set pitch       1.89
 set pad         44.0
+set leadpad     54.0
 set track0      45.4
-set vss(top)    51.6
-set vss(bottom) -49.6
+set vss(top)    57.0
+set vss(bottom) -57.0
 set ringleft    1.6
-set ringright   49.8
+set ringright   54.5
 
 # ---------------------------------------------------------------------------
 # Drawing helpers
@@ -148,6 +157,12 @@ foreach {name w l x y tap} $switches {
 lassign $cap name w l capx capy
 place $name sky130::sky130_fd_pr__cap_mim_m3_1 $capx $capy w $w l $l
 
+lassign $lead name w l leadx leady
+place $name sky130::sky130_fd_pr__res_high_po_0p35 $leadx $leady w $w l $l guard 0
+
+lassign $lcap name w l lcapx lcapy
+place $name sky130::sky130_fd_pr__cap_mim_m3_1 $lcapx $lcapy w $w l $l
+
 # ---------------------------------------------------------------------------
 # Guard ring round the row and the switches
 # ---------------------------------------------------------------------------
@@ -156,6 +171,10 @@ htap p $vss(top)    $ringleft $ringright
 htap p $vss(bottom) $ringleft $ringright
 vtap p $ringleft  $vss(bottom) $vss(top)
 vtap p $ringright $vss(bottom) $vss(top)
+
+# RL pushes the right side of the ring out of the switches' latch-up
+# reach, so a strip of its own stands between them and RL
+vtap p 48.8 34.0 46.0
 
 # ---------------------------------------------------------------------------
 # Series chain
@@ -179,11 +198,12 @@ foreach {position unit top bottom} $units {
     }
 }
 
-# fb3 and fb5 run on to their switches, out on to Cf
+# tap3 and fb5 run on to their switches, tap3 on to RL, out on to Cf
 set outx 48.0
 foreach {name w l x y tap} $switches {
     lappend span($tap) [column $name left]
 }
+lappend span(tap3) $leadx
 lappend span(out) $outx
 
 foreach net [array names span] {
@@ -193,7 +213,7 @@ foreach net [array names span] {
 }
 
 # ---------------------------------------------------------------------------
-# Switches: fb3 and fb5 on the left columns, fb on the right
+# Switches: tap3 and fb5 on the left columns, fb on the right
 # ---------------------------------------------------------------------------
 
 set tapvia   42.0
@@ -226,13 +246,34 @@ via3 $fbx $fbbar
 vwire m4 $fbx $fbbar $capy 0.6
 
 via2 $outx [tracky top [dict get $tracks out]]
-vwire m3 $outx [tracky top [dict get $tracks out]] $capy 1.0
+vwire m3 $outx [tracky top [dict get $tracks out]] $lcapy 1.0
+
+# ---------------------------------------------------------------------------
+# Lead: RL from tap3 to fb3, CL with fb3 on its top plate and out below
+# ---------------------------------------------------------------------------
+
+# out already reaches CL's bottom plate on its way down past Cf.
+set tap3y [tracky top [dict get $tracks tap3]]
+vwire m1 $leadx $leadpad $tap3y
+via1 $leadx $tap3y
+
+# fb3 leaves RL's lower pad in metal4 and enters the top plate from below,
+# clear of the bottom plate's metal4 strip on the right edge of CL.
+set fb3y [expr {-$leadpad - 1.2}]
+vwire m1 $leadx [expr {-$leadpad}] $fb3y
+via1 $leadx $fb3y
+via2 $leadx $fb3y
+hwire m3 $fb3y [expr {$leadx - 0.3}] [expr {$leadx + 0.3}] 0.6
+via3 $leadx $fb3y
+hwire m4 $fb3y $leadx $lcapx 0.6
+vwire m4 $lcapx $fb3y $lcapy 0.6
 
 # ---------------------------------------------------------------------------
 # Ports
 # ---------------------------------------------------------------------------
 
 pin out metal3 $outx 30.0
+pin fb3 metal4 $lcapx [expr {$fb3y + 1.0}]
 pin fb  metal2 [expr {$fbx - 1.0}] $fbbar
 pin g5  metal1 [lindex $switch(MS5) 0] [gatey MS5]
 pin g5b metal1 [lindex $switch(MS3) 0] [gatey MS3]
