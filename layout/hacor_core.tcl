@@ -28,13 +28,23 @@
 #   MSRC MQ            68.0  MQ one more finger at the end of MSRC's row
 #   MQC MQF            56.1  MQF and MQS the replica that sets MQC's gate,
 #                            beside out and the clamp
-#   MCL MCR             9.2  the range-5 clamp and its replica in one row,
-#                            gates joined
+#   MCA1 MCA2           0.0  range-5 clamp pair, one row of four fingers
+#                            A B B A in MCA12, a dummy at each end (MDC1,
+#                            MDC2), in the clamp's substrate ring
+#   MCM1 MCM2          10.0  side by side, same orientation, gates joined
+#   MCO MXR            27.5  MXR the quarter-width replica, beside MCO
+#   MXC MXD             4.9  side by side, MXD the replica
+#   MCB MCT            34.9  the four vbn sinks side by side in one row at
+#   MXS MXS2           10.0  L = 8, gates joined, sources on one bar (z);
+#                            MCT to MXS 22.4
 #
 # Off the matched rows: the clamp MX and its diode stack MB1 .. MB3 in the
-# cascode ring, MQB beside the tail, and the clamp's reference stack
-# MCD1 .. MCD3 in the ring below MCL, between the replica's sink and MCB,
-# MCI.
+# cascode ring, MQB beside the tail, and in the range-5 clamp the blocking
+# diode MCI, the switches MCE1 and MCE2 at the left end of the sinks' row,
+# the cascode MCC beside MCO, and the pull-ups MCU1 and MCU2 beside MXC.
+#
+# RX is drawn as two legs of 63 um in series, which LVS merges into the
+# schematic's 126 um.
 
 #     name  kind     w      l   nf        x       y
 set devices {
@@ -70,27 +80,36 @@ set devices {
     MQ       p    1.2    1.0    1   136.00   88.30
     MQC      p    1.2    1.0    1   139.50   88.30
     MQF      p    1.2    1.0    1    84.00   80.00
-    MCU2     p    1.0    0.5    1    90.80   79.00
-    MCU1     p    1.0    0.5    1    93.30   79.00
-    MCL      p    4.0    1.0   10   104.00   79.00
-    MCR      p    4.0    1.0    1   113.20   79.00
-    MCS      p    4.0    0.5    1   117.00   79.00
-    MCF      p    7.2    4.0    4   130.00   78.80
-    MCRW     n    1.0    0.5    1    92.00   63.80
-    MCRS     n    1.6    8.0    1    99.00   63.80
-    MCD1     n    3.0    3.0    1   108.00   63.80
-    MCD2     n    3.0    3.0    1   113.00   63.80
-    MCD3     n    3.0    3.0    1   118.00   63.80
-    MCB      n    4.0    2.0    2   124.50   63.80
-    MCI      n    1.0    2.0    1   129.30   63.80
+    MCI      n    2.0    1.0    1    90.79   67.60
+    MCE2     n    4.0    0.5    1    93.52   66.60
+    MCE1     n    4.0    0.5    1    96.00   66.60
+    MCB      n    8.0    8.0    4   114.665  64.60
+    MCT      n    8.0    8.0    4   149.515  64.60
+    MXS      n    4.8    8.0    1   171.93   66.20
+    MXS2     n    1.6    8.0    1   181.91   67.80
+    MDC1     n    6.0    4.0    1   189.89   65.60
+    MCA12    n    6.0    4.0    4   202.305  65.60
+    MDC2     n    6.0    4.0    1   214.72   65.60
+    MCC      p    1.0    0.5   32   100.485  77.50
+    MCO      p    1.0    1.0   32   135.455  77.50
+    MXR      p    1.0    1.0    8   162.945  77.50
+    MXD      p    1.0    1.0    1   170.44   77.50
+    MXC      p    1.0    1.0    4   175.355  77.50
+    MCU1     p    1.0    0.5    1   180.02   77.50
+    MCU2     p    1.0    0.5    1   182.50   77.50
+    MCM2     p    2.0    8.0    1   188.73   77.00
+    MCM1     p    2.0    8.0    1   198.71   77.00
 }
 
-# MIMs, w by l um, centred at x, y: Cc, and the clamp's CVG and CSS
+# MIMs, w by l um, centred at x, y: Cc, and the clamp's CX and CXP
 set cap {CC 55.0 55.0 110.0 30.0}
 set clampcaps {
-    CVG 12.0 40.0 152.45 52.00
-    CSS 10.0 10.0 138.40 64.40
+    CX  60.0 60.0 172.00 27.50
+    CXP 14.0 14.0 212.93 86.00
 }
+
+# RX: nx legs of w by l um side by side, centred at x, y
+set clampres {RX 0.69 63.0 2 221.0 30.5}
 
 # ---------------------------------------------------------------------------
 # Drawing helpers
@@ -228,12 +247,10 @@ foreach {name kind w l nf x y} $devices {
     place $name $kind $w $l $nf $x $y
 }
 
-# The kit's generator limits a MIM to 30 um on a side by default. Neither
-# sign-off deck has such a limit, so the limit is raised to draw Cc and
-# CVG whole.
-proc mimcap {name w l x y} {
+# one generator cell with its origin at (x, y)
+proc subcell {name x y device args} {
     box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l wmax $w lmax $l
+    magic::gencell $device $name {*}$args
     set def [instance list celldef $name]
     select cell $name
     delete
@@ -242,14 +259,23 @@ proc mimcap {name w l x y} {
     select clear
 }
 
+# The kit's generator limits a MIM to 30 um on a side by default. Neither
+# sign-off deck has such a limit, so the limit is raised to draw Cc and CX
+# whole.
+proc mimcap {name w l x y} {
+    subcell $name $x $y sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l wmax $w lmax $l
+}
+
 lassign $cap name w l x y
 mimcap $name $w $l $x $y
 set capleft [expr {$x - $w / 2.0 - 0.93}]
 
 foreach {name w l x y} $clampcaps {
     mimcap $name $w $l $x $y
-    set mim($name) [dict create w $w l $l x $x y $y]
 }
+
+lassign $clampres name w l nx rxx rxy
+subcell $name $rxx $rxy sky130::sky130_fd_pr__res_high_po_0p69 w $w l $l nx $nx guard 0
 
 # out runs down between the wells and Cc
 set outx 79.0
@@ -274,8 +300,8 @@ vtap n 75.3 52.0  87.0
 vtap n 141.5 87.0 91.6
 
 # the clamp's PMOS row joins the well, with its own strip below the row
-rect nwell 76.7 70.4 143.0 86.0
-htap n 71.6 75.3 142.3
+rect nwell 76.7 72.9 205.0 86.0
+htap n 73.7 75.3 204.0
 
 # substrate taps: a ring round the fold sinks and one round the cascodes,
 # which share the strip between them
@@ -288,11 +314,11 @@ vtap p  1.5 28.6  48.5
 vtap p 76.5 28.6  48.5
 
 # a ring round the clamp's NMOS, tied to the cascode ring along y = 48.5
-htap p 48.5 76.5  89.0
-htap p 59.3 89.0 142.3
-htap p 68.3 89.0 142.3
-vtap p 89.0 48.5  68.3
-vtap p 142.3 59.3 68.3
+htap p 48.5 76.5  88.8
+htap p 59.3 88.8 218.3
+htap p 70.9 88.8 218.3
+vtap p 88.8 48.5  70.9
+vtap p 218.3 59.3 70.9
 
 # ---------------------------------------------------------------------------
 # Metal4 buses
@@ -310,12 +336,13 @@ set bus(inp)  67.3
 set bus(vbpc) 76.0
 set bus(qgtop) 84.0
 
-# range-5 clamp, right of the wells and above Cc
+# range-5 clamp: en and o1 in from the left, then the buses over the
+# clamp's PMOS row
 set bus(en)   61.0
 set bus(o1x)  62.5
-set bus(s)    70.3
-set bus(vg)   71.5
-set bus(vr)   73.5
+set bus(x)    80.5
+set bus(g5)   82.0
+set bus(en2)  82.9
 
 hwire m4 $bus(f1)   [col MC1 1] [expr {$capleft - 1.0}] 0.5
 hwire m4 $bus(f2)   [col MC2 1] 42.0 0.5
@@ -609,120 +636,241 @@ vwire m2 30.0 [gatey MN12] [gatey MQS] 0.26
 via1 30.0 [gatey MQS]
 
 # ---------------------------------------------------------------------------
-# Range-5 clamp: MCL into o1 through MCI, reference MCF, MCD1 .. MCD3, MCR
+# Range-5 clamp: bars and tracks
 # ---------------------------------------------------------------------------
 
-# MCL: sources on out from the left, drains on s
-colbar MCL odd 77.8
-hwire m2 77.8 $outx [col MCL 1] 0.36
-via2 $outx 77.8
-colbar MCL even 80.2
-up3 [col MCL 10] 80.2 2
-stub [col MCL 10] 80.2 $bus(s)
-hwire m4 $bus(s) [col MCL 10] [dict get $mim(CSS) x] 0.5
+# NMOS row: z on first metal below it, s, ct and cm on metal2 inside it.
+# PMOS row: s and z on first metal below it, sc, r1 and x on metal2.
+set zbar   60.05
+set cmbar  64.0
+set nbar   66.5
+set pdown  75.6
+set pbar   77.5
 
-# MCL and MCR gates on vg, with the drain of MCR
-gatebar MCL "" [expr {[col MCR 1] - 0.145}]
-rect m1 [expr {[col MCR 0] - 0.115}] [top MCR] [expr {[col MCR 0] + 0.115}] [gatey MCR]
-set stack [gatetab MCL 111.5]
-stub 111.5 $stack $bus(vg)
+# ---------------------------------------------------------------------------
+# Range-5 clamp: the four vbn sinks, MCE1 and MCE2
+# ---------------------------------------------------------------------------
 
-# vr: MCR source and MCS drain, down to the stack
-via1 [col MCR 1] 77.8
-via1 [col MCS 0] 77.8
-hwire m2 77.8 [col MCR 1] [col MCS 0] 0.36
-up3 [col MCS 0] 77.8 2
-stub [col MCS 0] 77.8 $bus(vr)
-hwire m4 $bus(vr) [col MCD1 0] [col MCS 0] 0.5
+# z: the sinks' sources and the drain of MCE1
+foreach name {MCB MCT MXS MXS2} { coldown $name odd [expr {$zbar - 0.15}] }
+coldown MCE1 {1} [expr {$zbar - 0.15}]
+hwire m1 $zbar [col MCE1 1] [col MXS2 1] 0.3
 
-# MCS: source on the drains of MCF, gate g5b
-colbar MCF even 80.0
-via1 [col MCS 1] 80.0
-hwire m2 80.0 [col MCS 1] [col MCF 0] 0.36
-gatebar MCS
-
-# MCF: sources to the strip, gate from MSRC's gate bar (vbp)
-coldown MCF odd 71.6
-gatebar MCF
-set stack [gatetab MCF [param MCF x]]
-set top [gatetab MSRC [param MCF x]]
-vwire m3 [param MCF x] $stack $top
-
-# MCU1 and MCU2: sources to the strip, drains on vg
-foreach name {MCU1 MCU2} {
-    coldown $name odd 71.6
-    up3 [col $name 0] [param $name y]
-    stub [col $name 0] [param $name y] $bus(vg)
-}
-hwire m4 $bus(vg) [col MCU2 0] [expr {[dict get $mim(CVG) x] - 5.5}] 0.5
-
-# g5: MCU1 and MCRW
-gatebar MCU1 "" 94.4
-gatebar MCRW "" 94.4
-set high [gatetab MCU1 94.2]
-set low [gatetab MCRW 94.2]
-vwire m3 94.2 $low $high
-
-# en: MCU2, from the gate bar of MK3 and MK1
-gatebar MCU2 88.4 ""
-up3 88.6 [gatey MCU2]
-vwire m3 88.6 $bus(en) [gatey MCU2]
-via3 88.6 $bus(en)
-set stack [gatetab MK1 66.0]
-stub 66.0 $stack $bus(en)
-hwire m4 $bus(en) 66.0 88.6 0.5
-
-# MCRW and MCRS: the replica's sink, rs between them
-up3 [col MCRW 0] [param MCRW y]
-stub [col MCRW 0] [param MCRW y] $bus(vg)
-rect m1 [col MCRW 1] [expr {[param MCRW y] - 0.2}] [col MCRS 0] [expr {[param MCRW y] + 0.2}]
-coldown MCRS odd 59.3
-gatebar MCRS
-
-# MCD1, MCD2, MCD3: diodes in series from vr down to the ring
-diodes {MCD1 MCD2 MCD3} 59.3 $bus(vr)
-
-# MCB: drains on s, sources to the ring
-coldown MCB odd 59.3
-colbar MCB even 62.5
-up3 [col MCB 2] 62.5 2
-stub [col MCB 2] 62.5 $bus(s)
-gatebar MCB 119.8 ""
-
-# vbn to MCRS and MCB, from the end of the fold sinks' gate bar over MDN2
+# vbn: one gate bar over the sinks, from the fold sinks' bar over MDN2
+gatebar MCB "" [expr {[col MXS2 1] - 0.145}]
+set vbnx [expr {([col MCB 4] + [col MCT 0]) / 2.0}]
 via1 64.0 [gatey MN12]
 hwire m2 [gatey MN12] 64.0 75.0 0.26
 vwire m2 75.0 [gatey MN12] 58.2 0.26
-hwire m2 58.2 75.0 120.0 0.26
-foreach {x name} {99.0 MCRS 120.0 MCB} {
-    vwire m2 $x 58.2 [gatey $name] 0.26
-    via1 $x [gatey $name]
-}
+hwire m2 58.2 75.0 $vbnx 0.26
+vwire m2 $vbnx 58.2 [gatey MCB] 0.26
+via1 $vbnx [gatey MCB]
 
-# MCI: a diode from s into o1
+# drains: s on MCB, ct on MCT and on to the pair's sources
+colbar MCB even $nbar
+colbar MCT even $nbar
+foreach x [cols MCA12 odd] { via1 $x $nbar }
+hwire m2 $nbar [col MCT 4] [col MCA12 3] 0.36
+
+# r1 and r2 straight up from MXS and MXS2
+set r1y 67.5
+up3 [col MXS 0] $r1y
+vwire m3 [col MXS 0] $r1y $pbar
+via2 [col MXS 0] $pbar
+set r2y [param MXS2 y]
+up3 [col MXS2 0] $r2y
+
+# MCE2 to the ring, z2 between the two, gates g5 (MCE1) and en (MCE2)
+coldown MCE2 {0} 59.3
+rect m1 [col MCE2 1] [expr {[param MCE2 y] - 0.2}] [col MCE1 0] [expr {[param MCE2 y] + 0.2}]
+gatebar MCE1
+gatebar MCE2
+set stack [gatetab MCE1 [param MCE1 x]]
+stub [param MCE1 x] $stack $bus(g5)
+gatetab MCE2 [param MCE2 x]
+
+# en from the gate bar of MK3 and MK1, and on over the PMOS row
+set stack [gatetab MK1 66.0]
+stub 66.0 $stack $bus(en)
+hwire m4 $bus(en) 66.0 [param MCE2 x] 0.5
+via3 [param MCE2 x] $bus(en)
+vwire m3 [param MCE2 x] $bus(en) $bus(en2)
+via3 [param MCE2 x] $bus(en2)
+hwire m4 $bus(en2) [param MCE2 x] [param MCU2 x] 0.5
+hwire m4 $bus(g5) [param MCE1 x] [param MCU1 x] 0.5
+
+# ---------------------------------------------------------------------------
+# Range-5 clamp: MCI from s into o1
+# ---------------------------------------------------------------------------
+
+# a diode on s, which reaches its drain along MCB's bar
 gatebar MCI [expr {[col MCI 0] - 0.115}]
 rect m1 [expr {[col MCI 0] - 0.115}] [top MCI] [expr {[col MCI 0] + 0.115}] [gatey MCI]
-up3 [col MCI 0] [param MCI y]
-stub [col MCI 0] [param MCI y] $bus(s)
-up3 [col MCI 1] [param MCI y]
-stub [col MCI 1] [param MCI y] $bus(o1x)
+rect m1 [expr {[col MCI 0] - 0.115}] [expr {$nbar - 0.2}] [expr {[col MCI 0] + 0.115}] [bottom MCI]
+via1 [col MCI 0] $nbar
+hwire m2 $nbar [col MCI 0] [col MCB 0] 0.36
 
 # o1 from the end of its bus, up the side of the wells
+up3 [col MCI 1] [param MCI y]
+stub [col MCI 1] [param MCI y] $bus(o1x)
 hwire m4 $bus(o1) [param MDR x] 73.5 0.5
 via3 73.5 $bus(o1)
 vwire m3 73.5 $bus(o1) $bus(o1x)
 via3 73.5 $bus(o1x)
 hwire m4 $bus(o1x) 73.5 [col MCI 1] 0.5
 
-# CSS: top plate (metal4) on s, bottom plate (metal3) on the ring
-set cssx [dict get $mim(CSS) x]
-vwire m4 $cssx $bus(s) [expr {[dict get $mim(CSS) y] + 4.0}]
-up3 132.1 59.3
-hwire m3 59.3 132.1 133.6 0.5
+# ---------------------------------------------------------------------------
+# Range-5 clamp: pair MCA1 MCA2 in MCA12, between dummies
+# ---------------------------------------------------------------------------
 
-# CVG: top plate (metal4) on vg, bottom plate (metal3) on the well strip
-up3 142.0 71.6
-hwire m3 71.6 142.0 [expr {[dict get $mim(CVG) x] - 5.5}] 0.5
+# drains: cm on the outer columns, x on the middle one
+colbar MCA12 {0 4} $cmbar
+up3 [col MCA12 2] 67.5
+vwire m3 [col MCA12 2] 67.5 $bus(x)
+via3 [col MCA12 2] $bus(x)
+
+# fb3 on the inner fingers' bar, with a short metal3 tab for the port
+gatebar MCA12 [expr {[col MCA12 1] + 0.145}] [expr {[col MCA12 3] - 0.145}]
+set fb3x [expr {[col MCA12 1] + 2.0}]
+set fb3y [expr {[gatey MCA12] + 1.2}]
+rect m1 [expr {$fb3x - 0.18}] [expr {[gatey MCA12] - 0.115}] [expr {$fb3x + 0.18}] [expr {$fb3y + 0.2}]
+up3 $fb3x $fb3y
+hwire m3 $fb3y [expr {$fb3x - 1.0}] $fb3x
+
+# vbg on the outer fingers, joined in metal2 over the fb3 bar
+set vbgleft  [expr {([col MCA12 0] + [col MCA12 1]) / 2.0}]
+set vbgright [expr {([col MCA12 3] + [col MCA12 4]) / 2.0}]
+via1 $vbgleft [gatey MCA12]
+via1 $vbgright [gatey MCA12]
+hwire m2 [gatey MCA12] $vbgleft $vbgright 0.36
+
+# dummies on vss
+dummy MDC1 59.3 70.9
+dummy MDC2 59.3 70.9
+
+# ---------------------------------------------------------------------------
+# Range-5 clamp: MCC and MCO, with MXR beside MCO
+# ---------------------------------------------------------------------------
+
+# s: MCC's drains on a bar below the row, down to MCB's bar
+coldown MCC even [expr {$pdown - 0.15}]
+hwire m1 $pdown [col MCC 0] [col MCC 32] 0.3
+set sx 110.0
+up3 $sx $pdown
+vwire m3 $sx $nbar $pdown
+via2 $sx $nbar
+
+# sc: MCC's sources and MCO's drains
+foreach x [cols MCC odd] { via1 $x $pbar }
+foreach x [cols MCO even] { via1 $x $pbar }
+hwire m2 $pbar [col MCC 1] [col MCO 32] 0.36
+
+# vbpc to MCC, on from the end of its bus
+gatebar MCC
+set stack [gatetab MCC 105.0]
+hwire m4 $bus(vbpc) 41.5 105.0 0.5
+vwire m3 105.0 $bus(vbpc) $stack
+via3 105.0 $bus(vbpc)
+
+# MCO: sources to the well strip, gate on x
+coldown MCO odd 73.7
+gatebar MCO
+set stack [gatetab MCO 155.5]
+stub 155.5 $stack $bus(x)
+
+# MXR: a diode on r1, which runs on to the source of MXD
+coldown MXR odd 73.7
+gatebar MXR [expr {[col MXR 0] - 0.115}]
+rect m1 [expr {[col MXR 0] - 0.115}] [top MXR] [expr {[col MXR 0] + 0.115}] [gatey MXR]
+foreach x [cols MXR even] { via1 $x $pbar }
+via1 [col MXD 1] $pbar
+hwire m2 $pbar [col MXR 0] [col MXD 1] 0.36
+
+# ---------------------------------------------------------------------------
+# Range-5 clamp: MXD and MXC, pull-ups MCU1 and MCU2, mirror MCM1 MCM2
+# ---------------------------------------------------------------------------
+
+# r2: MXD a diode, its gate bar carried on over MXC, up from MXS2
+gatebar MXD [expr {[col MXD 0] - 0.115}] [expr {[col MXC 4] - 0.145}]
+rect m1 [expr {[col MXD 0] - 0.115}] [top MXD] [expr {[col MXD 0] + 0.115}] [gatey MXD]
+set stack [gatetab MXC [col MXS2 0]]
+vwire m3 [col MXS2 0] $r2y $stack
+
+# MXC: drains on z, below the row and down to the sinks' bar
+coldown MXC even [expr {$pdown - 0.15}]
+hwire m1 $pdown [col MXC 0] [col MXC 4] 0.3
+set zx 173.5
+up3 $zx $pdown
+vwire m3 $zx $zbar $pdown
+up3 $zx $zbar
+
+# x: MXC's sources and the drains of MCU1, MCU2 and MCM2, up to the track
+foreach x [cols MXC odd] { via1 $x $pbar }
+foreach name {MCU1 MCU2 MCM2} { via1 [col $name 0] $pbar }
+hwire m2 $pbar [col MXC 1] [col MCM2 0] 0.36
+via2 [param MXC x] $pbar
+stub [param MXC x] $pbar $bus(x)
+
+# MCU1 on g5, MCU2 on en
+foreach {name net} {MCU1 g5 MCU2 en2} {
+    coldown $name odd 73.7
+    gatebar $name
+    set stack [gatetab $name [param $name x]]
+    stub [param $name x] $stack $bus($net)
+}
+
+# MCM1 a diode on cm, which comes up from the pair's drains
+coldown MCM2 {1} 73.7
+coldown MCM1 {1} 73.7
+gatebar MCM2 "" [expr {[col MCM1 1] - 0.145}]
+rect m1 [expr {[col MCM1 0] - 0.115}] [top MCM1] [expr {[col MCM1 0] + 0.115}] [gatey MCM1]
+up3 [col MCM1 0] [param MCM1 y]
+vwire m3 [col MCM1 0] $cmbar [param MCM1 y]
+via2 [col MCM1 0] $cmbar
+
+# ---------------------------------------------------------------------------
+# Range-5 clamp: RX, CX and CXP
+# ---------------------------------------------------------------------------
+
+# RX: the legs joined at the bottom, xr from the left leg down to CX's top
+# plate, x from the right leg up to CXP's
+set legleft  [expr {$rxx - 0.585}]
+set legright [expr {$rxx + 0.585}]
+set padlow   [expr {$rxy - 32.5}]
+set padhigh  [expr {$rxy + 32.5}]
+rect m1 [expr {$legleft - 0.295}] [expr {$padlow - 1.05}] \
+    [expr {$legright + 0.295}] [expr {$padlow + 1.05}]
+up3 $legleft $padhigh
+up3 $legright $padhigh
+
+set xry 58.5
+vwire m3 $legleft $xry $padhigh
+via3 $legleft $xry
+hwire m4 $xry $legleft 200.0 0.6
+vwire m4 200.0 $xry 57.0 0.6
+
+# x enters CXP's top plate from below, clear of its bottom plate's strip
+set xlow 78.1
+vwire m3 $legright $padhigh $xlow
+via3 $legright $xlow
+hwire m4 $xlow $legright 217.0 0.5
+vwire m4 217.0 $xlow 79.6 0.5
+hwire m4 $bus(x) 155.5 206.0 0.5
+
+# CX and CXP: bottom plates (metal3) on vddh from the clamp's well strip,
+# CX's through one of MCO's source columns
+set vddx [col MCO 27]
+vwire m3 $vddx 57.0 73.7
+up3 $vddx 73.7
+up3 203.4 73.7
+hwire m3 73.7 203.4 205.6 0.4
+vwire m3 205.6 73.7 79.4 0.4
+
+# g5b has no device left in the core, so a short piece of metal3 carries
+# its label
+set g5bx 92.0
+set g5by 85.0
+hwire m3 $g5by [expr {$g5bx - 0.5}] [expr {$g5bx + 0.5}] 0.4
 
 # ---------------------------------------------------------------------------
 # Ports
@@ -740,8 +888,10 @@ pin enb   metal1 [param MK2 x] [gatey MK2]
 pin iq100 metal1 [col MQC 0] 86.5
 pin vddh  metal1 3.3 53.0
 pin vss   metal1 [col MN12 1] 5.8
-pin g5    metal3 94.2 74.0
-pin g5b   metal1 [param MCS x] [gatey MCS]
+pin g5    metal4 120.0 $bus(g5)
+pin g5b   metal3 $g5bx $g5by
+pin fb3   metal3 $fb3x $fb3y
+pin vbg   metal2 [expr {[col MCA12 3] + 2.0}] [gatey MCA12]
 
 # ---------------------------------------------------------------------------
 # Output
