@@ -639,8 +639,8 @@ via1 30.0 [gatey MQS]
 # Range-5 clamp: bars and tracks
 # ---------------------------------------------------------------------------
 
-# NMOS row: z on first metal below it, s, ct and cm on metal2 inside it.
-# PMOS row: s and z on first metal below it, sc, r1 and x on metal2.
+# heights of the NMOS row's bars (z, cm, s and ct), then the PMOS row's
+# (s and z, then sc, r1 and x)
 set zbar   60.05
 set cmbar  64.0
 set nbar   66.5
@@ -857,8 +857,9 @@ hwire m4 $xlow $legright 217.0 0.5
 vwire m4 217.0 $xlow 79.6 0.5
 hwire m4 $bus(x) 155.5 206.0 0.5
 
-# CX and CXP: bottom plates (metal3) on vddh from the clamp's well strip,
-# CX's through one of MCO's source columns
+# CX and CXP: bottom plates (metal3) on vddh from the clamp's well strip
+# CX's stack lands on one of MCO's source columns, because a via between
+# two columns comes closer to them than the metal1 spacing.
 set vddx [col MCO 27]
 vwire m3 $vddx 57.0 73.7
 up3 $vddx 73.7
@@ -866,8 +867,8 @@ up3 203.4 73.7
 hwire m3 73.7 203.4 205.6 0.4
 vwire m3 205.6 73.7 79.4 0.4
 
-# g5b has no device left in the core, so a short piece of metal3 carries
-# its label
+# g5b drives no device in the core now. Its label sits on a short piece of
+# metal3.
 set g5bx 92.0
 set g5by 85.0
 hwire m3 $g5by [expr {$g5bx - 0.5}] [expr {$g5bx + 0.5}] 0.4

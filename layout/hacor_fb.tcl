@@ -172,8 +172,8 @@ htap p $vss(bottom) $ringleft $ringright
 vtap p $ringleft  $vss(bottom) $vss(top)
 vtap p $ringright $vss(bottom) $vss(top)
 
-# RL pushes the right side of the ring out of the switches' latch-up
-# reach, so a strip of its own stands between them and RL
+# strip beside the switches
+# RL moved the ring's right side beyond the switches' 15 um latch-up reach.
 vtap p 48.8 34.0 46.0
 
 # ---------------------------------------------------------------------------
@@ -257,8 +257,8 @@ set tap3y [tracky top [dict get $tracks tap3]]
 vwire m1 $leadx $leadpad $tap3y
 via1 $leadx $tap3y
 
-# fb3 leaves RL's lower pad in metal4 and enters the top plate from below,
-# clear of the bottom plate's metal4 strip on the right edge of CL.
+# fb3 enters CL's top plate from below, clear of the bottom plate's metal4
+# strip on the right edge of CL.
 set fb3y [expr {-$leadpad - 1.2}]
 vwire m1 $leadx [expr {-$leadpad}] $fb3y
 via1 $leadx $fb3y
