@@ -25,7 +25,7 @@ rdac   dac in 10k
 * analog path
 xbias  vddh 0 en enb vbp vbpc vbn vbnc iref10 hacor_bias
 xbg    vddh 0 en enb vbg hacor_bg
-xcore  in inm out vbp vbpc vbn vbnc en enb g5 g5b fb3 vbg iq100 vddh 0 hacor_core
+xcore  in inm out vbp vbpc vbn vbnc en enb g5 fb3 vbg iq100 vddh 0 hacor_core
 xfb    out fb fb3 0 g5 g5b hacor_fb
 cwfb   fb 0 20f
 cwfb3  fb3 0 20f

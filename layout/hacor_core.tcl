@@ -867,12 +867,6 @@ up3 203.4 73.7
 hwire m3 73.7 203.4 205.6 0.4
 vwire m3 205.6 73.7 79.4 0.4
 
-# g5b drives no device in the core now. Its label sits on a short piece of
-# metal3.
-set g5bx 92.0
-set g5by 85.0
-hwire m3 $g5by [expr {$g5bx - 0.5}] [expr {$g5bx + 0.5}] 0.4
-
 # ---------------------------------------------------------------------------
 # Ports
 # ---------------------------------------------------------------------------
@@ -890,7 +884,6 @@ pin iq100 metal1 [col MQC 0] 86.5
 pin vddh  metal1 3.3 53.0
 pin vss   metal1 [col MN12 1] 5.8
 pin g5    metal4 120.0 $bus(g5)
-pin g5b   metal3 $g5bx $g5by
 pin fb3   metal3 $fb3x $fb3y
 pin vbg   metal2 [expr {[col MCA12 3] + 2.0}] [gatey MCA12]
 

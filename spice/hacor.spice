@@ -19,7 +19,7 @@ xls_g5   g5_l g5b_l g5 g5b lost vddh vss hacor_ls
 * amplifier
 xbias    vddh vss en enb vbp vbpc vbn vbnc iref10 hacor_bias
 xbg      vddh vss en enb vbg hacor_bg
-xcore    in fb out vbp vbpc vbn vbnc en enb g5 g5b fb3 vbg iq100 vddh vss hacor_core
+xcore    in fb out vbp vbpc vbn vbnc en enb g5 fb3 vbg iq100 vddh vss hacor_core
 xfb      out fb fb3 vss g5 g5b hacor_fb
 
 * test switches

@@ -20,7 +20,6 @@ C {ipin.sym} -400 -320 0 0 {name=p7 lab=vbnc}
 C {ipin.sym} -400 -290 0 0 {name=p8 lab=en}
 C {ipin.sym} -400 -260 0 0 {name=p9 lab=enb}
 C {ipin.sym} -400 -230 0 0 {name=p13 lab=g5}
-C {ipin.sym} -400 -215 0 0 {name=p14 lab=g5b}
 C {ipin.sym} -400 -212 0 0 {name=p15 lab=fb3}
 C {ipin.sym} -400 -209 0 0 {name=p16 lab=vbg}
 C {opin.sym} -400 -200 0 0 {name=p10 lab=iq100}
