@@ -10,9 +10,10 @@ CORE     := signoff/hacor_core.toml
 FB       := signoff/hacor_fb.toml
 BIAS     := signoff/hacor_bias.toml
 TSW      := signoff/hacor_tsw.toml
+BG       := signoff/hacor_bg.toml
 
-CELLS    := hacor_bias hacor_core hacor_fb hacor_tsw hacor_ls hacor_det
-DRAWN    := hacor_core hacor_fb hacor_tsw hacor_bias
+CELLS    := hacor_bias hacor_core hacor_fb hacor_tsw hacor_ls hacor_det hacor_bg
+DRAWN    := hacor_core hacor_fb hacor_tsw hacor_bias hacor_bg
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SUBCKTS  := build/xschem/subckt/hacor_bias.spice build/xschem/subckt/hacor_fb.spice
 
@@ -67,6 +68,7 @@ signoff: netlists logic layout
 	signoff run $(FB) || status=$$?; \
 	signoff run $(BIAS) || status=$$?; \
 	signoff run $(TSW) || status=$$?; \
+	signoff run $(BG) || status=$$?; \
 	signoff run $(CONFIG) || status=$$?; \
 	exit $$status
 
