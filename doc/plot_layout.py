@@ -2,8 +2,9 @@
 # plot_layout.py   PNGs of the drawn blocks from their GDS
 # ---------------------------------------------------------------------------
 # Generates doc/hacor_core_layout.png, doc/hacor_fb_layout.png,
-# doc/hacor_tsw_layout.png and doc/hacor_bias_layout.png. Run from the
-# project's root with $PYTHON_EXE doc/plot_layout.py after make layout.
+# doc/hacor_tsw_layout.png, doc/hacor_bias_layout.png and
+# doc/hacor_bg_layout.png. Run from the project's root with
+# $PYTHON_EXE doc/plot_layout.py after make layout.
 
 import os
 import sys
@@ -16,6 +17,7 @@ LAYOUTS = [
     ("build/layout/hacor_fb.gds",   "doc/hacor_fb_layout.png",    400, 800),
     ("build/layout/hacor_tsw.gds",  "doc/hacor_tsw_layout.png",   720, 240),
     ("build/layout/hacor_bias.gds", "doc/hacor_bias_layout.png",  960, 720),
+    ("build/layout/hacor_bg.gds",   "doc/hacor_bg_layout.png",    800, 800),
 ]
 
 
