@@ -15,7 +15,7 @@
 #   Q0 against Q1 to Q8     0 um (Q0 in the middle of the 3 x 3 array)
 #   MP1 against MP2         0 um (D A B B A D, one row, n-taps between)
 #   MN1 against MN2         20.6 um, side by side
-#   resistor units          one row of 64 at 1.89 um with a dummy at each
+#   resistor units          one row of 66 at 1.89 um with a dummy at each
 #                           end; every group is split in two halves that
 #                           mirror about the row's centre, so RA, RB, RD,
 #                           RU and RL all have their centroid there (0 um)
@@ -55,23 +55,23 @@ set row_d {
 # resistor units from the left: group and position in its half, top net,
 # bottom net; D is a dummy with both ends on vss
 set units {
-    D   vss vss
-    RL  vc  l1   RL  l2  l1   RL  l2  l3   RL  l4  l3   RL  l4  l5
-    RL  l6  l5   RL  l6  l7   RL  l8  l7   RL  l8  l9   RL  l10 l9
-    RL  l10 l11  RL  l12 l11  RL  l12 l13  RL  l14 l13  RL  l14 l15
-    RL  l16 l15  RL  l16 l17  RL  l18 l17  RL  l18 lx
-    RU  vc  u1   RU  u2  u1   RU  u2  ux
-    RA  vc  a1   RA  a2  a1   RA  a2  a3   RA  ax  a3
-    RB  vc  b1   RB  b2  b1   RB  b2  b3   RB  bx  b3
-    RD  nb  d1   RD  ne  d1
-    RB  bx  b5   RB  b6  b5   RB  b6  b7   RB  nb  b7
-    RA  ax  a5   RA  a6  a5   RA  a6  a7   RA  na  a7
-    RU  u4  ux   RU  u4  u5   RU  vbg u5
-    RL  vss l21  RL  l22 l21  RL  l22 l23  RL  l24 l23  RL  l24 l25
-    RL  l26 l25  RL  l26 l27  RL  l28 l27  RL  l28 l29  RL  l30 l29
-    RL  l30 l31  RL  l32 l31  RL  l32 l33  RL  l34 l33  RL  l34 l35
-    RL  l36 l35  RL  l36 l37  RL  l38 l37  RL  l38 lx
-    D   vss vss
+    D   vss  vss
+    RL  vc   l1    RL  l2   l1    RL  l2   l3    RL  l4   l3    RL  l4   l5
+    RL  l6   l5    RL  l6   l7    RL  l8   l7    RL  l8   l9    RL  l10  l9
+    RL  l10  l11   RL  l12  l11   RL  l12  l13   RL  l14  l13   RL  l14  l15
+    RL  l16  l15   RL  l16  l17   RL  l18  l17   RL  l18  l19   RL  lx   l19
+    RU  vc   u1    RU  u2   u1    RU  u2   ux
+    RA  vc   a1    RA  a2   a1    RA  a2   a3    RA  ax   a3
+    RB  vc   b1    RB  b2   b1    RB  b2   b3    RB  bx   b3
+    RD  nb   d1    RD  ne   d1
+    RB  bx   b7    RB  b6   b7    RB  b6   b5    RB  nb   b5
+    RA  ax   a7    RA  a6   a7    RA  a6   a5    RA  na   a5
+    RU  u5   ux    RU  u5   u4    RU  vbg  u4
+    RL  lx   l39   RL  l38  l39   RL  l38  l37   RL  l36  l37   RL  l36  l35
+    RL  l34  l35   RL  l34  l33   RL  l32  l33   RL  l32  l31   RL  l30  l31
+    RL  l30  l29   RL  l28  l29   RL  l28  l27   RL  l26  l27   RL  l26  l25
+    RL  l24  l25   RL  l24  l23   RL  l22  l23   RL  l22  l21   RL  vss  l21
+    D   vss  vss
 }
 
 # metal3 trunks, innermost first, 1 um apart from x = -2
@@ -233,34 +233,43 @@ rect nwell -1.0 [expr {$pbottom - 1.0}] [expr {$pright + 1.0}] [expr {$ptop + 1.
 # ---------------------------------------------------------------------------
 # Resistor row
 # ---------------------------------------------------------------------------
-# Top nets that leave the row run on metal2 tracks above it, the two
-# crossings of the bottom ends (lx, ux) on tracks below it. Neighbouring
+# Top nets that leave the row run on metal2 tracks above it, the crossing
+# of RU's bottom ends (ux) on a track below it. Neighbouring
 # ends on one net are strapped in first metal.
 
 set count   [expr {[llength $units] / 3}]
 set rpitch  1.89
 set rlength 24.0
+set rdlength 23.6
 set head    [expr {$rlength / 2.0 + 1.0}]
 set rbottom [expr {$ptop + 3.0}]
 set ry      [expr {$rbottom + 2.2 + 2 * $pitch + $head}]
 set rx      [expr {1.2 + ($count - 1) * $rpitch / 2.0 + 0.7}]
 set rright  [expr {$rx + ($count - 1) * $rpitch / 2.0 + 2.0}]
-set rtracks {vc ax bx nb ne na vbg vss}
+set rtracks {vc ax bx nb ne na vbg vss lx}
 
-box values 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 RR w 1.41 l $rlength nx $count guard 0
-set def [instance list celldef RR]
-select cell RR
-delete
-getcell $def child 0 0 parent [grid $rx]um [grid $ry]um
-identify RR
-select clear
+# Three generator rows: RD's two units are a little shorter than the rest,
+# which sets the zero temperature coefficient near 42 C.
+foreach {name first last length} [list RRL 0 31 $rlength RRD 32 33 $rdlength RRR 34 65 $rlength] {
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 $name w 1.41 l $length \
+        nx [expr {$last - $first + 1}] guard 0
+    set def [instance list celldef $name]
+    select cell $name
+    delete
+    set xc [expr {$rx + (($first + $last) / 2.0 - ($count - 1) / 2.0) * $rpitch}]
+    getcell $def child 0 0 parent [grid $xc]um [grid $ry]um
+    identify $name
+    select clear
+}
 
 set index 0
 foreach {group upper lower} $units {
     set x($index) [expr {$rx + ($index - ($count - 1) / 2.0) * $rpitch}]
     set top($index) $upper
     set low($index) $lower
+    set length [expr {$group == "RD" ? $rdlength : $rlength}]
+    set pad($index) [expr {$length / 2.0 + 1.0}]
     incr index
 }
 
@@ -277,7 +286,7 @@ foreach net [array names ends] {
         lassign $first k1 side1
         lassign $second k2 side2
         if {$side1 == $side2 && abs($k1 - $k2) == 1} {
-            set y [expr {$side1 == "top" ? $ry + $head : $ry - $head}]
+            set y [expr {$side1 == "top" ? $ry + $pad($k1) : $ry - $pad($k1)}]
             hwire m1 $y $x($k1) $x($k2) 0.4
             continue
         }
@@ -286,10 +295,10 @@ foreach net [array names ends] {
         lassign $end k side
         if {$side == "top"} {
             set y [expr {$ry + $head + 1.6 + $pitch * [lsearch -exact $rtracks $net]}]
-            vwire m1 $x($k) [expr {$ry + $head}] [expr {$y + 0.1}] 0.3
+            vwire m1 $x($k) [expr {$ry + $pad($k)}] [expr {$y + 0.1}] 0.3
         } else {
-            set y [expr {$ry - $head - 1.6 - $pitch * [lsearch -exact {lx ux} $net]}]
-            vwire m1 $x($k) [expr {$ry - $head}] [expr {$y - 0.1}] 0.3
+            set y [expr {$ry - $head - 1.6}]
+            vwire m1 $x($k) [expr {$ry - $pad($k)}] [expr {$y - 0.1}] 0.3
         }
         via1 $x($k) $y
         lappend span(res,$y,$net) $x($k)
