@@ -14,7 +14,7 @@
 # Matching, distances between centroids:
 #   Q0 against Q1 to Q8     0 um (Q0 in the middle of the 3 x 3 array)
 #   MP1 against MP2         0 um (D A B B A D, one row, n-taps between)
-#   MN1 against MN2         20.6 um, side by side
+#   MN1 against MN2         41.3 um, side by side (two fingers in series each)
 #   resistor units          one row of 66 at 1.89 um with a dummy at each
 #                           end; every group is split in two halves that
 #                           mirror about the row's centre, so RA, RB, RD,
@@ -22,15 +22,15 @@
 
 #       name   kind  w      l     nf  columns                gates
 set row_a {
-    MN1    n     2.0  20.0   1   {vss vm}               vm
-    MN2    n     2.0  20.0   1   {x vss}                vm
+    MN1    n     4.0  20.0   2   {vm - vss}             vm
+    MN2    n     4.0  20.0   2   {vss - x}              vm
     MN3    n     4.0  20.0   1   {vss vg}               x
     MK     n     1.0   0.5   2   {sy vss x}             enb
-    MCX    n    20.0  20.0   2   {vss vss vss}          x
 }
 
 set row_b {
     MSS    n     0.42 20.0   4   {sy - - - vbg}         en
+    MCX    n    20.0  20.0   3   {vss vss vss vss}      x
 }
 
 set row_c {
@@ -192,7 +192,7 @@ load hacor_bg
 
 set bottom 0.0
 set y [row row_a n {vm x vg sy} {vm x enb} $row_a $bottom]
-set y [row row_b n {sy vbg} {en} $row_b $y]
+set y [row row_b n {sy vbg} {en x} $row_b $y]
 set ntop $y
 set nright [expr {max($rowend(row_a), $rowend(row_b)) + 1.2}]
 
@@ -440,7 +440,7 @@ foreach key [array names span] {
     hwire m2 $y [expr {[lindex $xs 0] - 0.1}] [expr {[lindex $xs end] + 0.1}] 0.3
 }
 
-hwire m3 [expr {$cy + 11.0}] $trunkx(vss) $cx 2.0
+rect m3 [expr {$trunkx(vss) - 0.2}] [expr {$cy + 10.0}] [expr {$cx + 1.0}] [expr {$cy + 12.0}]
 lappend trunky(vss) [expr {$cy + 11.0}]
 
 foreach net [array names trunky] {
