@@ -14,7 +14,7 @@
 # Matching, distances between centroids:
 #   Q0 against Q1 to Q8     0 um (Q0 in the middle of the 3 x 3 array)
 #   MP1 against MP2         0 um (D A B B A D, one row, n-taps between)
-#   MN1 against MN2         41.3 um, side by side (two fingers in series each)
+#   MN1 against MN2         42.07 um, side by side (two fingers in series each)
 #   resistor units          one row of 66 at 1.89 um with a dummy at each
 #                           end; every group is split in two halves that
 #                           mirror about the row's centre, so RA, RB, RD,
@@ -52,8 +52,9 @@ set row_d {
     MDR    p    60.0  20.0   1   {vddh vddh}            vddh
 }
 
-# resistor units from the left: group and position in its half, top net,
-# bottom net; D is a dummy with both ends on vss
+# resistor units from the left: group, top net, bottom net; D is a dummy
+# with both ends on vss. RL sets the level, so a unit more or less is one
+# entry here and in the schematic's RL chain.
 set units {
     D   vss  vss
     RL  vc   l1    RL  l2   l1    RL  l2   l3    RL  l4   l3    RL  l4   l5
@@ -234,23 +235,26 @@ rect nwell -1.0 [expr {$pbottom - 1.0}] [expr {$pright + 1.0}] [expr {$ptop + 1.
 # Resistor row
 # ---------------------------------------------------------------------------
 # Top nets that leave the row run on metal2 tracks above it, the crossing
-# of RU's bottom ends (ux) on a track below it. Neighbouring
-# ends on one net are strapped in first metal.
+# of RU's bottom ends (ux) on a track below it. Neighbouring ends on one
+# net are strapped in first metal.
 
-set count   [expr {[llength $units] / 3}]
-set rpitch  1.89
-set rlength 24.0
+set count    [expr {[llength $units] / 3}]
+set rpitch   1.89
+set rlength  24.0
 set rdlength 23.6
-set head    [expr {$rlength / 2.0 + 1.0}]
-set rbottom [expr {$ptop + 3.0}]
-set ry      [expr {$rbottom + 2.2 + 2 * $pitch + $head}]
-set rx      [expr {1.2 + ($count - 1) * $rpitch / 2.0 + 0.7}]
-set rright  [expr {$rx + ($count - 1) * $rpitch / 2.0 + 2.0}]
-set rtracks {vc ax bx nb ne na vbg vss lx}
+set head     [expr {$rlength / 2.0 + 1.0}]
+set rbottom  [expr {$ptop + 3.0}]
+set ry       [expr {$rbottom + 2.2 + 2 * $pitch + $head}]
+set rx       [expr {1.2 + ($count - 1) * $rpitch / 2.0 + 0.7}]
+set rright   [expr {$rx + ($count - 1) * $rpitch / 2.0 + 2.0}]
+set rtracks  {vc ax bx nb ne na vbg vss lx}
 
 # Three generator rows: RD's two units are a little shorter than the rest,
 # which sets the zero temperature coefficient near 42 C.
-foreach {name first last length} [list RRL 0 31 $rlength RRD 32 33 $rdlength RRR 34 65 $rlength] {
+set rdfirst [expr {[lsearch -exact $units RD] / 3}]
+set rdlast  [expr {$rdfirst + 1}]
+foreach {name first last length} [list RRL 0 [expr {$rdfirst - 1}] $rlength \
+        RRD $rdfirst $rdlast $rdlength RRR [expr {$rdlast + 1}] [expr {$count - 1}] $rlength] {
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 $name w 1.41 l $length \
         nx [expr {$last - $first + 1}] guard 0
@@ -273,7 +277,7 @@ foreach {group upper lower} $units {
     incr index
 }
 
-# every net's ends, top then bottom; the dummies go to the ring below
+# every net's ends, top then bottom, the dummies left out
 for {set k 1} {$k < $count - 1} {incr k} {
     lappend ends($top($k)) [list $k top]
     lappend ends($low($k)) [list $k low]
@@ -310,8 +314,8 @@ set rtop [expr {$ry + $head + 1.6 + $pitch * [llength $rtracks] + 0.6}]
 # PNP array
 # ---------------------------------------------------------------------------
 # Cells sit 7.2 um apart, so their collector rings and implants keep their
-# spacing, with Q0 in the middle. Bases and collectors reach
-# vss on first-metal lines across each row; emitters join on metal2.
+# spacing, with Q0 in the middle. Bases and collectors reach vss on
+# first-metal lines across each row, and emitters join on metal2.
 
 set ax [expr {$rright + 3.0}]
 set ay [expr {$rbottom + 3.0}]
@@ -400,7 +404,7 @@ foreach k [list 0 [expr {$count - 1}]] {
 
 set cx 12.0
 set cy 2.0
-box values [grid $cx]um [grid $cy]um [grid $cx]um [grid $cy]um
+box values 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 CF w 22.0 l 22.0
 set def [instance list celldef CF]
 select cell CF
