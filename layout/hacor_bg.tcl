@@ -14,7 +14,8 @@
 # Matching, distances between centroids:
 #   Q0 against Q1 to Q8     0 um (Q0 in the middle of the 3 x 3 array)
 #   MP1 against MP2         0 um (D A B B A D, one row, n-taps between)
-#   MN1 against MN2         42.07 um, side by side (two fingers in series each)
+#   MN1 against MN2         6.58 um, one above the other (four fingers in
+#                           series each)
 #   resistor units          one row of 66 at 1.89 um with a dummy at each
 #                           end; every group is split in two halves that
 #                           mirror about the row's centre, so RA, RB, RD,
@@ -22,15 +23,18 @@
 
 #       name   kind  w      l     nf  columns                gates
 set row_a {
-    MN1    n     4.0  20.0   2   {vm - vss}             vm
-    MN2    n     4.0  20.0   2   {vss - x}              vm
-    MN3    n     4.0  20.0   1   {vss vg}               x
+    MN1    n     2.0  20.0   4   {vm - - - vss}         vm
+    MN3    n     1.0  20.0   1   {vss vg}               x
     MK     n     1.0   0.5   2   {sy vss x}             enb
 }
 
 set row_b {
+    MN2    n     2.0  20.0   4   {x - - - vss}          vm
+}
+
+set row_s {
     MSS    n     0.42 20.0   4   {sy - - - vbg}         en
-    MCX    n    20.0  20.0   3   {vss vss vss vss}      x
+    MCX    n    20.0  20.0   2   {vss vss vss}          x
 }
 
 set row_c {
@@ -40,7 +44,7 @@ set row_c {
     MSC    p     8.0   4.0   1   {vddh sy}              vg
     MKG    p     1.0   0.5   1   {vddh vg}              en
     MSE    p     1.0   0.5   1   {vddh sk}              enb
-    MSK    p     1.0  20.0   1   {sk x}                 sy
+    MSK    p     0.5  20.0   1   {sk x}                 sy
 }
 
 set row_d {
@@ -192,10 +196,11 @@ load hacor_bg
 # ---------------------------------------------------------------------------
 
 set bottom 0.0
-set y [row row_a n {vm x vg sy} {vm x enb} $row_a $bottom]
-set y [row row_b n {sy vbg} {en x} $row_b $y]
+set y [row row_a n {vm vg sy x} {vm x enb} $row_a $bottom]
+set y [row row_b n {x} {vm} $row_b $y]
+set y [row row_s n {sy vbg} {en x} $row_s $y]
 set ntop $y
-set nright [expr {max($rowend(row_a), $rowend(row_b)) + 1.2}]
+set nright [expr {max($rowend(row_a), $rowend(row_b), $rowend(row_s)) + 1.2}]
 
 foreach tapy $taps(n) {
     htap p $tapy 0.0 $nright

@@ -405,143 +405,168 @@ C {lab_pin.sym} 1820 -230 0 1 {name=l225 lab=tail}
 C {lab_pin.sym} 1820 -170 0 1 {name=l226 lab=x}
 C {lab_pin.sym} 1820 -200 0 1 {name=l227 lab=vddh}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -100 0 0 {name=MN1A L=20 W=4 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -100 0 0 {name=MN1A L=20 W=2 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1780 -100 0 0 {name=l228 lab=vm}
 C {lab_pin.sym} 1820 -130 0 1 {name=l229 lab=vm}
-C {lab_pin.sym} 1820 -70 0 1 {name=l230 lab=m1}
+C {lab_pin.sym} 1820 -70 0 1 {name=l230 lab=m1a}
 C {lab_pin.sym} 1820 -100 0 1 {name=l231 lab=vss}
-T {long loads, two in series: Vov about 0.6 V, gm a fifth
-of the pair's, and 160 um2 a load for their share of offset} 1860 -130 0 0 0.2 0.2 {}
+T {long loads, four in series: 160 um2 a load and a low gm,
+so they add about a tenth to the pair's offset} 1860 -130 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 20 0 0 {name=MN1B L=20 W=4 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 20 0 0 {name=MN1B L=20 W=2 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1780 20 0 0 {name=l232 lab=vm}
-C {lab_pin.sym} 1820 -10 0 1 {name=l233 lab=m1}
-C {lab_pin.sym} 1820 50 0 1 {name=l234 lab=vss}
+C {lab_pin.sym} 1820 -10 0 1 {name=l233 lab=m1a}
+C {lab_pin.sym} 1820 50 0 1 {name=l234 lab=m1b}
 C {lab_pin.sym} 1820 20 0 1 {name=l235 lab=vss}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 120 0 0 {name=MN2A L=20 W=4 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 120 0 0 {name=MN1C L=20 W=2 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1780 120 0 0 {name=l236 lab=vm}
-C {lab_pin.sym} 1820 90 0 1 {name=l237 lab=x}
-C {lab_pin.sym} 1820 150 0 1 {name=l238 lab=m2}
+C {lab_pin.sym} 1820 90 0 1 {name=l237 lab=m1b}
+C {lab_pin.sym} 1820 150 0 1 {name=l238 lab=m1c}
 C {lab_pin.sym} 1820 120 0 1 {name=l239 lab=vss}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 220 0 0 {name=MN2B L=20 W=4 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 220 0 0 {name=MN1D L=20 W=2 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1780 220 0 0 {name=l240 lab=vm}
-C {lab_pin.sym} 1820 190 0 1 {name=l241 lab=m2}
+C {lab_pin.sym} 1820 190 0 1 {name=l241 lab=m1c}
 C {lab_pin.sym} 1820 250 0 1 {name=l242 lab=vss}
 C {lab_pin.sym} 1820 220 0 1 {name=l243 lab=vss}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 320 0 0 {name=MPT L=4 W=4 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1780 320 0 0 {name=l244 lab=vg}
-C {lab_pin.sym} 1820 290 0 1 {name=l245 lab=vddh}
-C {lab_pin.sym} 1820 350 0 1 {name=l246 lab=tail}
-C {lab_pin.sym} 1820 320 0 1 {name=l247 lab=vddh}
-T {tail from the bandgap's own current, a seventh of MPP} 1860 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 320 0 0 {name=MN2A L=20 W=2 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1780 320 0 0 {name=l244 lab=vm}
+C {lab_pin.sym} 1820 290 0 1 {name=l245 lab=x}
+C {lab_pin.sym} 1820 350 0 1 {name=l246 lab=m2a}
+C {lab_pin.sym} 1820 320 0 1 {name=l247 lab=vss}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 420 0 0 {name=MN3 L=20 W=4 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1780 420 0 0 {name=l248 lab=x}
-C {lab_pin.sym} 1820 390 0 1 {name=l249 lab=vg}
-C {lab_pin.sym} 1820 450 0 1 {name=l250 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 420 0 0 {name=MN2B L=20 W=2 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1780 420 0 0 {name=l248 lab=vm}
+C {lab_pin.sym} 1820 390 0 1 {name=l249 lab=m2a}
+C {lab_pin.sym} 1820 450 0 1 {name=l250 lab=m2b}
 C {lab_pin.sym} 1820 420 0 1 {name=l251 lab=vss}
-T {twice a load's W / L, so x sits at vm when balanced} 1860 390 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 520 0 0 {name=MPD L=4 W=4 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1780 520 0 0 {name=l252 lab=vg}
-C {lab_pin.sym} 1820 490 0 1 {name=l253 lab=vddh}
-C {lab_pin.sym} 1820 550 0 1 {name=l254 lab=vg}
-C {lab_pin.sym} 1820 520 0 1 {name=l255 lab=vddh}
-T {mirror master of MPP, the size of MPT} 1860 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 520 0 0 {name=MN2C L=20 W=2 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1780 520 0 0 {name=l252 lab=vm}
+C {lab_pin.sym} 1820 490 0 1 {name=l253 lab=m2b}
+C {lab_pin.sym} 1820 550 0 1 {name=l254 lab=m2c}
+C {lab_pin.sym} 1820 520 0 1 {name=l255 lab=vss}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 620 0 0 {name=MPP L=4 W=28 nf=7 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1780 620 0 0 {name=l256 lab=vg}
-C {lab_pin.sym} 1820 590 0 1 {name=l257 lab=vddh}
-C {lab_pin.sym} 1820 650 0 1 {name=l258 lab=vbg}
-C {lab_pin.sym} 1820 620 0 1 {name=l259 lab=vddh}
-T {output source: about 13 uA into the scale resistors} 1860 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 620 0 0 {name=MN2D L=20 W=2 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1780 620 0 0 {name=l256 lab=vm}
+C {lab_pin.sym} 1820 590 0 1 {name=l257 lab=m2c}
+C {lab_pin.sym} 1820 650 0 1 {name=l258 lab=vss}
+C {lab_pin.sym} 1820 620 0 1 {name=l259 lab=vss}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 720 0 0 {name=CF model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1800 690 0 0 {name=l260 lab=vbg}
-C {lab_pin.sym} 1800 750 0 0 {name=l261 lab=vss}
-T {about 1 pF: the clamp gate's kickback moves vbg a few mV} 1860 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 720 0 0 {name=MPT L=4 W=4 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1780 720 0 0 {name=l260 lab=vg}
+C {lab_pin.sym} 1820 690 0 1 {name=l261 lab=vddh}
+C {lab_pin.sym} 1820 750 0 1 {name=l262 lab=tail}
+C {lab_pin.sym} 1820 720 0 1 {name=l263 lab=vddh}
+T {tail from the bandgap's own current, a seventh of MPP} 1860 690 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 820 0 0 {name=MCX L=20 W=60 nf=3 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1780 820 0 0 {name=l262 lab=x}
-C {lab_pin.sym} 1820 790 0 1 {name=l263 lab=vss}
-C {lab_pin.sym} 1820 850 0 1 {name=l264 lab=vss}
-C {lab_pin.sym} 1820 820 0 1 {name=l265 lab=vss}
-T {about 3.6 pF on x: dominant pole, phase margin
-above 60 degrees at every corner} 1860 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 820 0 0 {name=MN3 L=20 W=1 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1780 820 0 0 {name=l264 lab=x}
+C {lab_pin.sym} 1820 790 0 1 {name=l265 lab=vg}
+C {lab_pin.sym} 1820 850 0 1 {name=l266 lab=vss}
+C {lab_pin.sym} 1820 820 0 1 {name=l267 lab=vss}
+T {twice a load's W / L, so x sits at vm when balanced} 1860 790 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 920 0 0 {name=MPD L=4 W=4 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1780 920 0 0 {name=l268 lab=vg}
+C {lab_pin.sym} 1820 890 0 1 {name=l269 lab=vddh}
+C {lab_pin.sym} 1820 950 0 1 {name=l270 lab=vg}
+C {lab_pin.sym} 1820 920 0 1 {name=l271 lab=vddh}
+T {mirror master of MPP, the size of MPT} 1860 890 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 1020 0 0 {name=MPP L=4 W=28 nf=7 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1780 1020 0 0 {name=l272 lab=vg}
+C {lab_pin.sym} 1820 990 0 1 {name=l273 lab=vddh}
+C {lab_pin.sym} 1820 1050 0 1 {name=l274 lab=vbg}
+C {lab_pin.sym} 1820 1020 0 1 {name=l275 lab=vddh}
+T {output source: about 13 uA into the scale resistors} 1860 990 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1120 0 0 {name=CF model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 1090 0 0 {name=l276 lab=vbg}
+C {lab_pin.sym} 1800 1150 0 0 {name=l277 lab=vss}
+T {about 1 pF: the clamp gate's kickback moves vbg a few mV} 1860 1090 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 1220 0 0 {name=MCX L=20 W=40 nf=2 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1780 1220 0 0 {name=l278 lab=x}
+C {lab_pin.sym} 1820 1190 0 1 {name=l279 lab=vss}
+C {lab_pin.sym} 1820 1250 0 1 {name=l280 lab=vss}
+C {lab_pin.sym} 1820 1220 0 1 {name=l281 lab=vss}
+T {about 2.4 pF on x: dominant pole, phase margin
+above 60 degrees at every corner} 1860 1190 0 0 0.2 0.2 {}
 
 T {start-up} 2600 -440 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 -340 0 0 {name=MSC L=4 W=8 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 2580 -340 0 0 {name=l266 lab=vg}
-C {lab_pin.sym} 2620 -370 0 1 {name=l267 lab=vddh}
-C {lab_pin.sym} 2620 -310 0 1 {name=l268 lab=sy}
-C {lab_pin.sym} 2620 -340 0 1 {name=l269 lab=vddh}
+C {lab_pin.sym} 2580 -340 0 0 {name=l282 lab=vg}
+C {lab_pin.sym} 2620 -370 0 1 {name=l283 lab=vddh}
+C {lab_pin.sym} 2620 -310 0 1 {name=l284 lab=sy}
+C {lab_pin.sym} 2620 -340 0 1 {name=l285 lab=vddh}
 T {copy of MPP: up to 4 uA against about 1.1 uA of sink} 2660 -370 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2600 -240 0 0 {name=MSSA L=20 W=0.42 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 2580 -240 0 0 {name=l270 lab=en}
-C {lab_pin.sym} 2620 -270 0 1 {name=l271 lab=sy}
-C {lab_pin.sym} 2620 -210 0 1 {name=l272 lab=ss1}
-C {lab_pin.sym} 2620 -240 0 1 {name=l273 lab=vss}
+C {lab_pin.sym} 2580 -240 0 0 {name=l286 lab=en}
+C {lab_pin.sym} 2620 -270 0 1 {name=l287 lab=sy}
+C {lab_pin.sym} 2620 -210 0 1 {name=l288 lab=ss1}
+C {lab_pin.sym} 2620 -240 0 1 {name=l289 lab=vss}
 T {threshold sink, four in series: about 1.1 uA,
 a quarter of what MSC can give} 2660 -270 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2600 -120 0 0 {name=MSSB L=20 W=0.42 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 2580 -120 0 0 {name=l274 lab=en}
-C {lab_pin.sym} 2620 -150 0 1 {name=l275 lab=ss1}
-C {lab_pin.sym} 2620 -90 0 1 {name=l276 lab=ss2}
-C {lab_pin.sym} 2620 -120 0 1 {name=l277 lab=vss}
+C {lab_pin.sym} 2580 -120 0 0 {name=l290 lab=en}
+C {lab_pin.sym} 2620 -150 0 1 {name=l291 lab=ss1}
+C {lab_pin.sym} 2620 -90 0 1 {name=l292 lab=ss2}
+C {lab_pin.sym} 2620 -120 0 1 {name=l293 lab=vss}
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2600 -20 0 0 {name=MSSC L=20 W=0.42 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 2580 -20 0 0 {name=l278 lab=en}
-C {lab_pin.sym} 2620 -50 0 1 {name=l279 lab=ss2}
-C {lab_pin.sym} 2620 10 0 1 {name=l280 lab=ss3}
-C {lab_pin.sym} 2620 -20 0 1 {name=l281 lab=vss}
+C {lab_pin.sym} 2580 -20 0 0 {name=l294 lab=en}
+C {lab_pin.sym} 2620 -50 0 1 {name=l295 lab=ss2}
+C {lab_pin.sym} 2620 10 0 1 {name=l296 lab=ss3}
+C {lab_pin.sym} 2620 -20 0 1 {name=l297 lab=vss}
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2600 80 0 0 {name=MSSD L=20 W=0.42 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 2580 80 0 0 {name=l282 lab=en}
-C {lab_pin.sym} 2620 50 0 1 {name=l283 lab=ss3}
-C {lab_pin.sym} 2620 110 0 1 {name=l284 lab=vbg}
-C {lab_pin.sym} 2620 80 0 1 {name=l285 lab=vss}
+C {lab_pin.sym} 2580 80 0 0 {name=l298 lab=en}
+C {lab_pin.sym} 2620 50 0 1 {name=l299 lab=ss3}
+C {lab_pin.sym} 2620 110 0 1 {name=l300 lab=vbg}
+C {lab_pin.sym} 2620 80 0 1 {name=l301 lab=vss}
 T {the sink returns into vbg, so MPP gives up what it takes
 and the start-up adds no supply current} 2660 50 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2600 200 0 0 {name=MSR L=0.5 W=1 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 2580 200 0 0 {name=l286 lab=enb}
-C {lab_pin.sym} 2620 170 0 1 {name=l287 lab=sy}
-C {lab_pin.sym} 2620 230 0 1 {name=l288 lab=vss}
-C {lab_pin.sym} 2620 200 0 1 {name=l289 lab=vss}
+C {lab_pin.sym} 2580 200 0 0 {name=l302 lab=enb}
+C {lab_pin.sym} 2620 170 0 1 {name=l303 lab=sy}
+C {lab_pin.sym} 2620 230 0 1 {name=l304 lab=vss}
+C {lab_pin.sym} 2620 200 0 1 {name=l305 lab=vss}
 T {clears sy while off, so an enable starts a kick} 2660 170 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 300 0 0 {name=MSE L=0.5 W=1 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 2580 300 0 0 {name=l290 lab=enb}
-C {lab_pin.sym} 2620 270 0 1 {name=l291 lab=vddh}
-C {lab_pin.sym} 2620 330 0 1 {name=l292 lab=sk}
-C {lab_pin.sym} 2620 300 0 1 {name=l293 lab=vddh}
+C {lab_pin.sym} 2580 300 0 0 {name=l306 lab=enb}
+C {lab_pin.sym} 2620 270 0 1 {name=l307 lab=vddh}
+C {lab_pin.sym} 2620 330 0 1 {name=l308 lab=sk}
+C {lab_pin.sym} 2620 300 0 1 {name=l309 lab=vddh}
 T {no kick while powered down} 2660 270 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 400 0 0 {name=MSK L=20 W=1 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 2580 400 0 0 {name=l294 lab=sy}
-C {lab_pin.sym} 2620 370 0 1 {name=l295 lab=sk}
-C {lab_pin.sym} 2620 430 0 1 {name=l296 lab=x}
-C {lab_pin.sym} 2620 400 0 1 {name=l297 lab=vddh}
-T {kick: a few uA into x while sy is low, so the
-amplifier's output starts near its working level} 2660 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 400 0 0 {name=MSK L=20 W=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2580 400 0 0 {name=l310 lab=sy}
+C {lab_pin.sym} 2620 370 0 1 {name=l311 lab=sk}
+C {lab_pin.sym} 2620 430 0 1 {name=l312 lab=x}
+C {lab_pin.sym} 2620 400 0 1 {name=l313 lab=vddh}
+T {kick into x while sy is low, so the amplifier's output
+starts near its working level; narrow and long, so x
+does not overshoot it} 2660 370 0 0 0.2 0.2 {}
 
 T {power-down} 3200 -440 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3200 -340 0 0 {name=MKG L=0.5 W=1 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 3180 -340 0 0 {name=l298 lab=en}
-C {lab_pin.sym} 3220 -370 0 1 {name=l299 lab=vddh}
-C {lab_pin.sym} 3220 -310 0 1 {name=l300 lab=vg}
-C {lab_pin.sym} 3220 -340 0 1 {name=l301 lab=vddh}
+C {lab_pin.sym} 3180 -340 0 0 {name=l314 lab=en}
+C {lab_pin.sym} 3220 -370 0 1 {name=l315 lab=vddh}
+C {lab_pin.sym} 3220 -310 0 1 {name=l316 lab=vg}
+C {lab_pin.sym} 3220 -340 0 1 {name=l317 lab=vddh}
 T {vg at vddh turns every copy off} 3260 -370 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 -240 0 0 {name=MKX L=0.5 W=1 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 3180 -240 0 0 {name=l302 lab=enb}
-C {lab_pin.sym} 3220 -270 0 1 {name=l303 lab=x}
-C {lab_pin.sym} 3220 -210 0 1 {name=l304 lab=vss}
-C {lab_pin.sym} 3220 -240 0 1 {name=l305 lab=vss}
+C {lab_pin.sym} 3180 -240 0 0 {name=l318 lab=enb}
+C {lab_pin.sym} 3220 -270 0 1 {name=l319 lab=x}
+C {lab_pin.sym} 3220 -210 0 1 {name=l320 lab=vss}
+C {lab_pin.sym} 3220 -240 0 1 {name=l321 lab=vss}
 T {x low keeps MN3 off} 3260 -270 0 0 0.2 0.2 {}
 
