@@ -192,7 +192,7 @@ C {sky130_fd_pr/res_high_po.sym} 1200 280 0 0 {name=RL1 W=1.41 L=24 model=res_hi
 C {lab_pin.sym} 1200 250 0 0 {name=l100 lab=vc}
 C {lab_pin.sym} 1200 310 0 0 {name=l101 lab=rl1}
 C {lab_pin.sym} 1180 280 0 0 {name=l102 lab=vss}
-T {level resistor: 40 units; one unit more lowers vbg by about 4 mV} 1260 250 0 0 0.2 0.2 {}
+T {level resistor: 40 units; one unit more lowers vbg by about 3.5 mV} 1260 250 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 1200 380 0 0 {name=RL2 W=1.41 L=24 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 350 0 0 {name=l103 lab=rl1}
