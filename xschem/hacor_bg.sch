@@ -160,8 +160,8 @@ C {sky130_fd_pr/res_high_po.sym} 1200 -340 0 0 {name=RU1 W=1.41 L=24 model=res_h
 C {lab_pin.sym} 1200 -370 0 0 {name=l82 lab=vbg}
 C {lab_pin.sym} 1200 -310 0 0 {name=l83 lab=ru1}
 C {lab_pin.sym} 1180 -340 0 0 {name=l84 lab=vss}
-T {upper scale: six units; RU / RL sets vbg = 1.18 times
-the core, and RU carries both branches' PTAT current} 1260 -370 0 0 0.2 0.2 {}
+T {upper scale: six units; RU / RL scales the core by 1.15,
+and RU carries both branches' PTAT current} 1260 -370 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 1200 -220 0 0 {name=RU2 W=1.41 L=24 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 -250 0 0 {name=l85 lab=ru1}
@@ -481,12 +481,12 @@ C {lab_pin.sym} 1780 1020 0 0 {name=l272 lab=vg}
 C {lab_pin.sym} 1820 990 0 1 {name=l273 lab=vddh}
 C {lab_pin.sym} 1820 1050 0 1 {name=l274 lab=vbg}
 C {lab_pin.sym} 1820 1020 0 1 {name=l275 lab=vddh}
-T {output source: about 13 uA into the scale resistors} 1860 990 0 0 0.2 0.2 {}
+T {output source: about 12.5 uA into the scale resistors} 1860 990 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1120 0 0 {name=CF model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1800 1090 0 0 {name=l276 lab=vbg}
 C {lab_pin.sym} 1800 1150 0 0 {name=l277 lab=vss}
-T {about 1 pF: the clamp gate's kickback moves vbg a few mV} 1860 1090 0 0 0.2 0.2 {}
+T {about 1 pF: 0.76 mV a fC of kickback from the clamp's gate} 1860 1090 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 1220 0 0 {name=MCX L=20 W=40 nf=2 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1780 1220 0 0 {name=l278 lab=x}
@@ -494,7 +494,7 @@ C {lab_pin.sym} 1820 1190 0 1 {name=l279 lab=vss}
 C {lab_pin.sym} 1820 1250 0 1 {name=l280 lab=vss}
 C {lab_pin.sym} 1820 1220 0 1 {name=l281 lab=vss}
 T {about 2.4 pF on x: dominant pole, phase margin
-above 60 degrees at every corner} 1860 1190 0 0 0.2 0.2 {}
+59 degrees or more at every corner} 1860 1190 0 0 0.2 0.2 {}
 
 T {start-up} 2600 -440 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 -340 0 0 {name=MSC L=4 W=8 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
