@@ -97,7 +97,7 @@ clamp-crossings: netlists logic layout
 	mkdir -p build/extra
 	python3 extra/clamp_grid.py > $(CLAMP_GRID)
 	rm -rf build/clamp_grid build/clamp_mismatch
-	signoff sim $(CLAMP_GRID) clamp --corner $$(sed -n '1s/.*corners: //p' $(CLAMP_GRID)) -j $(JOBS) --out build/clamp_grid
+	signoff sim $(CLAMP_GRID) clamp --corner $$(sed -n '1s/.*corners: //p' $(CLAMP_GRID)) --samples 0 -j $(JOBS) --out build/clamp_grid
 	python3 extra/clamp_table.py build/clamp_grid
 	signoff sim $(EXTRA) clamp --corner tt --samples 30 -j $(JOBS) --out build/clamp_mismatch
 	grep '^clamp_level_mismatch' build/clamp_mismatch/spec/values.csv
