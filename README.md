@@ -258,8 +258,20 @@ the OpenROAD flow scripts in `$FLOW_HOME`, and `.ci/run` stops where
 they, OpenROAD or Yosys are missing. The drawn blocks need Magic, Netgen
 and KLayout, and the layout plots need the klayout Python module
 (`$PYTHON_EXE`). The datasheet's curves need matplotlib. The SKY130 kit
-is read from `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs
-pytest, make, Icarus Verilog, KLayout and Netgen where they are missing.
+is read from `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs make,
+Icarus Verilog, KLayout and Netgen where they are missing. The
+distribution's Python refuses pip outside a virtual environment (PEP
+668), so `.ci/run` makes one under `build/venv` with the system's
+packages visible, installs pytest and NumPy into it and puts it first on
+the path. The same set-up by hand is:
+
+```
+apt-get install python3-venv
+python3 -m venv --system-site-packages build/venv
+build/venv/bin/python -m pip install pytest numpy
+export PATH="$PWD/build/venv/bin:$PATH"
+```
+
 Debian has no package of Magic, so `.ci/run` stops where Magic is
 missing.
 
