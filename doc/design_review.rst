@@ -14,7 +14,9 @@ review of the first cut added cases V1 to V4. The table in section 2
 keeps each case, its severity, what the circuit does about it and what
 covers it now. Section 4 keeps the cases of the review of the drawn core
 and of the plan for range 5 (W2, G1 to G5), with one case found while
-range 5 was built (G6).
+range 5 was built (G6). Section 5 keeps the cases of the drawn reference
+and test switches, and section 6 those of the review of range 5 and of
+the plan for the clamp reference and the macro (G7, X1 to X7).
 
 Figures quoted here come from ``signoff sim signoff/hacor.toml BENCH``
 runs on the schematic at the corners tt, ss_cold and ff_hot, unless a
