@@ -14,7 +14,7 @@
 # Matching, distances between centroids:
 #   Q0 against Q1 to Q8     0 um (Q0 in the middle of the 3 x 3 array)
 #   MP1 against MP2         0 um (D A B B A D, one row, n-taps between)
-#   MN1 against MN2         6.58 um, one above the other (four fingers in
+#   MN1 against MN2         8.58 um, one above the other (four fingers in
 #                           series each)
 #   resistor units          one row of 66 at 1.89 um with a dummy at each
 #                           end; every group is split in two halves that
@@ -23,13 +23,13 @@
 
 #       name   kind  w      l     nf  columns                gates
 set row_a {
-    MN1    n     2.0  20.0   4   {vm - - - vss}         vm
-    MN3    n     1.0  20.0   1   {vss vg}               x
+    MN1    n     4.0  20.0   4   {vm - - - vss}         vm
+    MN3    n     1.85 20.0   1   {vss vg}               x
     MK     n     1.0   0.5   2   {sy vss x}             enb
 }
 
 set row_b {
-    MN2    n     2.0  20.0   4   {x - - - vss}          vm
+    MN2    n     4.0  20.0   4   {x - - - vss}          vm
 }
 
 set row_s {
@@ -45,6 +45,7 @@ set row_c {
     MKG    p     1.0   0.5   1   {vddh vg}              en
     MSE    p     1.0   0.5   1   {vddh sk}              enb
     MSK    p     0.5  20.0   1   {sk x}                 sy
+    MPS    p     4.0   4.0   1   {x vss}                na
 }
 
 set row_d {
@@ -214,7 +215,7 @@ vtap p $nright $bottom $ntop
 # ---------------------------------------------------------------------------
 
 set pbottom [expr {$ntop + 4.0}]
-set y [row row_c p {tail vg vbg sy sk x} {vg en enb sy} $row_c $pbottom]
+set y [row row_c p {tail vg vbg sy sk x vss} {vg en enb sy na} $row_c $pbottom]
 
 # The pair's fingers are 60 um tall, so n-tap strips stand between them to
 # keep every p-diffusion within 15 um of a tap.

@@ -405,51 +405,52 @@ C {lab_pin.sym} 1820 -230 0 1 {name=l225 lab=tail}
 C {lab_pin.sym} 1820 -170 0 1 {name=l226 lab=x}
 C {lab_pin.sym} 1820 -200 0 1 {name=l227 lab=vddh}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -100 0 0 {name=MN1A L=20 W=2 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -100 0 0 {name=MN1A L=20 W=4 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1780 -100 0 0 {name=l228 lab=vm}
 C {lab_pin.sym} 1820 -130 0 1 {name=l229 lab=vm}
 C {lab_pin.sym} 1820 -70 0 1 {name=l230 lab=m1a}
 C {lab_pin.sym} 1820 -100 0 1 {name=l231 lab=vss}
-T {long loads, four in series: 160 um2 a load and a low gm,
-so they add about a tenth to the pair's offset} 1860 -130 0 0 0.2 0.2 {}
+T {long loads, four in series: 320 um2 a load and a low gm,
+so they add about a tenth to the pair's offset; 4 um wide so
+that vm stays below the pair's saturation limit at fs, 85 C} 1860 -130 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 20 0 0 {name=MN1B L=20 W=2 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 20 0 0 {name=MN1B L=20 W=4 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1780 20 0 0 {name=l232 lab=vm}
 C {lab_pin.sym} 1820 -10 0 1 {name=l233 lab=m1a}
 C {lab_pin.sym} 1820 50 0 1 {name=l234 lab=m1b}
 C {lab_pin.sym} 1820 20 0 1 {name=l235 lab=vss}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 120 0 0 {name=MN1C L=20 W=2 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 120 0 0 {name=MN1C L=20 W=4 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1780 120 0 0 {name=l236 lab=vm}
 C {lab_pin.sym} 1820 90 0 1 {name=l237 lab=m1b}
 C {lab_pin.sym} 1820 150 0 1 {name=l238 lab=m1c}
 C {lab_pin.sym} 1820 120 0 1 {name=l239 lab=vss}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 220 0 0 {name=MN1D L=20 W=2 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 220 0 0 {name=MN1D L=20 W=4 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1780 220 0 0 {name=l240 lab=vm}
 C {lab_pin.sym} 1820 190 0 1 {name=l241 lab=m1c}
 C {lab_pin.sym} 1820 250 0 1 {name=l242 lab=vss}
 C {lab_pin.sym} 1820 220 0 1 {name=l243 lab=vss}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 320 0 0 {name=MN2A L=20 W=2 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 320 0 0 {name=MN2A L=20 W=4 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1780 320 0 0 {name=l244 lab=vm}
 C {lab_pin.sym} 1820 290 0 1 {name=l245 lab=x}
 C {lab_pin.sym} 1820 350 0 1 {name=l246 lab=m2a}
 C {lab_pin.sym} 1820 320 0 1 {name=l247 lab=vss}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 420 0 0 {name=MN2B L=20 W=2 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 420 0 0 {name=MN2B L=20 W=4 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1780 420 0 0 {name=l248 lab=vm}
 C {lab_pin.sym} 1820 390 0 1 {name=l249 lab=m2a}
 C {lab_pin.sym} 1820 450 0 1 {name=l250 lab=m2b}
 C {lab_pin.sym} 1820 420 0 1 {name=l251 lab=vss}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 520 0 0 {name=MN2C L=20 W=2 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 520 0 0 {name=MN2C L=20 W=4 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1780 520 0 0 {name=l252 lab=vm}
 C {lab_pin.sym} 1820 490 0 1 {name=l253 lab=m2b}
 C {lab_pin.sym} 1820 550 0 1 {name=l254 lab=m2c}
 C {lab_pin.sym} 1820 520 0 1 {name=l255 lab=vss}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 620 0 0 {name=MN2D L=20 W=2 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 620 0 0 {name=MN2D L=20 W=4 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1780 620 0 0 {name=l256 lab=vm}
 C {lab_pin.sym} 1820 590 0 1 {name=l257 lab=m2c}
 C {lab_pin.sym} 1820 650 0 1 {name=l258 lab=vss}
@@ -462,12 +463,13 @@ C {lab_pin.sym} 1820 750 0 1 {name=l262 lab=tail}
 C {lab_pin.sym} 1820 720 0 1 {name=l263 lab=vddh}
 T {tail from the bandgap's own current, a seventh of MPP} 1860 690 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 820 0 0 {name=MN3 L=20 W=1 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 820 0 0 {name=MN3 L=20 W=1.85 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1780 820 0 0 {name=l264 lab=x}
 C {lab_pin.sym} 1820 790 0 1 {name=l265 lab=vg}
 C {lab_pin.sym} 1820 850 0 1 {name=l266 lab=vss}
 C {lab_pin.sym} 1820 820 0 1 {name=l267 lab=vss}
-T {twice a load's W / L, so x sits at vm when balanced} 1860 790 0 0 0.2 0.2 {}
+T {about twice a load's W / L, so x sits near vm when balanced;
+1.85 um rather than 2 um keeps vbg at 1.4162 V at tt} 1860 790 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 920 0 0 {name=MPD L=4 W=4 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1780 920 0 0 {name=l268 lab=vg}
@@ -495,6 +497,15 @@ C {lab_pin.sym} 1820 1250 0 1 {name=l280 lab=vss}
 C {lab_pin.sym} 1820 1220 0 1 {name=l281 lab=vss}
 T {about 2.4 pF on x: dominant pole, phase margin
 59 degrees or more at every corner} 1860 1190 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 1320 0 0 {name=MPS L=4 W=4 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1780 1320 0 0 {name=l322 lab=na}
+C {lab_pin.sym} 1820 1290 0 1 {name=l323 lab=x}
+C {lab_pin.sym} 1820 1350 0 1 {name=l324 lab=vss}
+C {lab_pin.sym} 1820 1320 0 1 {name=l325 lab=vddh}
+T {x clamp, off in normal operation: above na by more than
+a pair threshold, x would put the pair into triode, where the
+tail's common-mode loop can hold a high state; this pulls x down} 1860 1290 0 0 0.2 0.2 {}
 
 T {start-up} 2600 -440 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 -340 0 0 {name=MSC L=4 W=8 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
