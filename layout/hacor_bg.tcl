@@ -34,7 +34,7 @@ set row_b {
 
 set row_s {
     MSS    n     0.42 20.0   4   {sy - - - vbg}         en
-    MCX    n    20.0  20.0   2   {vss vss vss}          x
+    MCX    n    20.0  20.0   4   {vss vss vss vss vss}  x
 }
 
 set row_c {

@@ -490,13 +490,14 @@ C {lab_pin.sym} 1800 1090 0 0 {name=l276 lab=vbg}
 C {lab_pin.sym} 1800 1150 0 0 {name=l277 lab=vss}
 T {about 1 pF: 0.76 mV a fC of kickback from the clamp's gate} 1860 1090 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 1220 0 0 {name=MCX L=20 W=40 nf=2 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 1220 0 0 {name=MCX L=20 W=80 nf=4 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1780 1220 0 0 {name=l278 lab=x}
 C {lab_pin.sym} 1820 1190 0 1 {name=l279 lab=vss}
 C {lab_pin.sym} 1820 1250 0 1 {name=l280 lab=vss}
 C {lab_pin.sym} 1820 1220 0 1 {name=l281 lab=vss}
-T {about 2.4 pF on x: dominant pole, phase margin
-59 degrees or more at every corner} 1860 1190 0 0 0.2 0.2 {}
+T {about 4.8 pF on x: dominant pole; doubled with the 4 um loads,
+whose gate area lowers the mirror pole, for 62 degrees or more
+of phase margin at every corner} 1860 1190 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 1320 0 0 {name=MPS L=4 W=4 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1780 1320 0 0 {name=l322 lab=na}
