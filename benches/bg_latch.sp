@@ -14,6 +14,8 @@ cnorm  vbg_norm 0 50f
 chigh  vbg_high 0 50f
 cfull  vbg_full 0 50f
 
+* Under uic every node without an .ic starts at 0 V, sy included, so both
+* high copies also begin with the start-up kick on x.
 .ic v(vbg_high)=4.2 v(xhigh.x)=2.6 v(xhigh.vg)=2.4 v(xhigh.vm)=2.6 v(xhigh.tail)=2.7
 .ic v(xfull.x)={vdd} v(xfull.vg)=0
 
@@ -21,6 +23,7 @@ cfull  vbg_full 0 50f
 save v(vbg_norm) v(vbg_high) v(vbg_full)
 tran 20n 100u uic
 
+* levels just after the start, and at the end of the window
 meas tran vbg_start_high find v(vbg_high) at=0.2u
 meas tran vbg_start_full find v(vbg_full) at=0.2u
 meas tran vbg_ref find v(vbg_norm) at=100u
