@@ -412,7 +412,8 @@ C {lab_pin.sym} 1820 -70 0 1 {name=l230 lab=m1a}
 C {lab_pin.sym} 1820 -100 0 1 {name=l231 lab=vss}
 T {long loads, four in series: 320 um2 a load and a low gm,
 so they add about a tenth to the pair's offset; 4 um wide so
-that vm stays below the pair's saturation limit at fs, 85 C} 1860 -130 0 0 0.2 0.2 {}
+that vm stays clear of the pair's saturation limit, and x of
+MPS's threshold, at fs, 85 C} 1860 -130 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 20 0 0 {name=MN1B L=20 W=4 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1780 20 0 0 {name=l232 lab=vm}
