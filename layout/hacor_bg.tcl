@@ -62,10 +62,11 @@ set row_d {
 # entry here and in the schematic's RL chain.
 set units {
     D   vss  vss
-    RL  vc   l1    RL  l2   l1    RL  l2   l3    RL  l4   l3    RL  l4   l5
-    RL  l6   l5    RL  l6   l7    RL  l8   l7    RL  l8   l9    RL  l10  l9
+    RL  vc   l1   RL  l2   l1   RL  l2   l3   RL  l4   l3   RL  l4   l5
+    RL  l6   l5   RL  l6   l7   RL  l8   l7   RL  l8   l9   RL  l10  l9
     RL  l10  l11   RL  l12  l11   RL  l12  l13   RL  l14  l13   RL  l14  l15
-    RL  l16  l15   RL  l16  l17   RL  l18  l17   RL  l18  l19   RL  lx   l19
+    RL  l16  l15   RL  l16  l17   RL  l18  l17   RL  l18  l19   RL  l20  l19
+    RL  l20  l21   RL  lx   l21
     RU  vc   u1    RU  u2   u1    RU  u2   ux
     RA  vc   a1    RA  a2   a1    RA  a2   a3    RA  ax   a3
     RB  vc   b1    RB  b2   b1    RB  b2   b3    RB  bx   b3
@@ -73,10 +74,11 @@ set units {
     RB  bx   b7    RB  b6   b7    RB  b6   b5    RB  nb   b5
     RA  ax   a7    RA  a6   a7    RA  a6   a5    RA  na   a5
     RU  u5   ux    RU  u5   u4    RU  vbg  u4
-    RL  lx   l39   RL  l38  l39   RL  l38  l37   RL  l36  l37   RL  l36  l35
-    RL  l34  l35   RL  l34  l33   RL  l32  l33   RL  l32  l31   RL  l30  l31
-    RL  l30  l29   RL  l28  l29   RL  l28  l27   RL  l26  l27   RL  l26  l25
-    RL  l24  l25   RL  l24  l23   RL  l22  l23   RL  l22  l21   RL  vss  l21
+    RL  lx   r1   RL  r2   r1   RL  r2   r3   RL  r4   r3   RL  r4   r5
+    RL  r6   r5   RL  r6   r7   RL  r8   r7   RL  r8   r9   RL  r10  r9
+    RL  r10  r11   RL  r12  r11   RL  r12  r13   RL  r14  r13   RL  r14  r15
+    RL  r16  r15   RL  r16  r17   RL  r18  r17   RL  r18  r19   RL  r20  r19
+    RL  r20  r21   RL  vss  r21
     D   vss  vss
 }
 

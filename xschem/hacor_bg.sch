@@ -160,7 +160,7 @@ C {sky130_fd_pr/res_high_po.sym} 1200 -340 0 0 {name=RU1 W=1.41 L=24 model=res_h
 C {lab_pin.sym} 1200 -370 0 0 {name=l82 lab=vbg}
 C {lab_pin.sym} 1200 -310 0 0 {name=l83 lab=ru1}
 C {lab_pin.sym} 1180 -340 0 0 {name=l84 lab=vss}
-T {upper scale: six units; RU / RL scales the core by 1.15,
+T {upper scale: six units; RU / RL scales the core by 1.14,
 and RU carries both branches' PTAT current} 1260 -370 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 1200 -220 0 0 {name=RU2 W=1.41 L=24 model=res_high_po spiceprefix=X mult=1}
@@ -192,7 +192,9 @@ C {sky130_fd_pr/res_high_po.sym} 1200 280 0 0 {name=RL1 W=1.41 L=24 model=res_hi
 C {lab_pin.sym} 1200 250 0 0 {name=l100 lab=vc}
 C {lab_pin.sym} 1200 310 0 0 {name=l101 lab=rl1}
 C {lab_pin.sym} 1180 280 0 0 {name=l102 lab=vss}
-T {level resistor: 40 units; one unit more lowers vbg by about 3.5 mV} 1260 250 0 0 0.2 0.2 {}
+T {level resistor: 44 units; one unit more lowers vbg by about 3.5 mV.
+Four units below 4.25 V / 3 put the clamp's held level and its
+peak alike inside 4.1 V to 4.4 V} 1260 250 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 1200 380 0 0 {name=RL2 W=1.41 L=24 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 350 0 0 {name=l103 lab=rl1}
@@ -386,8 +388,28 @@ C {lab_pin.sym} 1180 4080 0 0 {name=l216 lab=vss}
 
 C {sky130_fd_pr/res_high_po.sym} 1200 4180 0 0 {name=RL40 W=1.41 L=24 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 4150 0 0 {name=l217 lab=rl39}
-C {lab_pin.sym} 1200 4210 0 0 {name=l218 lab=vss}
+C {lab_pin.sym} 1200 4210 0 0 {name=l218 lab=rl40}
 C {lab_pin.sym} 1180 4180 0 0 {name=l219 lab=vss}
+
+C {sky130_fd_pr/res_high_po.sym} 1200 4280 0 0 {name=RL41 W=1.41 L=24 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 4250 0 0 {name=l1023 lab=rl40}
+C {lab_pin.sym} 1200 4310 0 0 {name=l1024 lab=rl41}
+C {lab_pin.sym} 1180 4280 0 0 {name=l1025 lab=vss}
+
+C {sky130_fd_pr/res_high_po.sym} 1200 4380 0 0 {name=RL42 W=1.41 L=24 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 4350 0 0 {name=l1026 lab=rl41}
+C {lab_pin.sym} 1200 4410 0 0 {name=l1027 lab=rl42}
+C {lab_pin.sym} 1180 4380 0 0 {name=l1028 lab=vss}
+
+C {sky130_fd_pr/res_high_po.sym} 1200 4480 0 0 {name=RL43 W=1.41 L=24 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 4450 0 0 {name=l1029 lab=rl42}
+C {lab_pin.sym} 1200 4510 0 0 {name=l1030 lab=rl43}
+C {lab_pin.sym} 1180 4480 0 0 {name=l1031 lab=vss}
+
+C {sky130_fd_pr/res_high_po.sym} 1200 4580 0 0 {name=RL44 W=1.41 L=24 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 4550 0 0 {name=l1032 lab=rl43}
+C {lab_pin.sym} 1200 4610 0 0 {name=l1033 lab=vss}
+C {lab_pin.sym} 1180 4580 0 0 {name=l1034 lab=vss}
 
 T {error amplifier} 1800 -440 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -340 0 0 {name=MP1 L=20 W=120 nf=2 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -470,7 +492,7 @@ C {lab_pin.sym} 1820 790 0 1 {name=l265 lab=vg}
 C {lab_pin.sym} 1820 850 0 1 {name=l266 lab=vss}
 C {lab_pin.sym} 1820 820 0 1 {name=l267 lab=vss}
 T {about twice a load's W / L, so x sits near vm when balanced;
-1.85 um rather than 2 um keeps vbg at 1.4162 V at tt} 1860 790 0 0 0.2 0.2 {}
+1.85 um rather than 2 um takes out 1.3 mV of systematic offset} 1860 790 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 920 0 0 {name=MPD L=4 W=4 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1780 920 0 0 {name=l268 lab=vg}
