@@ -130,17 +130,11 @@ gain bench gave its worst figure (100.0 dB). The power bench printed
 corner. The reference copy stayed within -0.82 % to 1.46 % over 30
 samples at every case.
 
-The clamp missed its 4.4 V at ss_rc_low (4.441 V), and clamps at
-3.97 V at ff_rc_high and 3.93 V at ff_85c_4v5_rc_high, below the
-range-5 output of 4.0 V. At ss_0c_5v5 it held 4.388 V, against 4.409 V
-in the run of commit 4d39acb, before the reference was redrawn. Its
-reference is a stack of three NMOS diodes fed from the bias current,
-whose overdrive goes as 1 / (mu R), so a resistor corner against the
-transistor corner moves the level by some 0.2 V. ``signoff sim
-extra/hacor_extra.toml clamp --corner sf_0c,sf_85c,fs_0c`` on the
-sources of commit 4d39acb gave 4.080 V, 4.267 V and 4.444 V at the kit's
-skewed corners, and was not rerun. The case is listed in
-signoff/pending (clamp_crossings) and not mended.
+The clamp of these runs took its level from three stacked NMOS diodes.
+It missed its 4.4 V at ss_rc_low (4.441 V) and clamped at 3.97 V at
+ff_rc_high and 3.93 V at ff_85c_4v5_rc_high, below the range-5 output of
+4.0 V. Its level is now referred to a bandgap, and section 6 gives the
+new clamp over a grid of 40 corners that contains these cases.
 
 4. Output-current copy
 ======================
@@ -185,3 +179,91 @@ fs_0c      1.51                    7.9             0.53            -0.18
 
 The output with VDDL absent stayed below 0.001 mV at each corner, and the
 register loaded code 0110 at each.
+
+6. Range-5 clamp over its corner grid
+=====================================
+
+The clamp compares the divider's 1/3 tap with the bandgap's output vbg,
+so its level follows the bandgap, the divider ratio and the clamp pair's
+offset, and no longer the bias current. Because the crossings of
+section 1 were chosen for other blocks, the clamp bench was run at every
+combination of process (tt, ss, ff, sf, fs), VDDH (4.5 V, 5.5 V),
+temperature (0 C, 85 C) and passives (resistors and capacitors both low
+or both high), with VDDL at 1.8 V. Each run starts with the DAC at
+0.8 V (out = 4.0 V), steps it to 1.33 V at 2 us and back to 0.8 V at
+6 us. The figures are the mean output over 1 us to 2 us, the highest
+output while the DAC is at 1.33 V and the held level, the mean over the
+last microsecond at 1.33 V.
+
+The runs are those of ``make clamp-crossings JOBS=7`` on the sources of
+commit 00f2882 (every analog block extracted, the level shifters, the
+detector and the register as schematics), run on 2026-12-25. The make
+target writes the grid's configuration with ``extra/clamp_grid.py`` and
+prints the table below with ``extra/clamp_table.py``, which fails where
+a run has no figures; the table here was typed out from that output.
+
+========  =========  ==========  =========  =====================  ===================  ===================
+Process   VDDH (V)   Temp. (C)   Passives   Out at DAC 0.8 V (V)   Peak at 1.33 V (V)   Held at 1.33 V (V)
+========  =========  ==========  =========  =====================  ===================  ===================
+tt        4.5        0           high       3.9994                 4.2868               4.1975
+tt        4.5        0           low        3.9994                 4.3017               4.1954
+tt        4.5        85          high       3.9992                 4.2904               4.1940
+tt        4.5        85          low        3.9983                 4.2981               4.1861
+tt        5.5        0           high       3.9990                 4.2769               4.1945
+tt        5.5        0           low        3.9992                 4.2907               4.1921
+tt        5.5        85          high       3.9990                 4.2770               4.1887
+tt        5.5        85          low        3.9981                 4.2829               4.1792
+ss        4.5        0           high       3.9994                 4.3014               4.2005
+ss        4.5        0           low        3.9994                 4.3193               4.1984
+ss        4.5        85          high       3.9992                 4.3072               4.1979
+ss        4.5        85          low        3.9983                 4.3189               4.1920
+ss        5.5        0           high       3.9990                 4.2921               4.1980
+ss        5.5        0           low        3.9992                 4.3089               4.1956
+ss        5.5        85          high       3.9990                 4.2946               4.1935
+ss        5.5        85          low        3.9981                 4.3048               4.1864
+ff        4.5        0           high       3.9994                 4.2757               4.1948
+ff        4.5        0           low        3.9994                 4.2886               4.1927
+ff        4.5        85          high       3.9992                 4.2767               4.1900
+ff        4.5        85          low        3.9982                 4.2809               4.1798
+ff        5.5        0           high       3.9991                 4.2660               4.1918
+ff        5.5        0           low        3.9992                 4.2776               4.1890
+ff        5.5        85          high       3.9990                 4.2630               4.1839
+ff        5.5        85          low        3.9964                 4.2670               4.1717
+sf        4.5        0           high       3.9994                 4.2749               4.1889
+sf        4.5        0           low        3.9994                 4.2900               4.1869
+sf        4.5        85          high       3.9993                 4.2819               4.1863
+sf        4.5        85          low        3.9988                 4.2926               4.1819
+sf        5.5        0           high       3.9990                 4.2664               4.1865
+sf        5.5        0           low        3.9992                 4.2806               4.1843
+sf        5.5        85          high       3.9990                 4.2705               4.1823
+sf        5.5        85          low        3.9987                 4.2799               4.1770
+fs        4.5        0           high       3.9993                 4.2922               4.2007
+fs        4.5        0           low        3.9994                 4.3060               4.1985
+fs        4.5        85          high       3.9991                 4.2903               4.1945
+fs        4.5        85          low        3.9975                 4.2939               4.1814
+fs        5.5        0           high       3.9990                 4.2808               4.1971
+fs        5.5        0           low        3.9992                 4.2933               4.1942
+fs        5.5        85          high       3.9989                 4.2743               4.1873
+fs        5.5        85          low        3.9973                 4.2772               4.1720
+========  =========  ==========  =========  =====================  ===================  ===================
+
+Every case holds the window: the held level lies from 4.172 V (ff, 5.5 V,
+85 C, passives low) to 4.201 V, the peak is at most 4.319 V (ss, 4.5 V,
+0 C, passives low), and the output at DAC 0.8 V is at least 3.9964 V, so
+the clamp draws no current worth naming at 4.0 V. The level sits about
+50 mV below 4.25 V on purpose: the peak overshoots the held level by
+0.09 V to 0.13 V, and the bandgap's level was set four resistor units
+low so that both figures keep about the same distance from their bounds.
+
+The same make target then ran the clamp bench over 30 fixed-seed
+mismatch samples at tt. The held level was 4.203 V in the mean with a
+3 sigma of 60 mV (4.143 V to 4.263 V). Over the 30 samples the peak ran
+from 4.238 V to 4.355 V (sigma 27 mV), and vbg from 1.390 V to 1.413 V
+(sigma 5.6 mV), so about three quarters of the held level's spread comes
+from the bandgap. The mean plus 3 sigma of the peak is about 4.37 V.
+
+An earlier grid on the first drawn bandgap failed at fs, 4.5 V, 85 C with
+passives low (held level 4.08 V, and 3.947 V at DAC 0.8 V), where the
+bandgap's amplifier lost its input pair to triode and vbg sagged to
+1.370 V (design failure note 37). Its other figures are not tabulated.
+

@@ -571,3 +571,77 @@ integrator mode, which reads the phase at the crossover on its
 principal branch and fails unless the loop lags there by 0 to 180
 degrees (pytest cases with the pole either side of zero and an inverted
 loop).
+
+36. Bandgap start-up that never let go
+======================================
+
+The first start-up of hacor_bg compared a copy of the output current
+with a sink whose gate sat on en, and the sink drew more than the copy.
+The kick never released, and the bandgap held vbg at 1.64 V with 110 uA
+from VDDH (bg_start at tt, schematic). The copy is now wider and the
+sink, four long NMOS in series, returns its current into vbg, so the
+start-up adds nothing to the supply current once the bandgap runs. A
+later kick, an NMOS pulling the output devices' gate through an
+inverter, chattered at the inverter's threshold while x rose at about
+0.1 V/us and took 15 us to 19 us to settle. It was replaced by a PMOS
+that charges x directly while the sense node is low, which settles in
+2 us to 4 us, and then halved when it overshot vbg to 2.1 V at ff_hot.
+
+37. Bandgap with a second stable state, and its sag when hot
+============================================================
+
+Started from vbg = 4.2 V, the drawn bandgap stayed there at ff_hot (vbg
+4.51 V after 60 us), and an operating point at fs, 85 C, VDDH 4.5 V with
+passives low found the same state with 112 uA from VDDH (scratch runs on
+the extracted and the schematic bandgap). In that state the amplifier's
+input pair has 27 mV to 32 mV across it and sits in triode, so it cannot
+pull its output x down, and the loop through MN3, MPD and the
+self-biased tail MPT has a gain near one and holds the state. In normal
+operation at fs, 85 C, 4.5 V the pair had only 0.14 V across it, and vbg
+sagged to 1.370 V, which put the clamp's held level at 4.08 V in the
+first corner grid. The loads MN1 and MN2 are now 4 um wide, which lowers
+vm by about 0.3 V, and a PMOS MPS from x to VSS with its gate on na pulls
+x down once it rises a pair threshold above the inputs, where the pair
+would enter triode. MN3 went to 1.85 um to take out the systematic offset
+that the wider loads left, and the compensation device MCX was doubled,
+because the wider loads lowered the mirror pole and the phase margin had
+fallen to 40.7 degrees. The bench bg_latch starts two copies from the
+high state and prints how far each ends from a normal start: 1 uV at
+worst over the 40 corners of the clamp grid, against 2.62 V at ff_hot
+before the fix.
+
+38. Bandgap amplifier's loads and the offset
+============================================
+
+With loads of W = 2 um and L = 20 um, the loads' transconductance was
+0.39 of the input pair's and they added as much offset as the pair:
+vbg had a sigma of 7.9 mV over 30 samples at tt (bg_level, schematic).
+Four such devices in series cut it to 5.0 mV, and the 4 um loads of note
+37 left it at 5.2 mV over 30 samples and 5.4 mV over 100 (extracted).
+The first fix, two in series, had cut the phase margin to 50 degrees.
+The 5.2 mV is about 0.37 % of vbg, more than the plan's budget of about
+0.25 % for the amplifier's offset: at a gain of about 11 from the
+amplifier's input to vbg it is about 0.5 mV of input offset, and the
+resistor and PNP mismatch add to it.
+
+39. Bandgap array and resistor row in DRC and LVS
+=================================================
+
+Abutted PNP cells broke the diffusion spacing (difftap.3), and a 7.0 um
+pitch broke the p+ implant spacing; the array is now at a 7.2 um pitch.
+The 60 um tall fingers of the input pair broke the latch-up rule LU.3,
+so the pair is split into fingers with n-taps between them. The metal3
+wire to the filter capacitor's bottom plate overlapped the vbg trunk by
+its half-width and shorted vss to vbg in LVS; it now stops at the vss
+trunk.
+
+40. Bandgap loop ringing and its temperature coefficient
+========================================================
+
+With a 0.3 pF compensation device the bandgap's loop crossed over near
+1.3 MHz, beside the poles of vbg and of the amplifier's inputs, and the
+start-up rang for the whole 100 us window of bg_start. The larger device
+on x brought the crossover to about 200 kHz. Whole resistor units left
+the zero temperature coefficient near 19 C; R1 is now 1.4 % shorter than
+the other units, which puts it near 42 C with 1.4 mV of spread over 0 C
+to 85 C at tt (scratch runs on the extracted bandgap).
