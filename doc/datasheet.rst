@@ -199,13 +199,36 @@ of the noise_r5 runs in the CI run of commit 4d39acb, the divider gives
 the amplifier's own noise at the gain of 5 is 72 uVrms to 75 uVrms.
 
 A DAC input above 0.8 V in range 5 drives the output towards VDDH. The
-output clamp, enabled in range 5 only, then holds the output at the
-levels in the table, and it draws no current into the driver's gate up
-to 4.1 V of output. Its gate level is held by a capacitor that is
-charged in about 4 us after range 5 or en is selected, and the clamp
-does not act before then. The clamp's level follows the bias current,
-so at crossings of process, supply, temperature and passives outside
-the three corners it moves outside 4.1 V to 4.4 V (section 4.4).
+output clamp, enabled in range 5 only, then holds the output. It compares
+the divider's 1/3 tap, through a lead of about 20 ns, with the output of
+the bandgap hacor_bg, and sources current into the driver's gate through
+a threshold sink and a blocking device, so it draws no current into that
+gate while the output is below its level. The bandgap runs whenever en is
+high, in both ranges, so a change into range 5 finds it settled. Its
+level is set about 50 mV below 4.25 V, because the output overshoots the
+held level by 0.09 V to 0.13 V when the DAC steps to 1.33 V.
+
+The clamp's figures are listed in the following table. The held level is
+the mean output over the last microsecond with the DAC at 1.33 V, and the
+peak the highest output after the step from 0.8 V. The grid covers every
+combination of process (tt, ss, ff, sf, fs), VDDH (4.5 V, 5.5 V),
+temperature (0 C, 85 C) and passives (low, high), 40 corners, from
+``make clamp-crossings`` on the sources of commit 00f2882 (extracted
+blocks), and the mismatch run 30 fixed-seed samples at tt (the note Hacor
+crossing runs, section 6).
+
+===============================================  ==============  ===============  ===============
+Parameter                                        Limit           40-corner grid   30 samples, tt
+===============================================  ==============  ===============  ===============
+Held level, DAC at 1.33 V (V)                    4.1 to 4.4      4.172 to 4.201   4.203, 3 sigma 0.060
+Peak after the step from DAC 0.8 V (V)           at most 4.4     at most 4.319    4.238 to 4.355
+Output at DAC 0.8 V (V)                          4.0 (range 5)   at least 3.9964  3.972 to 4.013
+Bandgap output vbg (V)                           (internal)                       1.390 to 1.413
+===============================================  ==============  ===============  ===============
+
+The output at DAC 0.8 V over the mismatch samples carries the main
+amplifier's own offset (about 11 mV sigma at the output), not the
+clamp's.
 
 Any por_n reset, from VDDL lost or a dip below about 1.0 V, returns the
 register to normal mode in range 3, and the driver then follows 3 x in.

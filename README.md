@@ -282,13 +282,14 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. While
 
 | command | what it does |
 |---|---|
-| `make` | netlists the schematics, synthesises the register, draws the four drawn blocks and runs the whole circuit at tt (the top bench) |
+| `make` | netlists the schematics, synthesises the register, draws the five drawn blocks and runs the whole circuit at tt (the top bench) |
 | `make test` | runs the pytest tests of the Python measurements |
-| `make layout` | draws the core, the divider, the reference and the test switches in Magic into `build/layout/` |
+| `make layout` | draws the core, the divider, the reference, the test switches and the bandgap in Magic into `build/layout/` |
 | `make logic-bench` | runs the test register's testbench around the model and its reset test in Icarus |
 | `make flow` | places and routes the register with the stock OpenROAD flow into `build/flow`, and prints its slack and route figures |
-| `make check` | `make test`, then `signoff run` of `signoff/hacor_core.toml`, `signoff/hacor_fb.toml`, `signoff/hacor_bias.toml`, `signoff/hacor_tsw.toml` and `signoff/hacor.toml` |
+| `make check` | `make test`, then `signoff run` of `signoff/hacor_core.toml`, `signoff/hacor_fb.toml`, `signoff/hacor_bias.toml`, `signoff/hacor_tsw.toml`, `signoff/hacor_bg.toml` and `signoff/hacor.toml` |
 | `make crossings JOBS=N` | shortest bench of each block, the noise benches and the clamp at the seven crossings of `extra/hacor_extra.toml`, outside CI |
+| `make clamp-crossings JOBS=N` | the range-5 clamp at 40 corners of process, VDDH, temperature and passives, then its held level over 30 mismatch samples at tt, outside CI |
 | `make offset JOBS=N` | offset and gain error over 30 mismatch samples at each corner, outside CI |
 | `make readout-compare JOBS=N` | the sampled readout of the copy's own blocks against the whole-top readout through the register, 30 samples and one run without mismatch at each corner, outside CI |
 | `make linearity` | DC sweep of the behavioural model against 3 x in and 5 x in, with its clip and clamp levels, outside CI |
@@ -303,15 +304,15 @@ The project is laid out as in the following table.
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells hacor_bias, hacor_core, hacor_fb, hacor_tsw, hacor_ls, hacor_det |
+| `xschem/` | leaf cells hacor_bias, hacor_bg, hacor_core, hacor_fb, hacor_tsw, hacor_ls, hacor_det |
 | `rtl/`, `logic/` | test register, its Yosys script and the SPICE netlist writer |
 | `model/` | real-number model of the driver and its testbenches |
-| `layout/` | Magic scripts of the drawn core, divider, reference and test switches, and the boxes, vias, wires, taps and labels they share |
+| `layout/` | Magic scripts of the drawn core, divider, reference, test switches and bandgap, and the boxes, vias, wires, taps and labels they share |
 | `flow/` | stock OpenROAD flow settings, SDC and report reader of the test register |
 | `spice/` | top level hacor |
 | `benches/` | ngspice decks, one for each bench of the configurations in `signoff/`, the finder of the current branches that the decks probe, the model bench's runner, the model's noise comparison, and the test register's testbenches with their runner |
 | `measure/` | phase margin, THD, integrated noise and settling from the decks' data |
 | `tests/` | pytest tests of `measure/`, of the branch finder and of the flow's report reader, their cases, and the planted faults |
 | `signoff/` | configurations of Hacor and of each drawn block, the copies of the locked limits, and the pending list |
-| `extra/` | configuration of the crossings and the offset runs, with their analysis decks, kept out of CI |
+| `extra/` | configuration of the crossings and the offset runs, with their analysis decks, and the clamp grid's configuration writer and table, kept out of CI |
 | `doc/` | datasheet with its curves, design review record, design failure notes, crossing, offset, readout and model notes, and the plots and the readout comparison with their scripts |
