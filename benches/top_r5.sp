@@ -60,8 +60,10 @@ meas tran err2 find error at=18.9u
 meas tran err4 find error at=24.9u
 meas tran err3 find error at=29.9u
 meas tran vh find v(vddh) at=12.9u
-meas tran vbg_min min v(xdut.vbg) from=6u to=59.6u
-meas tran vbg_max max v(xdut.vbg) from=6u to=59.6u
+* vbg from 15 us: the bandgap settles some 10 us after en, and the
+* clamp is first near its level at the 0.8 V code
+meas tran vbg_min min v(xdut.vbg) from=15u to=59.6u
+meas tran vbg_max max v(xdut.vbg) from=15u to=59.6u
 meas tran en_min min v(xdut.en) from=6u to=59.6u
 meas tran g5_first min v(xdut.g5) from=6u to=31.6u
 meas tran g5_low max v(xdut.g5) from=32u to=45.6u
