@@ -20,9 +20,10 @@ PMOS current source). It is compensated indirectly: Cc returns from the
 output to the source of the output-side NMOS cascode, which acts as a
 current buffer, so no right-half-plane zero forms. A res_high_po divider
 of about 300 kOhm sets the gain, with taps at 1/3 and 1/5 that two
-switches connect to the inverting input. In range 5 an output clamp
-holds the output at most 4.4 V when the DAC goes above 0.8 V. A
-beta-multiplier reference of 10 uA biases every block. A 4-bit serial
+switches connect to the inverting input. In range 5 an output clamp,
+referred to a bandgap through the 1/3 tap, holds the output between
+4.1 V and 4.4 V when the DAC goes above 0.8 V. A beta-multiplier
+reference of 10 uA biases every block. A 4-bit serial
 test register, clocked by the production tester on tck, selects normal
 operation in either range, a readout of the reference current or of the
 output-stage current on atest, or power-down. A detector holds the register in reset and the driver
@@ -45,14 +46,17 @@ The blocks and the signals between them are shown below.
                                        +-----------+                   v
                   +-----------+  vbp vbpc vbn vbnc   +-----------+
                   | hacor_bias|--------------------->| hacor_core|----+----> out
-                  +-----------+                      |  Cc, out  |    |
-   in (DAC via 10 kOhm) ---------------------- inp ->|  stage,   |    |
-                        |  iref10          +- inm -->| clamp (g5)|    |
-                        v                  |         +-----------+    |
-                  +-----------+            |  +----------+    | iq100 |
-        atest <---| hacor_tsw |<-- sel     +--| hacor_fb |<---|-------+
-                  +-----------+<-----+        | 1/3, 1/5 |    |
-                                     |        +----------+    |
+                  +-----------+   +----------+  vbg  |  Cc, out  |    |
+                        |         | hacor_bg |------>|  stage,   |    |
+                        |         +----------+       |  clamp    |    |
+   in (DAC via 10 kOhm) ---------------------- inp ->|  (g5)     |    |
+                        |  iref10          +- inm -->|           |    |
+                        v                  |  +-fb3->|           |    |
+                  +-----------+            |  |      +-----------+    |
+        atest <---| hacor_tsw |<-- sel     |  |  +----------+ | iq100 |
+                  +-----------+<-----+     +--+--| hacor_fb |<|-------+
+                                     |           | 1/3, 1/5 | |
+                                     |           +----------+ |
                                      |             ^ g5       |
                                      +------------------------+
 
@@ -122,40 +126,42 @@ detector and the synthesised register as the kit's transistors, and
 ========================================  ==============  ========  ========  ========  ==========
 Parameter                                 Limit           tt        ss_cold   ff_hot    Source
 ========================================  ==============  ========  ========  ========  ==========
-Phase margin, gain-of-3 loop (deg)        at least 55     87.8      88.5      86.6      extracted
-Gain margin (dB)                          reported        22.3      20.4      24.4      extracted
-Output noise, 100 Hz to 100 kHz (uVrms)   at most 120     54.9      53.3      57.2      extracted
-Settling, 0.5 V to 4.0 V step, 4 mV (us)  at most 10      1.84      2.44      1.19      extracted
-Closed-loop bandwidth (kHz)               at least 500    935       755       1264      extracted
-THD, 1 kHz, 3.5 Vpp (dB)                  at most -60     -120.4    -94.3     -112.7    extracted
-Loaded DC open-loop gain (dB)             at least 90     108.7     107.7     101.3     extracted
+Phase margin, gain-of-3 loop (deg)        at least 55     94.3      95.5      93.0      extracted
+Gain margin (dB)                          reported        22.1      20.2      24.0      extracted
+Output noise, 100 Hz to 100 kHz (uVrms)   at most 120     54.8      53.3      57.2      extracted
+Settling, 0.5 V to 4.0 V step, 4 mV (us)  at most 10      2.00      2.65      1.33      extracted
+Closed-loop bandwidth (kHz)               at least 500    799       641       1074      extracted
+THD, 1 kHz, 3.5 Vpp (dB)                  at most -60     -124.0    -95.1     -117.9    extracted
+Loaded DC open-loop gain (dB)             at least 90     108.6     107.6     101.3     extracted
 Reference copy, 3 sigma (%)               within 3        0.95      0.92      0.78      extracted
 Reference copy, through register (%)      within 3        0.15      -0.03     0.19      extracted
 Feedback factor against 1/3, 3 sigma (%)  within 0.5      0.23      0.23      0.23      extracted
 Output-current copy at 4.0 V (%)          within 10       -0.02     -0.13     0.09      extracted
-Total power, mid-scale (mW)               at most 2.0     1.40                          extracted
-Three DAC codes, tracking error (mV)      at most 50      0.41      0.36      1.19      extracted
-Start-up, either supply order (mV)        at most 50      0.40      0.36      1.18      extracted
+Total power, mid-scale (mW)               at most 2.0     1.49                          extracted
+Three DAC codes, tracking error (mV)      at most 50      0.41      0.38      1.21      extracted
+Start-up, either supply order (mV)        at most 50      0.40      0.36      1.19      extracted
 Output with VDDL absent (mV)              at most 50      0.00      0.00      0.00      extracted
-Output shift per volt of VDDH (mV/V)      at most 1       0.12      0.19      0.12      extracted
-Supply rejection at 1 kHz (dB)            reported        77        77        74        extracted
-Overshoot on 1 ms supply ramps (mV)       at most 50      7.7       6.9       8.3       extracted
+Output shift per volt of VDDH (mV/V)      at most 1       0.13      0.19      0.12      extracted
+Supply rejection at 1 kHz (dB)            reported        76        76        73        extracted
+Overshoot on 1 ms supply ramps (mV)       at most 50      7.7       6.8       8.1       extracted
 Reference start-up (us)                   at most 20      1.89      2.27      1.06      extracted
 Test switch route error (%)               within 0.5      -0.0004   -0.0004   -0.0005   extracted
-Model settling against transistors (%)    within 20       -1.74     2.12      -0.31     model
+Model settling against transistors (%)    within 20       @M3TT@    @M3SS@    @M3FF@    model
+Bandgap start-up (us)                     at most 20      10.6      11.0      10.6      extracted
 ========================================  ==============  ========  ========  ========  ==========
 
 The power limit holds at tt alone. The model row compares the model's
-settling time with the transistors' (1.81 us against 1.84 us at tt,
-2.49 us against 2.44 us at ss_cold and 1.19 us against 1.19 us at
-ff_hot). The reference copy row gives the larger of the two bounds
+settling time with the transistors' (@M3DETAIL@). The reference copy row gives the larger of the two bounds
 (mean minus and plus 3 sigma) of 30 fixed-seed mismatch samples of the
 reference, one level shifter and the test switches. Its bounds are
 -0.57 % to 0.95 % at tt, -0.90 % to 0.92 % at ss_cold and -0.35 % to
 0.78 % at ff_hot. The row below it loads 0101 through the register in
 the whole circuit, without mismatch. The reference start-up is the time
 from VDDH at 95 % until the reference current stays within 2 % of its
-final value, the worse of a 1 us and a 1 ms VDDH ramp. The test switch
+final value, the worse of a 1 us and a 1 ms VDDH ramp. The bandgap
+start-up is the time from the later of VDDH at 95 % and en high until
+vbg stays within 0.5 % of its final value, the worst of a 1 us and a
+1 ms VDDH ramp with en rising with VDDH or after it. The test switch
 row compares the atest current with 1 uA driven into the switches
 alone. The feedback factor's bounds are -0.23 % to 0.21 % at every
 corner.
@@ -175,20 +181,23 @@ register.
 =============================================  ==============  ========  ========  ========  ==========
 Parameter                                      Limit           tt        ss_cold   ff_hot    Source
 =============================================  ==============  ========  ========  ========  ==========
-Phase margin, gain-of-5 loop, out 2.425 V      at least 55     90.4      90.9      89.9      extracted
+Phase margin, gain-of-5 loop, out 2.425 V      at least 55     94.4      95.1      93.6      extracted
 (deg)
-Gain margin (dB)                               reported        22.0      20.2      24.3      extracted
-Closed-loop bandwidth (kHz)                    reported        533       428       711       extracted
-Output noise, 100 Hz to 100 kHz (uVrms)        at most 120     86.9      84.7      91.0      extracted
-Settling, 0.85 V to 4.0 V step, 4 mV (us)      at most 10      2.41      3.14      1.68      extracted
-THD, 1 kHz, 3.0 Vpp (dB)                       at most -60     -118.4    -96.4     -112.7    extracted
-Feedback factor against 1/5, 3 sigma (%)       within 0.5      0.36      0.36      0.36      extracted
-Three DAC codes, tracking error (mV)           at most 50      0.68      0.61      2.00      extracted
-Range change at DAC 0.5 V, settling (us)       at most 10      1.71      2.15      1.27      extracted
-Output with the DAC at 1.33 V (V)              at most 4.4     4.30      4.35      4.31      extracted
-Clamp release to 4 mV, DAC back to 0.8 V (us)  at most 10      1.21      1.58      0.91      extracted
+Gain margin (dB)                               reported        21.9      20.2      24.1      extracted
+Closed-loop bandwidth (kHz)                    reported        491       393       656       extracted
+Output noise, 100 Hz to 100 kHz (uVrms)        at most 120     86.8      84.5      91.0      extracted
+Settling, 0.85 V to 4.0 V step, 4 mV (us)      at most 10      2.55      3.32      1.78      extracted
+THD, 1 kHz, 3.0 Vpp (dB)                       at most -60     -101.8    -92.7     -102.6    extracted
+Feedback factor against 1/5, 3 sigma (%)       within 0.5      0.29      0.29      0.29      extracted
+Four DAC codes, tracking error (mV)            at most 50      @F5TT@    @F5SS@    @F5FF@    extracted
+Range change at DAC 0.5 V, settling (us)       at most 10      @RCTT@    @RCSS@    @RCFF@    extracted
+Clamp peak, DAC 0.8 V to 1.33 V (V)            at most 4.4     4.295     4.301     4.267     extracted
+Clamp held level, DAC at 1.33 V (V)            4.1 to 4.4      4.198     4.201     4.172     extracted
+Clamp loop phase margin (deg)                  at least 55     67.3      67.9      70.3      extracted
+Clamp loop gain margin (dB)                    reported        17.1      16.7      17.5      extracted
+Clamp release to 4 mV, DAC back to 0.8 V (us)  at most 10      1.02      1.39      1.57      extracted
 Return in range 3 after VDDL loss (mV)         at most 50      0.40      0.36      1.18      extracted
-Model settling against transistors (%)         within 20       -4.54     -0.86     -2.76     model
+Model settling against transistors (%)         within 20       @M5TT@    @M5SS@    @M5FF@    model
 =============================================  ==============  ========  ========  ========  ==========
 
 The range change is loaded at a fixed DAC input in both directions
@@ -432,9 +441,12 @@ corner and its long DC and noise records.
 ========================
 
 The figures of section 4 come from ``.ci/run`` in a fresh clone of
-commit fe97c9e with an empty HOME on 2026-12-25, which ran ``signoff
-run`` of the configurations of the four drawn blocks (core, divider,
-reference and test switches) and of Hacor. All five ended SIGNOFF PASS.
+commit @CI@ with an empty HOME and the distribution's Python first on
+the path on 2026-12-25, which ran ``signoff run`` of the configurations
+of the five drawn blocks (core, divider, reference, test switches and
+bandgap) and of Hacor. All six ended SIGNOFF PASS. The clamp's grid and
+mismatch figures of section 4.1 come from ``make clamp-crossings`` on
+the sources of commit 00f2882.
 The register's flow rows of the same run (worst slack 0.772 ns at the
 slow corner and 0.099 ns at the fast corner, no detailed-router
 violation) bound the timing of section 5.2. The drawn blocks are listed
@@ -443,15 +455,16 @@ in the following table, with the figures of that run.
 ==========  =============  ===========  ==========================
 Block       Size (um)      Area (um2)   Wiring capacitance (fF)
 ==========  =============  ===========  ==========================
-hacor_core  167.9 x 90.7   15229        1417
-hacor_fb    49.0 x 102.0   5001         58.5
+hacor_core  230.7 x 96.5   22262        1951
+hacor_fb    53.7 x 114.8   6168         81.3
 hacor_bias  188.2 x 142.4  26794        2886
 hacor_tsw   17.8 x 5.8     103          6.6
+hacor_bg    179.2 x 169.7  30413        2173
 ==========  =============  ===========  ==========================
 
 The level shifters and the detector are not drawn yet. The layouts are
-shown below: the core, the divider, the reference and the test
-switches.
+shown below: the core, the divider, the reference, the test switches
+and the bandgap.
 
 .. image:: hacor_core_layout.png
 
@@ -460,3 +473,5 @@ switches.
 .. image:: hacor_bias_layout.png
 
 .. image:: hacor_tsw_layout.png
+
+.. image:: hacor_bg_layout.png

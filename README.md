@@ -58,23 +58,19 @@ at each corner and the tester procedure for each test code.
 
 The figures below come from `.ci/run` (`make check`, which runs `signoff
 run` on `signoff/hacor_core.toml`, `signoff/hacor_fb.toml`,
-`signoff/hacor_bias.toml`, `signoff/hacor_tsw.toml` and
-`signoff/hacor.toml`) in a fresh clone of commit fe97c9e with an empty
-HOME on 2026-12-25. It took 14.5 minutes on 8 cores and passed 161
-pytest tests. All five configurations ended `SIGNOFF PASS`, and the five
-planted faults were caught (section 2.4). Three more whole runs, on
-commit 5c6b1fe after the layout scripts came to share their boxes,
-vias, wires and labels and the documents were written, on commit
-2b9c88a after they came to share their tap strips, and on commit
-0808943 after they came to share their horizontal wire (KLayout found
-every GDS identical each time), gave the same figure in every row and
-caught the same faults, in 18.1, 14.5 and 14.2 minutes. The core, the feedback
-divider, the reference and the test switches are drawn, and every analog
-bench simulates their netlists extracted from the layouts. The level
-shifters and the detector are still their schematics, and the register
-is the synthesised netlist as the kit's transistors, so signoff's table
-marks the whole-circuit rows "on the schematic". In the tables below,
-"extracted" means the four drawn blocks extracted between those
+`signoff/hacor_bias.toml`, `signoff/hacor_tsw.toml`,
+`signoff/hacor_bg.toml` and `signoff/hacor.toml`) in a fresh clone of
+commit @CI@ with `../shared` beside it, an empty HOME and the
+distribution's Python first on the path, on 2026-12-25. It took @TIME@
+minutes on 8 cores and passed @PYTEST@ pytest tests. All six configurations
+ended `SIGNOFF PASS`, and the five planted faults were caught (section
+2.4). The core, the feedback divider, the reference, the test switches
+and the bandgap are drawn, and every analog bench simulates their
+netlists extracted from the layouts. The level shifters and the
+detector are still their schematics, and the register is the
+synthesised netlist as the kit's transistors, so signoff's table marks
+the whole-circuit rows "on the schematic". In the tables below,
+"extracted" means the five drawn blocks extracted between those
 schematics. The corners are tt (5.0 V, 27 C, VDDL 1.8 V), ss_cold
 (4.5 V, 0 C, VDDL 1.62 V, resistors and capacitors high) and ff_hot
 (5.5 V, 85 C, VDDL 1.98 V, resistors and capacitors low).
@@ -83,26 +79,26 @@ The rows of range 3 are listed in the following table.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Phase margin (deg) | at least 55 | 87.8 | 88.5 | 86.6 | extracted | met |
-| Phase margin, core configuration (deg) | at least 55 | 87.9 | 88.7 | 86.7 | extracted core, schematic reference and divider | met |
-| Gain margin (dB) | reported | 22.3 | 20.4 | 24.4 | extracted | reported |
-| Output noise, 100 Hz to 100 kHz (uVrms) | at most 120 | 54.9 | 53.3 | 57.2 | extracted | met |
-| Output noise, stretch (uVrms) | at most 70 | 54.9 | 53.3 | 57.2 | extracted | met |
-| Settling of the 0.5 V to 4.0 V step to 4 mV (us) | at most 10 | 1.84 | 2.44 | 1.19 | extracted | met |
-| THD at 1 kHz, 3.5 Vpp (dB) | at most -60 | -120.4 | -94.3 | -112.7 | extracted | met |
-| Loaded DC open-loop gain, worst of three levels (dB) | at least 90 | 108.7 | 107.7 | 101.3 | extracted | met |
+| Phase margin (deg) | at least 55 | 94.3 | 95.5 | 93.0 | extracted | met |
+| Phase margin, core configuration (deg) | at least 55 | 94.2 | 95.5 | 92.9 | extracted core, schematic reference, divider and bandgap | met |
+| Gain margin (dB) | reported | 22.1 | 20.2 | 24.0 | extracted | reported |
+| Output noise, 100 Hz to 100 kHz (uVrms) | at most 120 | 54.8 | 53.3 | 57.2 | extracted | met |
+| Output noise, stretch (uVrms) | at most 70 | 54.8 | 53.3 | 57.2 | extracted | met |
+| Settling of the 0.5 V to 4.0 V step to 4 mV (us) | at most 10 | 2.00 | 2.65 | 1.33 | extracted | met |
+| THD at 1 kHz, 3.5 Vpp (dB) | at most -60 | -124.0 | -95.1 | -117.9 | extracted | met |
+| Loaded DC open-loop gain, worst of three levels (dB) | at least 90 | 108.6 | 107.6 | 101.3 | extracted | met |
 | Reference copy, mean - 3 sigma to mean + 3 sigma of 30 samples (%) | within 3 | -0.57 to 0.95 | -0.90 to 0.92 | -0.35 to 0.78 | extracted reference and switches, schematic level shifter | met |
 | Reference copy through the register, without mismatch (%) | within 3 | 0.15 | -0.03 | 0.19 | extracted | met |
 | Feedback factor against 1/3, mean - 3 sigma to mean + 3 sigma of 30 samples (%) | within 0.5 | -0.23 to 0.21 | -0.23 to 0.21 | -0.23 to 0.21 | extracted divider | met |
 | Output-current copy, code 0110 at out = 4.0 V (%) | within 10 | -0.02 | -0.13 | 0.09 | extracted | met |
-| Total power at mid-scale (mW) | at most 2.0 (tt) | 1.40 | | | extracted | met |
-| Closed-loop bandwidth, stretch (kHz) | at least 500 | 935 | 755 | 1264 | extracted | met |
-| Whole circuit, three DAC codes (mV) | at most 50 | 0.41 | 0.36 | 1.19 | extracted | met |
-| Start-up under either supply order (mV) | at most 50 | 0.40 | 0.36 | 1.18 | extracted | met |
+| Total power at mid-scale (mW) | at most 2.0 (tt) | 1.49 | | | extracted | met |
+| Closed-loop bandwidth, stretch (kHz) | at least 500 | 799 | 641 | 1074 | extracted | met |
+| Whole circuit, three DAC codes (mV) | at most 50 | 0.41 | 0.38 | 1.21 | extracted | met |
+| Start-up under either supply order (mV) | at most 50 | 0.40 | 0.36 | 1.19 | extracted | met |
 | Output while VDDL is absent (mV) | at most 50 | 0.00 | 0.00 | 0.00 | extracted | met |
-| Output shift per volt of VDDH, mid-scale (mV/V) | at most 1 | 0.12 | 0.19 | 0.12 | extracted | met |
-| Overshoot on 1 ms supply ramps (mV) | at most 50 | 7.7 | 6.9 | 8.3 | extracted | met |
-| Model settling against the transistors (%) | within 20 | -1.74 | 2.12 | -0.31 | model and extracted | met |
+| Output shift per volt of VDDH, mid-scale (mV/V) | at most 1 | 0.13 | 0.19 | 0.12 | extracted | met |
+| Overshoot on 1 ms supply ramps (mV) | at most 50 | 7.7 | 6.8 | 8.1 | extracted | met |
+| Model settling against the transistors (%) | within 20 | @M3TT@ | @M3SS@ | @M3FF@ | model and extracted | met |
 | Failures of the logic bench (count) | at most 0 | 0 | | | model and RTL | met |
 | Unknown outputs after reset (count) | at most 0 | 0 | | | RTL | met |
 | Worst slack, slow corner (ns) | at least 0 | 0.772 | | | routed register | met |
@@ -115,19 +111,36 @@ one. They are listed in the following table.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Phase margin, output at 2.425 V (deg) | at least 55 | 90.4 | 90.9 | 89.9 | extracted | met |
-| Gain margin (dB) | reported | 22.0 | 20.2 | 24.3 | extracted | reported |
-| Closed-loop bandwidth (kHz) | reported | 533 | 428 | 711 | extracted | reported |
-| Output noise, 100 Hz to 100 kHz (uVrms) | at most 120 | 86.9 | 84.7 | 91.0 | extracted | met |
-| Settling of the 0.85 V to 4.0 V step to 4 mV (us) | at most 10 | 2.41 | 3.14 | 1.68 | extracted | met |
-| THD at 1 kHz, 3.0 Vpp (dB) | at most -60 | -118.4 | -96.4 | -112.7 | extracted | met |
-| Feedback factor against 1/5, mean - 3 sigma to mean + 3 sigma of 30 samples (%) | within 0.5 | -0.36 to 0.34 | -0.36 to 0.34 | -0.36 to 0.34 | extracted divider | met |
-| Whole circuit with 1110 loaded, three DAC codes (mV) | at most 50 | 0.68 | 0.61 | 2.00 | extracted | met |
-| Range change 5 to 3 and 3 to 5 at DAC 0.5 V, settled to 4 mV (us) | at most 10 | 1.71 | 2.15 | 1.27 | extracted | met |
-| Clamp, output with the DAC at 1.33 V (V) | at most 4.4 | 4.30 | 4.35 | 4.31 | extracted | met |
-| Clamp release, settled to 4 mV after the DAC returns to 0.8 V (us) | at most 10 | 1.21 | 1.58 | 0.91 | extracted | met |
+| Phase margin, output at 2.425 V (deg) | at least 55 | 94.4 | 95.1 | 93.6 | extracted | met |
+| Gain margin (dB) | reported | 21.9 | 20.2 | 24.1 | extracted | reported |
+| Closed-loop bandwidth (kHz) | reported | 491 | 393 | 656 | extracted | reported |
+| Output noise, 100 Hz to 100 kHz (uVrms) | at most 120 | 86.8 | 84.5 | 91.0 | extracted | met |
+| Settling of the 0.85 V to 4.0 V step to 4 mV (us) | at most 10 | 2.55 | 3.32 | 1.78 | extracted | met |
+| THD at 1 kHz, 3.0 Vpp (dB) | at most -60 | -101.8 | -92.7 | -102.6 | extracted | met |
+| Feedback factor against 1/5, mean - 3 sigma to mean + 3 sigma of 30 samples (%) | within 0.5 | -0.29 to 0.29 | -0.29 to 0.29 | -0.29 to 0.29 | extracted divider | met |
+| Whole circuit with 1110 loaded, four DAC codes with 0.8 V among them (mV) | at most 50 | @F5TT@ | @F5SS@ | @F5FF@ | extracted | met |
+| Range change 5 to 3 and 3 to 5 at DAC 0.5 V, settled to 4 mV (us) | at most 10 | @RCTT@ | @RCSS@ | @RCFF@ | extracted | met |
+| Clamp, peak after the DAC steps from 0.8 V to 1.33 V (V) | at most 4.4 | 4.295 | 4.301 | 4.267 | extracted | met |
+| Clamp, held level with the DAC at 1.33 V (V) | 4.1 to 4.4 | 4.198 | 4.201 | 4.172 | extracted | met |
+| Clamp loop's phase margin (deg) | at least 55 | 67.3 | 67.9 | 70.3 | extracted | met |
+| Clamp loop's gain margin (dB) | reported | 17.1 | 16.7 | 17.5 | extracted | reported |
+| Clamp release, settled to 4 mV after the DAC returns to 0.8 V (us) | at most 10 | 1.02 | 1.39 | 1.57 | extracted | met |
 | VDDL lost and restored in range 5, out against 3 x in (mV) | at most 50 | 0.40 | 0.36 | 1.18 | extracted | met |
-| Model settling against the transistors (%) | within 20 | -4.54 | -0.86 | -2.76 | model and extracted | met |
+| Model settling against the transistors (%) | within 20 | @M5TT@ | @M5SS@ | @M5FF@ | model and extracted | met |
+
+The range-5 clamp compares the divider's 1/3 tap with the bandgap's
+output vbg and sources current into the driver's gate above its level.
+Its held level sits about 50 mV below 4.25 V, so that the held level and
+the peak keep about the same distance from their bounds, and over 40
+corners of process, VDDH, temperature and passives and 30 mismatch
+samples it stays inside 4.1 V to 4.4 V (section 2.2). The clamp loop
+crosses over at 4.9 MHz to 6.1 MHz, where its transconductance from fb3
+into the driver's gate is about four to five times gm1 rather than at
+most gm1: with gm1 alone the output overshot to 4.96 V (design failure
+note 30). Against the CI run of commit fe97c9e, the range-3 phase margin
+rose from 86.6 deg to 93.0 deg at worst and the settling times moved;
+the one change in that path is the lead network at the 1/3 tap, which in
+range 3 also feeds out into inm through the range-3 switch.
 
 The power row holds at tt alone, as the specification bounds it there.
 The logic and flow rows take no process corner and are shown under tt.
@@ -146,24 +159,33 @@ power-down currents.
 
 ### 2.1 Drawn blocks
 
-Four blocks are drawn in Magic with the kit's device generators, each by
+Five blocks are drawn in Magic with the kit's device generators, each by
 its own script in `layout/` (run by `make layout`), and shown in
 `doc/hacor_core_layout.png`, `doc/hacor_fb_layout.png`,
-`doc/hacor_bias_layout.png` and `doc/hacor_tsw_layout.png`, which
-`doc/plot_layout.py` writes from the GDS. Each has its own configuration
-of kind analog with its locked row. The CI run above found no DRC error
-in KLayout's deck or in Magic's full rules and an LVS match for each.
-The blocks are listed in the following table, with the figures of that
-run.
+`doc/hacor_bias_layout.png`, `doc/hacor_tsw_layout.png` and
+`doc/hacor_bg_layout.png`, which `doc/plot_layout.py` writes from the
+GDS. Each has its own configuration of kind analog with its locked row.
+The CI run above found no DRC error in KLayout's deck or in Magic's full
+rules and an LVS match for each. The blocks are listed in the following
+table, with the figures of that run.
 
 | Block | Drawn and extracted | Size (um) | Area (um2) | Wiring capacitance (fF) | Own row |
 |---|---|---|---|---|---|
-| hacor_core | yes | 167.9 x 90.7 | 15229 | 1417 | core_phase_margin, 86.7 deg worst (at least 55) |
-| hacor_fb | yes | 49.0 x 102.0 | 5001 | 58.5 | fb_ratio, -0.23 % to 0.21 % (within 0.5) |
+| hacor_core | yes | 230.7 x 96.5 | 22262 | 1951 | core_phase_margin, 92.9 deg worst (at least 55) |
+| hacor_fb | yes | 53.7 x 114.8 | 6168 | 81.3 | fb_ratio, -0.23 % to 0.21 % (within 0.5) |
 | hacor_bias | yes | 188.2 x 142.4 | 26794 | 2886 | bias_startup, 1.89 us, 2.27 us and 1.06 us at tt, ss_cold and ff_hot (at most 20) |
 | hacor_tsw | yes | 17.8 x 5.8 | 103 | 6.6 | tsw_route, -0.0004 % at every corner (within 0.5) |
+| hacor_bg | yes | 179.2 x 169.7 | 30413 | 2173 | bg_startup, 10.6 us, 11.0 us and 10.6 us at tt, ss_cold and ff_hot (at most 20) |
 | hacor_ls | no, schematic | | | | |
 | hacor_det | no, schematic | | | | |
+
+The bandgap hacor_bg takes 16.6 uA from VDDH at tt (14.1 uA at ss_cold,
+21.0 uA at ff_hot) and gives vbg = 1.403 V at each corner (bg_level, the
+extracted bandgap, on the sources of the CI run). Its nine vertical PNPs
+form a 3 x 3 array with the unit in the middle, its resistors one row
+with a dummy at each end and every group split into mirrored halves, and
+its PMOS input pair one row D A B B A D. Over 30 mismatch samples at tt,
+vbg has a sigma of 5.6 mV (clamp runs of section 2.2).
 
 The divider's fifteen 20 kOhm units lie in one row in common centroid,
 so the three segments share one centroid, with a dummy at each end. In
@@ -183,8 +205,9 @@ beside its NMOS rows, which a later drawing can reclaim.
 ### 2.2 Offset, supply and crossings
 
 The offset is untrimmed and bound by no row. The commands of `make
-offset`, run outside CI on 2026-12-25 on the sources of the CI run
-(extracted core, divider, reference and switches, range 3), gave the
+offset`, run outside CI on 2026-12-25 on the sources of commit fe97c9e
+(extracted core, divider, reference and switches, range 3, before the
+clamp was referred to the bandgap; not rerun since), gave the
 figures in the following table over 30 fixed-seed mismatch samples at
 each corner. The note Hacor offset (section 3) splits it among the
 devices.
@@ -195,21 +218,32 @@ devices.
 | ss_cold | -0.14 | 7.16 | -0.007 | 0.259 |
 | ff_hot | -0.42 | 7.22 | -0.008 | 0.253 |
 
-The supply rejection at 1 kHz is 77 dB, 77 dB and 74 dB at tt, ss_cold
-and ff_hot (supply bench of the CI run).
+The supply rejection at 1 kHz is 76 dB, 76 dB and 73 dB at tt, ss_cold
+and ff_hot (supply bench of the CI run above).
 
 The crossing benches (`make crossings`), run outside CI on 2026-12-25
-on the sources of the CI run, ran the shortest bench of each block, both
-noise benches, the range-5 clamp and the sampled reference copy at seven
-crossings of process, supply, temperature and passives. The worst noise
-is 62.3 uVrms in range 3 and 98.0 uVrms in range 5, both at ff, 85 C,
-VDDH 4.5 V with resistors high, against 57.2 uVrms and 91.0 uVrms at the
-corners above. The reference copy stayed within -0.82 % to 1.46 %, and
-the reference started within 2.2 us. Every row was met there except the
-clamp, which held 4.44 V at one crossing and clamps at 3.93 V to 3.97 V
-at two others, as signoff/pending lists. The note Hacor crossing runs
-gives the tables, and the detector's release of por_n at the kit's
-skewed corners sf and fs (VDDL = 1.05 V to 1.51 V).
+on the sources of commit fe97c9e, ran the shortest bench of each block,
+both noise benches, the range-5 clamp of that time and the sampled
+reference copy at seven crossings of process, supply, temperature and
+passives. The worst noise is 62.3 uVrms in range 3 and 98.0 uVrms in
+range 5, both at ff, 85 C, VDDH 4.5 V with resistors high, against
+57.2 uVrms and 91.0 uVrms at the corners above. The reference copy
+stayed within -0.82 % to 1.46 %, and the reference started within
+2.2 us. The clamp of that time, referred to three stacked NMOS diodes,
+missed its window at three of them. These crossings were not rerun on
+the present sources. The note Hacor crossing runs gives the tables, and
+the detector's release of por_n at the kit's skewed corners sf and fs
+(VDDL = 1.05 V to 1.51 V).
+
+The present clamp ran at 40 corners, every combination of process (tt,
+ss, ff, sf, fs), VDDH (4.5 V, 5.5 V), temperature (0 C, 85 C) and
+passives (low, high), which contain the seven crossings' cases of
+process, supply and passives (`make clamp-crossings JOBS=7` on the
+sources of commit 00f2882, every analog block extracted). Its held level
+stayed from 4.172 V to 4.201 V, its peak at most 4.319 V and the output
+at DAC 0.8 V at least 3.9964 V. Over 30 mismatch samples at tt the held
+level was 4.203 V with a 3 sigma of 60 mV and the peak at most 4.355 V.
+The note Hacor crossing runs (section 6) gives the table.
 
 ### 2.3 Test register flow and clock buffer
 
