@@ -451,9 +451,12 @@ Figures name their run.
      - high
      - The clamp compares the divider's 1/3 tap with the output of a
        bandgap, hacor_bg, drawn as its own leaf.
-     - clamp_r5 and clamp_level_r5 at every corner; the clamp's 40-corner
-       grid and its 30-sample mismatch run (``make clamp-crossings``,
-       the note Hacor crossing runs).
+     - clamp_r5 (4.267 V to 4.301 V) and clamp_level_r5 (4.172 V to
+       4.201 V) at every corner in the CI run named in the README; the
+       clamp's 40-corner grid (held 4.172 V to 4.201 V, peak at most
+       4.319 V) and its 30-sample mismatch run at tt (held 4.203 V,
+       3 sigma 60 mV), ``make clamp-crossings`` (the note Hacor crossing
+       runs, section 6).
    * - X1
      - A clamp pair whose transconductance is capped at gm1 cannot span
        its window, and the plan had the clamp's current in the wrong
@@ -465,9 +468,10 @@ Figures name their run.
        crossover had to rise to about four to five times gm1 to keep the
        peak below 4.4 V (design failure note 30), and its own loop
        bench holds it stable.
-     - clamp_phase_margin_r5 at every corner, with the gain margin
-       printed beside it; clamp_r5, clamp_level_r5, function_r5 (with
-       DAC 0.8 V) and thd_r5.
+     - clamp_phase_margin_r5 at every corner (67.3 deg to 70.3 deg, gain
+       margin 16.7 dB to 17.5 dB, crossover 4.9 MHz to 6.1 MHz), with
+       clamp_r5, clamp_level_r5, function_r5 (with DAC 0.8 V) and
+       thd_r5, in the CI run named in the README.
    * - X2
      - The drawn macro cannot pass LVS while the flow re-synthesises the
        register, the top level holds ideal wire loads, and the register's
@@ -499,8 +503,12 @@ Figures name their run.
      - The start-up senses a copy of the bandgap's own current, fires
        again whenever it is lost, and is off once it flows. Every range-5
        bench's state check includes vbg.
-     - bg_startup of hacor_bg (1 us and 1 ms ramps, en before and after
-       VDDH) at every corner; the state checks of the range-5 benches.
+     - bg_startup of hacor_bg (1 us and 1 ms ramps, en with and after
+       VDDH): 10.6 us, 11.0 us and 10.6 us at tt, ss_cold and ff_hot in
+       the CI run named in the README; the state checks of the range-5
+       benches. The bench bg_latch also starts the bandgap from its
+       former high state (design failure note 37); it prints and gates
+       nothing, and its worst figure over the 40 grid corners was 1 uV.
    * - X6
      - At sf, 85 C, VDDH 5.5 V with passives low, the PMOS cascodes MPC2
        (core) and MBPC (reference) keep less Vsd than their saturation
