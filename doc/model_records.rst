@@ -67,7 +67,7 @@ R1              Ohm       A0 / (GM1 GM_OUT R_OUT), with A0 the in-place open-loo
 R_OUT           Ohm       1 / (gds of driver and source + current into divider and load / out)
 VOUT_MIN        V         output of the closed loop with the DAC at -0.2 V
 VOUT_MAX        V         output of the closed loop with the DAC at 2.0 V
-VOUT_CLAMP      V         4.3, a design value inside the clamp's 4.1 V to 4.4 V, not drawn
+VOUT_CLAMP      V         held level of the clamp bench (benches/clamp.sp) at the same corner, range 5, DAC 1.33 V
 SLEW_CURRENT    A         tail current, the sum of the input devices' drain currents
 NOISE_WHITE     V/rtHz    fit of density^2 = W^2 (1 + fc / f) to the .noise density, 100 Hz to 100 kHz
 NOISE_CORNER    Hz        fc of the same fit
