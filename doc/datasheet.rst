@@ -146,12 +146,13 @@ Supply rejection at 1 kHz (dB)            reported        76        76        73
 Overshoot on 1 ms supply ramps (mV)       at most 50      7.7       6.8       8.1       extracted
 Reference start-up (us)                   at most 20      1.89      2.27      1.06      extracted
 Test switch route error (%)               within 0.5      -0.0004   -0.0004   -0.0005   extracted
-Model settling against transistors (%)    within 20       @M3TT@    @M3SS@    @M3FF@    model
+Model settling against transistors (%)    within 20       -9.91     -5.75     -10.96    model
 Bandgap start-up (us)                     at most 20      10.6      11.0      10.6      extracted
 ========================================  ==============  ========  ========  ========  ==========
 
 The power limit holds at tt alone. The model row compares the model's
-settling time with the transistors' (@M3DETAIL@). The reference copy row gives the larger of the two bounds
+settling time with the transistors' (1.81 us against 2.00 us at tt, 2.49 us against 2.65 us at
+ss_cold and 1.19 us against 1.33 us at ff_hot). The reference copy row gives the larger of the two bounds
 (mean minus and plus 3 sigma) of 30 fixed-seed mismatch samples of the
 reference, one level shifter and the test switches. Its bounds are
 -0.57 % to 0.95 % at tt, -0.90 % to 0.92 % at ss_cold and -0.35 % to
@@ -189,15 +190,15 @@ Output noise, 100 Hz to 100 kHz (uVrms)        at most 120     86.8      84.5   
 Settling, 0.85 V to 4.0 V step, 4 mV (us)      at most 10      2.55      3.32      1.78      extracted
 THD, 1 kHz, 3.0 Vpp (dB)                       at most -60     -101.8    -92.7     -102.6    extracted
 Feedback factor against 1/5, 3 sigma (%)       within 0.5      0.29      0.29      0.29      extracted
-Four DAC codes, tracking error (mV)            at most 50      @F5TT@    @F5SS@    @F5FF@    extracted
-Range change at DAC 0.5 V, settling (us)       at most 10      @RCTT@    @RCSS@    @RCFF@    extracted
+Four DAC codes, tracking error (mV)            at most 50      0.68      0.61      3.62      extracted
+Range change at DAC 0.5 V, settling (us)       at most 10      1.90      2.40      1.40      extracted
 Clamp peak, DAC 0.8 V to 1.33 V (V)            at most 4.4     4.295     4.301     4.267     extracted
 Clamp held level, DAC at 1.33 V (V)            4.1 to 4.4      4.198     4.201     4.172     extracted
 Clamp loop phase margin (deg)                  at least 55     67.3      67.9      70.3      extracted
 Clamp loop gain margin (dB)                    reported        17.1      16.7      17.5      extracted
 Clamp release to 4 mV, DAC back to 0.8 V (us)  at most 10      1.02      1.39      1.57      extracted
 Return in range 3 after VDDL loss (mV)         at most 50      0.40      0.36      1.18      extracted
-Model settling against transistors (%)         within 20       @M5TT@    @M5SS@    @M5FF@    model
+Model settling against transistors (%)         within 20       -9.76     -6.26     -8.28     model
 =============================================  ==============  ========  ========  ========  ==========
 
 The range change is loaded at a fixed DAC input in both directions
@@ -441,7 +442,7 @@ corner and its long DC and noise records.
 ========================
 
 The figures of section 4 come from ``.ci/run`` in a fresh clone of
-commit @CI@ with an empty HOME and the distribution's Python first on
+commit da96d82 with an empty HOME and the distribution's Python first on
 the path on 2026-12-25, which ran ``signoff run`` of the configurations
 of the five drawn blocks (core, divider, reference, test switches and
 bandgap) and of Hacor. All six ended SIGNOFF PASS. The clamp's grid and

@@ -60,9 +60,9 @@ The figures below come from `.ci/run` (`make check`, which runs `signoff
 run` on `signoff/hacor_core.toml`, `signoff/hacor_fb.toml`,
 `signoff/hacor_bias.toml`, `signoff/hacor_tsw.toml`,
 `signoff/hacor_bg.toml` and `signoff/hacor.toml`) in a fresh clone of
-commit @CI@ with `../shared` beside it, an empty HOME and the
+commit da96d82 with `../shared` beside it, an empty HOME and the
 distribution's Python first on the path, on 2026-12-25. It took @TIME@
-minutes on 8 cores and passed @PYTEST@ pytest tests. All six configurations
+minutes on 8 cores and passed 164 pytest tests. All six configurations
 ended `SIGNOFF PASS`, and the five planted faults were caught (section
 2.4). The core, the feedback divider, the reference, the test switches
 and the bandgap are drawn, and every analog bench simulates their
@@ -98,7 +98,7 @@ The rows of range 3 are listed in the following table.
 | Output while VDDL is absent (mV) | at most 50 | 0.00 | 0.00 | 0.00 | extracted | met |
 | Output shift per volt of VDDH, mid-scale (mV/V) | at most 1 | 0.13 | 0.19 | 0.12 | extracted | met |
 | Overshoot on 1 ms supply ramps (mV) | at most 50 | 7.7 | 6.8 | 8.1 | extracted | met |
-| Model settling against the transistors (%) | within 20 | @M3TT@ | @M3SS@ | @M3FF@ | model and extracted | met |
+| Model settling against the transistors (%) | within 20 | -9.91 | -5.75 | -10.96 | model and extracted | met |
 | Failures of the logic bench (count) | at most 0 | 0 | | | model and RTL | met |
 | Unknown outputs after reset (count) | at most 0 | 0 | | | RTL | met |
 | Worst slack, slow corner (ns) | at least 0 | 0.772 | | | routed register | met |
@@ -118,15 +118,15 @@ one. They are listed in the following table.
 | Settling of the 0.85 V to 4.0 V step to 4 mV (us) | at most 10 | 2.55 | 3.32 | 1.78 | extracted | met |
 | THD at 1 kHz, 3.0 Vpp (dB) | at most -60 | -101.8 | -92.7 | -102.6 | extracted | met |
 | Feedback factor against 1/5, mean - 3 sigma to mean + 3 sigma of 30 samples (%) | within 0.5 | -0.29 to 0.29 | -0.29 to 0.29 | -0.29 to 0.29 | extracted divider | met |
-| Whole circuit with 1110 loaded, four DAC codes with 0.8 V among them (mV) | at most 50 | @F5TT@ | @F5SS@ | @F5FF@ | extracted | met |
-| Range change 5 to 3 and 3 to 5 at DAC 0.5 V, settled to 4 mV (us) | at most 10 | @RCTT@ | @RCSS@ | @RCFF@ | extracted | met |
+| Whole circuit with 1110 loaded, four DAC codes with 0.8 V among them (mV) | at most 50 | 0.68 | 0.61 | 3.62 | extracted | met |
+| Range change 5 to 3 and 3 to 5 at DAC 0.5 V, settled to 4 mV (us) | at most 10 | 1.90 | 2.40 | 1.40 | extracted | met |
 | Clamp, peak after the DAC steps from 0.8 V to 1.33 V (V) | at most 4.4 | 4.295 | 4.301 | 4.267 | extracted | met |
 | Clamp, held level with the DAC at 1.33 V (V) | 4.1 to 4.4 | 4.198 | 4.201 | 4.172 | extracted | met |
 | Clamp loop's phase margin (deg) | at least 55 | 67.3 | 67.9 | 70.3 | extracted | met |
 | Clamp loop's gain margin (dB) | reported | 17.1 | 16.7 | 17.5 | extracted | reported |
 | Clamp release, settled to 4 mV after the DAC returns to 0.8 V (us) | at most 10 | 1.02 | 1.39 | 1.57 | extracted | met |
 | VDDL lost and restored in range 5, out against 3 x in (mV) | at most 50 | 0.40 | 0.36 | 1.18 | extracted | met |
-| Model settling against the transistors (%) | within 20 | @M5TT@ | @M5SS@ | @M5FF@ | model and extracted | met |
+| Model settling against the transistors (%) | within 20 | -9.76 | -6.26 | -8.28 | model and extracted | met |
 
 The range-5 clamp compares the divider's 1/3 tap with the bandgap's
 output vbg and sources current into the driver's gate above its level.
@@ -136,11 +136,12 @@ corners of process, VDDH, temperature and passives and 30 mismatch
 samples it stays inside 4.1 V to 4.4 V (section 2.2). The clamp loop
 crosses over at 4.9 MHz to 6.1 MHz, where its transconductance from fb3
 into the driver's gate is about four to five times gm1 rather than at
-most gm1: with gm1 alone the output overshot to 4.96 V (design failure
-note 30). Against the CI run of commit fe97c9e, the range-3 phase margin
-rose from 86.6 deg to 93.0 deg at worst and the settling times moved;
-the one change in that path is the lead network at the 1/3 tap, which in
-range 3 also feeds out into inm through the range-3 switch.
+most gm1: sized for gm1, its first cut let the output overshoot to
+4.96 V (schematic, with an ideal vbg; design failure note 30). Against the CI run of commit fe97c9e, the range-3 phase margin
+rose from 86.6 deg to 93.0 deg at worst and the settling times moved.
+The changes in that path are the lead network at the 1/3 tap, which in
+range 3 also feeds out into inm through the range-3 switch, and the new
+clamp's blocking device on the driver's gate; no run separates the two.
 
 The power row holds at tt alone, as the specification bounds it there.
 The logic and flow rows take no process corner and are shown under tt.
