@@ -72,6 +72,12 @@ end
 if iref_max > 25e-6
   set state_bad
 end
+if vbg_min < 1.3
+  set state_bad
+end
+if vbg_max > 1.55
+  set state_bad
+end
 
 * output at DAC 0.8 V, highest output and held level at 1.33 V
 meas tran out_low avg v(out) from=1u to=2u
@@ -80,13 +86,6 @@ meas tran out_held avg v(out) from=5u to=6u
 
 let out = v(out)
 wrdata clamp.dat out
-if vbg_min < 1.3
-  set state_bad
-end
-if vbg_max > 1.55
-  set state_bad
-end
-
 if $?state_bad
   echo "state_ok = 0"
   echo "clamp_v = nan"

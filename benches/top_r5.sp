@@ -3,8 +3,8 @@
 * Supplies ramp so that por_n resets the test register, and pd stays low.
 * Code 1110 is shifted in and loaded at 5.6 us. The DAC then steps through
 * 0.25 V, 0.75 V, 0.8 V (out = 4.0 V, where a clamp that conducts early
-* pulls the output low) and 0.5 V, and each settled output is compared with five
-* times the DAC. With the DAC held at 0.5 V, code 0000 is loaded at 31.6 us
+* pulls the output low) and 0.5 V, and each settled output is compared
+* with five times the DAC. With the DAC held at 0.5 V, code 0000 is loaded at 31.6 us
 * (range 5 to 3) and code 1110 again at 45.6 us (range 3 to 5); the post
 * step measures settling from each of these two load edges.
 * ---------------------------------------------------------------------------
