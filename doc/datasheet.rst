@@ -442,7 +442,7 @@ corner and its long DC and noise records.
 ========================
 
 The figures of section 4 come from ``.ci/run`` in a fresh clone of
-commit da96d82 with an empty HOME and the distribution's Python first on
+commit 6aa6427 with an empty HOME and the distribution's Python first on
 the path on 2026-12-25, which ran ``signoff run`` of the configurations
 of the five drawn blocks (core, divider, reference, test switches and
 bandgap) and of Hacor. All six ended SIGNOFF PASS. The clamp's grid and

@@ -60,14 +60,15 @@ The figures below come from `.ci/run` (`make check`, which runs `signoff
 run` on `signoff/hacor_core.toml`, `signoff/hacor_fb.toml`,
 `signoff/hacor_bias.toml`, `signoff/hacor_tsw.toml`,
 `signoff/hacor_bg.toml` and `signoff/hacor.toml`) in a fresh clone of
-commit da96d82 with `../shared` beside it, an empty HOME and the
-distribution's Python first on the path, on 2026-12-25. It took 16.4
+commit 6aa6427 with `../shared` beside it, an empty HOME and the
+distribution's Python first on the path, on 2026-12-25. It took 17.3
 minutes on 8 cores and passed 164 pytest tests. All six configurations
 ended `SIGNOFF PASS`, and the five planted faults were caught (section
-2.4). A whole run on commit de66833 before it gave the same figure in
-every row in 17.3 minutes; between the two only the layout scripts of
-the reference and the bandgap came to share their MOS rows, and KLayout
-found both GDS identical. The core, the feedback divider, the reference, the test switches
+2.4). Whole runs on commits de66833 and da96d82 before it gave the same
+figure in every row, in 17.3 and 16.4 minutes. Between them the layout
+scripts of the reference and the bandgap came to share their MOS rows
+(KLayout found both GDS identical), and the clamp bench's checks and
+the clamp rows' descriptions were tidied. The core, the feedback divider, the reference, the test switches
 and the bandgap are drawn, and every analog bench simulates their
 netlists extracted from the layouts. The level shifters and the
 detector are still their schematics, and the register is the
