@@ -1,11 +1,13 @@
 * noise_r5.sp   output noise in range 5 with the 10 kOhm DAC source
 * ---------------------------------------------------------------------------
 * A .noise estimate of the analog path (bias, core, divider, load) in range
-* 5 at the range's mid-scale, with en and g5 driven through 1 kOhm, since an
-* operating point cannot load code 1110 through the register.
+* 5, with en and g5 driven through 1 kOhm, since an operating point cannot
+* load code 1110 through the register. The closed-loop DC gain is printed
+* beside it, because a clamp that takes the output shows as a low gain.
 * ---------------------------------------------------------------------------
 .include ../spice/hacor.spice
 .param vddl=1.8
+.param dac=0.485
 
 * supplies and controls
 vdd    vddh 0 {vdd}
@@ -18,8 +20,8 @@ renb   enb_s enb 1k
 rg5    g5_s  g5  1k
 rg5b   g5b_s g5b 1k
 
-* DAC at 0.485 V (out 2.425 V) through 10 kOhm
-vdac   dac 0 dc 0.485 ac 1
+* DAC through 10 kOhm, at mid-scale (0.485 V, out 2.425 V) unless set
+vdac   dac 0 dc {dac} ac 1
 rdac   dac in 10k
 
 * analog path, with the top level's estimated loads
@@ -69,6 +71,11 @@ end
 if v(vbg) > 1.55
   set state_bad
 end
+
+* closed-loop DC gain from the DAC to out
+tf v(out) vdac
+let gain = transfer_function
+print gain
 
 * the last argument lists each device's share over 100 Hz to 100 kHz
 noise v(out) vdac dec 40 100 100k 1
