@@ -81,7 +81,7 @@ check: test signoff
 
 EXTRA            := extra/hacor_extra.toml
 CROSSING_CORNERS := ss_0c_5v5,ff_85c_4v5,ss_85c,ff_0c,ss_rc_low,ff_rc_high,ff_85c_4v5_rc_high
-CROSSING_BENCHES := gain loop noise noise_r5 clamp power top vddl_off readout_iq readout bias_start tsw_route
+CROSSING_BENCHES := gain loop noise noise_r5 clamp clamp_onset power top vddl_off readout_iq readout bias_start tsw_route
 JOBS             ?= 2
 
 # shortest bench of each block at the crossings that the corners leave out
@@ -89,18 +89,19 @@ crossings: netlists logic layout
 	signoff sim $(EXTRA) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings
 
 # The range-5 clamp over its 40-corner grid (process, VDDH, temperature and
-# passives), then its held level over 30 mismatch samples at tt; the table
-# script fails where a run has no figures.
+# passives), then its held level and onset over 30 mismatch samples at tt;
+# the table script fails where a run has no figures.
 CLAMP_GRID := build/extra/clamp_grid.toml
 
 clamp-crossings: netlists logic layout
 	mkdir -p build/extra
 	python3 extra/clamp_grid.py > $(CLAMP_GRID)
 	rm -rf build/clamp_grid build/clamp_mismatch
-	signoff sim $(CLAMP_GRID) clamp --corner $$(sed -n '1s/.*corners: //p' $(CLAMP_GRID)) --samples 0 -j $(JOBS) --out build/clamp_grid
+	signoff sim $(CLAMP_GRID) clamp clamp_onset --corner $$(sed -n '1s/.*corners: //p' $(CLAMP_GRID)) --samples 0 -j $(JOBS) --out build/clamp_grid
 	python3 extra/clamp_table.py build/clamp_grid
-	signoff sim $(EXTRA) clamp --corner tt --samples 30 -j $(JOBS) --out build/clamp_mismatch
+	signoff sim $(EXTRA) clamp clamp_onset --corner tt --samples 30 -j $(JOBS) --out build/clamp_mismatch
 	grep '^clamp_level_mismatch' build/clamp_mismatch/spec/values.csv
+	grep '^clamp_onset_mismatch' build/clamp_mismatch/spec/values.csv
 
 # Offset and gain error over 30 mismatch samples. values.csv holds mean - 3
 # sigma and mean + 3 sigma of each row, which awk turns into mean and 3 sigma.

@@ -31,9 +31,9 @@
 #   MCA1 MCA2           0.0  range-5 clamp pair, one row of four fingers
 #                            A B B A in MCA12, a dummy at each end (MDC1,
 #                            MDC2), in the clamp's substrate ring
-#   MCM1 MCM2          10.0  side by side, same orientation, gates joined
+#   MCM1 MCM2           4.0  side by side, same orientation, gates joined
 #   MCO MXR            27.5  MXR the quarter-width replica, beside MCO
-#   MXC MXD             4.9  side by side, MXD the replica
+#   MXC MXD             5.6  side by side, MXD the half-width replica
 #   MCB MCT            34.9  the four vbn sinks side by side in one row at
 #   MXS MXS2           10.0  L = 8, gates joined, sources on one bar (z);
 #                            MCT to MXS 22.4
@@ -43,8 +43,8 @@
 # diode MCI, the switches MCE1 and MCE2 at the left end of the sinks' row,
 # the cascode MCC beside MCO, and the pull-ups MCU1 and MCU2 beside MXC.
 #
-# RX is drawn as two legs of 63 um in series, which LVS merges into the
-# schematic's 126 um.
+# RX is drawn as three legs of 56 um in series, which LVS merges into the
+# schematic's 168 um.
 
 #     name  kind     w      l   nf        x       y
 set devices {
@@ -93,12 +93,12 @@ set devices {
     MCC      p    1.0    0.5   32   100.485  77.50
     MCO      p    1.0    1.0   32   135.455  77.50
     MXR      p    1.0    1.0    8   162.945  77.50
-    MXD      p    1.0    1.0    1   170.44   77.50
-    MXC      p    1.0    1.0    4   175.355  77.50
-    MCU1     p    1.0    0.5    1   180.02   77.50
-    MCU2     p    1.0    0.5    1   182.50   77.50
-    MCM2     p    2.0    8.0    1   188.73   77.00
-    MCM1     p    2.0    8.0    1   198.71   77.00
+    MXD      p    1.0    1.0    2   171.085  77.50
+    MXC      p    1.0    1.0    4   176.645  77.50
+    MCU1     p    1.0    0.5    1   181.31   77.50
+    MCU2     p    1.0    0.5    1   183.79   77.50
+    MCM2     p    4.0    2.0    1   191.73   77.00
+    MCM1     p    4.0    2.0    1   195.71   77.00
 }
 
 # MIMs, w by l um, centred at x, y: Cc, and the clamp's CX and CXP
@@ -109,7 +109,7 @@ set clampcaps {
 }
 
 # RX: nx legs of w by l um side by side, centred at x, y
-set clampres {RX 0.69 63.0 2 221.0 30.5}
+set clampres {RX 0.69 56.0 3 221.585 34.0}
 
 # ---------------------------------------------------------------------------
 # Drawing helpers
@@ -792,14 +792,16 @@ hwire m2 $pbar [col MXR 0] [col MXD 1] 0.36
 
 # r2: MXD a diode, its gate bar carried on over MXC, up from MXS2
 gatebar MXD [expr {[col MXD 0] - 0.115}] [expr {[col MXC 4] - 0.145}]
-rect m1 [expr {[col MXD 0] - 0.115}] [top MXD] [expr {[col MXD 0] + 0.115}] [gatey MXD]
+foreach x [cols MXD even] {
+    rect m1 [expr {$x - 0.115}] [top MXD] [expr {$x + 0.115}] [gatey MXD]
+}
 set stack [gatetab MXC [col MXS2 0]]
 vwire m3 [col MXS2 0] $r2y $stack
 
 # MXC: drains on z, below the row and down to the sinks' bar
 coldown MXC even [expr {$pdown - 0.15}]
 hwire m1 $pdown [col MXC 0] [col MXC 4] 0.3
-set zx 173.5
+set zx 174.79
 up3 $zx $pdown
 vwire m3 $zx $zbar $pdown
 up3 $zx $zbar
@@ -832,16 +834,20 @@ via2 [col MCM1 0] $cmbar
 # Range-5 clamp: RX, CX and CXP
 # ---------------------------------------------------------------------------
 
-# RX: the legs joined at the bottom, xr from the left leg down to CX's top
-# plate, x from the right leg up to CXP's
-set legleft  [expr {$rxx - 0.585}]
-set legright [expr {$rxx + 0.585}]
-set padlow   [expr {$rxy - 32.5}]
-set padhigh  [expr {$rxy + 32.5}]
+# RX: the left and middle legs joined at the bottom, the middle and right
+# at the top; xr from the left leg's top down to CX's top plate, x from the
+# right leg's bottom up to CXP's
+set legleft   [expr {$rxx - 1.17}]
+set legmiddle $rxx
+set legright  [expr {$rxx + 1.17}]
+set padlow    [expr {$rxy - 29.0}]
+set padhigh   [expr {$rxy + 29.0}]
 rect m1 [expr {$legleft - 0.295}] [expr {$padlow - 1.05}] \
-    [expr {$legright + 0.295}] [expr {$padlow + 1.05}]
+    [expr {$legmiddle + 0.295}] [expr {$padlow + 1.05}]
+rect m1 [expr {$legmiddle - 0.295}] [expr {$padhigh - 1.05}] \
+    [expr {$legright + 0.295}] [expr {$padhigh + 1.05}]
 up3 $legleft $padhigh
-up3 $legright $padhigh
+up3 $legright $padlow
 
 set xry 58.5
 vwire m3 $legleft $xry $padhigh
@@ -851,7 +857,7 @@ vwire m4 200.0 $xry 57.0 0.6
 
 # x enters CXP's top plate from below, clear of its bottom plate's strip
 set xlow 78.1
-vwire m3 $legright $padhigh $xlow
+vwire m3 $legright $padlow $xlow
 via3 $legright $xlow
 hwire m4 $xlow $legright 217.0 0.5
 vwire m4 217.0 $xlow 79.6 0.5

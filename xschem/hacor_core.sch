@@ -274,31 +274,31 @@ C {lab_pin.sym} 3720 -280 0 1 {name=l310 lab=x}
 C {lab_pin.sym} 3720 -220 0 1 {name=l311 lab=ct}
 C {lab_pin.sym} 3720 -250 0 1 {name=l312 lab=vss}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3700 -150 0 0 {name=MCM1 L=8 W=2 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3700 -150 0 0 {name=MCM1 L=2 W=4 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 3680 -150 0 0 {name=l313 lab=cm}
 C {lab_pin.sym} 3720 -180 0 1 {name=l314 lab=vddh}
 C {lab_pin.sym} 3720 -120 0 1 {name=l315 lab=cm}
 C {lab_pin.sym} 3720 -150 0 1 {name=l316 lab=vddh}
-T {mirror load, long and narrow: low gm,
-so its share of the offset stays small} 3760 -180 0 0 0.2 0.2 {}
+T {mirror load at W/L = 2: its Vsd-sat of about
+0.4 V keeps MCM2 saturated with x a Vsg below VDDH} 3760 -180 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3700 -50 0 0 {name=MCM2 L=8 W=2 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3700 -50 0 0 {name=MCM2 L=2 W=4 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 3680 -50 0 0 {name=l317 lab=cm}
 C {lab_pin.sym} 3720 -80 0 1 {name=l318 lab=vddh}
 C {lab_pin.sym} 3720 -20 0 1 {name=l319 lab=x}
 C {lab_pin.sym} 3720 -50 0 1 {name=l320 lab=vddh}
 
-C {sky130_fd_pr/res_high_po.sym} 4100 -450 0 0 {name=RX W=0.69 L=126 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4100 -450 0 0 {name=RX W=0.69 L=168 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4100 -480 0 0 {name=l321 lab=x}
 C {lab_pin.sym} 4100 -420 0 0 {name=l322 lab=xr}
 C {lab_pin.sym} 4080 -450 0 0 {name=l323 lab=vss}
-T {60 kOhm sets the loop transconductance
+T {80 kOhm sets the loop transconductance
 at crossover} 4160 -480 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4100 -350 0 0 {name=CX model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4100 -380 0 0 {name=l324 lab=xr}
 C {lab_pin.sym} 4100 -320 0 0 {name=l325 lab=vddh}
-T {about 7 pF: the lag zero near 0.4 MHz, a decade
+T {about 7 pF: the lag zero near 0.3 MHz, a decade
 below crossover. Returned to VDDH like the gate
 it drives, so a VDDH step does not move MCO} 4160 -380 0 0 0.2 0.2 {}
 
@@ -314,7 +314,7 @@ C {lab_pin.sym} 4080 -150 0 0 {name=l328 lab=x}
 C {lab_pin.sym} 4120 -180 0 1 {name=l329 lab=vddh}
 C {lab_pin.sym} 4120 -120 0 1 {name=l330 lab=sc}
 C {lab_pin.sym} 4120 -150 0 1 {name=l331 lab=vddh}
-T {output device: 6 uA idle, up to 50 uA clamping} 4160 -180 0 0 0.2 0.2 {}
+T {output device: below 8 uA idle, up to 50 uA clamping} 4160 -180 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4100 -50 0 0 {name=MCC L=0.5 W=32 nf=32 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 4080 -50 0 0 {name=l332 lab=vbpc}
@@ -329,8 +329,8 @@ C {lab_pin.sym} 4480 -450 0 0 {name=l336 lab=r1}
 C {lab_pin.sym} 4520 -480 0 1 {name=l337 lab=vddh}
 C {lab_pin.sym} 4520 -420 0 1 {name=l338 lab=r1}
 C {lab_pin.sym} 4520 -450 0 1 {name=l339 lab=vddh}
-T {replica of MCO at a quarter of its width:
-r1 is x where MCO idles at 6 uA} 4560 -480 0 0 0.2 0.2 {}
+T {replica of MCO at a quarter of its width, on
+MXS and MXS2: with x at r1, MCO carries 8 uA} 4560 -480 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4500 -350 0 0 {name=MXS L=8 W=4.8 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 4480 -350 0 0 {name=l340 lab=vbn}
@@ -339,16 +339,17 @@ C {lab_pin.sym} 4520 -320 0 1 {name=l342 lab=z}
 C {lab_pin.sym} 4520 -350 0 1 {name=l343 lab=vss}
 T {1.5 uA} 4560 -380 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4500 -250 0 0 {name=MXD L=1 W=1 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4500 -250 0 0 {name=MXD L=1 W=2 nf=2 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 4480 -250 0 0 {name=l344 lab=r2}
 C {lab_pin.sym} 4520 -280 0 1 {name=l345 lab=r1}
 C {lab_pin.sym} 4520 -220 0 1 {name=l346 lab=r2}
 C {lab_pin.sym} 4520 -250 0 1 {name=l347 lab=vddh}
-T {idle clamp: MXC holds x near r1 while fb3 is
-below vbg, so x needs about 0.1 V to engage.
-Both bodies on VDDH and both sources near r1,
-so the threshold cancels. No loop of its own,
-so it lets go of x at once} 4560 -280 0 0 0.2 0.2 {}
+T {idle clamp: MXD is MXC at half its width, so x
+stays above r1 and MCO below the sink's current
+until MXC's share falls under 1 uA, with fb3 within
+about 25 mV of vbg. Both bodies on VDDH and both
+sources near r1, so the threshold cancels. No loop
+of its own, so it lets go of x at once} 4560 -280 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4500 -150 0 0 {name=MXS2 L=8 W=1.6 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 4480 -150 0 0 {name=l348 lab=vbn}
