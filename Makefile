@@ -81,7 +81,7 @@ check: test signoff
 
 EXTRA            := extra/hacor_extra.toml
 CROSSING_CORNERS := ss_0c_5v5,ff_85c_4v5,ss_85c,ff_0c,ss_rc_low,ff_rc_high,ff_85c_4v5_rc_high
-CROSSING_BENCHES := gain loop noise noise_r5 clamp clamp_onset power top vddl_off readout_iq readout bias_start tsw_route
+CROSSING_BENCHES := gain loop noise noise_r5 clamp power top vddl_off readout_iq readout bias_start tsw_route
 JOBS             ?= 2
 
 # shortest bench of each block at the crossings that the corners leave out

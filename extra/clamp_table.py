@@ -5,7 +5,7 @@
 # RUNS/spec/clamp_onset/ and prints the output at DAC 0.8 V, the onset,
 # the peak and the held level at 1.33 V. A run whose figures are missing or
 # unreadable fails the script, and so does a corner without both runs; a
-# case outside the window of 4.1 V to 4.4 V or with its onset below 4.07 V
+# case outside the window of 4.1 V to 4.4 V or with its onset below 4.08 V
 # is marked and counted.
 
 import math
@@ -15,7 +15,7 @@ from pathlib import Path
 
 FIGURES = {"clamp": ("low_v", "clamp_v", "held_v"), "clamp_onset": ("onset_v",)}
 WINDOW = (4.1, 4.4)
-ONSET_MIN = 4.07
+ONSET_MIN = 4.08
 VALUE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 
