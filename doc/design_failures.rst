@@ -645,3 +645,33 @@ on x brought the crossover to about 200 kHz. Whole resistor units left
 the zero temperature coefficient near 19 C; R1 is now 1.4 % shorter than
 the other units, which puts it near 42 C with 1.4 mV of spread over 0 C
 to 85 C at tt (scratch runs on the extracted bandgap).
+
+41. Range-5 clamp taking the output below its level
+===================================================
+
+With the DAC at 0.8 V in range 5 at ff_hot, the noise_r5 deck gave
+456.5 uVrms against 120 and a closed-loop gain of 1.708 (extracted
+blocks): the clamp drove the driver's gate and held the output at
+3.996 V. A DC sweep of the DAC put the clamp's onset at 4.12 V, 4.14 V
+and 4.00 V at tt, ss_cold and ff_hot, with fb3 28 mV to 71 mV below vbg
+(schematic). Operating points at DAC 0.8 V showed two causes. The
+comparator's mirror load, W/L = 2/8, needed a Vsg of 2.3 V (2.55 V at
+ff_hot), while x sits one MCO Vsg (0.85 V to 1.0 V) below VDDH, so MCM2
+ran in triode and passed 96 % (tt) to 82 % (ff_hot) of MCM1's current.
+And MXD, one finger against MXC's four, let x reach r1, where MCO
+carries 8 uA against MCB's 10 uA (MXR carries both MXS's and MXS2's
+current), while MXC still took a fifth of the pair's tail. x follows
+MXC's current logarithmically, so MCO passed MCB well before the pair
+balanced.
+
+MXD at MXC's width alone gave onsets of 4.18 V, 4.19 V and 4.12 V but
+raised the peak to 4.35 V. Moving MCC's gate to r2, so that MCO saw the
+replica's Vsd, left MCO's idle current unchanged. The mirror is now
+W/L = 4/2, which keeps MCM2 saturated, and MXD has two fingers. That
+gave onsets of 4.12 V to 4.18 V over the 40 grid corners with the peak
+up to 4.379 V at ss, 4.5 V, 85 C, passives low, and RX went from 60 to
+80 kOhm to win the peak back (4.346 V there, clamp loop phase margin
+65.9 deg to 70.9 deg over the grid, all schematic). The faster mirror
+no longer rolls the clamp loop off above crossover, so its gain margin
+fell from about 17 dB to about 13 dB. The bench clamp_onset now reads
+the onset on the extracted blocks at every corner.
