@@ -286,13 +286,14 @@ Output (mV)                     0.00      0.00      0.00      extracted
 The ranges of the specification also allow crossings of process, supply,
 temperature and passives that the three corners do not reach. The
 shortest bench of each block, both noise benches and the clamp were run
-once at seven such crossings outside CI (the note Hacor crossing runs,
-section 3). Every row was met there except the clamp's level. The worst
-noise was 62.2 uVrms in range 3 and 97.9 uVrms in range 5, at ff, 85 C,
-VDDH 4.5 V with high resistors. The clamp held 4.41 V at ss, 0 C,
-VDDH 5.5 V and 4.44 V at ss, 0 C, 4.5 V with low resistors, and it
-clamps at 3.99 V at ff, 85 C, 5.5 V and 3.94 V at ff, 85 C, 4.5 V, both
-with high resistors, where the range-5 output cannot reach 4.0 V.
+once at seven such crossings outside CI, on the sources of commit
+fe97c9e (the note Hacor crossing runs, section 3). Every row but the
+clamp's was met there. The worst noise was 62.3 uVrms in range 3 and
+98.0 uVrms in range 5, at ff, 85 C, VDDH 4.5 V with high resistors. The
+clamp of that run was an earlier one, referred to three stacked NMOS
+diodes, and its figures are withdrawn. The present clamp's figures over
+a grid of 40 corners that contains the seven crossings are those of
+section 4.1.
 
 4.5 Curves
 ----------
@@ -355,18 +356,34 @@ On each rising edge of tck, tdi is shifted into the 4-bit shift
 register while tle is low. A rising edge of tck while tle is high loads
 the code register as section 5.1 describes, and the code decodes at
 once. por_n, from the VDDL detector, clears both registers and the edge
-count asynchronously while VDDL is low. The timing at the pins is listed in the following table. It is
-the timing that the flow closes at its slow and fast corners (tdi and tle
-change between 0 ns and 10 ns after a rising tck, with a 5 % derate and
-0.25 ns of clock uncertainty).
+count asynchronously while VDDL is low.
 
-======================================  ==========  ======
-Parameter                               Minimum     Unit
-======================================  ==========  ======
-tck period                              50          ns
-tdi, tle setup before rising tck        40          ns
-tdi, tle hold after rising tck          0           ns
-======================================  ==========  ======
+The tester changes tdi and tle on the falling edge of tck (section 6.1),
+which leaves the low half of the period as setup before the next rising
+edge and the high half as hold after the last one. The timing at the
+pins is listed in the following table.
+
+======================================  ===========================  ======
+Parameter                               Minimum                      Unit
+======================================  ===========================  ======
+tck period                              50                           ns
+tck high time, tck low time             25                           ns
+tdi, tle change                         on the falling edge of tck
+tdi, tle setup before rising tck        25 (the tck low time)        ns
+tdi, tle hold after rising tck          25 (the tck high time)       ns
+======================================  ===========================  ======
+
+The register in the top level, which every whole-circuit figure of
+section 4 simulates, is the synthesis netlist with its one clkbuf_2 on
+tck and no hold buffers. A change of tdi or tle at the rising edge of
+tck is therefore not supported: that edge can take the new value, so
+the edge count is off and the load gives 0000. The flow's routed
+register has hold buffers and closes with tdi and tle changing from
+0 ns to 10 ns after a rising tck (5 % derate, 0.25 ns of clock
+uncertainty), with 27.5 ns of setup slack and 0.77 ns of hold slack at
+its slow corner and 29.0 ns and 0.10 ns at its fast corner (the flow run
+of section 8). A 0 ns hold after the rising edge holds for that routed
+register only.
 
 6. Tester procedure
 ===================
@@ -375,10 +392,12 @@ tdi, tle hold after rising tck          0           ns
 ------------------
 
 Every code is loaded the same way, after both supplies are up and pd is
-low. Start with tck low and tle low. For each of the four bits of the
-code, first bit first, set tdi and give one rising edge of tck. Then set
-tle high, give one more rising edge of tck, and set tle low again. The
-register ignores tdi while tle is high. No other tck edge may fall
+low. Start with tck low and tle low. tdi and tle change only on a
+falling edge of tck, or while tck is low before the first rising edge.
+For each of the four bits of the code, first bit first, set tdi and give
+one rising edge of tck. Then set tle high, give one more rising edge of
+tck, and set tle low again on the falling edge after it. The register
+ignores tdi while tle is high. No other tck edge may fall
 between two loads. A load after any other number of edges gives normal
 mode in range 3, so the tester sends the whole sequence again and
 confirms the mode from out or atest before it measures.
