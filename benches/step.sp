@@ -31,12 +31,16 @@ rload  out 0 200k
 
 xdut   in out atest pd tck tdi tle vddh vddl 0 hacor
 
+* The register must keep its reset state as por_n lets go, which needs the
+* readout bench's tolerances, Gear integration and a 10 ns step.
+.options reltol=1e-4 abstol=1e-14 chgtol=1e-16 method=gear
+
 .control
 set iref_devices = ( `python3 $ROOT/benches/branch.py reference xdut.xbias cells.spice` )
 set wr_singlescale
 set wr_vecnames
 save v(out) v(vddh) v(xdut.en) v(xdut.sel_iref) v(xdut.sel_iq) $iref_devices
-tran 10n 60u 0 20n
+tran 10n 60u 0 10n
 let iref = 0*time
 foreach device $iref_devices
   let iref = iref + abs($device)

@@ -675,3 +675,25 @@ up to 4.379 V at ss, 4.5 V, 85 C, passives low, and RX went from 60 to
 no longer rolls the clamp loop off above crossover, so its gain margin
 fell from about 17 dB to about 13 dB. The bench clamp_onset now reads
 the onset on the extracted blocks at every corner.
+
+42. Register leaving reset in the power-down code
+=================================================
+
+The first whole sign-off run after note 41 voided the step bench at
+ss_cold, and with it the model bench's transistor step: en stayed low
+after pd was released. With the default tolerances and a 20 ns maximum
+step, the code flip-flops' outputs sat at 0.55 V to 0.8 V for about
+100 ns as por_n rose, with no tck edge, and then settled to 1001, the
+power-down code. The same deck on the sources before note 41 settled all
+four to 1 (1111, which decodes to normal), so it had passed by chance.
+With a 1 ns maximum step every flip-flop kept its reset state in both
+(scratch copies of the step bench at ss_cold, extracted blocks). The
+register and its inputs did not change; the extracted core's new
+netlist only moved the solver's steps. The step bench now uses the
+readout benches' tolerances with Gear integration and a 10 ns step.
+With those tolerances and trapezoidal integration the run at ff_hot had
+not finished after 29 minutes, while Gear alone and Gear with the
+tolerances gave the same settling times (1.331 us and 2.647 us at
+ff_hot and ss_cold) in 150 s and 220 s. The other whole-circuit benches
+that only leave reset (power, startup, supply, top and slow_ramp) keep
+the default tolerances and carry the same exposure.
