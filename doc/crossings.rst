@@ -186,84 +186,92 @@ register loaded code 0110 at each.
 The clamp compares the divider's 1/3 tap with the bandgap's output vbg,
 so its level follows the bandgap, the divider ratio and the clamp pair's
 offset, and no longer the bias current. Because the crossings of
-section 1 were chosen for other blocks, the clamp bench was run at every
-combination of process (tt, ss, ff, sf, fs), VDDH (4.5 V, 5.5 V),
-temperature (0 C, 85 C) and passives (resistors and capacitors both low
-or both high), with VDDL at 1.8 V. Each run starts with the DAC at
-0.8 V (out = 4.0 V), steps it to 1.33 V at 2 us and back to 0.8 V at
-6 us. The figures are the mean output over 1 us to 2 us, the highest
-output while the DAC is at 1.33 V and the held level, the mean over the
-last microsecond at 1.33 V.
+section 1 were chosen for other blocks, the clamp's two benches were run
+at every combination of process (tt, ss, ff, sf, fs), VDDH (4.5 V,
+5.5 V), temperature (0 C, 85 C) and passives (resistors and capacitors
+both low or both high), with VDDL at 1.8 V. The clamp bench starts with
+the DAC at 0.8 V (out = 4.0 V), steps it to 1.33 V at 2 us and back to
+0.8 V at 6 us. Its figures are the mean output over 1 us to 2 us, the
+highest output while the DAC is at 1.33 V and the held level, the mean
+over the last microsecond at 1.33 V. The clamp_onset bench ramps the DAC
+at 1 mV/us from 0.79 V to 0.87 V and back, and its onset is the lower of
+the two outputs where the gain from the DAC crosses half of 5.
 
 The runs are those of ``make clamp-crossings JOBS=7`` on the sources of
-commit 00f2882 (every analog block extracted, the level shifters, the
-detector and the register as schematics), run on 2026-12-25. The make
+commit a189d6e (every analog block extracted, the level shifters, the
+detector and the register as schematics), run on 2026-12-26. The make
 target writes the grid's configuration with ``extra/clamp_grid.py`` and
 prints the table below with ``extra/clamp_table.py``, which fails where
-a run has no figures; the table here was typed out from that output.
+a run has no figures; the table here was converted from that output.
 
-========  =========  ==========  =========  =====================  ===================  ===================
-Process   VDDH (V)   Temp. (C)   Passives   Out at DAC 0.8 V (V)   Peak at 1.33 V (V)   Held at 1.33 V (V)
-========  =========  ==========  =========  =====================  ===================  ===================
-tt        4.5        0           high       3.9994                 4.2868               4.1975
-tt        4.5        0           low        3.9994                 4.3017               4.1954
-tt        4.5        85          high       3.9992                 4.2904               4.1940
-tt        4.5        85          low        3.9983                 4.2981               4.1861
-tt        5.5        0           high       3.9990                 4.2769               4.1945
-tt        5.5        0           low        3.9992                 4.2907               4.1921
-tt        5.5        85          high       3.9990                 4.2770               4.1887
-tt        5.5        85          low        3.9981                 4.2829               4.1792
-ss        4.5        0           high       3.9994                 4.3014               4.2005
-ss        4.5        0           low        3.9994                 4.3193               4.1984
-ss        4.5        85          high       3.9992                 4.3072               4.1979
-ss        4.5        85          low        3.9983                 4.3189               4.1920
-ss        5.5        0           high       3.9990                 4.2921               4.1980
-ss        5.5        0           low        3.9992                 4.3089               4.1956
-ss        5.5        85          high       3.9990                 4.2946               4.1935
-ss        5.5        85          low        3.9981                 4.3048               4.1864
-ff        4.5        0           high       3.9994                 4.2757               4.1948
-ff        4.5        0           low        3.9994                 4.2886               4.1927
-ff        4.5        85          high       3.9992                 4.2767               4.1900
-ff        4.5        85          low        3.9982                 4.2809               4.1798
-ff        5.5        0           high       3.9991                 4.2660               4.1918
-ff        5.5        0           low        3.9992                 4.2776               4.1890
-ff        5.5        85          high       3.9990                 4.2630               4.1839
-ff        5.5        85          low        3.9964                 4.2670               4.1717
-sf        4.5        0           high       3.9994                 4.2749               4.1889
-sf        4.5        0           low        3.9994                 4.2900               4.1869
-sf        4.5        85          high       3.9993                 4.2819               4.1863
-sf        4.5        85          low        3.9988                 4.2926               4.1819
-sf        5.5        0           high       3.9990                 4.2664               4.1865
-sf        5.5        0           low        3.9992                 4.2806               4.1843
-sf        5.5        85          high       3.9990                 4.2705               4.1823
-sf        5.5        85          low        3.9987                 4.2799               4.1770
-fs        4.5        0           high       3.9993                 4.2922               4.2007
-fs        4.5        0           low        3.9994                 4.3060               4.1985
-fs        4.5        85          high       3.9991                 4.2903               4.1945
-fs        4.5        85          low        3.9975                 4.2939               4.1814
-fs        5.5        0           high       3.9990                 4.2808               4.1971
-fs        5.5        0           low        3.9992                 4.2933               4.1942
-fs        5.5        85          high       3.9989                 4.2743               4.1873
-fs        5.5        85          low        3.9973                 4.2772               4.1720
-========  =========  ==========  =========  =====================  ===================  ===================
+========  =========  ==========  =========  =====================  ==========  ===================  ===================
+Process   VDDH (V)   Temp. (C)   Passives   Out at DAC 0.8 V (V)   Onset (V)   Peak at 1.33 V (V)   Held at 1.33 V (V)
+========  =========  ==========  =========  =====================  ==========  ===================  ===================
+tt        4.5        0           high       3.9994                 4.1720      4.2918               4.2036
+tt        4.5        0           low        3.9994                 4.1640      4.3066               4.2005
+tt        4.5        85          high       3.9992                 4.1558      4.3073               4.2045
+tt        4.5        85          low        3.9983                 4.1439      4.3267               4.2023
+tt        5.5        0           high       3.9990                 4.1677      4.2854               4.2030
+tt        5.5        0           low        3.9992                 4.1588      4.2997               4.1998
+tt        5.5        85          high       3.9990                 4.1489      4.2989               4.2031
+tt        5.5        85          low        3.9981                 4.1354      4.3175               4.2007
+ss        4.5        0           high       3.9994                 4.1751      4.3025               4.2048
+ss        4.5        0           low        3.9994                 4.1669      4.3189               4.2013
+ss        4.5        85          high       3.9992                 4.1599      4.3194               4.2060
+ss        4.5        85          low        3.9983                 4.1478      4.3406               4.2034
+ss        5.5        0           high       3.9990                 4.1712      4.2964               4.2044
+ss        5.5        0           low        3.9992                 4.1621      4.3125               4.2009
+ss        5.5        85          high       3.9990                 4.1535      4.3114               4.2049
+ss        5.5        85          low        3.9981                 4.1399      4.3320               4.2021
+ff        4.5        0           high       3.9994                 4.1672      4.2826               4.2016
+ff        4.5        0           low        3.9994                 4.1590      4.2960               4.1985
+ff        4.5        85          high       3.9992                 4.1498      4.2967               4.2021
+ff        4.5        85          low        3.9982                 4.1377      4.3142               4.2000
+ff        5.5        0           high       3.9991                 4.1628      4.2766               4.2012
+ff        5.5        0           low        3.9992                 4.1533      4.2892               4.1977
+ff        5.5        85          high       3.9990                 4.1422      4.2883               4.2005
+ff        5.5        85          low        3.9980                 4.1286      4.3050               4.1981
+sf        4.5        0           high       3.9994                 4.1619      4.2813               4.1955
+sf        4.5        0           low        3.9994                 4.1540      4.2960               4.1924
+sf        4.5        85          high       3.9993                 4.1460      4.2968               4.1964
+sf        4.5        85          low        3.9988                 4.1346      4.3161               4.1942
+sf        5.5        0           high       3.9990                 4.1578      4.2758               4.1951
+sf        5.5        0           low        3.9992                 4.1491      4.2900               4.1920
+sf        5.5        85          high       3.9990                 4.1397      4.2895               4.1953
+sf        5.5        85          low        3.9987                 4.1270      4.3079               4.1930
+fs        4.5        0           high       3.9993                 4.1766      4.2962               4.2064
+fs        4.5        0           low        3.9994                 4.1685      4.3109               4.2032
+fs        4.5        85          high       3.9991                 4.1596      4.3112               4.2070
+fs        4.5        85          low        3.9975                 4.1468      4.3304               4.2046
+fs        5.5        0           high       3.9990                 4.1720      4.2888               4.2056
+fs        5.5        0           low        3.9992                 4.1628      4.3030               4.2022
+fs        5.5        85          high       3.9989                 4.1519      4.3015               4.2052
+fs        5.5        85          low        3.9973                 4.1375      4.3201               4.2027
+========  =========  ==========  =========  =====================  ==========  ===================  ===================
 
-Every case holds the window: the held level lies from 4.172 V (ff, 5.5 V,
-85 C, passives low) to 4.201 V, the peak is at most 4.319 V (ss, 4.5 V,
-0 C, passives low), and the output at DAC 0.8 V is at least 3.9964 V, so
-the clamp draws no current worth naming at 4.0 V. The level sits about
-50 mV below 4.25 V on purpose: the peak overshoots the held level by
-0.09 V to 0.13 V, and the bandgap's level was set four resistor units
-low so that both figures keep about the same distance from their bounds.
+Every case holds the window and leaves the onset above 4.08 V: the held
+level lies from 4.192 V (sf, 5.5 V, 0 C, passives low) to 4.207 V, the
+peak is at most 4.341 V (ss, 4.5 V, 85 C, passives low), and the onset
+is at least 4.127 V (sf, 5.5 V, 85 C, passives low). The output at DAC
+0.8 V, at least 3.9973 V, carries the amplifier's own error at 85 C,
+not the clamp's. The level sits about 50 mV below 4.25 V on purpose: the
+peak overshoots the held level by 0.08 V to 0.14 V, and the bandgap's
+level was set four resistor units low so that both figures keep about
+the same distance from their bounds.
 
-The same make target then ran the clamp bench over 30 fixed-seed
-mismatch samples at tt. The held level was 4.203 V in the mean with a
-3 sigma of 60 mV (4.143 V to 4.263 V). Over the 30 samples the peak ran
-from 4.238 V to 4.355 V (sigma 27 mV), and vbg from 1.390 V to 1.413 V
-(sigma 5.6 mV), so about three quarters of the held level's spread comes
-from the bandgap. The mean plus 3 sigma of the peak is about 4.37 V.
+The same make target then ran both benches over 30 fixed-seed mismatch
+samples at tt. The held level was 4.210 V in the mean with a 3 sigma of
+66 mV (4.144 V to 4.276 V), and the onset 4.168 V with a 3 sigma of
+66 mV (4.103 V to 4.234 V). Over the 30 samples the peak ran from
+4.247 V to 4.371 V (sigma 26 mV, mean plus 3 sigma 4.388 V), the output
+at DAC 0.8 V from 3.983 V to 4.022 V, and vbg from 1.392 V to 1.414 V
+(sigma 5.6 mV), so most of the held level's spread comes from the
+bandgap.
 
 An earlier grid on the first drawn bandgap failed at fs, 4.5 V, 85 C with
 passives low (held level 4.08 V, and 3.947 V at DAC 0.8 V), where the
 bandgap's amplifier lost its input pair to triode and vbg sagged to
-1.370 V (design failure note 37). Its other figures are not tabulated.
-
+1.370 V (design failure note 37). The grid of the next clamp, on the
+sources of commit 00f2882, held its window at every corner, but the
+clamp then took the output near 4.0 V at ff and 85 C (design failure
+note 41); its figures are not tabulated.

@@ -431,8 +431,8 @@ names another run.
 The cases of the review of range 5, the drawn reference and the plan for
 the clamp reference and the macro are listed in the following table.
 G7 was found at the crossings and X6 and X7 by runs at further crossings
-on the extracted blocks; X1 to X5 come from the reading of the plan.
-Figures name their run.
+on the extracted blocks; X1 to X5 come from the reading of the plan, and
+X8 from a noise run at the top of range 5. Figures name their run.
 
 .. list-table::
    :header-rows: 1
@@ -524,3 +524,9 @@ Figures name their run.
      - Open, with X6.
      - Not yet covered; the top bench will record the lowest f1 at pd
        entry.
+   * - X8
+     - At ff_hot the clamp took the output at 3.996 V: its mirror ran in
+       triode and its replica let MCO pass MCB below vbg.
+     - high
+     - Mirror W/L 4/2, MXD two fingers, RX 80 kOhm (note 41).
+     - clamp_onset_r5, output_noise_r5_top, closed_loop_gain_r5_top.
