@@ -31,9 +31,9 @@ rload  out 0 200k
 
 xdut   in out atest pd tck tdi tle vddh vddl 0 hacor
 
-* The register must keep its reset state as por_n lets go, which needs the
-* readout bench's tolerances, Gear integration and a 10 ns step.
-.options reltol=1e-4 abstol=1e-14 chgtol=1e-16 method=gear
+* The register must keep its reset state as por_n lets go, which needs
+* Gear integration and a 10 ns step.
+.options method=gear
 
 .control
 set iref_devices = ( `python3 $ROOT/benches/branch.py reference xdut.xbias cells.spice` )

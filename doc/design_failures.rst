@@ -689,11 +689,14 @@ four to 1 (1111, which decodes to normal), so it had passed by chance.
 With a 1 ns maximum step every flip-flop kept its reset state in both
 (scratch copies of the step bench at ss_cold, extracted blocks). The
 register and its inputs did not change; the extracted core's new
-netlist only moved the solver's steps. The step bench now uses the
-readout benches' tolerances with Gear integration and a 10 ns step.
-With those tolerances and trapezoidal integration the run at ff_hot had
-not finished after 29 minutes, while Gear alone and Gear with the
-tolerances gave the same settling times (1.331 us and 2.647 us at
-ff_hot and ss_cold) in 150 s and 220 s. The other whole-circuit benches
-that only leave reset (power, startup, supply, top and slow_ramp) keep
-the default tolerances and carry the same exposure.
+netlist only moved the solver's steps. The step bench now uses Gear
+integration and a 10 ns step. With the readout benches' tolerances and
+trapezoidal integration the run at ff_hot had not finished after 29
+minutes. Gear alone and Gear with those tolerances gave the same
+settling times (1.331 us and 2.647 us at ff_hot and ss_cold) in 150 s
+and 220 s, but with the tolerances the planted fault cc_mirror_side,
+whose output oscillates, kept the model bench's step running for more
+than 18 minutes, so the tolerances were left out. The other
+whole-circuit benches that only leave reset (power, startup, supply,
+top and slow_ramp) keep the trapezoidal default and carry the same
+exposure.
